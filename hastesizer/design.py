@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------
+# design.py    Device-level description of a sized cell
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+LENGTH_MIN  = 0.5
+LENGTH_MAX  = 20.0
+TERMINALS   = ("drain", "gate", "source", "body")
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    fingers: int
+    length: float
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def model(self):
+        return MODELS[self.type]
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    cell: str
+    ports: tuple
+    finger_width: float
+    devices: tuple
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+    @property
+    def nets(self):
+        return sorted({net for device in self.devices for net in device.nets})
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def _fail(path, key, reason):
+    raise DesignError(f"{path}: {key}: {reason}")
+
+
+def _number(path, key, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(path, key, f"expected a number, got {value!r}")
+    if not low <= value <= high:
+        _fail(path, key, f"{value} lies outside {low} to {high}")
+    return float(value)
+
+
+def _device(path, index, entry):
+    key = f"device[{index}]"
+    if not isinstance(entry, dict):
+        _fail(path, key, "expected a table")
+    unknown = set(entry) - {"name", "type", "fingers", "length", "nets"}
+    if unknown:
+        _fail(path, key, f"unknown keys {sorted(unknown)}")
+    for field in ("name", "type", "fingers", "length", "nets"):
+        if field not in entry:
+            _fail(path, f"{key}.{field}", "missing")
+    name = entry["name"]
+    if not isinstance(name, str) or not name.isidentifier():
+        _fail(path, f"{key}.name", f"expected a plain name, got {name!r}")
+    if entry["type"] not in MODELS:
+        _fail(path, f"{key}.type", f"expected one of {sorted(MODELS)}, got {entry['type']!r}")
+    fingers = entry["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        _fail(path, f"{key}.fingers", f"expected a whole number of at least 1, got {fingers!r}")
+    length = _number(path, f"{key}.length", entry["length"], LENGTH_MIN, LENGTH_MAX)
+    nets = entry["nets"]
+    if not isinstance(nets, dict) or set(nets) != set(TERMINALS):
+        _fail(path, f"{key}.nets", f"expected exactly {', '.join(TERMINALS)}")
+    for terminal, net in nets.items():
+        if not isinstance(net, str) or not net.replace("_", "a").isalnum():
+            _fail(path, f"{key}.nets.{terminal}", f"expected a net name, got {net!r}")
+    return Device(name, entry["type"], fingers, length, *(nets[terminal] for terminal in TERMINALS))
+
+
+def load_design(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML: {error}") from None
+    for field in ("cell", "ports", "finger_width", "device"):
+        if field not in table:
+            _fail(path, field, "missing")
+    ports = table["ports"]
+    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
+        _fail(path, "ports", "expected a list of net names")
+    width = _number(path, "finger_width", table["finger_width"], 0.42, 100)
+    if not isinstance(table["device"], list):
+        _fail(path, "device", "expected an array of tables")
+    devices = tuple(_device(path, index, entry) for index, entry in enumerate(table["device"]))
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        _fail(path, "device", "two devices share a name")
+    used = {net for device in devices for net in device.nets}
+    if missing := [port for port in ports if port not in used]:
+        _fail(path, "ports", f"{', '.join(missing)} reach no device")
+    return Design(table["cell"], tuple(ports), width, devices)
