@@ -2,7 +2,9 @@
 # Makefile    Build, test and sign-off targets
 # ------------------------------------------------------------------------------
 
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+VENV   ?= .venv
+PYTHON := $(VENV)/bin/python
+STAMP  := $(VENV)/installed
 SPEC   ?= specs/ota_start.toml
 
 export OMP_NUM_THREADS = 1
@@ -10,10 +12,20 @@ export OMP_NUM_THREADS = 1
 .PHONY: all test pytest signoff clean
 
 # ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $(STAMP)
+
+# ------------------------------------------------------------------------------
 # Views of the default design
 # ------------------------------------------------------------------------------
 
-all:
+all: $(STAMP)
 	$(PYTHON) -m hastesizer build $(SPEC)
 
 # ------------------------------------------------------------------------------
@@ -22,7 +34,7 @@ all:
 
 test: pytest all signoff
 
-pytest:
+pytest: $(STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -9,6 +9,8 @@ from pathlib import Path
 from .design import DesignError, load_design
 from .netlist import write_netlist
 
+DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "ibias": "INPUT", "out": "OUTPUT"}
+
 
 def build(arguments):
     design = load_design(arguments.spec)
@@ -17,8 +19,8 @@ def build(arguments):
     if not arguments.no_layout:
         from .layout.ota import write_layout
         from .lef import write_lef
-        gds, cell = write_layout(design, out / "gds" / f"{design.cell}.gds")
-        written += [gds, write_lef(cell, out / "lef" / f"{design.cell}.lef")]
+        gds, layout, cell = write_layout(design, out / "gds" / f"{design.cell}.gds")
+        written += [gds, write_lef(cell, out / "lef" / f"{design.cell}.lef", design.ports, DIRECTIONS)]
     for path in written:
         print(f"wrote {path}")
 

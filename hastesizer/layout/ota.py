@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------------------
+# ota.py    Placement and routing of chargeamp_ota
+# ------------------------------------------------------------------------------
+
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+from .guard import guard_ring
+from .mos import mos
+from .pair import input_pair
+from .route import TRUNK_STEP, Router
+from .tech import nm
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Rows from the bottom of each ring. The NMOS ring lies below a routing channel
+# that holds every net's met3 trunk; the pair's ring and the PMOS ring lie above it.
+
+NMOS_ROWS = [
+    ["sink_a", "sink_b", "ref", "vbp1_sink", "vbp2_sink"],
+    ["ncas_a", "ncas_b", "ref_cascode", "vbp1_sink_cascode"],
+    ["vbn2_diode_top", "vbn2_diode_middle", "vbn2_diode_bottom"],
+]
+PMOS_ROWS = [
+    ["pcas_a", "pcas_b", "vbp1_diode_cascode", "vbp2_diode"],
+    ["tail", "top_a", "top_b", "vbp1_diode", "vbn2_source"],
+]
+PAIR      = ("in_a", "in_b", "in_dummy")
+
+DEVICE_GAP = 1.0     # between device outlines in a row
+ROW_GAP    = 1.0     # between rows
+RING_GAP   = 0.5     # from the devices to a ring's inner clearance
+WELL_GAP   = 2.5     # between n-wells on different nets, above hvnwell.8
+EDGE       = 1.0     # from the rings to the cell outline
+SPARE      = 4       # channel tracks beyond one a net
+TAB        = 0.55    # pair spine extension for its via
+
+
+def _place(cell, child, x, y):
+    """Place child with its outline's lower left corner at (x, y) um; returns the offset in nm."""
+    box = child.box
+    offset = db.Vector(nm(x - box.left), nm(y - box.bottom))
+    cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(offset)))
+    return offset
+
+
+def _moved(terminal, offset):
+    box = terminal.box
+    return db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top)).moved(offset)
+
+
+def _rows(layout, cell, design, rows, kind_prefix, bottom, left):
+    """Place rows of devices; returns ({net: [met1 boxes]}, outline of the devices in nm)."""
+    terminals, outline, y = defaultdict(list), db.Box(), bottom
+    for names in rows:
+        drawn = [(name, mos(layout, f"{design.cell}_{name}", design.device(name).model,
+                            design.device(name).fingers, design.device(name).length)) for name in names]
+        height = max(device.box.height() for _, device in drawn)
+        x = left
+        for name, device in drawn:
+            offset = _place(cell, device, x, y)
+            outline += device.box.to_itype(tech.DBU).moved(offset)
+            spec = design.device(name)
+            terminals[spec.source].append(_moved(device.source, offset))
+            terminals[spec.drain].append(_moved(device.drain, offset))
+            for gate in device.gates:
+                terminals[spec.gate].append(_moved(gate, offset))
+            x += device.box.width() + DEVICE_GAP
+        y += height + ROW_GAP
+    return terminals, outline
+
+
+def _ring(layout, cell, name, kind, outline, net):
+    around = outline.to_dtype(tech.DBU).enlarged(RING_GAP, RING_GAP)
+    ring = guard_ring(layout, name, kind, around, net)
+    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    return ring
+
+
+def draw_ota(design, layout=None):
+    layout = layout or tech.new_layout()
+    cell = layout.create_cell(design.cell)
+    terminals = defaultdict(list)
+
+    # NMOS group and its substrate ring
+    found, nmos = _rows(layout, cell, design, NMOS_ROWS, "n", 0.0, 0.0)
+    for net, boxes in found.items():
+        terminals[net] += boxes
+    nring = _ring(layout, cell, f"{design.cell}_nring", "p", nmos, "vss")
+    terminals["vss"].append(_moved(nring.sides[1], db.Vector()))
+
+    # routing channel
+    nets = {net for device in design.devices for net in device.nets}
+    channel = db.DBox(nring.outline.left, nring.outline.top, nring.outline.right,
+                      nring.outline.top + (len(nets) + SPARE) * tech.DBU * TRUNK_STEP)
+    bottom = channel.top + 2 * RING_GAP + 1.0
+
+    # PMOS group and its n-well ring
+    pair_spec = design.device("in_a")
+    pair = input_pair(layout, f"{design.cell}_pair", pair_spec.fingers, pair_spec.length, design.device("in_dummy").gate)
+    pair_width = pair.box.width() + 4 * RING_GAP + 2 * WELL_GAP
+    found, pmos = _rows(layout, cell, design, PMOS_ROWS, "p", bottom, pair_width)
+    for net, boxes in found.items():
+        terminals[net] += boxes
+    pring = _ring(layout, cell, f"{design.cell}_pring", "n", pmos, "vdd")
+    terminals["vdd"].append(_moved(pring.sides[0], db.Vector()))
+    well = db.Box(nm(pring.outline.left), nm(pring.outline.bottom), nm(pring.outline.right), nm(pring.outline.top))
+    cell.shapes(tech.layer(layout, "nwell")).insert(well)
+    cell.shapes(tech.layer(layout, "hvi")).insert(well)
+
+    # input pair in its own ring
+    offset = _place(cell, pair, nring.outline.left + 2 * RING_GAP, bottom)
+    roles = {"drain_a": design.device("in_a").drain, "drain_b": design.device("in_b").drain,
+             "source": design.device("in_a").source, "gate_a": design.device("in_a").gate,
+             "gate_b": design.device("in_b").gate, "rail": design.device("in_dummy").gate}
+    for role, terminal in pair.terminals.items():
+        # The spine is extended below the pair's lowest met2 track, so that its via clears the tracks.
+        spine = _moved(terminal, offset)
+        tab = db.Box(spine.left, spine.bottom - nm(TAB), spine.right, spine.bottom + nm(tech.GRID))
+        cell.shapes(tech.layer(layout, "met1")).insert(tab)
+        terminals[roles[role]].append(tab)
+    pair_box = pair.box.to_itype(tech.DBU).moved(offset)
+    aring = _ring(layout, cell, f"{design.cell}_aring", "n", pair_box, design.device("in_a").body)
+    terminals[design.device("in_a").body].append(_moved(aring.sides[0], db.Vector()))
+
+    # routing
+    blocked = []
+    for role, tracks in pair.tracks.items():
+        blocked += [(roles[role], _moved(track, offset)) for track in tracks]
+    left = min(nring.outline.left, aring.outline.left)
+    right = max(nring.outline.right, pring.outline.right)
+    router = Router(cell, db.Box(nm(left), nm(channel.bottom), nm(right), nm(channel.top)), met2=blocked)
+    trunks = {}
+    for net in sorted(terminals, key=lambda net: (-len(terminals[net]), net)):
+        trunks[net] = router.connect(net, terminals[net])
+    for port in design.ports:
+        tech.label(cell, "met3", port, trunks[port].box.to_dtype(tech.DBU))
+
+    # outline at the origin
+    box = cell.bbox().enlarged(nm(EDGE), nm(EDGE))
+    cell.transform(db.Trans(-box.left, -box.bottom))
+    cell.shapes(tech.layer(layout, "outline")).insert(db.Box(0, 0, box.width(), box.height()))
+    return layout, cell
+
+
+def write_layout(design, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout, cell = draw_ota(design)
+    layout.write(str(path))
+    return path, layout, cell

@@ -7,8 +7,8 @@ around a folded-cascode OTA, `chargeamp_ota`.
 
 ## 1 Set-up
 
-Two commands do everything on a fresh machine, from the repository's root, once the
-virtual environment of Section 2 exists (`.ci/run` makes it).
+Two commands do everything on a fresh machine, from the repository's root. The first
+of them makes the Python environment of Section 2 in `.venv/`.
 
 | Command | What it does |
 |---|---|
@@ -31,8 +31,7 @@ The project needs the tools below on PATH, and the SKY130 kit (`sky130A`) under
 OPEN` means that every failing item is listed in `signoff/pending`, which holds each
 row, cell and fault of the specification that is not met or not built yet.
 
-`.ci/run` installs the Python environment, checks that the tools are on PATH, and runs
-`make test`.
+`.ci/run` checks that the tools are on PATH and runs `make test`.
 
 ## 3 Layout of the repository
 
