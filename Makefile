@@ -38,7 +38,7 @@ pytest: $(STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: all
-	signoff run signoff/chargeamp.toml; status=$$?; \
+	signoff run -v signoff/chargeamp.toml; status=$$?; \
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 

@@ -12,8 +12,8 @@
 * Rails and inputs
 * ------------------------------------------------------------------------------
 Vdd    vdd  0  {vdd}
-Vinp   inp  0  {vcm}
-Vout   out  0  {vcm}
+Vinp   inp  0  dc {vcm}  ac 0
+Vout   out  0  dc {vcm}  ac 1
 
 * ------------------------------------------------------------------------------
 * Bias branches
@@ -51,7 +51,9 @@ Xtop_b              top_d    top_g    vdd      vdd  sky130_fd_pr__pfet_g5v0d10v5
 * Input pair and tail
 * ------------------------------------------------------------------------------
 * pair finger at 0.75 uA over 8 fingers, drain held at fb
+* Ctail makes the tail an AC ground, so that inp sees the whole gate capacitance.
 Iin                 vdd      tail     93.75n
+Ctail               tail     0        1
 Ein                 in_d     0        fb       0    1
 Xin_b               in_d     inp      tail     tail sky130_fd_pr__pfet_g5v0d10v5  w=2  l=1.5
 
@@ -125,8 +127,6 @@ foreach type nfet pfet
     let gm_id    = gm_us / id_na * 1e3
     let id_gds_v = id_na / gds_ns
     let gain     = (gm_us + gmbs_us) / gds_ns * 1e3
-    let cgg_ff   = @{$device}[cgg] * 1e15
-    let cdd_ff   = @{$device}[cdd] * 1e15
     echo "$finger id_na = $&id_na"
     echo "$finger vgs_v = $&vgs_v"
     echo "$finger vds_v = $&vds_v"
@@ -137,10 +137,21 @@ foreach type nfet pfet
     echo "$finger gm_id = $&gm_id"
     echo "$finger id_gds_v = $&id_gds_v"
     echo "$finger gain = $&gain"
-    echo "$finger cgg_ff = $&cgg_ff"
-    echo "$finger cdd_ff = $&cdd_ff"
   end
 end
+
+* ------------------------------------------------------------------------------
+* Output and input capacitance at 1 MHz
+* ------------------------------------------------------------------------------
+ac lin 1 1meg 1meg
+let out_ff = -imag(i(Vout)) / (2 * pi * 1meg) * 1e15
+echo "out_ff = $&out_ff"
+
+alter Vout acmag = 0
+alter Vinp acmag = 1
+ac lin 1 1meg 1meg
+let inp_ff = -imag(i(Vinp)) / (2 * pi * 1meg) * 1e15
+echo "inp_ff = $&inp_ff"
 
 * ------------------------------------------------------------------------------
 * |VDS| at which ID/gds reaches 5 V

@@ -2,7 +2,6 @@
 # via.py    Contact arrays and via stacks from li to met4
 # ------------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -97,16 +96,6 @@ class Stack:
         return self.metals[self.top]
 
 
-def minimum_side(bottom, top):
-    """Smallest square side (um) whose stack from bottom to top meets every width, enclosure and area."""
-    levels = levels_between(bottom, top)
-    side = max(cut.size + 2 * cut.enclosure for cut in levels)
-    for metal in tech.METALS[tech.METALS.index(bottom):tech.METALS.index(top) + 1]:
-        width, area = METAL_MINIMUM[metal]
-        side = max(side, width, area ** 0.5)
-    return grid_up(side)
-
-
 def levels_between(bottom, top):
     if bottom not in tech.METALS or top not in tech.METALS:
         raise ValueError(f"a via stack runs between two of {', '.join(tech.METALS)}; asked for {bottom} to {top}")
@@ -116,25 +105,26 @@ def levels_between(bottom, top):
     return CUTS[low:high]
 
 
-def grid_up(value):
-    return math.ceil(round(value / tech.GRID, 6)) * tech.GRID
-
-
-def half_growth(have, want):
-    """Growth (nm) on each side that takes have up to at least want, on the grid."""
-    missing = max(0, want - have)
-    return -(-missing // (2 * GRID_NM)) * GRID_NM
+def minimum(bottom, top):
+    """(narrowest side, smallest area) of a box that a stack from bottom to top fills, in um and um2."""
+    side = max(cut.size + 2 * cut.enclosure for cut in levels_between(bottom, top))
+    area = 0.0
+    for metal in tech.METALS[tech.METALS.index(bottom):tech.METALS.index(top) + 1]:
+        width, least = METAL_MINIMUM[metal]
+        side, area = max(side, width), max(area, least)
+    return side, area
 
 
 def via_stack(layout, name, box, bottom="li", top="met4"):
-    """A stack of cut arrays over box (um), grown about its centre where a rule needs more room."""
+    """Every metal from bottom to top over box (um), joined by arrays of cuts."""
     tech.check_layout(layout)
-    levels = levels_between(bottom, top)
-    side = nm(minimum_side(bottom, top))
-    target = db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
-    if target.empty() or not all(tech.on_grid(value) for value in (box.left, box.bottom, box.right, box.top)):
+    side, area = minimum(bottom, top)
+    if not all(tech.on_grid(value) for value in (box.left, box.bottom, box.right, box.top)):
         raise ValueError(f"a via stack needs a box on the {tech.GRID} um grid; got {box}")
-    metal_box = target.enlarged(half_growth(target.width(), side), half_growth(target.height(), side))
+    if min(box.width(), box.height()) < side - 1e-9 or box.width() * box.height() <= area:
+        raise ValueError(f"a via stack from {bottom} to {top} needs a box at least {side} um wide "
+                         f"and over {area} um2; got {box}")
+    metal_box = db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
 
     cell = layout.create_cell(name)
     stack = Stack(cell, bottom, top)
@@ -143,7 +133,7 @@ def via_stack(layout, name, box, bottom="li", top="met4"):
         stack.metals[metal] = metal_box.to_dtype(tech.DBU)
 
     # cuts
-    for cut in levels:
+    for cut in levels_between(bottom, top):
         margin = nm(cut.enclosure)
         cut_row(cell, cut.name, metal_box, cut.size, cut.space, (margin, margin))
     return stack
