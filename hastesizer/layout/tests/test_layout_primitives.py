@@ -21,6 +21,12 @@ def gates(cell):
     return (region(cell, "poly") & region(cell, "diff")).merged()
 
 
+@pytest.fixture
+def layout():
+    # A cell lives only as long as its layout, so each test holds on to one.
+    return new_layout()
+
+
 # ------------------------------------------------------------------------------
 # mos
 # ------------------------------------------------------------------------------
@@ -28,8 +34,8 @@ def gates(cell):
 
 @pytest.mark.parametrize("device", [NFET, PFET])
 @pytest.mark.parametrize("nf, length", [(1, 0.5), (2, 2.0), (6, 4.0), (3, 20.0)])
-def test_fingers_and_gate_length(device, nf, length):
-    drawn = mos(new_layout(), "m", device, nf, length)
+def test_fingers_and_gate_length(layout, device, nf, length):
+    drawn = mos(layout, "m", device, nf, length)
     channels = list(gates(drawn.cell).each())
     assert len(channels) == nf
     for channel in channels:
@@ -39,8 +45,8 @@ def test_fingers_and_gate_length(device, nf, length):
 
 
 @pytest.mark.parametrize("nf, last", [(2, "source"), (3, "drain")])
-def test_stripes_alternate_and_buses_join_them(nf, last):
-    drawn = mos(new_layout(), "m", NFET, nf, 2.0)
+def test_stripes_alternate_and_buses_join_them(layout, nf, last):
+    drawn = mos(layout, "m", NFET, nf, 2.0)
     nets = [stripe.net for stripe in drawn.stripes]
     assert len(nets) == nf + 1
     assert nets[0] == "source" and nets[-1] == last
@@ -52,9 +58,9 @@ def test_stripes_alternate_and_buses_join_them(nf, last):
     assert drawn.drain.box.top < drawn.gate.box.bottom
 
 
-def test_split_terminals_leave_the_buses_out():
+def test_split_terminals_leave_the_buses_out(layout):
     nets = ["rail", "x", "y", "x", "rail"]
-    drawn = mos(new_layout(), "m", PFET, 4, 1.0, stripe_nets=nets, gate_nets=["rail", "a", "a", "rail"])
+    drawn = mos(layout, "m", PFET, 4, 1.0, stripe_nets=nets, gate_nets=["rail", "a", "a", "rail"])
     assert drawn.source is None and drawn.drain is None
     assert [stripe.net for stripe in drawn.stripes] == nets
     assert [gate.net for gate in drawn.gates] == ["rail", "a", "rail"]
@@ -62,8 +68,8 @@ def test_split_terminals_leave_the_buses_out():
     assert metal.count() == len(nets) + 3
 
 
-def test_contacts_are_the_kit_sizes():
-    drawn = mos(new_layout(), "m", NFET, 2, 2.0)
+def test_contacts_are_the_kit_sizes(layout):
+    drawn = mos(layout, "m", NFET, 2, 2.0)
     for name, size in (("licon", tech.LICON), ("mcon", tech.MCON)):
         shapes = list(region(drawn.cell, name).each())
         assert shapes
@@ -71,8 +77,8 @@ def test_contacts_are_the_kit_sizes():
 
 
 @pytest.mark.parametrize("device, markers", [(NFET, ("nsdm", "hvntm", "hvi")), (PFET, ("psdm", "nwell", "hvi"))])
-def test_markers_enclose_the_diffusion(device, markers):
-    drawn = mos(new_layout(), "m", device, 2, 2.0)
+def test_markers_enclose_the_diffusion(layout, device, markers):
+    drawn = mos(layout, "m", device, 2, 2.0)
     diffusion = region(drawn.cell, "diff")
     for name in markers:
         assert (diffusion - region(drawn.cell, name)).is_empty()
@@ -80,8 +86,7 @@ def test_markers_enclose_the_diffusion(device, markers):
     assert drawn.diffusion.enlarged(tech.HVNTM_ENCL_NDIFF, tech.HVNTM_ENCL_NDIFF).inside(drawn.box)
 
 
-def test_everything_on_the_grid():
-    layout = new_layout()
+def test_everything_on_the_grid(layout):
     cells = [mos(layout, "m", PFET, 3, 2.345).cell, input_pair(layout, "p", 8, 0.75, "rail").cell]
     step = tech.nm(tech.GRID)
     for cell in cells:
@@ -99,16 +104,16 @@ def test_everything_on_the_grid():
     (PFET, 2, 2.001),
     (PFET, 2, 200.0),
 ])
-def test_bad_inputs_raise(arguments):
+def test_bad_inputs_raise(layout, arguments):
     with pytest.raises(ValueError):
-        mos(new_layout(), "m", *arguments)
+        mos(layout, "m", *arguments)
 
 
-def test_split_nets_of_the_wrong_count_raise():
+def test_split_nets_of_the_wrong_count_raise(layout):
     with pytest.raises(ValueError):
-        mos(new_layout(), "m", PFET, 2, 1.0, stripe_nets=["a", "b"])
+        mos(layout, "m", PFET, 2, 1.0, stripe_nets=["a", "b"])
     with pytest.raises(ValueError):
-        mos(new_layout(), "m", PFET, 2, 1.0, gate_nets=["a", "a"])
+        mos(layout, "m", PFET, 2, 1.0, gate_nets=["a", "a"])
 
 
 # ------------------------------------------------------------------------------
@@ -117,8 +122,7 @@ def test_split_nets_of_the_wrong_count_raise():
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
-def test_ring_is_closed_on_tap_li_and_met1(kind):
-    layout = new_layout()
+def test_ring_is_closed_on_tap_li_and_met1(layout, kind):
     drawn = mos(layout, "m", NFET if kind == "p" else PFET, 2, 2.0)
     ring = guard_ring(layout, "ring", kind, drawn.core, "body")
     for name in ("tap", "li", "met1"):
@@ -130,8 +134,7 @@ def test_ring_is_closed_on_tap_li_and_met1(kind):
     assert not region(ring.cell, "mcon").is_empty()
 
 
-def test_rings_keep_their_clearance():
-    layout = new_layout()
+def test_rings_keep_their_clearance(layout):
     drawn = mos(layout, "m", NFET, 6, 4.0)
     ring = guard_ring(layout, "ring", "p", drawn.core, "vss")
     tap = region(ring.cell, "tap")
@@ -140,16 +143,15 @@ def test_rings_keep_their_clearance():
     assert ring.outer.enlarged(tech.PTAP_TO_NWELL, tech.PTAP_TO_NWELL) == ring.outline
 
 
-def test_n_ring_sits_in_its_well():
-    layout = new_layout()
+def test_n_ring_sits_in_its_well(layout):
     ring = guard_ring(layout, "ring", "n", db.DBox(0, 0, 5, 3), "vdd")
     assert (region(ring.cell, "tap").sized(tech.nm(tech.NWELL_ENCL_NTAP)) - region(ring.cell, "nwell")).is_empty()
     assert (region(ring.cell, "nwell") - region(ring.cell, "hvi")).is_empty()
 
 
-def test_bad_ring_kind_raises():
+def test_bad_ring_kind_raises(layout):
     with pytest.raises(ValueError):
-        guard_ring(new_layout(), "ring", "x", db.DBox(0, 0, 1, 1), "vss")
+        guard_ring(layout, "ring", "x", db.DBox(0, 0, 1, 1), "vss")
 
 
 # ------------------------------------------------------------------------------
@@ -158,8 +160,8 @@ def test_bad_ring_kind_raises():
 
 
 @pytest.mark.parametrize("fingers, rows", [(4, ["ABBA"]), (8, ["ABBA", "BAAB"]), (12, ["ABBAAB", "BAABBA"])])
-def test_pair_order_and_dummies(fingers, rows):
-    pair = input_pair(new_layout(), "pair", fingers, 2.0, "rail")
+def test_pair_order_and_dummies(layout, fingers, rows):
+    pair = input_pair(layout, "pair", fingers, 2.0, "rail")
     assert pair.rows == rows
     assert len(list(gates(pair.cell).each())) == 2 * fingers + 2 * len(rows)
     for device in pair.devices:
@@ -168,8 +170,8 @@ def test_pair_order_and_dummies(fingers, rows):
         assert sum(stripe.net.startswith("drain") for stripe in device.stripes) == len(device.stripes) // 2 - 1
 
 
-def test_pair_terminals_present():
-    pair = input_pair(new_layout(), "pair", 8, 2.0, "vdd")
+def test_pair_terminals_present(layout):
+    pair = input_pair(layout, "pair", 8, 2.0, "vdd")
     assert set(pair.terminals) == set(ROLES)
     assert pair.terminals["rail"].net == "vdd"
     for role in ROLES:
@@ -179,10 +181,10 @@ def test_pair_terminals_present():
             assert track.box.overlaps(pair.terminals[role].box)
 
 
-def test_pair_of_the_wrong_count_raises():
+def test_pair_of_the_wrong_count_raises(layout):
     for fingers in (0, 2, 6, 8.0):
         with pytest.raises(ValueError):
-            input_pair(new_layout(), "pair", fingers, 2.0, "rail")
+            input_pair(layout, "pair", fingers, 2.0, "rail")
 
 
 # ------------------------------------------------------------------------------
@@ -190,9 +192,9 @@ def test_pair_of_the_wrong_count_raises():
 # ------------------------------------------------------------------------------
 
 
-def test_via_stack_covers_its_box():
+def test_via_stack_covers_its_box(layout):
     box = db.DBox(0, 0, 1.0, 0.6)
-    stack = via_stack(new_layout(), "stack", box)
+    stack = via_stack(layout, "stack", box)
     for metal in tech.METALS:
         assert stack.metals[metal] == box
     for name, size in (("mcon", tech.MCON), ("via", tech.VIA), ("via2", tech.VIA2), ("via3", tech.VIA3)):
@@ -207,6 +209,6 @@ def test_via_stack_covers_its_box():
     (db.DBox(0, 0, 1.0, 1.0), "met1", "met5"),
     (db.DBox(0, 0, 1.0, 1.001), "li", "met2"),
 ])
-def test_bad_via_stack_raises(box, bottom, top):
+def test_bad_via_stack_raises(layout, box, bottom, top):
     with pytest.raises(ValueError):
-        via_stack(new_layout(), "stack", box, bottom, top)
+        via_stack(layout, "stack", box, bottom, top)

@@ -1,0 +1,110 @@
+.. ------------------------------------------------------------------------------
+.. ota_report.rst    Layout and extracted figures of chargeamp_ota
+.. ------------------------------------------------------------------------------
+
+=====================================
+chargeamp_ota, hand-sized, laid out
+=====================================
+
+1 Scope
+=======
+
+This report gives the layout and the extracted figures of the folded-cascode OTA
+``chargeamp_ota`` at its hand-sized starting point (``specs/ota_start.toml``, derived
+in the hand sizing of the OTA). Every figure below was made by ``signoff run
+signoff/chargeamp.toml`` on the views that ``make`` wrote at commit 83d2b28, unless a
+section names another run.
+
+2 Layout
+========
+
+The generator draws the cell with klayout.db only. The NMOS devices lie in a closed
+p+ substrate ring at the bottom, a routing channel with one met3 trunk a net lies
+above it, and the PMOS devices and the input pair lie above the channel in two closed
+n+ rings, the pair's well tied to the tail node. The pair is common-centroid in two
+rows (ABBA over BAAB) with one dummy finger at each end of each row.
+
+The layout's figures are listed below.
+
+=========================  =================
+Quantity                   Value
+=========================  =================
+Outline                    107.65 um x 56.03 um
+Area                       6031.6 um2
+Wiring capacitance         554.7 fF
+Transistor fingers         77
+=========================  =================
+
+3 Sign-off checks
+=================
+
+The cell passes the drawn checks below in that run.
+
+=====  ==============================================================
+Check  Result
+=====  ==============================================================
+drc    no violation in the kit's KLayout deck and in Magic's full rules
+lvs    the extraction matches the schematic, device sizes included
+pex    the capacitance-only extraction is the netlist that the benches ran
+lef    size, pins on their own nets' metal, all metal covered
+=====  ==============================================================
+
+4 Extracted figures
+===================
+
+The op and ac benches ran on the extracted netlist at the three corners of the
+specification. The figures are listed below.
+
+========================  ========  ========  ========  ===========
+Figure                    tt        ss_hot    ff_cold   Limit
+========================  ========  ========  ========  ===========
+Supply current (uA)       4.79      4.78      4.80      at most 10
+DC gain (dB)              89.57     87.28     90.78     at least 70
+Unity-gain freq. (MHz)    2.94      2.38      3.47      at least 2
+========================  ========  ========  ========  ===========
+
+The 30 mismatch samples at tt gave the extremes below.
+
+========================  =================  ===========
+Figure                    Worst of 30        Limit
+========================  =================  ===========
+Supply current (uA)       5.09 (sample 27)   at most 10
+DC gain (dB)              87.41 (sample 7)   at least 70
+Unity-gain freq. (MHz)    2.61 (sample 7)    at least 2
+========================  =================  ===========
+
+The gain at ss_hot after extraction is 87.3 dB, 11.3 dB above the 76 dB that the plan
+targets. The UGF at ss_hot is 2.38 MHz, 19 % above its limit, just under the plan's
+design margin of 20 %.
+
+5 Hand check of the ac figures
+==============================
+
+``doc/ota_report/hand_check.sp`` reads the operating point of the schematic at tt
+and works the gain and the UGF by hand from it. The gain is gm1 x Rout, with gm1 the
+sum of the output-side input fingers' gm and Rout the parallel of the two cascoded
+branches, each (gm + gmbs) / gds of its cascode times the resistance below it. The
+UGF is gm1 / (2 pi C_L), with C_L the integrator load of the ac bench (0.635 pF of
+Cint in series with Csum, and 50 fF) and the cascodes' drain capacitance.
+
+The deck printed gm1 = 13.47 uS, Rout = 2.29 GOhm and C_L = 0.685 pF. The comparison
+is listed below.
+
+=================  ==========  =====================  =====================
+Figure at tt       By hand     ac bench, schematic    ac bench, extracted
+=================  ==========  =====================  =====================
+DC gain (dB)       89.77       89.57                  89.57
+UGF (MHz)          3.13        3.05                   2.94
+=================  ==========  =====================  =====================
+
+The hand gain lies 0.2 dB above both benches. The hand UGF lies 2.6 % above the
+schematic bench and 6.4 % above the extracted one, whose 554.7 fF of wiring adds
+capacitance on ``out``. The schematic figures were made by ``signoff sim
+signoff/chargeamp.toml ac --schematic`` on the same views.
+
+6 Open items
+============
+
+The OTA's phase margin in the transfer loop, its supply rejection and its noise are
+measured by benches of the chargeamp block that are not built yet. They stand in
+``signoff/pending``.
