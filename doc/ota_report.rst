@@ -32,7 +32,7 @@ Quantity                   Value
 Outline                    107.65 um x 56.03 um
 Area                       6031.6 um2
 Wiring capacitance         554.7 fF
-Transistor fingers         77
+Transistor fingers         75
 =========================  =================
 
 3 Sign-off checks
