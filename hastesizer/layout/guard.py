@@ -10,7 +10,7 @@ import klayout.db as db
 
 from . import tech
 from .mos import Terminal
-from .tech import nm
+from .tech import box_um, nm
 from .via import cut_row
 
 RING_WIDTH = tech.LICON + 2 * tech.TAP_ENCL_LICON_END
@@ -85,8 +85,5 @@ def guard_ring(layout, name, kind, around, net, clearance=CLEARANCE):
         draw("nwell", outline)
     draw("hvi", outline)
 
-    def dbox(box):
-        return box.to_dtype(tech.DBU)
-
-    return Ring(cell, kind, net, dbox(inner), dbox(outer), dbox(outline),
-                [Terminal(net, "met1", dbox(side)) for side in sides])
+    return Ring(cell, kind, net, box_um(inner), box_um(outer), box_um(outline),
+                [Terminal(net, "met1", box_um(side)) for side in sides])

@@ -11,7 +11,7 @@ from itertools import groupby
 import klayout.db as db
 
 from . import tech
-from .tech import nm
+from .tech import box_um, nm
 from .via import cut_row
 
 # ------------------------------------------------------------------------------
@@ -26,7 +26,6 @@ BUS_WIDTH      = nm(0.40)
 STRAP_POLY     = nm(tech.LICON + 2 * tech.POLY_ENCL_LICON_END)
 STRAP_METAL    = nm(tech.MCON + 2 * tech.M1_ENCL_MCON_END)
 LICON          = nm(tech.LICON)
-MCON           = nm(tech.MCON)
 
 
 @dataclass
@@ -57,7 +56,7 @@ class Mos:
 
     @property
     def pitch(self):
-        return self.length + STRIPE * tech.DBU
+        return round(self.length + STRIPE * tech.DBU, 3)
 
 
 # ------------------------------------------------------------------------------
@@ -66,10 +65,14 @@ class Mos:
 
 
 def check(device, nf, length, width, stripe_nets, gate_nets):
-    if device not in tech.DEVICES:
+    if not isinstance(device, str) or device not in tech.DEVICES:
         raise ValueError(f"unknown device {device!r}; the generator draws {', '.join(tech.DEVICES)}")
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         raise ValueError(f"nf must be a whole number of fingers, at least 1; got {nf!r}")
+    if not isinstance(length, (int, float)) or isinstance(length, bool):
+        raise ValueError(f"L must be a number of um; got {length!r}")
+    if not isinstance(width, (int, float)) or isinstance(width, bool):
+        raise ValueError(f"W must be a number of um; got {width!r}")
     if not tech.LENGTH_MIN <= length <= tech.LENGTH_MAX or not tech.on_grid(length):
         raise ValueError(f"L = {length} um is outside {tech.LENGTH_MIN} to {tech.LENGTH_MAX} um or off the {tech.GRID} um grid")
     if width < tech.WIDTH_MIN or not tech.on_grid(width):
@@ -158,7 +161,7 @@ def mos(layout, name, device, nf, length, width=tech.FINGER_WIDTH, stripe_nets=N
         li = draw("li", contact_row)
         cut_row(cell, "mcon", li, tech.MCON, tech.MCON_SPACE, (nm(tech.M1_ENCL_MCON_END), 0))
         metal = draw("met1", db.Box(left, middle - STRAP_METAL // 2, right, middle + STRAP_METAL // 2))
-        gates.append(Terminal(net, "met1", metal.to_dtype(tech.DBU)))
+        gates.append(Terminal(net, "met1", box_um(metal)))
     npc_margin = nm(tech.NPC_ENCL_LICON)
     draw("npc", db.Box(licon_row[0].left - npc_margin, middle - LICON // 2 - npc_margin,
                        licon_row[-1].right + npc_margin, middle + LICON // 2 + npc_margin))
@@ -175,14 +178,11 @@ def mos(layout, name, device, nf, length, width=tech.FINGER_WIDTH, stripe_nets=N
         hvi += marker
     draw("hvi", hvi)
 
-    def terminal(net, box):
-        return Terminal(net, "met1", box.to_dtype(tech.DBU))
-
     return Mos(
         cell=cell, device=device, nf=nf, length=length, width=width,
-        diffusion=diffusion.to_dtype(tech.DBU), core=core.to_dtype(tech.DBU), box=cell.dbbox(),
-        stripes=[terminal(net, box) for net, box in zip(stripe_nets, stripe_metal)],
+        diffusion=box_um(diffusion), core=box_um(core), box=cell.dbbox(),
+        stripes=[Terminal(net, "met1", box_um(box)) for net, box in zip(stripe_nets, stripe_metal)],
         gates=gates,
-        source=terminal("source", source) if source else None,
-        drain=terminal("drain", drain) if drain else None,
+        source=Terminal("source", "met1", box_um(source)) if source else None,
+        drain=Terminal("drain", "met1", box_um(drain)) if drain else None,
     )

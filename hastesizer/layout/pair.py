@@ -1,11 +1,8 @@
 # ------------------------------------------------------------------------------
 # pair.py    Common-centroid PMOS input pair with dummies
 # ------------------------------------------------------------------------------
-# Each unit is two fingers around its own drain; units share source stripes.
-# Every row is a split-terminal mos with one dummy finger at each end, whose
-# gate and outer stripe go to the rail. Over each row run met2 tracks (drains
-# and source over the diffusion, gates and rail above the strap); met1 spines
-# beside the rows join the rows' tracks and are the pair's terminals.
+# Met2 tracks over each row carry the drains, the source, the gates and the
+# rail; met1 spines beside the rows join the rows' tracks and are the terminals.
 
 from dataclasses import dataclass, field
 
@@ -13,22 +10,22 @@ import klayout.db as db
 
 from . import tech
 from .mos import Terminal, mos
-from .tech import nm
+from .tech import box_nm, box_um, nm
 
-DEVICE      = "sky130_fd_pr__pfet_g5v0d10v5"
-ROLES       = ("drain_a", "drain_b", "source", "gate_a", "gate_b", "rail")
+DEVICE       = "sky130_fd_pr__pfet_g5v0d10v5"
+ROLES        = ("drain_a", "drain_b", "source", "gate_a", "gate_b", "rail")
 LEFT_SPINES  = ("source", "drain_a", "gate_a")
 RIGHT_SPINES = ("rail", "drain_b", "gate_b")
 
-TRACK_WIDTH      = nm(0.30)
-TRACK_PITCH      = nm(0.50)
-DIFFUSION_PITCH  = nm(0.60)
-SPINE_WIDTH      = nm(0.30)
-SPINE_PITCH      = nm(0.50)
-SPINE_GAP        = nm(0.20)
-ROW_GAP          = nm(0.40)
-VIA              = nm(tech.VIA)
-VIA_END          = nm(max(tech.M1_ENCL_VIA_END, tech.M2_ENCL_VIA_END))
+TRACK_WIDTH     = nm(0.30)
+TRACK_PITCH     = nm(0.50)
+DIFFUSION_PITCH = nm(0.60)
+SPINE_WIDTH     = nm(0.30)
+SPINE_PITCH     = nm(0.50)
+SPINE_GAP       = nm(0.20)
+ROW_GAP         = nm(0.40)
+VIA             = nm(tech.VIA)
+VIA_REACH       = VIA // 2 + nm(max(tech.M1_ENCL_VIA_END, tech.M2_ENCL_VIA_END))
 
 
 @dataclass
@@ -46,7 +43,7 @@ class Pair:
 
 
 def patterns(units, rows):
-    """Unit order of each row: ABBA... in one row, or a row and its mirror image in A and B."""
+    """Unit order of each row: ABBA... in one row, or in two rows the second with A and B swapped."""
     if rows == 1:
         return [("ABBA" * units)[:2 * units]]
     first = ("ABBA" * units)[:units]
@@ -81,9 +78,6 @@ def input_pair(layout, name, fingers, length, rail, rows=None):
     def via(x, y):
         draw("via", db.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
 
-    def box_nm(dbox):
-        return db.Box(nm(dbox.left), nm(dbox.bottom), nm(dbox.right), nm(dbox.top))
-
     # rows
     devices, offsets, tracks, offset = [], [], {role: [] for role in ROLES}, 0
     for index, order in enumerate(patterns(units, rows)):
@@ -93,12 +87,9 @@ def input_pair(layout, name, fingers, length, rail, rows=None):
         cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(0, offset)))
         devices.append(device)
         offsets.append(offset)
-
-        def moved(terminal):
-            return box_nm(terminal.box).moved(db.Vector(0, offset))
-
-        stripes = [(terminal.net, moved(terminal)) for terminal in device.stripes]
-        segments = [(terminal.net, moved(terminal)) for terminal in device.gates]
+        shift = db.Vector(0, offset)
+        stripes = [(terminal.net, box_nm(terminal.box).moved(shift)) for terminal in device.stripes]
+        segments = [(terminal.net, box_nm(terminal.box).moved(shift)) for terminal in device.gates]
 
         # track heights
         middle = offset + nm(device.width) // 2
@@ -114,12 +105,12 @@ def input_pair(layout, name, fingers, length, rail, rows=None):
 
         # gate metal up to its track
         for net, segment in segments:
-            top = max(segment.top, heights[net] + VIA // 2 + VIA_END)
+            top = max(segment.top, heights[net] + VIA_REACH)
             draw("met1", db.Box(segment.left, segment.bottom, segment.right, top))
 
         # dummy gates to the outer stripes
         for (_, stripe), (_, segment) in ((stripes[0], segments[0]), (stripes[-1], segments[-1])):
-            top = heights["rail"] + VIA // 2 + VIA_END
+            top = heights["rail"] + VIA_REACH
             draw("met1", db.Box(stripe.left, stripe.bottom, stripe.right, top))
             draw("met1", db.Box(min(stripe.left, segment.left), segment.bottom, max(stripe.right, segment.right), top))
 
@@ -131,12 +122,12 @@ def input_pair(layout, name, fingers, length, rail, rows=None):
             via(segment.center().x, heights[net])
         for role in ROLES:
             tracks[role].append(heights[role])
-        offset = max(heights["rail"] + VIA // 2 + VIA_END, nm(device.core.top) + offset) + ROW_GAP + nm(tech.POLY_EXT_DIFF)
+        offset = max(heights["rail"] + VIA_REACH, nm(device.core.top) + offset) + ROW_GAP + nm(tech.POLY_EXT_DIFF)
 
     # spines
     row_left, row_right = 0, nm(devices[0].diffusion.right)
-    low = min(min(heights) for heights in tracks.values()) - VIA // 2 - VIA_END
-    high = max(max(heights) for heights in tracks.values()) + VIA // 2 + VIA_END
+    low = min(min(heights) for heights in tracks.values()) - VIA_REACH
+    high = max(max(heights) for heights in tracks.values()) + VIA_REACH
     spines = {}
     for side, roles in ((-1, LEFT_SPINES), (1, RIGHT_SPINES)):
         edge = row_left - SPINE_GAP if side < 0 else row_right + SPINE_GAP
@@ -150,8 +141,8 @@ def input_pair(layout, name, fingers, length, rail, rows=None):
     for role, heights in tracks.items():
         spine = spines[role]
         for height in heights:
-            left = min(spine.center().x - VIA // 2 - VIA_END, row_left)
-            right = max(spine.center().x + VIA // 2 + VIA_END, row_right)
+            left = min(spine.center().x - VIA_REACH, row_left)
+            right = max(spine.center().x + VIA_REACH, row_right)
             track_boxes[role].append(draw("met2", db.Box(left, height - TRACK_WIDTH // 2, right, height + TRACK_WIDTH // 2)))
             via(spine.center().x, height)
 
@@ -169,13 +160,10 @@ def input_pair(layout, name, fingers, length, rail, rows=None):
     def net(role):
         return rail if role == "rail" else role
 
-    def dbox(box):
-        return box.to_dtype(tech.DBU)
-
     return Pair(
         cell=cell, fingers=fingers, length=length, rail=rail, rows=patterns(units, rows),
-        core=dbox(core), box=cell.dbbox(),
-        terminals={role: Terminal(net(role), "met1", dbox(spines[role])) for role in ROLES},
-        tracks={role: [Terminal(net(role), "met2", dbox(box)) for box in boxes] for role, boxes in track_boxes.items()},
+        core=box_um(core), box=cell.dbbox(),
+        terminals={role: Terminal(net(role), "met1", box_um(spines[role])) for role in ROLES},
+        tracks={role: [Terminal(net(role), "met2", box_um(box)) for box in boxes] for role, boxes in track_boxes.items()},
         devices=devices,
     )

@@ -7,32 +7,30 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .tech import nm
+from .tech import box_nm, box_um, nm
 
 GRID_NM = nm(tech.GRID)
 
 # ------------------------------------------------------------------------------
 # Cut levels
 # ------------------------------------------------------------------------------
-# Each cut is enclosed on every side by the larger of its two metals' end
-# enclosures, so that one array suits any box and orientation.
+# CUTS[i] joins METALS[i] to METALS[i + 1]. Each cut is enclosed on every side
+# by the larger of its two metals' end enclosures, so one array suits any box.
 
 
 @dataclass(frozen=True)
 class Cut:
     name: str
-    below: str
-    above: str
     size: float
     space: float
     enclosure: float
 
 
 CUTS = [
-    Cut("mcon", "li",   "met1", tech.MCON, tech.MCON_SPACE, max(tech.LI_ENCL_MCON, tech.M1_ENCL_MCON_END)),
-    Cut("via",  "met1", "met2", tech.VIA,  tech.VIA_SPACE,  max(tech.M1_ENCL_VIA_END, tech.M2_ENCL_VIA_END)),
-    Cut("via2", "met2", "met3", tech.VIA2, tech.VIA2_SPACE, max(tech.M2_ENCL_VIA2_END, tech.M3_ENCL_VIA2)),
-    Cut("via3", "met3", "met4", tech.VIA3, tech.VIA3_SPACE, max(tech.M3_ENCL_VIA3_END, tech.M4_ENCL_VIA3)),
+    Cut("mcon", tech.MCON, tech.MCON_SPACE, max(tech.LI_ENCL_MCON, tech.M1_ENCL_MCON_END)),
+    Cut("via",  tech.VIA,  tech.VIA_SPACE,  max(tech.M1_ENCL_VIA_END, tech.M2_ENCL_VIA_END)),
+    Cut("via2", tech.VIA2, tech.VIA2_SPACE, max(tech.M2_ENCL_VIA2_END, tech.M3_ENCL_VIA2)),
+    Cut("via3", tech.VIA3, tech.VIA3_SPACE, max(tech.M3_ENCL_VIA3_END, tech.M4_ENCL_VIA3)),
 ]
 
 METAL_MINIMUM = {
@@ -124,13 +122,13 @@ def via_stack(layout, name, box, bottom="li", top="met4"):
     if min(box.width(), box.height()) < side - 1e-9 or box.width() * box.height() <= area:
         raise ValueError(f"a via stack from {bottom} to {top} needs a box at least {side} um wide "
                          f"and over {area} um2; got {box}")
-    metal_box = db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
+    metal_box = box_nm(box)
 
     cell = layout.create_cell(name)
     stack = Stack(cell, bottom, top)
     for metal in tech.METALS[tech.METALS.index(bottom):tech.METALS.index(top) + 1]:
         cell.shapes(tech.layer(layout, metal)).insert(metal_box)
-        stack.metals[metal] = metal_box.to_dtype(tech.DBU)
+        stack.metals[metal] = box_um(metal_box)
 
     # cuts
     for cut in levels_between(bottom, top):

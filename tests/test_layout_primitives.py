@@ -86,6 +86,20 @@ def test_markers_enclose_the_diffusion(layout, device, markers):
     assert drawn.diffusion.enlarged(tech.HVNTM_ENCL_NDIFF, tech.HVNTM_ENCL_NDIFF).inside(drawn.box)
 
 
+@pytest.mark.parametrize("device, marker, space, gap", [
+    (NFET, "hvntm", tech.HVNTM_SPACE, tech.NMOS_SIDE_GAP),
+    (PFET, "psdm", tech.IMPLANT_SPACE, tech.PMOS_SIDE_GAP),
+])
+def test_side_gap_keeps_marker_spacing(layout, device, marker, space, gap):
+    drawn = mos(layout, "m", device, 2, 2.0)
+    group = layout.create_cell("group")
+    for x in (0, drawn.diffusion.right + gap):
+        group.insert(db.DCellInstArray(drawn.cell.cell_index(), db.DTrans(x, 0)))
+    shapes = region(group, marker)
+    assert shapes.count() == 2
+    assert shapes.space_check(tech.nm(space)).is_empty()
+
+
 def test_everything_on_the_grid(layout):
     cells = [mos(layout, "m", PFET, 3, 2.345).cell, input_pair(layout, "p", 8, 0.75, "rail").cell]
     step = tech.nm(tech.GRID)
