@@ -65,10 +65,7 @@ WIDTH_MIN           = 0.42      # difftap.2 channel width
 # Diffusion and tap
 # ------------------------------------------------------------------------------
 
-DIFF_WIDTH_HV       = 0.29      # hvdifftap.14
-DIFF_SPACE_HV       = 0.30      # hvdifftap.15a
 NDIFF_TO_PTAP_HV    = 0.37      # hvdifftap.15b
-TAP_WIDTH           = 0.15      # difftap.1
 NWELL_ENCL_PDIFF    = 0.33      # hvdifftap.17
 NWELL_ENCL_NTAP     = 0.33      # hvdifftap.19
 PTAP_TO_NWELL       = 0.43      # hvdifftap.20
@@ -78,15 +75,10 @@ HVI_ENCL_DIFF       = 0.18      # hvdifftap.22
 # Wells, implants and thick-oxide markers
 # ------------------------------------------------------------------------------
 
-NWELL_WIDTH         = 0.84      # nwell.1
 NWELL_SPACE_HV      = 2.00      # hvnwell.8 between wells on different nets
-HVI_WIDTH           = 0.60      # hvi.1
-HVI_SPACE           = 0.70      # hvi.2a
-HVNTM_WIDTH         = 0.70      # hvntm.1
 HVNTM_SPACE         = 0.70      # hvntm.2
 HVNTM_ENCL_NDIFF    = 0.185     # hvntm.3
 HVNTM_TO_PTAP       = 0.185     # hvntm.6a
-IMPLANT_WIDTH       = 0.38      # nsd.1, psd.1
 IMPLANT_SPACE       = 0.38      # nsd.2, psd.2
 IMPLANT_ENCL_DIFF   = 0.125     # nsd.5a, psd.5a
 IMPLANT_ENCL_TAP    = 0.125     # nsd.5b, psd.5b
@@ -96,10 +88,6 @@ IMPLANT_TO_OTHER    = 0.13      # nsd.7, psd.7 to diff or tap of the other type
 # Poly
 # ------------------------------------------------------------------------------
 
-POLY_WIDTH          = 0.15      # poly.1a
-POLY_SPACE          = 0.21      # poly.2
-POLY_TO_DIFF        = 0.075     # poly.4
-POLY_TO_TAP         = 0.055     # poly.5
 DIFF_EXT_GATE       = 0.25      # poly.7
 POLY_EXT_DIFF       = 0.13      # poly.8 endcap
 
@@ -109,16 +97,12 @@ POLY_EXT_DIFF       = 0.13      # poly.8 endcap
 
 LICON               = 0.17      # licon.1
 LICON_SPACE         = 0.17      # licon.2
-DIFF_ENCL_LICON     = 0.04      # licon.5a
 DIFF_ENCL_LICON_END = 0.06      # licon.5c on one of two adjacent sides
 TAP_ENCL_LICON_END  = 0.12      # licon.7 on one of two adjacent sides
-POLY_ENCL_LICON     = 0.05      # licon.8
 POLY_ENCL_LICON_END = 0.08      # licon.8a on one of two adjacent sides
 LICON_TO_GATE       = 0.055     # licon.11
 LICON_POLY_TO_DIFF  = 0.19      # licon.14
 NPC_ENCL_LICON      = 0.10      # licon.15
-NPC_TO_DIFF_LICON   = 0.09      # licon.13
-NPC_WIDTH           = 0.27      # npc.1
 NPC_TO_GATE         = 0.09      # npc.4
 
 # ------------------------------------------------------------------------------
@@ -126,7 +110,6 @@ NPC_TO_GATE         = 0.09      # npc.4
 # ------------------------------------------------------------------------------
 
 LI_WIDTH            = 0.17      # li.1
-LI_SPACE            = 0.17      # li.3
 LI_ENCL_LICON_END   = 0.08      # li.5 on one of two adjacent sides
 LI_AREA             = 0.0561    # li.6
 MCON                = 0.17      # ct.1
@@ -139,8 +122,6 @@ LI_ENCL_MCON        = 0.0       # ct.4
 
 M1_WIDTH            = 0.14      # m1.1
 M1_SPACE            = 0.14      # m1.2
-M1_SPACE_WIDE       = 0.28      # m1.3ab next to metal over 3 um wide
-M1_ENCL_MCON        = 0.03      # m1.4
 M1_ENCL_MCON_END    = 0.06      # m1.5 on two adjacent sides
 M1_AREA             = 0.083     # m1.6
 
@@ -151,7 +132,6 @@ M1_ENCL_VIA_END     = 0.085     # via.5a on two adjacent sides
 
 M2_WIDTH            = 0.14      # m2.1
 M2_SPACE            = 0.14      # m2.2
-M2_ENCL_VIA         = 0.055     # m2.4
 M2_ENCL_VIA_END     = 0.085     # m2.5 on two adjacent sides
 M2_AREA             = 0.0676    # m2.6
 
@@ -167,15 +147,11 @@ M3_AREA             = 0.24      # m3.6
 
 VIA3                = 0.20      # via3.1
 VIA3_SPACE          = 0.20      # via3.2
-M3_ENCL_VIA3        = 0.06      # via3.4
 M3_ENCL_VIA3_END    = 0.09      # via3.5 on two adjacent sides
 M4_ENCL_VIA3        = 0.065     # m4.3
 
 M4_WIDTH            = 0.30      # m4.1
-M4_SPACE            = 0.30      # m4.2
 M4_AREA             = 0.24      # m4.4a
-
-LATCHUP_TAP_REACH   = 15.0      # LU.2, LU.3 diffusion to the nearest tap contact
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -185,7 +161,6 @@ LATCHUP_TAP_REACH   = 15.0      # LU.2, LU.3 diffusion to the nearest tap contac
 
 NMOS_SIDE_GAP       = round(HVNTM_SPACE + 2 * HVNTM_ENCL_NDIFF, 3)
 PMOS_SIDE_GAP       = round(IMPLANT_SPACE + 2 * IMPLANT_ENCL_DIFF, 3)
-RING_SPACE          = HVI_SPACE         # between ring outlines that do not abut
 WELL_RING_SPACE     = NWELL_SPACE_HV    # between n-well ring outlines on different nets
 
 # ------------------------------------------------------------------------------
