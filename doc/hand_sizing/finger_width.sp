@@ -42,7 +42,7 @@ echo "lumped_tail_ua = $&lumped_tail_ua"
 echo "finger_vth_v = $&finger_vth_v"
 echo "lumped_vth_v = $&lumped_vth_v"
 
-* model bin that each instance picks
+* model bin of each form
 showmod m.xtail_1.msky130_fd_pr__pfet_g5v0d10v5 : wmin wmax lmin lmax
 showmod m.xtail.msky130_fd_pr__pfet_g5v0d10v5 : wmin wmax lmin lmax
 .endc

@@ -22,15 +22,16 @@ let id    = i(Vdrain)
 let gm_id = deriv(id) / deriv(vsg_v) / id
 
 * ceiling on the branch above the leakage floor
-* The floor is the current at VSG = 0. Below 100 times it, gm/ID falls again.
+* The floor is the current at VSG = 0. Below 100 times it, leakage holds the
+* current up and gm/ID falls again.
 let floor   = id[0]
 let above   = id ge 100 * floor
 let branch  = gm_id * above
 meas dc ceiling_gm_id max branch
-meas dc ceiling_id_na find id when branch=ceiling_gm_id
+meas dc ceiling_id find id when branch=ceiling_gm_id
 let target_gm_id = 0.85 * ceiling_gm_id
 let floor_pa     = floor * 1e12
-let ceiling_na   = ceiling_id_na * 1e9
+let ceiling_na   = ceiling_id * 1e9
 echo "floor_pa = $&floor_pa"
 echo "ceiling_na = $&ceiling_na"
 echo "target_gm_id = $&target_gm_id"

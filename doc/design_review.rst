@@ -1,0 +1,152 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    Review findings and the runs that cover them
+.. ------------------------------------------------------------------------------
+
+=========================
+Design review findings
+=========================
+
+1 Scope
+=======
+
+This table follows the findings of the design review of the plan to the tests and
+runs that cover them. The fixes are those of the hastesizer architecture, and the
+section numbers in the fix column refer to it. A finding counts as covered only when
+a test or run of the project shows its failing case fixed.
+
+2 Findings of the design review
+===============================
+
+The findings R1 to R12 are listed below. Only R3 is covered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The settle and offset benches drove the integrator past its output range, so a
+       clipped step could yield a figure.
+     - serious
+     - Settle presets Cint's floating plate to VCM -/+ VDD/6 and runs one stretched
+       transfer. Offset resets every fourth cycle. Every bench that moves ``out``
+       stops when it leaves the sized range (Section 3.3).
+     - Not built yet. The chargeamp block and its settle and offset benches will
+       cover it.
+   * - R2
+     - The MIM corners move Cref and Cint but not the ideal sensor, so a step at
+       ff_cold was 0.875 V against the 0.54 V budgeted.
+     - serious
+     - dVmax at each corner includes C0 - Cref(corner), the dC range is cut to
+       +/-100 fF and Cint is raised to 1.5 pF (Sections 4.1 and 4.3). The crossings
+       run passives against transistors.
+     - Not built yet. The chargeamp block and its benches will cover it.
+   * - R3
+     - The DC gain budget was 15 dB to 20 dB too optimistic, 62 dB to 72 dB at ss_hot
+       against a claim of over 90 dB.
+     - serious
+     - Saturation is taken from the tables (ID/gds >= 5 V), current sources are at
+       L = 4 um, and the gain target is 76 dB (Section 4.3).
+     - The ac bench's gain at ss_hot, 87.3 dB on the schematic
+       (``signoff sim signoff/chargeamp.toml ac --schematic``) and the same after
+       extraction (report "chargeamp_ota, hand-sized, laid out", Section 4).
+   * - R4
+     - The VDS grid of the gm/ID tables skipped the bias points, so a sink's gds was
+       overstated 3.3 times and the gain prediction fell 8 dB low.
+     - serious
+     - 25 mV VDS steps up to 0.6 V, interpolation in log(gds), and a test of a lookup
+       between grid points against a direct ngspice point (Section 4.2).
+     - Not built yet. The gm/ID tables and the sizer will cover it.
+   * - R5
+     - The sizer's gm/ID targets lay above what the devices reach at ss_hot, and ID1
+       was worked out wrong.
+     - serious
+     - Targets are at most 85 % of each corner's ceiling, ID1 = gm1 / (gm/ID), gm/ID is
+       inverted only above the leakage floor, and a request above the ceiling raises
+       ``SizingError`` (Section 4.3).
+     - Not built yet. The gm/ID tables and the sizer will cover it.
+   * - R6
+     - The gm/ID-swap fault could show only as a crash of the sizer, which is no
+       catch.
+     - serious
+     - The patch sits where gm/ID becomes current, so the patched sizer still writes
+       a netlist, and the fault names the check's miss line (Section 4.4).
+     - Not built yet. The prediction check will cover it.
+   * - R7
+     - The top plates moved while the summing node floated, which lost about 10 % of
+       the charge each cycle.
+     - serious
+     - A plate phase ``phi_p`` moves the plates only while a loop is closed, the
+       drivers have equal depth, and a transfer bench and the binding row
+       ``charge_transfer`` are added (Section 1.1).
+     - Not built yet. The chargeamp block and its transfer bench will cover it.
+   * - R8
+     - Slew was taken as I_tail / C_L while the sinks carried less than the tail.
+     - minor
+     - I_casc >= ID1, and slew = min(I_tail, I_sink) / C_L (Section 4.3).
+     - Not built yet. The sizer will cover it.
+   * - R9
+     - The loop bench's DC inductor resonates near 0.04 Hz, so a sweep from lower
+       frequencies sees two 180 deg steps.
+     - minor
+     - The sweep starts at 1 Hz and the phase is read near the crossover
+       (Section 3.2).
+     - Not built yet. The chargeamp block and its loop bench will cover it.
+   * - R10
+     - The settling limit of 2.5 us is longer than the 2.45 us transfer phase.
+     - minor
+     - The datasheet states settling against the phase, and the 20 % design margin
+       keeps it well inside (Section 3.3).
+     - Not built yet. The chargeamp block and its settle bench will cover it.
+   * - R11
+     - The count derivation mixed reset and residue and had its sign reversed.
+     - minor
+     - Section 7 is rewritten, and the study compares both counts and explains each
+       difference.
+     - Not built yet. The count check will cover it.
+   * - R12
+     - ``.noise`` through a fully-on thick-oxide nfet reads low or nan in this kit.
+     - minor
+     - ``.noise`` runs on the OTA in a switch-free transfer network, the kT/C of the
+       switches is worked by hand, and a trnoise transient is the second simulation
+       (Section 3.4).
+     - Not built yet. The noise bench will cover it.
+
+3 Cases from a second review
+============================
+
+A second review of the plan, filed as an issue, raised three further cases. They are
+entered below in brief. None has a test or run that covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - What it requires
+     - State
+   * - 1
+     - The transfer bench presets Cint's plate and never opens the transfer switch on
+       a held charge. A loss each cycle from the switch's channel charge, about 1 % at
+       ff_cold by the review's estimate, could therefore pass.
+     - The transfer bench runs two full cycles and takes the charge between the ends
+       of the two transfers.
+     - The transfer bench is not built yet.
+   * - 2
+     - At ss_hot Cref is 567 fF, so dC = +100 fF leaves 33 fF to transfer, and the
+       0.5 % row allows only 0.165 fF of error.
+     - Charge injection, finite gain and the strays from the plates to the summing
+       node are budgeted together below 0.16 fF at every corner.
+     - The switches and the chargeamp block are not built yet.
+   * - 3
+     - The output range at ss with cap low, 0.63 V to 2.37 V, does not fit the plan's
+       rule of two stacks of 0.35 V.
+     - The sizer computes the output range at the listed crossings too.
+     - The OTA holds. Held at those edges, it keeps 72 dB or more at ss, 3.0 V, at
+       -40 C, 27 C and 125 C (``doc/ota_report/swing.sp``). The sizer is not built
+       yet.
