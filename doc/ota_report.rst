@@ -12,7 +12,7 @@ chargeamp_ota, hand-sized, laid out
 This report gives the layout and the extracted figures of the folded-cascode OTA
 ``chargeamp_ota`` at its hand-sized starting point (``specs/ota_start.toml``, derived
 in the hand sizing of the OTA). Every figure below was made by ``signoff run
-signoff/chargeamp.toml`` on the views that ``make`` wrote at commit 83d2b28, unless a
+signoff/chargeamp.toml`` on the views that ``make`` wrote at commit a12a30d, unless a
 section names another run.
 
 2 Layout
@@ -29,10 +29,10 @@ The layout's figures are listed below.
 =========================  =================
 Quantity                   Value
 =========================  =================
-Outline                    107.65 um x 56.03 um
-Area                       6031.6 um2
-Wiring capacitance         554.7 fF
-Transistor fingers         75
+Outline                    124.77 um x 56.03 um
+Area                       6990.9 um2
+Wiring capacitance         623.7 fF
+Transistor fingers         87
 =========================  =================
 
 3 Sign-off checks
@@ -58,9 +58,9 @@ specification. The figures are listed below.
 ========================  ========  ========  ========  ===========
 Figure                    tt        ss_hot    ff_cold   Limit
 ========================  ========  ========  ========  ===========
-Supply current (uA)       4.79      4.78      4.80      at most 10
-DC gain (dB)              89.57     87.28     90.78     at least 70
-Unity-gain freq. (MHz)    2.94      2.38      3.47      at least 2
+Supply current (uA)       5.79      5.78      5.80      at most 10
+DC gain (dB)              89.30     87.09     90.47     at least 70
+Unity-gain freq. (MHz)    3.73      3.04      4.38      at least 2
 ========================  ========  ========  ========  ===========
 
 The 30 mismatch samples at tt gave the extremes below.
@@ -68,13 +68,13 @@ The 30 mismatch samples at tt gave the extremes below.
 ========================  =================  ===========
 Figure                    Worst of 30        Limit
 ========================  =================  ===========
-Supply current (uA)       5.09 (sample 27)   at most 10
-DC gain (dB)              87.41 (sample 7)   at least 70
-Unity-gain freq. (MHz)    2.61 (sample 7)    at least 2
+Supply current (uA)       6.14 (sample 8)    at most 10
+DC gain (dB)              86.65 (sample 5)   at least 70
+Unity-gain freq. (MHz)    3.38 (sample 5)    at least 2
 ========================  =================  ===========
 
-The gain at ss_hot after extraction is 87.3 dB, 11.3 dB above the 76 dB that the plan
-targets. The UGF at ss_hot is 2.38 MHz, 19 % above its limit, just under the plan's
+The gain at ss_hot after extraction is 87.1 dB, 11.1 dB above the 76 dB that the plan
+targets. The UGF at ss_hot is 3.04 MHz, 52 % above its limit and above the plan's
 design margin of 20 %.
 
 5 Hand check of the ac figures
@@ -87,19 +87,19 @@ branches, each (gm + gmbs) / gds of its cascode times the resistance below it. T
 UGF is gm1 / (2 pi C_L), with C_L the integrator load of the ac bench (0.635 pF of
 Cint in series with Csum, and 50 fF) and the cascodes' drain capacitance.
 
-The deck printed gm1 = 13.47 uS, Rout = 2.29 GOhm and C_L = 0.685 pF. The comparison
+The deck printed gm1 = 17.27 uS, Rout = 1.73 GOhm and C_L = 0.685 pF. The comparison
 is listed below.
 
 =================  ==========  =====================  =====================
 Figure at tt       By hand     ac bench, schematic    ac bench, extracted
 =================  ==========  =====================  =====================
-DC gain (dB)       89.77       89.57                  89.57
-UGF (MHz)          3.13        3.05                   2.94
+DC gain (dB)       89.52       89.30                  89.30
+UGF (MHz)          4.01        3.89                   3.73
 =================  ==========  =====================  =====================
 
-The hand gain lies 0.2 dB above both benches. The hand UGF lies 2.6 % above the
-schematic bench and 6.4 % above the extracted one, whose 554.7 fF of wiring adds
-capacitance on ``out``. The schematic figures were made by ``signoff sim
+The hand gain lies 0.2 dB above both benches. The hand UGF lies 3.1 % above the
+schematic bench and 7.5 % above the extracted one, whose wiring adds capacitance on
+``out``. The schematic figures were made by ``signoff sim
 signoff/chargeamp.toml ac --schematic`` on the same views.
 
 6 Open items

@@ -22,7 +22,7 @@ Xota   vdd  vss  inp  out  out  ibias  chargeamp_ota
 .control
 op
 
-* sums over fingers
+* sums over fingers, as many as specs/ota_start.toml gives each device
 let gm_in = 0
 let gm_in = gm_in + @m.xota.xmin_b_1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gm_in = gm_in + @m.xota.xmin_b_2.msky130_fd_pr__pfet_g5v0d10v5[gm]
@@ -48,33 +48,42 @@ let gds_sink = gds_sink + @m.xota.xmsink_b_3.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_sink = gds_sink + @m.xota.xmsink_b_4.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_sink = gds_sink + @m.xota.xmsink_b_5.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_sink = gds_sink + @m.xota.xmsink_b_6.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_sink = gds_sink + @m.xota.xmsink_b_7.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_sink = gds_sink + @m.xota.xmsink_b_8.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gm_nc = 0
 let gm_nc = gm_nc + @m.xota.xmncas_b_1.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xota.xmncas_b_1.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
 let gm_nc = gm_nc + @m.xota.xmncas_b_2.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xota.xmncas_b_2.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
 let gm_nc = gm_nc + @m.xota.xmncas_b_3.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xota.xmncas_b_3.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
+let gm_nc = gm_nc + @m.xota.xmncas_b_4.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xota.xmncas_b_4.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
 let gds_nc = 0
 let gds_nc = gds_nc + @m.xota.xmncas_b_1.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_nc = gds_nc + @m.xota.xmncas_b_2.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gds_nc = gds_nc + @m.xota.xmncas_b_3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_nc = gds_nc + @m.xota.xmncas_b_4.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gm_pc = 0
 let gm_pc = gm_pc + @m.xota.xmpcas_b_1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xota.xmpcas_b_1.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
 let gm_pc = gm_pc + @m.xota.xmpcas_b_2.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xota.xmpcas_b_2.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
 let gm_pc = gm_pc + @m.xota.xmpcas_b_3.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xota.xmpcas_b_3.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
+let gm_pc = gm_pc + @m.xota.xmpcas_b_4.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xota.xmpcas_b_4.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
 let gds_pc = 0
 let gds_pc = gds_pc + @m.xota.xmpcas_b_1.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_pc = gds_pc + @m.xota.xmpcas_b_2.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_pc = gds_pc + @m.xota.xmpcas_b_3.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let gds_pc = gds_pc + @m.xota.xmpcas_b_4.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_top = 0
 let gds_top = gds_top + @m.xota.xmtop_b_1.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_top = gds_top + @m.xota.xmtop_b_2.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_top = gds_top + @m.xota.xmtop_b_3.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let gds_top = gds_top + @m.xota.xmtop_b_4.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let c_out = 0
 let c_out = c_out + @m.xota.xmncas_b_1.msky130_fd_pr__nfet_g5v0d10v5[cdd]
 let c_out = c_out + @m.xota.xmncas_b_2.msky130_fd_pr__nfet_g5v0d10v5[cdd]
 let c_out = c_out + @m.xota.xmncas_b_3.msky130_fd_pr__nfet_g5v0d10v5[cdd]
+let c_out = c_out + @m.xota.xmncas_b_4.msky130_fd_pr__nfet_g5v0d10v5[cdd]
 let c_out = c_out + @m.xota.xmpcas_b_1.msky130_fd_pr__pfet_g5v0d10v5[cdd]
 let c_out = c_out + @m.xota.xmpcas_b_2.msky130_fd_pr__pfet_g5v0d10v5[cdd]
 let c_out = c_out + @m.xota.xmpcas_b_3.msky130_fd_pr__pfet_g5v0d10v5[cdd]
+let c_out = c_out + @m.xota.xmpcas_b_4.msky130_fd_pr__pfet_g5v0d10v5[cdd]
 
 * output resistance of the two cascoded branches
 let r_down = (gm_nc / gds_nc) / (gds_sink + gds_in)
