@@ -51,7 +51,7 @@ The findings R1 to R12 are listed below. Only R3 is covered so far.
      - serious
      - Saturation is taken from the tables (ID/gds >= 5 V), current sources are at
        L = 4 um, and the gain target is 76 dB (Section 4.3).
-     - The ac bench's gain at ss_hot, 87.3 dB on the schematic
+     - The ac bench's gain at ss_hot, 87.1 dB on the schematic
        (``signoff sim signoff/chargeamp.toml ac --schematic``) and the same after
        extraction (report "chargeamp_ota, hand-sized, laid out", Section 4).
    * - R4
@@ -120,7 +120,9 @@ The findings R1 to R12 are listed below. Only R3 is covered so far.
 ============================
 
 A second review of the plan, filed as an issue, raised three further cases. They are
-entered below in brief. None has a test or run that covers it yet.
+entered below in brief, each with the shortest run that shows it where its part
+exists. None is covered by a test of the part that it concerns yet, and each rule
+stands in the part's row of the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -136,17 +138,23 @@ entered below in brief. None has a test or run that covers it yet.
        ff_cold by the review's estimate, could therefore pass.
      - The transfer bench runs two full cycles and takes the charge between the ends
        of the two transfers.
-     - The transfer bench is not built yet.
+     - The case holds. A gate of 2 um / 0.5 um fingers at ff_cold, opening onto a
+       held plate of 1312 fF, leaves -2.9 fC with ``out`` at 0.75 V and 1.2 fC at
+       2.85 V, which is -2.2 % and 0.9 % of the 134.6 fC that dC = -100 fF moves at
+       cap low (``doc/review_cases/switch_injection.sp``). The transfer switch and
+       the transfer bench are not built yet.
    * - 2
      - At ss_hot Cref is 567 fF, so dC = +100 fF leaves 33 fF to transfer, and the
        0.5 % row allows only 0.165 fF of error.
      - Charge injection, finite gain and the strays from the plates to the summing
        node are budgeted together below 0.16 fF at every corner.
-     - The switches and the chargeamp block are not built yet.
+     - The case holds by its arithmetic. The OTA's gain of 87.1 dB at ss_hot takes
+       0.56 V / 22,600 x 2.95 pF, about 0.07 fC, of the 0.5 fC. The switches and the
+       chargeamp block are not built yet.
    * - 3
      - The output range at ss with cap low, 0.63 V to 2.37 V, does not fit the plan's
        rule of two stacks of 0.35 V.
      - The sizer computes the output range at the listed crossings too.
-     - The OTA holds. Held at those edges, it keeps 72 dB or more at ss, 3.0 V, at
-       -40 C, 27 C and 125 C (``doc/ota_report/swing.sp``). The sizer is not built
-       yet.
+     - The OTA holds. Held at those edges at ss, 3.0 V, at -40 C, 27 C and 125 C,
+       its lowest gain is 72.1 dB (``doc/ota_report/swing.sp``). The sizer is not
+       built yet.

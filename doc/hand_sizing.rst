@@ -45,10 +45,10 @@ ff_cold.
 The feedback factor is beta = Cint / (Cint + C0 + Cref + Cp) and the load is
 C_L = Cint (1 - beta) + 50 fF + C_out, with Cint and Cref at their corner values
 (hastesizer architecture, Section 4.1) and C0 = 500 fF. The gate capacitance of the
-eight inverting input fingers is 37 fF, eight times the 4.62 fF that points_tt.sp
+eight inverting input fingers is 38 fF, eight times the 4.72 fF that points_tt.sp
 prints as ``inp_ff``. Cp is taken as 0.1 pF, the value that the ac bench's 1.1 pF
 summing capacitance holds, and the part above the gate stands for wiring and switch
-junctions until extraction gives them. C_out is 3.9 fF, three times the 1.31 fF of
+junctions until extraction gives them. C_out is 5.2 fF, four times the 1.31 fF of
 one NMOS and one PMOS cascode finger (``out_ff``, points_tt.sp). Both capacitances
 move by less than 3 % across the corners.
 
@@ -57,9 +57,9 @@ The load at each corner is listed below, in fF.
 =========  ======  ======  ===================  =======  ======
 Corner     Cint    Cref    C0 + Cref + Cp       beta     C_L
 =========  ======  ======  ===================  =======  ======
-tt         1500    500     1100                 0.577    688
-ss_hot     1701    567     1167                 0.593    746
-ff_cold    1312    437     1037                 0.558    633
+tt         1500    500     1100                 0.577    690
+ss_hot     1701    567     1167                 0.593    747
+ff_cold    1312    437     1037                 0.558    635
 =========  ======  ======  ===================  =======  ======
 
 3 Output range
@@ -129,8 +129,9 @@ The sinks at ff_cold fall just short of 5 V (Section 11), and the gain at ff_col
 of the crossing with cap low by 15 mV below and 37 mV above. The OTA was therefore
 run as a follower with its output held at a range edge by a DC source in its
 feedback path and its input at VDD/2, as ``doc/ota_report/swing.sp`` does. At the
-range edges of the three corners it keeps 76 dB or more, and swing.sp, at the
-crossing's edges, gives 72.2 dB or more at -40 C, 27 C and 125 C.
+range edges of the three corners it keeps 76 dB or more. swing.sp holds it at the
+crossing's edges at -40 C, 27 C and 125 C, where its lowest gain is 72.1 dB, at
+125 C on the low edge.
 
 5 gm/ID targets
 ===============
@@ -146,36 +147,38 @@ from them (Section 11).
 ============
 
 The input pair is sized at ss_hot, where gm1 = 2 pi x 1.2 x UGFmin x C_L =
-2 pi x 1.2 x 2 MHz x 746 fF = 11.25 uS. At the target of Section 5,
+2 pi x 1.2 x 2 MHz x 747 fF = 11.27 uS. At the target of Section 5,
 ID1 = gm1 / (gm/ID) = 0.77 uA.
 
-The tail is a mirror of 0.25 uA fingers (Section 9) with an even count. Six fingers
-give ID1 = 0.75 uA, 2.4 % below the result, and eight give 1.0 uA. The starting point
-takes six.
+The tail is a mirror of 0.25 uA fingers (Section 9) with an even count, and the
+sizing method rounds widths up to whole fingers (hastesizer architecture, Section
+4.3, step 9). A tail of 2 ID1 needs 6.2 fingers. Rounded up to a whole, even count,
+that is eight, which give ID1 = 1.0 uA, 30 % above the result. Six would give
+ID1 = 0.75 uA, 2.6 % below it.
 
-The gm/ID of one input finger when 0.75 uA is split over each side's fingers is listed
+The gm/ID of one input finger when 1.0 uA is split over each side's fingers is listed
 below (pair_ceiling.sp).
 
 =================  =====================  =======
 Fingers a side     Current a finger (nA)  gm/ID
 =================  =====================  =======
-4                  187.5                  13.1
-6                  125                    13.9
-8                  93.75                  14.3
-12                 62.5                   14.8
+4                  250                    12.4
+6                  166.7                  13.3
+8                  125                    13.9
+12                 83.3                   14.5
 =================  =====================  =======
 
-The starting point uses eight fingers a side, 2 % below the target. Twelve would
-reach it, with 50 % more input capacitance. With six tail fingers and eight input
-fingers, gm1 at ss_hot (Section 12) falls 4.6 % short of the rule, so the UGF at
-ss_hot keeps about 15 % of margin on its limit rather than the 20 % of the design
-margin.
+The starting point uses eight fingers a side, 5 % below the target. Twelve would
+still fall 1 % short of it, with 50 % more input capacitance. The current added by
+rounding up outweighs the lower gm/ID. With eight tail fingers and eight input fingers, gm1 at
+ss_hot (Section 12) lies 23 % above the rule, so the UGF at ss_hot keeps 48 % of
+margin on its limit, more than the 20 % of the design margin.
 
 7 Folding branch
 ================
 
-Each sink carries ID1 + I_casc. With the finger counts of Section 10 each sink
-carries the whole tail, so I_casc = ID1 and the rule I_casc >= ID1 holds with
+Each sink carries ID1 + I_casc. Each sink has as many fingers as the tail (Section
+10) and carries the whole tail, so I_casc = ID1 and the rule I_casc >= ID1 holds with
 equality. The top sources and the cascodes carry I_casc.
 
 8 Lengths
@@ -231,12 +234,12 @@ finger (Section 14.1). The devices are listed below, the signal path first.
 ========================================  ======  ========  ======================  ==============
 Device                                    Type    Fingers   Current a finger (nA)   Current (uA)
 ========================================  ======  ========  ======================  ==============
-in_a, in_b                                pfet    8         93.75                   0.75
-tail                                      pfet    6         250                     1.5
-sink_a, sink_b                            nfet    6         250                     1.5
-ncas_a, ncas_b                            nfet    3         250                     0.75
-pcas_a, pcas_b                            pfet    3         250                     0.75
-top_a, top_b                              pfet    3         250                     0.75
+in_a, in_b                                pfet    8         125                     1.0
+tail                                      pfet    8         250                     2.0
+sink_a, sink_b                            nfet    8         250                     2.0
+ncas_a, ncas_b                            nfet    4         250                     1.0
+pcas_a, pcas_b                            pfet    4         250                     1.0
+top_a, top_b                              pfet    4         250                     1.0
 ref, ref_cascode                          nfet    2         250                     0.5
 vbp1_sink, vbp1_sink_cascode              nfet    2         250                     0.5
 vbp1_diode, vbp1_diode_cascode            pfet    2         250                     0.5
@@ -262,8 +265,8 @@ Finger     tt                       ss_hot                   ff_cold
 ---------  -----------------------  -----------------------  -----------------------
 \          gm      gds     ID/gds   gm      gds     ID/gds   gm      gds     ID/gds
 =========  ======  ======  =======  ======  ======  =======  ======  ======  =======
-in_b       1.66    6.77    13.8     1.34    6.13    15.3     1.95    7.59    12.3
-tail       2.73    7.97    31.4     2.30    8.63    29.0     3.17    8.12    30.8
+in_b       2.13    8.48    14.7     1.73    7.74    16.2     2.50    9.49    13.1
+tail       2.73    8.09    30.9     2.30    8.86    28.2     3.17    8.20    30.5
 sink_b     3.57    39.2    6.37     2.75    26.2    9.53     4.49    55.0    4.55
 ncas_b     4.39    7.66    32.6     3.36    8.29    30.2     5.58    7.28    34.3
 top_b      2.71    19.1    13.1     2.28    17.8    14.1     3.14    24.2    10.3
@@ -287,25 +290,26 @@ ff_cold    2.02         1045                    0.947        677
 The signal current of both input halves reaches the output through the folded
 cascode and the mirror, so the gain is gm1 x Rout with gm1 the gm of one side's eight
 fingers. Rout is R_down in parallel with R_up, where R_down is the NMOS cascode's
-(gm + gmbs)/gds over the conductance at fb (six sink fingers and eight input fingers)
-and R_up is the PMOS cascode's (gm + gmbs)/gds over that of the three top fingers.
-The UGF is gm1 / (2 pi C_L) with C_L of Section 2. The predictions are listed below.
+(gm + gmbs)/gds over the conductance at fb (eight sink fingers and eight input
+fingers) and R_up is the PMOS cascode's (gm + gmbs)/gds over that of the four top
+fingers. The UGF is gm1 / (2 pi C_L) with C_L of Section 2. The predictions are
+listed below.
 
 =========  ==========  ==============  ============  ==============  =========  =========
 Corner     gm1 (uS)    R_down (GOhm)   R_up (GOhm)   Rout (GOhm)     Gain (dB)  UGF (MHz)
 =========  ==========  ==============  ============  ==============  =========  =========
-tt         13.3        2.70            10.7          2.15            89.1       3.07
-ss_hot     10.7        2.66            9.31          2.07            86.9       2.29
-ff_cold    15.6        2.68            9.31          2.08            90.2       3.92
+tt         17.1        2.04            8.05          1.63            88.9       3.94
+ss_hot     13.9        2.02            6.98          1.57            86.8       2.96
+ff_cold    20.0        2.03            6.98          1.57            89.9       5.01
 =========  ==========  ==============  ============  ==============  =========  =========
 
 R_down sets Rout, and the sinks' gds dominates the conductance at fb. The gain at
-ss_hot lies 10.9 dB above the 76 dB target. The UGF at ss_hot meets its 2 MHz limit,
-short of the design margin as Section 6 states.
+ss_hot lies 10.8 dB above the 76 dB target. The UGF at ss_hot meets its 2 MHz limit
+with more than the design margin, as Section 6 states.
 
 The ac bench loads the OTA with ideal capacitors that keep their tt values at every
 corner, so its ss_hot figure does not carry the cap-high load. On the bench's load the
-hand UGF at ss_hot is 2.48 MHz.
+hand UGF at ss_hot is 3.20 MHz.
 
 13 Supply current budget
 ========================
@@ -319,12 +323,12 @@ Reference (ibias into ref)                  0.5
 vbp1 branch (vbp1_sink)                     0.5
 vbn2 branch (vbn2_source)                   0.25
 vbp2 branch (vbp2_sink)                     0.5
-Tail                                        1.5
-Top sources, two of 0.75                    1.5
-Total                                       4.75
+Tail                                        2.0
+Top sources, two of 1.0                     2.0
+Total                                       5.75
 ==========================================  ============
 
-The total is under half of the 10 uA limit.
+The total is 58 % of the 10 uA limit.
 
 14 Device findings
 ==================
@@ -332,16 +336,17 @@ The total is under half of the 10 uA limit.
 14.1 One instance a finger
 --------------------------
 
-finger_width.sp mirrors 0.5 uA in a diode of two fingers into a tail of six at
-ff_cold, with the tail's drain at 2.85 V. It builds the mirror once with one instance
-a finger and once with one instance a device (w = 4 um, nf = 2 for the diode and
-w = 12 um, nf = 6 for the tail). The results are listed below.
+finger_width.sp mirrors 0.5 uA in a diode of two fingers into a tail of eight at
+ff_cold, with the tail's drain at 2.86 V, the tail node of points_ff_cold.sp. It
+builds the mirror once with one instance a finger and once with one instance a device
+(w = 4 um, nf = 2 for the diode and w = 16 um, nf = 8 for the tail). The results are
+listed below.
 
 =====================  ==============  ====================  ===================
 Netlist form           Tail (uA)       Tail threshold (V)    Width bin (um)
 =====================  ==============  ====================  ===================
-one instance a finger  1.48            1.057                 1 to 3
-one instance a device  0.98            1.085                 7 to 15
+one instance a finger  1.97            1.057                 1 to 3
+one instance a device  1.30            1.085                 15 to 20
 =====================  ==============  ====================  ===================
 
 The kit's models choose their bin, and with it the threshold, from the instance's
@@ -370,14 +375,15 @@ L (um)    Length bin (um)  isub/id      gds (nS)   d(isub)/dVSD (nS)
 ngspice places L = 2 um in the bin from 1 um to 2 um, whose substrate current rises
 steeply towards the top of the bin. At L = 2 um its slope is as large as the finger's
 own gds. A PMOS cascode's substrate current flows between the output and its well,
-so its slope loads the output directly, outside the cascode's gain. The ac bench,
-run by hand on the schematic at ff_cold with the fingers of pcas_a and pcas_b at
-L = 2 um and all else as in the starting point, gave 68.6 dB, against 90.8 dB for the
-starting point (``signoff sim signoff/chargeamp.toml ac --schematic``). The PMOS
-cascodes are therefore at L = 4 um and the input pair at L = 1.5 um.
+so its slope loads the output directly, outside the cascode's gain. The ac bench
+(``signoff sim signoff/chargeamp.toml ac --schematic --corner ff_cold``), run on a
+schematic built with the fingers of pcas_a and pcas_b at L = 2 um and all else as in
+the starting point, gave 66.3 dB, against 90.5 dB for the starting point
+(``signoff sim signoff/chargeamp.toml ac --schematic``). The PMOS cascodes are
+therefore at L = 4 um and the input pair at L = 1.5 um.
 
 The input fingers at L = 1.5 um lie in the same bin. At ff_cold they run at
-VSD = 2.60 V, where points_ff_cold.sp gives isub/id = 3.7e-3. That current flows
+VSD = 2.62 V, where points_ff_cold.sp gives isub/id = 3.9e-3. That current flows
 between the tail and fb, whose conductance the sinks' gds dominates, and the
 schematic's gain at ff_cold lies above the prediction of Section 12, which leaves it
 out. The NMOS cascodes at L = 2 um give isub/id = 2.7e-8 at ff_cold.
@@ -392,9 +398,9 @@ tt, with the ratio of the hand prediction (Section 12 and Section 13) to them.
 ====================  ===========  ========================
 Figure at tt          Schematic    Hand / schematic
 ====================  ===========  ========================
-DC gain               89.6 dB      0.95 (0.4 dB low)
-UGF                   3.05 MHz     1.01
-Supply current        4.79 uA      0.99
+DC gain               89.30 dB     0.95 (0.4 dB low)
+UGF                   3.89 MHz     1.01
+Supply current        5.79 uA      0.99
 ====================  ===========  ========================
 
 The single-device prediction lies well inside the tolerances that the prediction

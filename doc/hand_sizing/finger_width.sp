@@ -14,21 +14,23 @@ Vdd    vdd  0  3.6
 Ifinger         finger_gate  0            0.5u
 Xdiode_1        finger_gate  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
 Xdiode_2        finger_gate  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
-Vfinger_tail    finger_tail  0            2.85
+Vfinger_tail    finger_tail  0            2.86
 Xtail_1         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
 Xtail_2         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
 Xtail_3         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
 Xtail_4         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
 Xtail_5         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
 Xtail_6         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
+Xtail_7         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
+Xtail_8         finger_tail  finger_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4
 
 * ------------------------------------------------------------------------------
 * One instance a device, total width and nf
 * ------------------------------------------------------------------------------
 Ilumped         lumped_gate  0            0.5u
 Xdiode          lumped_gate  lumped_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=4   l=4  nf=2
-Vlumped_tail    lumped_tail  0            2.85
-Xtail           lumped_tail  lumped_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=12  l=4  nf=6
+Vlumped_tail    lumped_tail  0            2.86
+Xtail           lumped_tail  lumped_gate  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=16  l=4  nf=8
 
 .control
 op

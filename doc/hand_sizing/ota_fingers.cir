@@ -49,14 +49,14 @@ Xtop_b               top_drain          top_gate            vdd               vd
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-* input finger, 0.75 uA over 8 fingers, drain held at fb
+* input finger, 1.0 uA over 8 fingers, drain held at fb
 * Ctail makes the tail an AC ground, so that inp sees the whole gate capacitance.
-Iin                  vdd                tail                93.75n
+Iin                  vdd                tail                125n
 Ctail                tail               0                   1
 Ein                  in_drain           0                   fb                0     1
 Xin_b                in_drain           inp                 tail              tail  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=1.5
 
-* tail finger, 1.5 uA over 6 fingers, drain held at tail
+* tail finger, 2.0 uA over 8 fingers, drain held at tail
 Itail                tail_drain         0                   0.25u
 Etail                tail_gate          0                   tail_drain        tail  1e5
 Xtail                tail_drain         tail_gate           vdd               vdd   sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4

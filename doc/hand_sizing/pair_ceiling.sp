@@ -36,11 +36,11 @@ echo "floor_pa = $&floor_pa"
 echo "ceiling_na = $&ceiling_na"
 echo "target_gm_id = $&target_gm_id"
 
-* gm/ID of a finger when 0.75 uA is split over 4, 6, 8 and 12 fingers
-meas dc gm_id_4_fingers  find gm_id when id=187.5n
-meas dc gm_id_6_fingers  find gm_id when id=125n
-meas dc gm_id_8_fingers  find gm_id when id=93.75n
-meas dc gm_id_12_fingers find gm_id when id=62.5n
+* gm/ID of a finger when 1.0 uA is split over 4, 6, 8 and 12 fingers
+meas dc gm_id_4_fingers  find gm_id when id=250n
+meas dc gm_id_6_fingers  find gm_id when id=166.67n
+meas dc gm_id_8_fingers  find gm_id when id=125n
+meas dc gm_id_12_fingers find gm_id when id=83.33n
 .endc
 
 .end
