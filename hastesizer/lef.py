@@ -6,19 +6,17 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout import tech
+
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
 
-METALS = {
-    "li1":  (67, 20),
-    "met1": (68, 20),
-    "met2": (69, 20),
-    "met3": (70, 20),
-    "met4": (71, 20),
-}
-LABELS    = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4"}
-BOUNDARY  = (235, 4)
+# LEF names of the metals that the generator draws
+LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+METALS    = {LEF_NAMES[metal]: tech.LAYERS[metal] for metal in tech.METALS}
+LABELS    = {tech.LABELS[metal][0]: LEF_NAMES[metal] for metal in tech.METALS}
+BOUNDARY  = tech.LAYERS["outline"]
 SUPPLIES  = {"vdd": "POWER", "vss": "GROUND"}
 
 
