@@ -58,12 +58,10 @@ class Router:
         grown = box.enlarged(M2_CLEAR, M2_CLEAR)
         return not any(grown.overlaps(placed) for _, placed in self.met2)
 
-    def _trunk_free(self, net, y, left, right):
-        for trunk in self.trunks:
-            if abs(trunk.y - y) < TRUNK + M3_CLEAR + (VIA2_PAD - TRUNK) and trunk.right + M3_CLEAR + VIA2_PAD > left \
-                    and right + M3_CLEAR + VIA2_PAD > trunk.left:
-                return False
-        return True
+    def _trunk_free(self, y, left, right):
+        reach = VIA2_PAD + M3_CLEAR
+        return not any(abs(trunk.y - y) < reach and trunk.right + reach > left and right + reach > trunk.left
+                       for trunk in self.trunks)
 
     # --------------------------------------------------------------------------
     # Trunk
@@ -76,7 +74,7 @@ class Router:
         bottom = self.area.bottom + TRUNK_STEP
         slots = range(bottom, self.area.top - TRUNK_STEP + 1, TRUNK_STEP)
         for y in sorted(slots, key=lambda y: (abs(y - middle), y)):
-            if self._trunk_free(net, y, left, right):
+            if self._trunk_free(y, left, right):
                 return Trunk(net, y, left, right)
         raise RoutingError(f"no free met3 track for {net}")
 
@@ -113,12 +111,12 @@ class Router:
             raise RoutingError(f"{net} has no terminal")
         trunk = self._trunk(net, boxes)
         columns = []
+        half, half2 = nm(tech.VIA) // 2, nm(tech.VIA2) // 2
         for box in boxes:
             x, start, wire, pad = self._stub(net, box, trunk.y)
             self.met2.append((net, wire))
             self._shapes("met2").insert(wire)
             self._shapes("met1").insert(pad)
-            half, half2 = nm(tech.VIA) // 2, nm(tech.VIA2) // 2
             self._shapes("via").insert(db.Box(x - half, start - half, x + half, start + half))
             self._shapes("via2").insert(db.Box(x - half2, trunk.y - half2, x + half2, trunk.y + half2))
             columns.append(x)
