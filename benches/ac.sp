@@ -22,12 +22,23 @@ Cdc    inn  0    1
 * ------------------------------------------------------------------------------
 * Integrator load
 * ------------------------------------------------------------------------------
-* Cint in series with Csen + Cref + Cp, and the comparator that follows. The
-* resistor gives the series node a DC path and puts its pole near 1e-4 Hz.
-Cint   out   load  1.5p
-Csum   load  0     1.1p
-Rload  load  0     1e15
-Ccmp   out   0     50f
+* Cint (six units) in series with Csen + Cref + Cp, and the comparator that
+* follows. Cint and Cref are kit MIM units of 250 fF at tt, 11.03 um square, so
+* that the load follows the cap corner while the ideal sensor stays at C0. Cp
+* stands for the input gate, wiring and switch junctions. The resistor gives the
+* series node a DC path and puts its pole near 1e-4 Hz.
+XCint1  out   load  sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+XCint2  out   load  sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+XCint3  out   load  sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+XCint4  out   load  sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+XCint5  out   load  sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+XCint6  out   load  sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+XCref1  load  0     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+XCref2  load  0     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+Csen    load  0     500f
+Cp      load  0     100f
+Rload   load  0     1e15
+Ccmp    out   0     50f
 
 .control
 ac dec 50 0.01 100meg
