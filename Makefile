@@ -9,6 +9,7 @@ SPEC   ?= specs/ota_start.toml
 
 export OMP_NUM_THREADS = 1
 
+.DEFAULT_GOAL := all
 .PHONY: all test pytest signoff clean
 
 # ------------------------------------------------------------------------------

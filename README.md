@@ -31,7 +31,8 @@ The project needs the tools below on PATH, and the SKY130 kit (`sky130A`) under
 OPEN` means that every failing item is listed in `signoff/pending`, which holds each
 row, cell and fault of the specification that is not met or not built yet.
 
-`.ci/run` checks that the tools are on PATH and runs `make test`.
+`.ci/run` checks that the tools are on PATH and runs the two commands of Section 1 in
+order. It fails when `make` leaves the SPICE, GDS or LEF of `chargeamp_ota` missing.
 
 ## 3 Layout of the repository
 
