@@ -6,14 +6,20 @@ import argparse
 import sys
 from pathlib import Path
 
-from .design import DesignError, load_design
+from .design import OTA_PORTS, DesignError, load_design
 from .netlist import write_netlist
 
-DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "ibias": "INPUT", "out": "OUTPUT"}
+DIRECTIONS = dict(zip(OTA_PORTS, ("INOUT", "INOUT", "INPUT", "INPUT", "OUTPUT", "INPUT"), strict=True))
 
 
 def build(arguments):
     design = load_design(arguments.spec)
+    if not arguments.no_layout:
+        from .layout.ota import PLACED
+        names = {device.name for device in design.devices}
+        if names != PLACED:
+            raise DesignError(f"{arguments.spec}: device: the layout generator places the OTA's devices only; "
+                              f"missing {sorted(PLACED - names)}, not placed {sorted(names - PLACED)}")
     out = Path(arguments.out)
     written = [write_netlist(design, out / "spice" / f"{design.cell}.spice")]
     if not arguments.no_layout:

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -63,11 +64,28 @@ class Design:
 
 
 # ------------------------------------------------------------------------------
+# Names
+# ------------------------------------------------------------------------------
+# Keep every name lowercase, since ngspice folds case and GDS does not. Names stop
+# at 32 characters, GDSII's limit on a structure name.
+
+NAME      = re.compile(r"[a-z][a-z0-9_]{0,31}")
+OTA_CELL  = "chargeamp_ota"
+OTA_PORTS = ("vdd", "vss", "inp", "inn", "out", "ibias")
+
+
+# ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
 
 def _fail(path, key, reason):
     raise DesignError(f"{path}: {key}: {reason}")
+
+
+def _name(path, key, value):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        _fail(path, key, f"expected a lowercase letter and up to 31 lowercase letters, digits or _, got {value!r}")
+    return value
 
 
 def _number(path, key, value, low, high):
@@ -88,9 +106,7 @@ def _device(path, index, entry):
     for field in ("name", "type", "fingers", "length", "nets"):
         if field not in entry:
             _fail(path, f"{key}.{field}", "missing")
-    name = entry["name"]
-    if not isinstance(name, str) or not name.isidentifier():
-        _fail(path, f"{key}.name", f"expected a plain name, got {name!r}")
+    name = _name(path, f"{key}.name", entry["name"])
     if entry["type"] not in MODELS:
         _fail(path, f"{key}.type", f"expected one of {sorted(MODELS)}, got {entry['type']!r}")
     fingers = entry["fingers"]
@@ -100,9 +116,8 @@ def _device(path, index, entry):
     nets = entry["nets"]
     if not isinstance(nets, dict) or set(nets) != set(TERMINALS):
         _fail(path, f"{key}.nets", f"expected exactly {', '.join(TERMINALS)}")
-    for terminal, net in nets.items():
-        if not isinstance(net, str) or not net.replace("_", "a").isalnum():
-            _fail(path, f"{key}.nets.{terminal}", f"expected a net name, got {net!r}")
+    for terminal in TERMINALS:
+        _name(path, f"{key}.nets.{terminal}", nets[terminal])
     return Device(name, entry["type"], fingers, length, *(nets[terminal] for terminal in TERMINALS))
 
 
@@ -117,10 +132,22 @@ def load_design(path):
     for field in ("cell", "ports", "finger_width", "device"):
         if field not in table:
             _fail(path, field, "missing")
-    ports = table["ports"]
-    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
-        _fail(path, "ports", "expected a list of net names")
+    cell = _name(path, "cell", table["cell"])
     width = _number(path, "finger_width", table["finger_width"], 0.42, 100)
+
+    # ports
+    ports = table["ports"]
+    if not isinstance(ports, list) or not ports:
+        _fail(path, "ports", "expected a list of net names")
+    for index, port in enumerate(ports):
+        _name(path, f"ports[{index}]", port)
+        if port in ports[:index]:
+            _fail(path, f"ports[{index}]", f"{port} is already port {ports.index(port)}")
+    if cell == OTA_CELL and tuple(ports) != OTA_PORTS:
+        # Hold the OTA to this order; the benches and the sign-off instantiate it by position.
+        _fail(path, "ports", f"{OTA_CELL} takes exactly {' '.join(OTA_PORTS)} in that order; got {' '.join(ports)}")
+
+    # devices
     if not isinstance(table["device"], list):
         _fail(path, "device", "expected an array of tables")
     devices = tuple(_device(path, index, entry) for index, entry in enumerate(table["device"]))
@@ -130,4 +157,4 @@ def load_design(path):
     used = {net for device in devices for net in device.nets}
     if missing := [port for port in ports if port not in used]:
         _fail(path, "ports", f"{', '.join(missing)} reach no device")
-    return Design(table["cell"], tuple(ports), width, devices)
+    return Design(cell, tuple(ports), width, devices)

@@ -30,6 +30,7 @@ PMOS_ROWS = [
     ["tail", "top_a", "top_b", "vbp1_diode", "vbn2_source"],
 ]
 PAIR      = ("in_a", "in_b", "in_dummy")
+PLACED    = frozenset(name for rows in (NMOS_ROWS, PMOS_ROWS) for row in rows for name in row) | frozenset(PAIR)
 
 DEVICE_GAP = 1.0     # between device outlines in a row
 ROW_GAP    = 1.0     # between rows

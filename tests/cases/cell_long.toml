@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------------------
+# cell_long.toml    Cell name of 33 characters
+# ------------------------------------------------------------------------------
+
+cell         = "aaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaa"
+ports        = ["out", "inp", "vss"]
+finger_width = 2.0
+
+[[device]]
+name    = "m1"
+type    = "nfet"
+fingers = 2
+length  = 4
+nets    = { drain = "out", gate = "inp", source = "vss", body = "vss" }

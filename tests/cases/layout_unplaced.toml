@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------------------
+# layout_unplaced.toml    Design whose devices the OTA layout cannot place
+# ------------------------------------------------------------------------------
+
+cell         = "small"
+ports        = ["out", "inp", "vss"]
+finger_width = 2.0
+
+[[device]]
+name    = "m1"
+type    = "nfet"
+fingers = 2
+length  = 4
+nets    = { drain = "out", gate = "inp", source = "vss", body = "vss" }
