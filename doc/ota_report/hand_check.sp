@@ -23,6 +23,7 @@ Xota   vdd  vss  inp  out  out  ibias  chargeamp_ota
 op
 
 * sums over fingers, as many as specs/ota_start.toml gives each device
+* tests/test_hand_check.py fails when a count here and in the design differ.
 let gm_in = 0
 let gm_in = gm_in + @m.xota.xmin_b_1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gm_in = gm_in + @m.xota.xmin_b_2.msky130_fd_pr__pfet_g5v0d10v5[gm]
