@@ -307,9 +307,9 @@ R_down sets Rout, and the sinks' gds dominates the conductance at fb. The gain a
 ss_hot lies 10.8 dB above the 76 dB target. The UGF at ss_hot meets its 2 MHz limit
 with more than the design margin, as Section 6 states.
 
-The ac bench loads the OTA with ideal capacitors that keep their tt values at every
-corner, so its ss_hot figure does not carry the cap-high load. On the bench's load the
-hand UGF at ss_hot is 3.20 MHz.
+The ac bench builds Cint and Cref from kit MIM units, so its load follows the cap
+corner as C_L of Section 2 does. Before commit 7d43311 the bench held them at their
+tt values, and the hand UGF on that load at ss_hot was 3.20 MHz.
 
 13 Supply current budget
 ========================

@@ -53,17 +53,22 @@ lef    size, pins on their own nets' metal, all metal covered
 ===================
 
 The op and ac benches ran on the extracted netlist at the three corners of the
-specification. The figures are listed below.
+specification. The ac bench loads ``out`` with the integrator load of the
+transfer phase. Cint (six units) and Cref (two units) are kit MIM instances of
+250 fF at tt, so that they follow the cap corner, while the ideal sensor stays at
+C0 = 500 fF. Cp is 0.1 pF and the comparator is 50 fF. The figures below were made by
+``signoff run signoff/chargeamp.toml`` on the views that ``make`` wrote at commit
+7d43311, on a clean clone of that commit.
 
 ========================  ========  ========  ========  ===========
 Figure                    tt        ss_hot    ff_cold   Limit
 ========================  ========  ========  ========  ===========
 Supply current (uA)       5.79      5.78      5.80      at most 10
 DC gain (dB)              89.30     87.09     90.47     at least 70
-Unity-gain freq. (MHz)    3.73      3.04      4.38      at least 2
+Unity-gain freq. (MHz)    3.73      2.82      4.73      at least 2
 ========================  ========  ========  ========  ===========
 
-The 30 mismatch samples at tt gave the extremes below.
+The 30 mismatch samples at tt in the same run gave the extremes below.
 
 ========================  =================  ===========
 Figure                    Worst of 30        Limit
@@ -74,8 +79,13 @@ Unity-gain freq. (MHz)    3.38 (sample 5)    at least 2
 ========================  =================  ===========
 
 The gain at ss_hot after extraction is 87.1 dB, 11.1 dB above the 76 dB that the plan
-targets. The UGF at ss_hot is 3.04 MHz, 52 % above its limit and above the plan's
-design margin of 20 %.
+targets. The UGF at ss_hot is 2.82 MHz into the cap-high load, 41 % above its limit
+and above the plan's design margin of 20 %. On the schematic the same bench gives
+2.93 MHz at ss_hot (``signoff sim signoff/chargeamp.toml ac --schematic`` at commit
+7d43311), 1.1 % below the 2.96 MHz that "Hand sizing of chargeamp_ota" predicts for
+the cap-high load in its Section 12. Before the load followed the cap corner, the ac
+bench held Cint and Cref at their tt values and gave 3.04 MHz at ss_hot after
+extraction (commit a12a30d).
 
 5 Hand check of the ac figures
 ==============================
