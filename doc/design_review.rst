@@ -9,10 +9,11 @@ Design review findings
 1 Scope
 =======
 
-This table follows the findings of the design review of the plan to the tests and
-runs that cover them. The fixes are those of the hastesizer architecture, and the
-section numbers in the fix column refer to it. A finding counts as covered only when
-a test or run of the project shows its failing case fixed.
+This table follows the findings of the design review of the plan, and those of the
+later switch study and its review, to the tests and runs that cover them. The fixes
+are those of the hastesizer architecture, and the section numbers in the fix column
+refer to it. A finding counts as covered only when a test or run of the project shows
+its failing case fixed.
 
 2 Findings of the design review
 ===============================
@@ -158,3 +159,78 @@ stands in the part's row of the pending list.
      - The OTA holds. Held at those edges at ss, 3.0 V, at -40 C, 27 C and 125 C,
        its lowest gain is 72.1 dB (``doc/ota_report/swing.sp``). The sizer is not
        built yet.
+
+4 Findings of the switch study and its review
+=============================================
+
+A later study of the switches changed the plan's switches, and a review of that change
+by a reviewer who had no part in it raised further findings. The findings S1 to S6 are
+listed below, in the same form as R1 to R12. None is covered yet, because the parts
+that they concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan's switches could not meet the charge_transfer row. At ff_cold with
+       dC = -100 fF and ``out`` at 0.75 V, a transmission gate of 2 um fingers left
+       -2.2 % of the 134.6 fC transfer against +/-0.5 %.
+     - serious
+     - Both switches are gates of two 0.42/0.5 fingers with one-finger dummies on the
+       held side, driven by local complements with edges of 3 ns or faster and a skew
+       under 0.5 ns (Section 1.3).
+     - Not built yet. The transfer bench at tt, ss_hot and ff_cold (row
+       charge_transfer) on the chargeamp block with these switches will cover it.
+       Case 1 of Section 3 shows the failing case of the 2 um gate.
+   * - S2
+     - The settle bench read the switches' junction leakage as unsettled output. At
+       ss_hot with dC = +100 fF the band is 58 uV, 16 pA ramps ``out`` by 9.6 uV/us,
+       and t_settle read 14.0 us on a block that settles in 1.1 us.
+     - serious
+     - The settled trajectory is a straight line fitted to ``out`` from 10 us to 20 us,
+       its slope is printed as drift_uv_per_us and bounded by 30 uV/us, and the n+ area
+       on ``sum`` and ``cint_top`` is kept small (Sections 1.3 and 3.3).
+     - Not built yet. A test of the settle measurement on a settled exponential plus a
+       10 uV/us ramp, whose t_settle must come out within 5 % of the exponential's
+       own, and the settle bench at ss_hot with dC = +100 fF will cover it.
+   * - S3
+     - The benches' end points sat exactly on the sized output range, so the range
+       guard had no margin. At ss_hot with dC = -100 fF, ``out`` ended 54 uV past the
+       exact edge and the run gave no figure.
+     - serious
+     - The sized range adds 20 mV on each side, and the guard uses the sizer's
+       unrounded range from ``build/predictions.json`` (Section 4.3, step 2).
+     - Not built yet. The settle and transfer benches at ss_hot with dC = -100 fF,
+       which must end inside the range that the sizer writes, and the test in which a
+       step made too large stops the bench, will cover it.
+   * - S4
+     - The gm/ID tables at 2 um alone left the 0.42 um switches' junction and overlap
+       capacitance on ``sum`` and ``out`` out of the load.
+     - minor
+     - Tables are built at both finger widths, and the switch capacitances enter Cp
+       and C_out in step 1 of the sizing (Sections 4.2 and 4.3).
+     - Not built yet. The gm/ID tables at 0.42 um and the sizer's load, compared with
+       the ac and loop benches by the prediction check, will cover it.
+   * - S5
+     - No row checked the mismatch between a dummy and its main device. The corners
+       carry no mismatch, and the offset row's 16.5 fC is 33 times the 0.5 fC budget.
+     - minor
+     - A binding row charge_transfer_mc runs the transfer bench on 30 samples at tt
+       with the same limit.
+     - Not built yet. The row is in the specification and stands in the pending list
+       until the transfer bench exists.
+   * - S6
+     - The switch's phase cost was overstated as 12 deg, from a voltage-output OTA
+       model.
+     - minor
+     - The plan gives the switch's on-resistance and explains that its pole lies near
+       70 MHz, about 1 deg at a 2 MHz crossover (Section 1.3).
+     - Not built yet. The loop bench, with the transfer switch in the loop, against
+       the figure of the OTA in a switch-free transfer network, which must agree
+       within 5 deg at tt, will cover it.
