@@ -6,28 +6,35 @@ import argparse
 import sys
 from pathlib import Path
 
-from .design import OTA_PORTS, DesignError, load_design
-from .netlist import write_netlist
+from .design import DesignError, load_design
+from .netlist import netlist_text
 
-DIRECTIONS = dict(zip(OTA_PORTS, ("INOUT", "INOUT", "INPUT", "INPUT", "OUTPUT", "INPUT"), strict=True))
+DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "ibias": "INPUT", "out": "OUTPUT"}
 
 
 def build(arguments):
     design = load_design(arguments.spec)
+    out = Path(arguments.out)
+    views = {out / "spice" / f"{design.cell}.spice": netlist_text(design)}
+
+    # Draw every view before the first file is written, so that a failing design leaves nothing behind.
     if not arguments.no_layout:
-        from .layout.ota import PLACED
+        from .layout.ota import PLACED, draw_ota
+        from .lef import lef_text
         names = {device.name for device in design.devices}
         if names != PLACED:
             raise DesignError(f"{arguments.spec}: device: the layout generator places the OTA's devices only; "
                               f"missing {sorted(PLACED - names)}, not placed {sorted(names - PLACED)}")
-    out = Path(arguments.out)
-    written = [write_netlist(design, out / "spice" / f"{design.cell}.spice")]
-    if not arguments.no_layout:
-        from .layout.ota import write_layout
-        from .lef import write_lef
-        gds, layout, cell = write_layout(design, out / "gds" / f"{design.cell}.gds")
-        written += [gds, write_lef(cell, out / "lef" / f"{design.cell}.lef", design.ports, DIRECTIONS)]
-    for path in written:
+        layout, cell = draw_ota(design)
+        views[out / "gds" / f"{design.cell}.gds"] = layout
+        views[out / "lef" / f"{design.cell}.lef"] = lef_text(cell, design.ports, DIRECTIONS)
+
+    for path, view in views.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if isinstance(view, str):
+            path.write_text(view)
+        else:
+            view.write(str(path))
         print(f"wrote {path}")
 
 

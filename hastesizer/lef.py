@@ -2,8 +2,6 @@
 # lef.py    LEF abstract of a drawn block
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
-
 import klayout.db as db
 
 from .layout import tech
@@ -106,9 +104,3 @@ def lef_text(cell, ports, directions):
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
-
-def write_lef(cell, path, ports, directions):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lef_text(cell, ports, directions))
-    return path

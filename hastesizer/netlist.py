@@ -2,8 +2,6 @@
 # netlist.py    SPICE netlist of a sized cell
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
-
 
 def instance_names(device):
     """One instance a finger, so that each has the 2 um width that the kit bins and the layout draws."""
@@ -20,10 +18,8 @@ def subcircuit(design):
     return lines
 
 
-def write_netlist(design, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+def netlist_text(design):
     rule = "* " + "-" * 78
-    text = [rule, f"* {path.name}    Schematic of {design.cell}, written by hastesizer", rule, "", *subcircuit(design), ""]
-    path.write_text("\n".join(text))
-    return path
+    name = f"{design.cell}.spice"
+    return "\n".join([rule, f"* {name}    Schematic of {design.cell}, written by hastesizer", rule, "",
+                      *subcircuit(design), ""])

@@ -127,3 +127,15 @@ def test_port_order_binds_the_ota_only(tmp_path):
     spec.write_text(text)
     assert build(spec, tmp_path / "build", "--no-layout") == 0
     assert subcircuit_line(tmp_path / "build", "chargeamp_ota2") == "chargeamp_ota2 vdd vss ibias out inn inp"
+
+
+def test_failing_layout_writes_nothing(tmp_path, monkeypatch):
+    import hastesizer.lef
+
+    def refuse(*arguments):
+        raise hastesizer.lef.LefError("no label on metal for ibias")
+
+    monkeypatch.setattr(hastesizer.lef, "lef_text", refuse)
+    with pytest.raises(hastesizer.lef.LefError):
+        build(START, tmp_path / "build")
+    assert list(tmp_path.rglob("*")) == []

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from hastesizer.design import DesignError, load_design
-from hastesizer.netlist import write_netlist
+from hastesizer.netlist import netlist_text
 
 ROOT  = Path(__file__).resolve().parents[1]
 START = ROOT / "specs" / "ota_start.toml"
@@ -34,18 +34,17 @@ def write(tmp_path, text):
 # Netlist
 # ------------------------------------------------------------------------------
 
-def test_one_instance_per_finger(tmp_path):
+def test_one_instance_per_finger():
     design = load_design(START)
-    path = write_netlist(design, tmp_path / "ota.spice")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("XM")]
+    lines = [line for line in netlist_text(design).splitlines() if line.startswith("XM")]
     assert len(lines) == sum(device.fingers for device in design.devices)
     assert all(re.search(r" w=2 l=[\d.]+$", line) for line in lines)
     assert not any(" m=" in line or " nf=" in line for line in lines)
 
 
-def test_ports_and_pair(tmp_path):
+def test_ports_and_pair():
     design = load_design(START)
-    text = write_netlist(design, tmp_path / "ota.spice").read_text()
+    text = netlist_text(design)
     assert ".subckt chargeamp_ota vdd vss inp inn out ibias" in text
     pair_a = [line for line in text.splitlines() if line.startswith("XMin_a_")]
     pair_b = [line for line in text.splitlines() if line.startswith("XMin_b_")]
@@ -56,7 +55,7 @@ def test_ports_and_pair(tmp_path):
 
 def test_small_design(tmp_path):
     design = load_design(write(tmp_path, HEADER + DEVICE))
-    text = write_netlist(design, tmp_path / "small.spice").read_text()
+    text = netlist_text(design)
     assert "XMm1_1" in text and "XMm1_2" in text and "XMm1_3" not in text
     assert "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4" in text
 

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 from collections import defaultdict
-from pathlib import Path
 
 import klayout.db as db
 
@@ -147,10 +146,3 @@ def draw_ota(design, layout=None):
     cell.shapes(tech.layer(layout, "outline")).insert(db.Box(0, 0, box.width(), box.height()))
     return layout, cell
 
-
-def write_layout(design, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout, cell = draw_ota(design)
-    layout.write(str(path))
-    return path, layout, cell
