@@ -27,8 +27,8 @@ def finger_sums(text):
         if not match:
             continue
         references = REFERENCE.findall(match.group(2))
-        if not references:
-            raise ValueError(f"a running sum with no device reference: {line!r}")
+        if not references or len(references) != match.group(2).count("@"):
+            raise ValueError(f"a running sum with an unread device reference: {line!r}")
         for device, finger, quantity in references:
             sums[match.group(1)][device, quantity][int(finger)] += 1
     if not sums:
@@ -89,5 +89,7 @@ def test_unknown_device_fails():
 def test_garbled_deck_fails():
     with pytest.raises(ValueError, match="no running sum"):
         finger_sums("* empty deck\n.end\n")
-    with pytest.raises(ValueError, match="no device reference"):
+    with pytest.raises(ValueError, match="unread device reference"):
         finger_sums("let gm_in = gm_in + @m.xota.in_b_1[gm]\n")
+    with pytest.raises(ValueError, match="unread device reference"):
+        finger_sums("let gm_in = gm_in + @m.xota.xmin_b_1.mnfet[gm] + @m.xota.in_b_2[gm]\n")
