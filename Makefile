@@ -5,12 +5,12 @@
 VENV   ?= .venv
 PYTHON := $(VENV)/bin/python
 STAMP  := $(VENV)/installed
-SPEC   ?= specs/ota_start.toml
+SPEC   ?= specs/humidity_frontend.toml
 
 export OMP_NUM_THREADS = 1
 
 .DEFAULT_GOAL := all
-.PHONY: all test pytest signoff clean
+.PHONY: all tables lookups test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -23,20 +23,31 @@ $(STAMP): pyproject.toml
 	touch $(STAMP)
 
 # ------------------------------------------------------------------------------
-# Views of the default design
+# Tables and views of the default design
 # ------------------------------------------------------------------------------
 
-all: $(STAMP)
+all: tables
 	$(PYTHON) -m hastesizer build $(SPEC)
+
+tables: $(STAMP)
+	$(PYTHON) -m hastesizer tables $(SPEC)
+
+lookups: tables
+	@for corner in tt ss ff; do \
+	  echo "pfet $$corner, L = 2 um, gm/ID = 14, VDS = 1.5 V, VSB = 0 V"; \
+	  $(PYTHON) -m hastesizer lookup pfet $$corner --l 2 --gm-id 14 --vds 1.5 --vsb 0 || exit 1; \
+	done
+	@echo "nfet ss, L = 1 um, VDS = 0.4 V, VSB = 0 V"
+	$(PYTHON) -m hastesizer ceiling nfet ss --l 1 --vds 0.4 --vsb 0
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest all signoff
+test: pytest all lookups signoff
 
 pytest: $(STAMP)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 signoff: all
 	signoff run -v signoff/chargeamp.toml; status=$$?; \

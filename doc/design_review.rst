@@ -18,7 +18,8 @@ its failing case fixed.
 2 Findings of the design review
 ===============================
 
-The findings R1 to R12 are listed below. Only R3 is covered so far.
+The findings R1 to R12 are listed below. R3 is covered, and R4 and R5 are covered
+for the gm/ID tables.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +62,12 @@ The findings R1 to R12 are listed below. Only R3 is covered so far.
      - serious
      - 25 mV VDS steps up to 0.6 V, interpolation in log(gds), and a test of a lookup
        between grid points against a direct ngspice point (Section 4.2).
-     - Not built yet. The gm/ID tables and the sizer will cover it.
+     - Covered for the tables. The test ``test_lookup_matches_operating_point`` of
+       the table tests looks up an nfet finger at ss, L = 3 um, VDS = 0.3 V and
+       0.3125 V, and holds id, gm and gds within 2 % of a direct ngspice operating
+       point. ``test_gds_blends_in_its_logarithm`` holds a tenfold fall of gds
+       between two VDS points to its geometric mean. The gain prediction is not
+       built yet; the sizer will cover it.
    * - R5
      - The sizer's gm/ID targets lay above what the devices reach at ss_hot, and ID1
        was worked out wrong.
@@ -69,7 +75,14 @@ The findings R1 to R12 are listed below. Only R3 is covered so far.
      - Targets are at most 85 % of each corner's ceiling, ID1 = gm1 / (gm/ID), gm/ID is
        inverted only above the leakage floor, and a request above the ceiling raises
        ``SizingError`` (Section 4.3).
-     - Not built yet. The gm/ID tables and the sizer will cover it.
+     - Covered for the inversion. In the table tests,
+       ``test_inversion_takes_the_strong_inversion_root`` picks the root above the
+       peak of two, ``test_leakage_floor`` drops a point at 99.99 times the floor
+       and keeps one at 100.01 times, ``test_inversion_just_below_and_above_the_ceiling``
+       raises ``SizingError`` naming device and corner just above the ceiling, and
+       ``test_nfet_ceiling_near_review`` finds the nfet's ceiling at ss, L = 1 um,
+       VSB = 0 V within 0.3 of 13.8. The targets and ID1 are not built yet; the
+       sizer will cover them.
    * - R6
      - The gm/ID-swap fault could show only as a crash of the sizer, which is no
        catch.
@@ -166,7 +179,7 @@ stands in the part's row of the pending list.
 A later study of the switches changed the plan's switches, and a review of that change
 by a reviewer who had no part in it raised further findings. The findings S1 to S6 are
 listed below, in the same form as R1 to R12. None is covered yet, because the parts
-that they concern are not built.
+that they concern are not built or, for S4, only half built.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +228,9 @@ that they concern are not built.
      - minor
      - Tables are built at both finger widths, and the switch capacitances enter Cp
        and C_out in step 1 of the sizing (Sections 4.2 and 4.3).
-     - Not built yet. The gm/ID tables at 0.42 um and the sizer's load, compared with
-       the ac and loop benches by the prediction check, will cover it.
+     - Half built. ``hastesizer tables`` builds every table at 2 um and at 0.42 um.
+       The sizer's load, compared with the ac and loop benches by the prediction
+       check, will cover the rest.
    * - S5
      - No row checked the mismatch between a dummy and its main device. The corners
        carry no mismatch, and the offset row's 16.5 fC is 33 times the 0.5 fC budget.

@@ -6,24 +6,30 @@ import argparse
 import sys
 from pathlib import Path
 
-from .design import DesignError, load_design
+from .design import MODELS, DesignError, load_design
+from .gmid import GRID, SizingError, TableError, build_tables, load_table, table_corners
 from .netlist import netlist_text
+from .spec import SpecError, load_spec
 
-DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "ibias": "INPUT", "out": "OUTPUT"}
+DIRECTIONS   = {"inp": "INPUT", "inn": "INPUT", "ibias": "INPUT", "out": "OUTPUT"}
+DEFAULT_SPEC = "specs/humidity_frontend.toml"
 
 
-def build(arguments):
-    design = load_design(arguments.spec)
-    out = Path(arguments.out)
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+def write_views(design, source, out, layout=True):
+    out = Path(out)
     views = {out / "spice" / f"{design.cell}.spice": netlist_text(design)}
 
     # Draw every view before the first file is written, so that a failing design leaves nothing behind.
-    if not arguments.no_layout:
+    if layout:
         from .layout.ota import PLACED, draw_ota
         from .lef import lef_text
         names = {device.name for device in design.devices}
         if names != PLACED:
-            raise DesignError(f"{arguments.spec}: device: the layout generator places the OTA's devices only; "
+            raise DesignError(f"{source}: device: the layout generator places the OTA's devices only; "
                               f"missing {sorted(PLACED - names)}, not placed {sorted(names - PLACED)}")
         layout, cell = draw_ota(design)
         views[out / "gds" / f"{design.cell}.gds"] = layout
@@ -38,17 +44,113 @@ def build(arguments):
         print(f"wrote {path}")
 
 
+def build(arguments):
+    spec = load_spec(arguments.spec)
+    write_views(spec.ota, spec.path, arguments.out, not arguments.no_layout)
+
+
+def draw(arguments):
+    write_views(load_design(arguments.design), arguments.design, arguments.out, not arguments.no_layout)
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def _widths(spec):
+    return tuple(dict.fromkeys((spec.topology.device_finger, spec.topology.switch_finger)))
+
+
+def tables(arguments):
+    spec = load_spec(arguments.spec)
+    build_tables(spec.model_library, spec.limits.corners, _widths(spec), Path(arguments.out) / "tables",
+                 jobs=arguments.jobs)
+
+
+def _table(arguments):
+    spec = load_spec(arguments.spec)
+    corners = {corner.process: corner for corner in table_corners(spec.limits.corners)}
+    if arguments.corner not in corners:
+        raise SizingError(f"{arguments.corner}: no table corner; the limits file gives {', '.join(corners)}")
+    if arguments.width not in _widths(spec):
+        raise SizingError(f"{arguments.width:g} um: no table width; the specification uses "
+                          f"{', '.join(f'{width:g}' for width in _widths(spec))} um")
+    return load_table(Path(arguments.out) / "tables", arguments.device, corners[arguments.corner],
+                      arguments.width, GRID, spec.model_library)
+
+
+def lookup(arguments):
+    table = _table(arguments)
+    bias = dict(l=arguments.l, vds=arguments.vds, vsb=arguments.vsb)
+    if arguments.gm_id is not None:
+        vgs = table.vgs_at(arguments.gm_id, **bias)
+    else:
+        vgs = arguments.vgs
+    print(f"vgs_v = {vgs:.6g}")
+    print(f"gm_id = {table.gm_id(vgs=vgs, **bias):.6g}")
+    print(f"id_per_finger_a = {table.lookup('id', vgs=vgs, **bias):.6g}")
+    print(f"gds_s = {table.lookup('gds', vgs=vgs, **bias):.6g}")
+    print(f"vth_v = {table.lookup('vth', vgs=vgs, **bias):.6g}")
+    print(f"cgg_f = {table.lookup('cgg', vgs=vgs, **bias):.6g}")
+
+
+def ceiling(arguments):
+    table = _table(arguments)
+    print(f"gm_id_max = {table.ceiling(arguments.l, arguments.vds, arguments.vsb):.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Parser
+# ------------------------------------------------------------------------------
+
+def _device_options(parser):
+    parser.add_argument("device", choices=sorted(MODELS))
+    parser.add_argument("corner", help="process of a table corner, such as ss")
+    parser.add_argument("--l", type=float, required=True, help="length in um")
+    parser.add_argument("--vds", type=float, required=True, help="|VDS| in V")
+    parser.add_argument("--vsb", type=float, required=True, help="|VSB| in V")
+    parser.add_argument("--width", type=float, default=2.0, help="finger width in um")
+    parser.add_argument("--spec", default=DEFAULT_SPEC)
+    parser.add_argument("--out", default="build")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hastesizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    builder = commands.add_parser("build", help="write the SPICE, GDS and LEF of a design")
+
+    builder = commands.add_parser("build", help="write the SPICE, GDS and LEF of a specification's OTA")
     builder.add_argument("spec")
     builder.add_argument("--out", default="build")
     builder.add_argument("--no-layout", action="store_true", help="write the netlist only")
+    builder.set_defaults(run=build)
+
+    drawer = commands.add_parser("draw", help="write the SPICE, GDS and LEF of a device list")
+    drawer.add_argument("design")
+    drawer.add_argument("--out", default="build")
+    drawer.add_argument("--no-layout", action="store_true", help="write the netlist only")
+    drawer.set_defaults(run=draw)
+
+    tabler = commands.add_parser("tables", help="build or reuse the gm/ID tables")
+    tabler.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    tabler.add_argument("--out", default="build")
+    tabler.add_argument("--jobs", type=int, help="ngspice runs at once; the number of cores when left out")
+    tabler.set_defaults(run=tables)
+
+    looker = commands.add_parser("lookup", help="quantities of one device at one bias")
+    _device_options(looker)
+    gate = looker.add_mutually_exclusive_group(required=True)
+    gate.add_argument("--vgs", type=float, help="|VGS| in V")
+    gate.add_argument("--gm-id", type=float, help="gm/ID in 1/V, inverted above the peak")
+    looker.set_defaults(run=lookup)
+
+    ceiler = commands.add_parser("ceiling", help="highest usable gm/ID of one device")
+    _device_options(ceiler)
+    ceiler.set_defaults(run=ceiling)
+
     arguments = parser.parse_args(argv)
     try:
-        build(arguments)
-    except DesignError as error:
+        arguments.run(arguments)
+    except (DesignError, SpecError, SizingError, TableError) as error:
         print(f"hastesizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -25,6 +25,13 @@ class DesignError(ValueError):
     pass
 
 
+def named(items, name):
+    for item in items:
+        if item.name == name:
+            return item
+    raise KeyError(name)
+
+
 @dataclasses.dataclass(frozen=True)
 class Device:
     name: str
@@ -53,10 +60,7 @@ class Design:
     devices: tuple
 
     def device(self, name):
-        for device in self.devices:
-            if device.name == name:
-                return device
-        raise KeyError(name)
+        return named(self.devices, name)
 
     @property
     def nets(self):

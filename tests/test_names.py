@@ -54,8 +54,8 @@ def small(tmp_path, cell="small", ports=("out", "inp", "vss"), device="m1", drai
     return path
 
 
-def build(spec, out, *options):
-    return main(["build", str(spec), "--out", str(out), *options])
+def draw(design, out, *options):
+    return main(["draw", str(design), "--out", str(out), *options])
 
 
 def subcircuit_line(out, cell):
@@ -70,7 +70,7 @@ def subcircuit_line(out, cell):
 def test_refused(tmp_path, monkeypatch, capsys, case, key, reason):
     monkeypatch.chdir(tmp_path)
     spec = CASES / case
-    assert build(spec, tmp_path / "build") == 2
+    assert draw(spec, tmp_path / "build") == 2
     error = capsys.readouterr().err
     assert f"{spec}: {key}: " in error
     assert reason in error
@@ -79,7 +79,8 @@ def test_refused(tmp_path, monkeypatch, capsys, case, key, reason):
 
 
 def test_every_case_is_used():
-    assert sorted(path.name for path in CASES.iterdir()) == sorted(case for case, _, _ in REFUSED)
+    names = [path.name for path in CASES.glob("*.toml") if not path.name.startswith("spec_")]
+    assert sorted(names) == sorted(case for case, _, _ in REFUSED)
 
 
 # ------------------------------------------------------------------------------
@@ -92,26 +93,26 @@ def test_longest_names(tmp_path):
     net    = "folded_cascode_output_node_first"
     assert len(cell) == len(device) == len(net) == 32
     spec = small(tmp_path, cell=cell, ports=("out", net, "vss"), device=device, gate=net)
-    assert build(spec, tmp_path / "build", "--no-layout") == 0
+    assert draw(spec, tmp_path / "build", "--no-layout") == 0
     assert subcircuit_line(tmp_path / "build", cell) == f"{cell} out {net} vss"
     assert f"XM{device}_2 " in (tmp_path / "build" / "spice" / f"{cell}.spice").read_text()
 
 
 def test_digits_and_underscores(tmp_path):
     spec = small(tmp_path, cell="amp2_stage_1", ports=("out_1", "in2", "vss"), device="m1_a", drain="out_1", gate="in2")
-    assert build(spec, tmp_path / "build", "--no-layout") == 0
+    assert draw(spec, tmp_path / "build", "--no-layout") == 0
     assert subcircuit_line(tmp_path / "build", "amp2_stage_1") == "amp2_stage_1 out_1 in2 vss"
 
 
 def test_unique_ports_in_any_order(tmp_path):
     spec = small(tmp_path, ports=("vss", "inp", "out"))
-    assert build(spec, tmp_path / "build", "--no-layout") == 0
+    assert draw(spec, tmp_path / "build", "--no-layout") == 0
     assert subcircuit_line(tmp_path / "build", "small") == "small vss inp out"
 
 
 def test_ota_start(tmp_path):
     out = tmp_path / "build"
-    assert build(START, out) == 0
+    assert draw(START, out) == 0
     assert sorted(path.relative_to(out).as_posix() for path in out.rglob("*.*")) == [
         "gds/chargeamp_ota.gds", "lef/chargeamp_ota.lef", "spice/chargeamp_ota.spice"]
     assert subcircuit_line(out, "chargeamp_ota") == "chargeamp_ota vdd vss inp inn out ibias"
@@ -125,7 +126,7 @@ def test_port_order_binds_the_ota_only(tmp_path):
     text = text.replace('"inp", "inn", "out", "ibias"]', '"ibias", "out", "inn", "inp"]', 1)
     spec = tmp_path / "ota2.toml"
     spec.write_text(text)
-    assert build(spec, tmp_path / "build", "--no-layout") == 0
+    assert draw(spec, tmp_path / "build", "--no-layout") == 0
     assert subcircuit_line(tmp_path / "build", "chargeamp_ota2") == "chargeamp_ota2 vdd vss ibias out inn inp"
 
 
@@ -137,5 +138,5 @@ def test_failing_layout_writes_nothing(tmp_path, monkeypatch):
 
     monkeypatch.setattr(hastesizer.lef, "lef_text", refuse)
     with pytest.raises(hastesizer.lef.LefError):
-        build(START, tmp_path / "build")
+        draw(START, tmp_path / "build")
     assert list(tmp_path.rglob("*")) == []

@@ -1,0 +1,488 @@
+# ------------------------------------------------------------------------------
+# gmid.py    gm/ID tables from batch ngspice sweeps
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import dataclasses
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import zipfile
+from pathlib import Path
+
+import numpy
+
+from .design import MODELS
+
+# ------------------------------------------------------------------------------
+# Grid and quantities
+# ------------------------------------------------------------------------------
+# Every voltage is a magnitude referred to the source, for both devices.
+
+
+@dataclasses.dataclass(frozen=True)
+class Grid:
+    lengths: tuple
+    vgs: tuple
+    vds: tuple
+    vsb: tuple
+
+    @property
+    def vgs_values(self):
+        return _steps(*self.vgs)
+
+    @property
+    def vds_values(self):
+        return numpy.concatenate([_steps(*segment) for segment in self.vds])
+
+    @property
+    def points(self):
+        return len(self.lengths) * len(self.vsb) * len(self.vds_values) * len(self.vgs_values)
+
+
+GRID = Grid(lengths = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0),
+            vgs     = (0.0, 3.6, 0.025),
+            vds     = ((0.05, 0.6, 0.025), (0.7, 3.6, 0.1)),
+            vsb     = (0.0, 0.25, 0.5, 0.75, 1.0))
+
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
+NOISE      = ("sth", "sfl")
+UNSIGNED   = ("id", "vth", "vdsat")
+OPPOSITE   = ("cgs", "cgd")
+LOGARITHM  = ("id", "gm", "gds", "sth", "sfl")
+
+FLOOR_FACTOR     = 100
+TINY             = numpy.finfo(float).tiny
+NOISE_FREQUENCY  = 1e6
+LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
+INCLUDE          = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
+FORMAT           = 1
+
+
+class TableError(RuntimeError):
+    pass
+
+
+class SizingError(ValueError):
+    pass
+
+
+def _steps(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return numpy.round(start + step * numpy.arange(count), 6)
+
+
+def width_tag(width):
+    return f"{width:g}um".replace(".", "p")
+
+
+# ------------------------------------------------------------------------------
+# Model files
+# ------------------------------------------------------------------------------
+
+def model_files(library, section):
+    """The library file and every file that its section includes, in reading order."""
+    library = Path(library)
+    lines = library.read_text().splitlines()
+    inside, files = False, [library]
+    for line in lines:
+        if not inside:
+            match = LIBRARY_SECTION.match(line)
+            inside = bool(match) and match.group(1).lower() == section.lower()
+            continue
+        if line.strip().lower().startswith(".endl"):
+            break
+        if match := INCLUDE.match(line):
+            files.extend(_included(library.parent / match.group(1)))
+    if len(files) == 1:
+        raise TableError(f"{library}: no section {section} with model files")
+    return files
+
+
+def _included(path):
+    if not path.is_file():
+        raise TableError(f"{path}: included by the model library but missing")
+    files = [path]
+    for line in path.read_text(errors="replace").splitlines():
+        if match := INCLUDE.match(line):
+            files.extend(_included(path.parent / match.group(1)))
+    return files
+
+
+def table_key(deck, files):
+    digest = hashlib.sha256(deck.encode())
+    for path in files:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+# ------------------------------------------------------------------------------
+# Sweep deck
+# ------------------------------------------------------------------------------
+
+def _instance(device, index):
+    return f"@m.x{index}.m{MODELS[device]}"
+
+
+def deck_text(device, process, temp, width, grid, library):
+    sign = 1 if device == "nfet" else -1
+    model = MODELS[device]
+    lengths = range(1, len(grid.lengths) + 1)
+    rule = "* " + "-" * 78
+    lines = [f"* gm/ID sweep of {model} at {process}, {temp:g} C, {width:g} um",
+             rule, "* sweep.sp    gm/ID table sweep, written by hastesizer", rule, "",
+             f".lib {library} {process}", f".temp {temp:g}", "",
+             "Vg     g      0  0", "Vd     d      0  0", "Vb     b      0  0",
+             "Vac    ac     0  0  ac 1", "Hsense sense  0  Vd  1", ""]
+    for index, length in zip(lengths, grid.lengths):
+        lines.append(f"X{index:<5d} d  g  0  b  {model}  w={width:g}  l={length:g}")
+
+    # operating points
+    saves = " ".join(f"{_instance(device, index)}[{name}]" for index in lengths for name in QUANTITIES)
+    start, stop, step = (sign * value for value in grid.vgs)
+    control = [".control", "set filetype=binary", "set appendwrite", f"save v(g) v(d) v(b) {saves}"]
+    for vsb in grid.vsb:
+        control.append(f"alter Vb dc = {-sign * vsb:g}")
+        for segment in grid.vds:
+            first, last, increment = (sign * value for value in segment)
+            control.append(f"dc Vg {start:g} {stop:g} {step:g} Vd {first:g} {last:g} {increment:g}")
+            control.append("write operating.raw")
+            control.append("destroy all")
+
+    # noise densities
+    # Noise has no sweep of its own, so each point is one run, appended to one raw file. Its
+    # two frequencies give the flicker density at 1 Hz and the white density at NOISE_FREQUENCY.
+    totals = " ".join(f"onoise.m.x{index}.m{model}" for index in lengths)
+    control.append("save all")
+    control.append("foreach vsb " + " ".join(f"{-sign * value:g}" for value in grid.vsb))
+    control.append("alter Vb dc = $vsb")
+    control.append("foreach vds " + " ".join(f"{sign * value:g}" for value in grid.vds_values))
+    control.append("alter Vd dc = $vds")
+    control.append("foreach vgs " + " ".join(f"{sign * value:g}" for value in grid.vgs_values))
+    control += ["alter Vg dc = $vgs", f"noise v(sense) Vac lin 2 1 {NOISE_FREQUENCY:g} 1",
+                "set integrated = $curplot", "setplot previous", "set spectrum = $curplot",
+                f"write noise.raw {totals}", "destroy $spectrum $integrated", "end", "end", "end",
+                "echo sweep done", ".endc", "", ".end", ""]
+    return "\n".join(lines + control)
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Plots of an ngspice binary raw file, appended plots included, as (name, {vector: array})."""
+    try:
+        return _plots(path, Path(path).read_bytes())
+    except (ValueError, KeyError, IndexError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: not a readable raw file: {error}") from None
+
+
+def _plots(path, data):
+    plots, position = [], 0
+    while position < len(data):
+        header = {}
+        variables = []
+        while True:
+            end = data.index(b"\n", position)
+            line = data[position:end].decode()
+            position = end + 1
+            if line == "Binary:":
+                break
+            if line.startswith("\t"):
+                name = line.split()[1]
+                # ngspice writes a device's current or voltage parameter as i(@...) or v(@...)
+                if name[:3] in ("i(@", "v(@") and name.endswith(")"):
+                    name = name[2:-1]
+                variables.append(name)
+                continue
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+        if "real" not in header.get("Flags", ""):
+            raise TableError(f"{path}: plot {header.get('Plotname')!r} is not real")
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        if len(variables) != count:
+            raise TableError(f"{path}: {len(variables)} variables listed, {count} declared")
+        size = 8 * count * points
+        values = numpy.frombuffer(data, "<f8", count * points, position).reshape(points, count)
+        position += size
+        plots.append((header.get("Plotname", ""), {name: values[:, index] for index, name in enumerate(variables)}))
+    if not plots:
+        raise TableError(f"{path}: no plot")
+    return plots
+
+
+# ------------------------------------------------------------------------------
+# One sweep
+# ------------------------------------------------------------------------------
+
+def run_sweep(device, process, temp, width, grid, library, folder):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = deck_text(device, process, temp, width, grid, library)
+    (folder / "sweep.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if result.returncode or errors or "sweep done" not in text:
+        detail = errors[0] if errors else f"exit {result.returncode}"
+        raise TableError(f"{folder / 'ngspice.log'}: ngspice failed on {device} {process}: {detail}")
+    arrays = _arrays(device, grid, folder)
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
+    return arrays
+
+
+def _arrays(device, grid, folder):
+    sign = 1 if device == "nfet" else -1
+    vgs, vds = grid.vgs_values, grid.vds_values
+    shape = (len(grid.lengths), len(grid.vsb), len(vds), len(vgs))
+    arrays = {name: numpy.empty(shape) for name in QUANTITIES + NOISE}
+
+    # operating points
+    plots = read_raw(folder / "operating.raw")
+    if len(plots) != len(grid.vsb) * len(grid.vds):
+        raise TableError(f"{folder}: {len(plots)} dc plots, expected {len(grid.vsb) * len(grid.vds)}")
+    for number, (_, vectors) in enumerate(plots):
+        slot = number // len(grid.vds)
+        segment = number % len(grid.vds)
+        first = sum(len(_steps(*part)) for part in grid.vds[:segment])
+        drains = _steps(*grid.vds[segment])
+        expect_gate = numpy.tile(vgs, len(drains))
+        expect_drain = numpy.repeat(drains, len(vgs))
+        if len(vectors["v(g)"]) != len(expect_gate) \
+                or numpy.max(numpy.abs(sign * vectors["v(g)"] - expect_gate)) > 1e-6 \
+                or numpy.max(numpy.abs(sign * vectors["v(d)"] - expect_drain)) > 1e-6 \
+                or numpy.max(numpy.abs(-sign * vectors["v(b)"] - grid.vsb[slot])) > 1e-6:
+            raise TableError(f"{folder}: dc plot {number + 1} does not hold the grid's points")
+        for index in range(len(grid.lengths)):
+            for name in QUANTITIES:
+                key = f"{_instance(device, index + 1)}[{name}]"
+                if key not in vectors:
+                    raise TableError(f"{folder}: dc plot {number + 1} has no vector {key}")
+                values = vectors[key].reshape(len(drains), len(vgs))
+                if name in UNSIGNED:
+                    values = numpy.abs(values)
+                elif name in OPPOSITE:
+                    values = -values
+                arrays[name][index, slot, first:first + len(drains)] = values
+
+    # noise densities
+    # The kit's thermal noise turns negative in deep triode (VDS up to 0.1 V, VGS above 3.3 V
+    # at L = 0.5 um), where ngspice gives NaN. Those points stay NaN, and a lookup there raises.
+    plots = read_raw(folder / "noise.raw")
+    if len(plots) != shape[1] * shape[2] * shape[3]:
+        raise TableError(f"{folder}: {len(plots)} noise plots, expected {shape[1] * shape[2] * shape[3]}")
+    for index in range(len(grid.lengths)):
+        key = f"onoise.m.x{index + 1}.m{MODELS[device]}"
+        if any(key not in vectors or len(vectors[key]) != 2 for _, vectors in plots):
+            raise TableError(f"{folder}: a noise plot has no two-point vector {key}")
+        densities = numpy.array([vectors[key] for _, vectors in plots]) ** 2
+        flicker, white = densities[:, 0], densities[:, 1]
+        # Round-off leaves a few densities in deep weak inversion just below zero. Hold them at
+        # the smallest positive double, so that their logarithm stays defined.
+        arrays["sth"][index] = numpy.maximum(white - flicker / NOISE_FREQUENCY, TINY).reshape(shape[1:])
+        arrays["sfl"][index] = numpy.maximum(flicker - white, TINY).reshape(shape[1:])
+    for name in QUANTITIES:
+        if not numpy.all(numpy.isfinite(arrays[name])):
+            raise TableError(f"{folder}: {name} holds values that are not finite")
+    return arrays
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class TableCorner:
+    process: str
+    temp: float
+
+
+def table_corners(corners):
+    found = {}
+    for corner in corners:
+        if corner.process in found and found[corner.process].temp != corner.temp:
+            raise TableError(f"process {corner.process} appears at {found[corner.process].temp:g} C "
+                             f"and {corner.temp:g} C; tables hold one temperature a process")
+        found.setdefault(corner.process, TableCorner(corner.process, corner.temp))
+    return tuple(found.values())
+
+
+def table_path(folder, device, process, width):
+    return Path(folder) / f"{device}_{process}_{width_tag(width)}.npz"
+
+
+def build_table(device, corner, width, grid, library, folder, log=print):
+    path = table_path(folder, device, corner.process, width)
+    deck = deck_text(device, corner.process, corner.temp, width, grid, library)
+    key = table_key(deck, model_files(library, corner.process))
+    if path.exists():
+        try:
+            Table.load(path, key)
+            log(f"tables: {path.name} reused")
+            return path, 0.0
+        except TableError:
+            pass
+    label = f"{device} {corner.process} {width:g} um"
+    log(f"tables: {label} started, {grid.points} points")
+    start = time.monotonic()
+    arrays = run_sweep(device, corner.process, corner.temp, width, grid, library,
+                       Path(folder) / "run" / path.stem)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    numpy.savez_compressed(path, key=key, format=FORMAT, device=device, process=corner.process,
+                           temp=corner.temp, width=width, lengths=numpy.array(grid.lengths),
+                           vgs=grid.vgs_values, vds=grid.vds_values, vsb=numpy.array(grid.vsb), **arrays)
+    return path, time.monotonic() - start
+
+
+def build_tables(library, corners, widths, folder="build/tables", grid=GRID, jobs=None, log=print):
+    jobs = jobs or len(os.sched_getaffinity(0))
+    work = [(device, corner, width) for width in widths for corner in table_corners(corners)
+            for device in MODELS]
+    log(f"tables: {len(work)} tables in {folder}, at most {jobs} ngspice runs at once")
+    start = time.monotonic()
+    paths = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(build_table, *item, grid, library, folder, log): item for item in work}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            device, corner, width = futures[future]
+            path, seconds = future.result()
+            paths.append(path)
+            if seconds:
+                log(f"tables: {done} of {len(work)} done, {device} {corner.process} {width:g} um in {seconds:.0f} s")
+    log(f"tables: all {len(work)} ready in {time.monotonic() - start:.0f} s")
+    return sorted(paths)
+
+
+# ------------------------------------------------------------------------------
+# Lookup
+# ------------------------------------------------------------------------------
+
+class Table:
+    def __init__(self, device, process, width, lengths, vgs, vds, vsb, arrays, temp=None):
+        self.device = device
+        self.process = process
+        self.width = width
+        self.temp = temp
+        self.axes = {"l": numpy.asarray(lengths, float), "vsb": numpy.asarray(vsb, float),
+                     "vds": numpy.asarray(vds, float)}
+        self.vgs = numpy.asarray(vgs, float)
+        self.arrays = arrays
+
+    @classmethod
+    def load(cls, path, key=None):
+        path = Path(path)
+        if not path.exists():
+            raise TableError(f"{path}: no table; run hastesizer tables")
+        try:
+            with numpy.load(path) as stored:
+                if int(stored["format"]) != FORMAT:
+                    raise TableError(f"{path}: table format {int(stored['format'])}, expected {FORMAT}")
+                if key is not None and str(stored["key"]) != key:
+                    raise TableError(f"{path}: built from other model files or another grid; run hastesizer tables")
+                arrays = {name: stored[name] for name in QUANTITIES + NOISE}
+                table = cls(str(stored["device"]), str(stored["process"]), float(stored["width"]),
+                            stored["lengths"], stored["vgs"], stored["vds"], stored["vsb"], arrays,
+                            float(stored["temp"]))
+        except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path}: not a readable table: {error}") from None
+        shape = (len(table.axes["l"]), len(table.axes["vsb"]), len(table.axes["vds"]), len(table.vgs))
+        if any(values.shape != shape for values in arrays.values()):
+            raise TableError(f"{path}: arrays do not match the grid {shape}")
+        return table
+
+    def _fail(self, quantity, reason):
+        raise SizingError(f"{self.device} at {self.process}: {quantity}: {reason}")
+
+    def _bracket(self, quantity, axis, values, value):
+        if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
+            self._fail(quantity, f"{axis} = {value:g} lies outside the table, {values[0]:g} to {values[-1]:g}")
+        upper = int(numpy.clip(numpy.searchsorted(values, value), 1, len(values) - 1))
+        span = values[upper] - values[upper - 1]
+        return upper - 1, min(max((value - values[upper - 1]) / span, 0.0), 1.0)
+
+    def _blend(self, name, l, vds, vsb, gates):
+        if name not in self.arrays:
+            self._fail(name, f"not a quantity of the table; it holds {', '.join(self.arrays)}")
+        brackets = [self._bracket(name, axis, self.axes[axis], value)
+                    for axis, value in (("l", l), ("vsb", vsb), ("vds", vds))]
+        block = self.arrays[name][brackets[0][0]:brackets[0][0] + 2,
+                                  brackets[1][0]:brackets[1][0] + 2,
+                                  brackets[2][0]:brackets[2][0] + 2]
+
+        # Positive quantities are blended in their logarithm. gds falls tenfold across the
+        # first 0.3 V of VDS, and id and gm grow exponentially with VGS in weak inversion, so a
+        # straight blend overstates them between grid points.
+        logarithm = name in LOGARITHM and bool(numpy.all(block > 0))
+        if logarithm:
+            block = numpy.log(block)
+        for _, weight in brackets:
+            block = block[0] * (1 - weight) + block[1] * weight
+        values = numpy.interp(gates, self.vgs, block)
+        return numpy.exp(values) if logarithm else values
+
+    def curve(self, name, l, vds, vsb):
+        """The quantity over the VGS grid at one L, VDS and VSB."""
+        return self._blend(name, l, vds, vsb, self.vgs)
+
+    def lookup(self, name, l, vgs, vds, vsb):
+        self._bracket(name, "vgs", self.vgs, vgs)
+        value = float(self._blend(name, l, vds, vsb, numpy.array([vgs]))[0])
+        if not math.isfinite(value):
+            self._fail(name, f"the kit's model gives no value at L = {l:g} um, VGS = {vgs:g} V, "
+                             f"VDS = {vds:g} V, VSB = {vsb:g} V")
+        return value
+
+    def gm_id(self, l, vgs, vds, vsb):
+        return self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb)
+
+    def _branch(self, l, vds, vsb):
+        """VGS and gm/ID from the peak towards strong inversion, above the leakage floor."""
+        current = self.curve("id", l, vds, vsb)
+        ratio = self.curve("gm", l, vds, vsb) / current
+        usable = current >= FLOOR_FACTOR * numpy.min(current)
+        if not usable.any():
+            self._fail("gm_id", f"no point above {FLOOR_FACTOR} times the leakage floor")
+        peak = int(numpy.argmax(numpy.where(usable, ratio, -numpy.inf)))
+        end = peak
+        while end + 1 < len(ratio) and usable[end + 1]:
+            end += 1
+        return self.vgs[peak:end + 1], ratio[peak:end + 1]
+
+    def ceiling(self, l, vds, vsb):
+        return float(self._branch(l, vds, vsb)[1][0])
+
+    def vgs_at(self, gm_id, l, vds, vsb):
+        gates, ratio = self._branch(l, vds, vsb)
+        if gm_id > ratio[0]:
+            self._fail("gm_id", f"{gm_id:g} lies above the ceiling of {ratio[0]:.4g} at L = {l:g} um, "
+                                f"VDS = {vds:g} V, VSB = {vsb:g} V")
+        below = numpy.nonzero(ratio <= gm_id)[0]
+        if not below.size:
+            self._fail("gm_id", f"{gm_id:g} lies below the table's lowest gm/ID of {ratio[-1]:.4g} "
+                                f"at VGS = {gates[-1]:g} V")
+        upper = int(below[0])
+        if upper == 0:
+            return float(gates[0])
+        weight = (ratio[upper - 1] - gm_id) / (ratio[upper - 1] - ratio[upper])
+        return float(gates[upper - 1] + weight * (gates[upper] - gates[upper - 1]))
+
+
+def load_table(folder, device, corner, width, grid, library):
+    """The table of one device, corner and width, refused when the models or the grid changed."""
+    if device not in MODELS:
+        raise SizingError(f"{device}: not a device; expected one of {', '.join(MODELS)}")
+    deck = deck_text(device, corner.process, corner.temp, width, grid, library)
+    key = table_key(deck, model_files(library, corner.process))
+    return Table.load(table_path(folder, device, corner.process, width), key)

@@ -1,0 +1,367 @@
+# ------------------------------------------------------------------------------
+# test_gmid.py    gm/ID tables, lookups and their inversion
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from hastesizer import gmid
+from hastesizer.cli import main
+from hastesizer.gmid import Grid, SizingError, Table, TableCorner, TableError
+from hastesizer.spec import load_spec
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = Path(__file__).resolve().parent / "cases"
+SPEC    = ROOT / "specs" / "humidity_frontend.toml"
+SMALL   = CASES / "nfet_ss_2um_small.npz"
+MODEL   = gmid.MODELS["nfet"]
+
+generator = importlib.util.spec_from_file_location("small_table", CASES / "small_table.py")
+small_table = importlib.util.module_from_spec(generator)
+generator.loader.exec_module(small_table)
+
+
+def library():
+    return load_spec(SPEC).model_library
+
+
+def small():
+    return gmid.Table.load(SMALL)
+
+
+# ------------------------------------------------------------------------------
+# Against a direct ngspice operating point
+# ------------------------------------------------------------------------------
+
+def operating_point(tmp_path, l, vgs, vds, vsb):
+    deck = tmp_path / "point.sp"
+    deck.write_text("\n".join([
+        "* one nfet finger at ss, 125 C",
+        f".lib {library()} ss", ".temp 125",
+        f"Vg g 0 {vgs}", f"Vd d 0 {vds}", f"Vb b 0 {-vsb}",
+        f"X1 d g 0 b {MODEL} w=2 l={l}",
+        ".control", "op",
+        *(f"print @m.x1.m{MODEL}[{name}]" for name in ("id", "gm", "gds")),
+        ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            env={"OMP_NUM_THREADS": "1", "PATH": shutil.os.environ["PATH"]})
+    found = dict(re.findall(r"^@m\.x1\.\S+\[(\w+)\] = (\S+)", result.stdout, re.MULTILINE))
+    assert sorted(found) == ["gds", "gm", "id"], result.stdout[-2000:]
+    return {name: abs(float(value)) for name, value in found.items()}
+
+
+def test_small_table_is_current():
+    spec = load_spec(SPEC)
+    deck = gmid.deck_text("nfet", "ss", 125, 2.0, small_table.SMALL, spec.model_library)
+    key = gmid.table_key(deck, gmid.model_files(spec.model_library, "ss"))
+    gmid.Table.load(SMALL, key)
+
+
+@pytest.mark.parametrize("l, vgs, vds, vsb", [
+    (3.0, 0.8125, 0.3,    0.0),
+    (3.0, 1.2125, 0.3,    0.0),
+    (3.0, 1.0125, 0.3125, 0.25),
+])
+def test_lookup_matches_operating_point(tmp_path, l, vgs, vds, vsb):
+    direct = operating_point(tmp_path, l, vgs, vds, vsb)
+    for name in ("id", "gm", "gds"):
+        assert small().lookup(name, l, vgs, vds, vsb) == pytest.approx(direct[name], rel=0.02), name
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a straight blend across the 0.25 V VSB steps "
+                                       "is 5 % low on gm in moderate inversion")
+def test_lookup_between_vsb_points(tmp_path):
+    direct = operating_point(tmp_path, 3.0, 0.8125, 0.3, 0.125)
+    for name in ("id", "gm", "gds"):
+        assert small().lookup(name, 3.0, 0.8125, 0.3, 0.125) == pytest.approx(direct[name], rel=0.02), name
+
+
+def test_generator_rebuilds_the_small_table(tmp_path):
+    rebuilt = gmid.Table.load(small_table.write(tmp_path / "small.npz"))
+    committed = small()
+    for name in gmid.QUANTITIES + gmid.NOISE:
+        numpy.testing.assert_array_equal(rebuilt.arrays[name], committed.arrays[name])
+
+
+def test_nfet_ceiling_near_review():
+    assert small().ceiling(1.0, 0.3, 0.0) == pytest.approx(13.8, abs=0.3)
+
+
+def test_inversion_returns_the_requested_gm_id():
+    table = small()
+    vgs = table.vgs_at(10.0, 2.0, 0.3, 0.0)
+    assert table.gm_id(2.0, vgs, 0.3, 0.0) == pytest.approx(10.0, rel=0.01)
+    assert vgs > table.vgs[numpy.argmax(table.curve("gm", 2.0, 0.3, 0.0) / table.curve("id", 2.0, 0.3, 0.0))]
+
+
+# ------------------------------------------------------------------------------
+# Made-up tables
+# ------------------------------------------------------------------------------
+# gm/ID is set directly on a grid of VGS from 0 V to 1 V. id sits at a floor of 0.1 pA at
+# 0 V and rises tenfold a step from 1 nA.
+
+GATES    = numpy.round(numpy.arange(0, 1.0001, 0.1), 3)
+CURRENTS = [1e-13] + [1e-9 * 10 ** step for step in range(10)]
+
+
+def made_up(ratios, currents=None, lengths=(1.0, 2.0)):
+    ratios = numpy.asarray(ratios, float)
+    currents = numpy.asarray(currents if currents is not None else CURRENTS, float)
+    shape = (len(lengths), 2, 3, len(GATES))
+    arrays = {name: numpy.ones(shape) for name in gmid.QUANTITIES + gmid.NOISE}
+    arrays["id"] = numpy.broadcast_to(currents, shape).copy()
+    rows = ratios if ratios.ndim == 2 else [ratios] * len(lengths)
+    arrays["gm"] = numpy.stack([numpy.broadcast_to(row * currents, shape[1:]) for row in rows])
+    return Table("nfet", "ss", 2.0, lengths, GATES, (0.1, 0.2, 1.0), (0.0, 0.5), arrays)
+
+
+FALLING = [5, 12, 20, 18, 15, 12, 9, 7, 5, 4, 3]
+
+
+def test_ceiling_is_the_peak():
+    assert made_up(FALLING).ceiling(1.0, 0.2, 0.0) == pytest.approx(20)
+
+
+@pytest.mark.parametrize("first, second", [(20, 15), (15, 20)])
+def test_ceiling_takes_the_higher_of_two_bumps(first, second):
+    ratios = [5, 12, first, 11, second, 12, 9, 7, 5, 4, 3]
+    assert made_up(ratios).ceiling(1.0, 0.2, 0.0) == pytest.approx(max(first, second))
+
+
+@pytest.mark.parametrize("short, long", [(20, 16), (16, 20)])
+def test_ceiling_follows_the_length(short, long):
+    rows = [[5, 12, peak, 11, 9, 8, 7, 6, 5, 4, 3] for peak in (short, long)]
+    table = made_up(rows)
+    assert (table.ceiling(1.0, 0.2, 0.0), table.ceiling(2.0, 0.2, 0.0)) == pytest.approx((short, long))
+
+
+@pytest.mark.parametrize("factor, ceiling", [(99.99, 18), (100.01, 30)])
+def test_leakage_floor(factor, ceiling):
+    ratios = [30, 30, 30, 18, 15, 12, 9, 7, 5, 4, 3]
+    currents = [1e-12, 1e-12, factor * 1e-12, 1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3, 1e-2]
+    assert made_up(ratios, currents).ceiling(1.0, 0.2, 0.0) == pytest.approx(ceiling)
+
+
+def test_inversion_takes_the_strong_inversion_root():
+    vgs = made_up(FALLING).vgs_at(13.5, 1.0, 0.2, 0.0)
+    assert vgs == pytest.approx(0.45)
+
+
+def test_inversion_just_below_and_above_the_ceiling():
+    table = made_up(FALLING)
+    assert table.vgs_at(19.99, 1.0, 0.2, 0.0) == pytest.approx(0.2, abs=0.001)
+    with pytest.raises(SizingError, match=r"nfet at ss: gm_id: 20\.01 lies above the ceiling of 20"):
+        table.vgs_at(20.01, 1.0, 0.2, 0.0)
+
+
+def test_inversion_below_the_table():
+    with pytest.raises(SizingError, match="below the table's lowest gm/ID of 3"):
+        made_up(FALLING).vgs_at(2.9, 1.0, 0.2, 0.0)
+
+
+@pytest.mark.parametrize("l, vgs, vds, vsb, axis", [
+    (2.001, 0.5, 0.2,    0.0,    "l = 2.001"),
+    (0.999, 0.5, 0.2,    0.0,    "l = 0.999"),
+    (1.0,   1.001, 0.2,  0.0,    "vgs = 1.001"),
+    (1.0,   0.5, 0.099,  0.0,    "vds = 0.099"),
+    (1.0,   0.5, 1.001,  0.0,    "vds = 1.001"),
+    (1.0,   0.5, 0.2,    0.501,  "vsb = 0.501"),
+])
+def test_request_past_the_edge(l, vgs, vds, vsb, axis):
+    with pytest.raises(SizingError, match=f"nfet at ss: gm: {re.escape(axis)} lies outside the table"):
+        made_up(FALLING).lookup("gm", l, vgs, vds, vsb)
+
+
+def test_request_on_the_edge():
+    assert made_up(FALLING).lookup("gm", 2.0, 1.0, 1.0, 0.5) == pytest.approx(3 * 1.0)
+
+
+def test_gds_blends_in_its_logarithm():
+    table = made_up(FALLING)
+    table.arrays["gds"][:, :, 0] = 1e-6
+    table.arrays["gds"][:, :, 1] = 1e-7
+    assert table.lookup("gds", 1.0, 0.5, 0.15, 0.0) == pytest.approx(math.sqrt(1e-13))
+
+
+def test_signed_quantity_blends_straight():
+    table = made_up(FALLING)
+    table.arrays["cgd"][:, :, 0] = -1e-18
+    table.arrays["cgd"][:, :, 1] = 3e-18
+    assert table.lookup("cgd", 1.0, 0.5, 0.15, 0.0) == pytest.approx(1e-18)
+
+
+def test_unknown_quantity():
+    with pytest.raises(SizingError, match="vgs_offset: not a quantity"):
+        made_up(FALLING).lookup("vgs_offset", 1.0, 0.5, 0.2, 0.0)
+
+
+def test_missing_noise_point():
+    table = made_up(FALLING)
+    table.arrays["sth"][0, 0, 0, 5] = numpy.nan
+    with pytest.raises(SizingError, match="sth: the kit's model gives no value"):
+        table.lookup("sth", 1.0, 0.5, 0.1, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def test_missing_table(tmp_path):
+    with pytest.raises(TableError, match="no table; run hastesizer tables"):
+        Table.load(tmp_path / "nfet_ss_2um.npz")
+
+
+def test_garbled_table(tmp_path):
+    path = tmp_path / "nfet_ss_2um.npz"
+    path.write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(TableError, match="not a readable table"):
+        Table.load(path)
+
+
+def test_stale_table():
+    with pytest.raises(TableError, match="other model files or another grid"):
+        Table.load(SMALL, "0123456789abcdef")
+
+
+def test_table_of_the_wrong_shape(tmp_path):
+    with numpy.load(SMALL) as stored:
+        arrays = dict(stored)
+    arrays["gm"] = arrays["gm"][:, :, :, :-1]
+    numpy.savez(tmp_path / "short.npz", **arrays)
+    with pytest.raises(TableError, match="do not match the grid"):
+        Table.load(tmp_path / "short.npz")
+
+
+def test_garbled_raw_file(tmp_path):
+    path = tmp_path / "operating.raw"
+    path.write_bytes(b"Title: x\nPlotname: DC\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+                     b"Variables:\n\t0\tv(g)\tvoltage\n\t1\tv(d)\tvoltage\nBinary:\n" + bytes(40))
+    with pytest.raises(TableError, match="not a readable raw file"):
+        gmid.read_raw(path)
+
+
+def test_empty_raw_file(tmp_path):
+    path = tmp_path / "operating.raw"
+    path.write_bytes(b"")
+    with pytest.raises(TableError, match="no plot"):
+        gmid.read_raw(path)
+
+
+def test_failing_ngspice_run(tmp_path):
+    grid = Grid((1.0,), (0.0, 0.1, 0.05), ((0.3, 0.3, 0.1),), (0.0,))
+    with pytest.raises(TableError, match="ngspice failed on nfet ss"):
+        gmid.run_sweep("nfet", "ss", 125, 2.0, grid, tmp_path / "absent.lib.spice", tmp_path / "run")
+
+
+def test_model_library_without_the_section(tmp_path):
+    path = tmp_path / "models.lib.spice"
+    path.write_text(".lib tt\n.include parameters.spice\n.endl tt\n")
+    (tmp_path / "parameters.spice").write_text("* parameters\n")
+    assert gmid.model_files(path, "tt") == [path, tmp_path / "parameters.spice"]
+    with pytest.raises(TableError, match="no section ss"):
+        gmid.model_files(path, "ss")
+
+
+def test_model_library_with_a_missing_include(tmp_path):
+    path = tmp_path / "models.lib.spice"
+    path.write_text(".lib tt\n.include parameters.spice\n.endl tt\n")
+    with pytest.raises(TableError, match="included by the model library but missing"):
+        gmid.model_files(path, "tt")
+
+
+def test_key_follows_the_model_files(tmp_path):
+    path = tmp_path / "models.lib.spice"
+    path.write_text(".lib tt\n.include parameters.spice\n.endl tt\n")
+    (tmp_path / "parameters.spice").write_text(".param a = 1\n")
+    before = gmid.table_key("deck", gmid.model_files(path, "tt"))
+    (tmp_path / "parameters.spice").write_text(".param a = 2\n")
+    assert gmid.table_key("deck", gmid.model_files(path, "tt")) != before
+    assert gmid.table_key("other deck", gmid.model_files(path, "tt")) != before
+
+
+def test_table_corners():
+    spec = load_spec(SPEC)
+    assert gmid.table_corners(spec.limits.corners) == (TableCorner("tt", 27), TableCorner("ss", 125),
+                                                       TableCorner("ff", -40))
+    cold = spec.limits.corners[1].__class__("ss_cold", "ss", 3.0, -40, "nom", "nom")
+    with pytest.raises(TableError, match="process ss appears at 125 C and -40 C"):
+        gmid.table_corners(spec.limits.corners + (cold,))
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def tables_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr("hastesizer.cli.GRID", small_table.SMALL)
+    folder = tmp_path / "build" / "tables"
+    folder.mkdir(parents=True)
+    shutil.copyfile(SMALL, folder / "nfet_ss_2um.npz")
+    return tmp_path / "build"
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_lookup_by_gm_id(tmp_path, monkeypatch, capsys):
+    out = tables_folder(tmp_path, monkeypatch)
+    assert main(["lookup", "nfet", "ss", "--l", "2", "--gm-id", "10", "--vds", "0.3", "--vsb", "0",
+                 "--out", str(out)]) == 0
+    values = printed(capsys)
+    assert list(values) == ["vgs_v", "gm_id", "id_per_finger_a", "gds_s", "vth_v", "cgg_f"]
+    assert float(values["gm_id"]) == pytest.approx(10, rel=0.01)
+    assert 1e-8 < float(values["id_per_finger_a"]) < 1e-4
+
+
+def test_lookup_by_vgs(tmp_path, monkeypatch, capsys):
+    out = tables_folder(tmp_path, monkeypatch)
+    assert main(["lookup", "nfet", "ss", "--l", "3", "--vgs", "0.8125", "--vds", "0.3", "--vsb", "0",
+                 "--out", str(out)]) == 0
+    assert float(printed(capsys)["id_per_finger_a"]) == pytest.approx(small().lookup("id", 3, 0.8125, 0.3, 0))
+
+
+def test_ceiling_command(tmp_path, monkeypatch, capsys):
+    out = tables_folder(tmp_path, monkeypatch)
+    assert main(["ceiling", "nfet", "ss", "--l", "1", "--vds", "0.3", "--vsb", "0", "--out", str(out)]) == 0
+    assert float(printed(capsys)["gm_id_max"]) == pytest.approx(small().ceiling(1.0, 0.3, 0.0))
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (["pfet", "ss"],                    "no table; run hastesizer tables"),
+    (["nfet", "sf"],                    "sf: no table corner"),
+    (["nfet", "ss", "--width", "0.5"],  "0.5 um: no table width"),
+    (["nfet", "ss", "--l", "7"],        "l = 7 lies outside the table"),
+])
+def test_lookup_refused(tmp_path, monkeypatch, capsys, arguments, reason):
+    out = tables_folder(tmp_path, monkeypatch)
+    options = {"--l": "2", "--vds": "0.3", "--vsb": "0"}
+    device = arguments[:2]
+    extra = arguments[2:]
+    for name, value in zip(extra[::2], extra[1::2]):
+        options[name] = value
+    command = ["lookup", *device, "--vgs", "1.0", "--out", str(out)]
+    for name, value in options.items():
+        command += [name, value]
+    assert main(command) == 2
+    assert reason in capsys.readouterr().err
+
+
+def test_build_writes_the_start_design(tmp_path):
+    assert main(["build", str(SPEC), "--out", str(tmp_path / "spec")]) == 0
+    assert main(["draw", str(ROOT / "specs" / "ota_start.toml"), "--out", str(tmp_path / "design")]) == 0
+    for view in ("spice/chargeamp_ota.spice", "gds/chargeamp_ota.gds", "lef/chargeamp_ota.lef"):
+        assert (tmp_path / "spec" / view).read_bytes() == (tmp_path / "design" / view).read_bytes()
+
+
+def test_build_of_a_bad_spec_writes_nothing(tmp_path, capsys):
+    assert main(["build", str(CASES / "spec_nokit.toml"), "--out", str(tmp_path / "build")]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

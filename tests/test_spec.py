@@ -1,0 +1,268 @@
+# ------------------------------------------------------------------------------
+# test_spec.py    Specification files that load and that are refused
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from hastesizer.spec import SpecError, load_limits, load_spec
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = Path(__file__).resolve().parent / "cases"
+DEFAULT = ROOT / "specs" / "humidity_frontend.toml"
+LIMITS  = ROOT / "signoff" / "chargeamp.limits.toml"
+START   = ROOT / "specs" / "ota_start.toml"
+
+OUTSIDE = "lies outside"
+BASE    = "not below the sensor's base value"
+ORDER   = "not below delta_max"
+PERIOD  = "longer than the period"
+PLATE   = "not shorter than the phase"
+ZERO    = "is zero"
+BELOW   = "less than 1"
+
+REFUSED = [
+    ("spec_garbled.toml",             None,                          "not valid TOML"),
+    ("spec_unknown_key.toml",         "clock.jitter",                "unknown key"),
+    ("spec_missing_cint.toml",        "capacitors.integrator_units", "missing"),
+    ("spec_section_not_table.toml",   "margins",                     "expected a table"),
+    ("spec_wrong_type.toml",          "capacitors.reference_units",  "expected a whole number"),
+    ("spec_zero_units.toml",          "capacitors.integrator_units", BELOW),
+    ("spec_string_number.toml",       "bias.common_mode",            "expected a number"),
+    ("spec_bool.toml",                "bias.common_mode",            "a bool where"),
+    ("spec_bare_number.toml",         "capacitors.sensor_base",      "bare number"),
+    ("spec_wrong_unit.toml",          "capacitors.mim_unit",         "wrong unit"),
+    ("spec_unreadable.toml",          "clock.phase",                 "cannot read"),
+    ("spec_zero_capacitor.toml",      "capacitors.comparator",       ZERO),
+    ("spec_negative_capacitor.toml",  "capacitors.mim_unit",         "is negative"),
+    ("spec_delta_outside_base.toml",  "sensor.delta_max",            BASE),
+    ("spec_delta_reversed.toml",      "sensor.delta_min",            ORDER),
+    ("spec_phases_too_long.toml",     "clock.phase",                 PERIOD),
+    ("spec_zero_non_overlap.toml",    "clock.non_overlap",           ZERO),
+    ("spec_plate_late.toml",          "clock.plate_delay",           PLATE),
+    ("spec_common_mode_high.toml",    "bias.common_mode",            OUTSIDE),
+    ("spec_unknown_switch.toml",      "topology.switch",             "expected one of"),
+    ("spec_finger_narrow.toml",       "topology.switch_finger",      OUTSIDE),
+    ("spec_finger_mismatch.toml",     "topology.device_finger",      "differs from the finger_width"),
+    ("spec_nokit.toml",               "kit",                         "no kit nokit under $PDK_ROOT"),
+    ("spec_limits_missing.toml",      "limits",                      "no such file"),
+    ("spec_ota_refused.toml",         "ota.start",                   "in that order"),
+]
+
+# field, a value just inside its limit, one just past it, the key and reason of the refusal
+EDGES = [
+    ("phase",           '"2.45 us"',  '"2.451 us"',  "clock.phase",                PERIOD),
+    ("non_overlap",     '"50 ns"',    '"51 ns"',     "clock.phase",                PERIOD),
+    ("frequency",       '"200 kHz"',  '"201 kHz"',   "clock.phase",                PERIOD),
+    ("plate_delay",     '"2.44 us"',  '"2.45 us"',   "clock.plate_delay",          PLATE),
+    ("non_overlap",     '"1 ps"',     '"0 ns"',      "clock.non_overlap",          ZERO),
+    ("delta_max",       '"499 fF"',   '"500 fF"',    "sensor.delta_max",           BASE),
+    ("delta_min",       '"-499 fF"',  '"-500 fF"',   "sensor.delta_min",           BASE),
+    ("delta_min",       '"99 fF"',    '"100 fF"',    "sensor.delta_min",           ORDER),
+    ("common_mode",     "0.8",        "0.81",        "bias.common_mode",           OUTSIDE),
+    ("common_mode",     "0.2",        "0.19",        "bias.common_mode",           OUTSIDE),
+    ("reference",       '"10 nA"',    '"9.9 nA"',    "bias.reference",             OUTSIDE),
+    ("reference",       '"100 uA"',   '"101 uA"',    "bias.reference",             OUTSIDE),
+    ("binding",         '"0 %"',      '"-1 %"',      "margins.binding",            OUTSIDE),
+    ("binding",         '"100 %"',    '"101 %"',     "margins.binding",            OUTSIDE),
+    ("gain",            '"0 dB"',     '"-0.1 dB"',   "margins.gain",               OUTSIDE),
+    ("gain",            '"40 dB"',    '"40.1 dB"',   "margins.gain",               OUTSIDE),
+    ("switch_finger",   '"0.42 um"',  '"0.41 um"',   "topology.switch_finger",     OUTSIDE),
+    ("switch_finger",   '"100 um"',   '"101 um"',    "topology.switch_finger",     OUTSIDE),
+    ("reference_units", "1",          "0",           "capacitors.reference_units", BELOW),
+    ("comparator",      '"1 fF"',     '"0 fF"',      "capacitors.comparator",      ZERO),
+]
+
+LIMITS_REFUSED = [
+    ('vdd     = 3.0\n',          'vdd     = 3.0 V\n',        None,               "not valid TOML"),
+    ('process = "ss"\n',         '',                         "corner[1].process", "missing"),
+    ('process = "ss"\n',         'process = "sx"\n',         "corner[1].process", "expected one of"),
+    ('vdd     = 3.0\n',          'vdd     = "3.0"\n',        "corner[1].vdd",     "expected a number"),
+    ('res     = "high"\n',       'res     = "hot"\n',        "corner[1].res",     "expected one of"),
+    ('name    = "ff_cold"\n',    'name    = "ss_hot"\n',     "corner[2].name",    "already corner 1"),
+    ('name   = "ugf"\n',         'name   = "dc_gain"\n',     "spec[2].name",      "already row 1"),
+    ('figure = "ac.gain_db"\n',  '',                         "spec[1].figure",    "missing"),
+    ('samples   = 30\n',         'samples   = 30.5\n',       "spec[5].samples",   "expected a whole number"),
+    ('stretch = true\n',         'stretch = "yes"\n',        "spec[12].stretch",  "expected true or false"),
+    ('min    = 70\n',            'min    = true\n',          "spec[1].min",       "a bool where"),
+]
+
+
+def refusal(path):
+    with pytest.raises(SpecError) as error:
+        load_spec(path)
+    return str(error.value)
+
+
+def edited(tmp_path, field, value):
+    text = DEFAULT.read_text()
+    text = text.replace('"../signoff/chargeamp.limits.toml"', f'"{LIMITS}"').replace('"ota_start.toml"', f'"{START}"')
+    text, count = re.subn(rf"^{field}( *)= .*$", rf"{field}\g<1>= {value}", text, flags=re.M)
+    assert count == 1
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+def limits_edited(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "chargeamp.limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Default specification
+# ------------------------------------------------------------------------------
+
+def test_default():
+    spec = load_spec(DEFAULT)
+    assert spec.kit == "sky130A"
+    assert spec.model_library.is_file()
+    assert spec.capacitors.integrator == pytest.approx(1.5e-12)
+    assert spec.capacitors.reference == pytest.approx(500e-15)
+    assert spec.capacitors.comparator == pytest.approx(50e-15)
+    assert (spec.sensor.delta_min, spec.sensor.delta_max) == pytest.approx((-100e-15, 100e-15))
+    assert spec.clock.period == pytest.approx(5e-6)
+    assert spec.clock.phase == pytest.approx(2.45e-6)
+    assert spec.bias.common_mode == 0.5
+    assert spec.bias.reference == pytest.approx(0.5e-6)
+    assert spec.margins.binding == pytest.approx(0.2)
+    assert spec.margins.gain_db == 6.0
+    assert (spec.topology.device_finger, spec.topology.switch_finger) == (2.0, 0.42)
+    assert spec.ota.cell == "chargeamp_ota"
+
+
+def test_default_limits():
+    limits = load_spec(DEFAULT).limits
+    assert [corner.name for corner in limits.corners] == ["tt", "ss_hot", "ff_cold"]
+    hot = limits.corner("ss_hot")
+    assert (hot.process, hot.vdd, hot.temp, hot.res, hot.cap) == ("ss", 3.0, 125, "high", "high")
+    assert (limits.corner("tt").res, limits.corner("tt").cap) == ("nom", "nom")
+    gain = limits.row("dc_gain")
+    assert (gain.minimum, gain.maximum, gain.samples, gain.stretch) == (70, None, None, False)
+    offset = limits.row("offset")
+    assert (offset.samples, offset.statistic) == (30, "3sigma")
+    assert limits.row("noise").stretch and limits.row("supply_current_mc").about == ""
+    with pytest.raises(KeyError):
+        limits.corner("ss_cold")
+    with pytest.raises(KeyError):
+        limits.row("slew")
+
+
+def test_spec_is_frozen():
+    spec = load_spec(DEFAULT)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        spec.kit = "nokit"
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        spec.clock.phase = 2.5e-6
+
+
+@pytest.mark.parametrize("field, value, attribute, expected", [
+    ("reference", '"500 nA"',  ("bias", "reference"),      0.5e-6),
+    ("frequency", '"0.2 MHz"', ("clock", "frequency"),     200e3),
+    ("mim_unit",  '"0.25pF"',  ("capacitors", "mim_unit"), 250e-15),
+    ("delta_max", '"+.1 pF"',  ("sensor", "delta_max"),    100e-15),
+])
+def test_quantity_spellings(tmp_path, field, value, attribute, expected):
+    section, name = attribute
+    spec = load_spec(edited(tmp_path, field, value))
+    assert getattr(getattr(spec, section), name) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# Refused specifications
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, key, reason", REFUSED)
+def test_refused(case, key, reason):
+    spec = CASES / case
+    message = refusal(spec)
+    assert message.startswith(f"{spec}: {key}: " if key else f"{spec}: ")
+    assert reason in message
+
+
+def test_reasons_tell_faults_apart():
+    for case, _, reason in REFUSED:
+        message = re.sub(r"\S+\.toml", "", refusal(CASES / case))
+        others = {other for _, _, other in REFUSED if other != reason}
+        assert [other for other in others if other in message] == []
+
+
+def test_every_spec_case_is_used():
+    assert sorted(path.name for path in CASES.glob("spec_*")) == sorted(case for case, _, _ in REFUSED)
+
+
+@pytest.mark.parametrize("field, inside, past, key, reason", EDGES)
+def test_edges(tmp_path, field, inside, past, key, reason):
+    load_spec(edited(tmp_path, field, inside))
+    spec = edited(tmp_path, field, past)
+    message = refusal(spec)
+    assert message.startswith(f"{spec}: {key}: ")
+    assert reason in message
+
+
+def test_missing_file(tmp_path):
+    assert refusal(tmp_path / "none.toml") == f"{tmp_path / 'none.toml'}: no such file"
+
+
+def test_device_finger_range_before_design(tmp_path):
+    spec = edited(tmp_path, "device_finger", '"0.41 um"')
+    assert refusal(spec).startswith(f"{spec}: topology.device_finger: 0.41 um {OUTSIDE}")
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert refusal(DEFAULT).startswith(f"{DEFAULT}: kit: PDK_ROOT is not set")
+
+
+def test_kit_without_models(tmp_path, monkeypatch):
+    (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert refusal(DEFAULT).startswith(f"{DEFAULT}: kit: no kit sky130A under $PDK_ROOT")
+
+
+def test_model_library_under_pdk_root(tmp_path, monkeypatch):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.touch()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert load_spec(DEFAULT).model_library == library
+
+
+# ------------------------------------------------------------------------------
+# Limits file
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, key, reason", LIMITS_REFUSED)
+def test_limits_refused(tmp_path, old, new, key, reason):
+    path = limits_edited(tmp_path, old, new)
+    with pytest.raises(SpecError) as error:
+        load_limits(path)
+    assert str(error.value).startswith(f"{path}: {key}: " if key else f"{path}: ")
+    assert reason in str(error.value)
+
+
+def test_limits_missing(tmp_path):
+    with pytest.raises(SpecError, match="no such file"):
+        load_limits(tmp_path / "chargeamp.limits.toml")
+
+
+def test_limits_without_corners(tmp_path):
+    path = tmp_path / "chargeamp.limits.toml"
+    path.write_text('kind = "analog"\nkit  = "sky130"\ncorner = []\n')
+    with pytest.raises(SpecError, match=re.escape(f"{path}: corner: expected at least one")):
+        load_limits(path)
+
+
+def test_limits_keys_left_alone(tmp_path):
+    path = limits_edited(tmp_path, 'process = "tt"\n', 'process = "tt"\nowner   = "signoff"\n')
+    assert load_limits(path).corner("tt").process == "tt"

@@ -12,8 +12,11 @@ of them makes the Python environment of Section 2 in `.venv/`.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the SPICE, GDS and LEF of the default design under `build/` |
-| `make test` | Runs the unit tests, builds every view, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
+| `make` | Builds or reuses the gm/ID tables and writes the SPICE, GDS and LEF of the default design under `build/` |
+| `make test` | Runs the unit tests, builds every view, prints the table lookups of Section 4, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
+
+The default design is `specs/humidity_frontend.toml`. Until the sizer exists, its OTA
+is the hand-sized device list that it names, `specs/ota_start.toml`.
 
 ## 2 Tools
 
@@ -48,3 +51,26 @@ The repository is laid out as below.
 | `doc/` | Hand sizing, design review table and reports |
 
 Generated views go under `build/`, which is not committed.
+
+## 4 Commands
+
+The package's command line is `hastesizer`, run as `.venv/bin/python -m hastesizer` or
+through the `hastesizer` script in the environment. Its commands are listed below.
+
+| Command | What it does |
+|---|---|
+| `build SPEC` | Reads a specification and writes the SPICE, GDS and LEF of its OTA |
+| `draw DESIGN` | Writes the SPICE, GDS and LEF of a device list such as `specs/ota_start.toml` |
+| `tables [SPEC]` | Builds the gm/ID tables of both devices at every process of the limits file and at both finger widths, or reuses them |
+| `lookup DEVICE CORNER --l L --vgs V --vds V --vsb V` | Prints gm/ID, drain current, gds, vth and cgg of one finger; `--gm-id X` in place of `--vgs` inverts gm/ID |
+| `ceiling DEVICE CORNER --l L --vds V --vsb V` | Prints the highest usable gm/ID of one finger |
+
+DEVICE is `nfet` or `pfet`, CORNER is a process of the limits file (`tt`, `ss` or
+`ff`), and voltages are magnitudes referred to the source. `--width` picks the
+0.42 um tables of the switches in place of the 2 um ones. A request outside a table
+exits with status 2 and names the device, corner and quantity.
+
+The tables lie in `build/tables/`. A table is rebuilt only when the kit's model files,
+the sweep or the finger width change. Each takes one ngspice process on one thread,
+and `make` runs as many at once as the machine has cores. The table report gives the
+grid, the quantities and the accuracy of a lookup.
