@@ -56,6 +56,7 @@ OPPOSITE   = ("cgs", "cgd")
 LOGARITHM  = ("id", "gm", "gds", "sth", "sfl")
 
 FLOOR_FACTOR     = 100
+LEAKAGE_FLOOR    = 1e-12
 TINY             = numpy.finfo(float).tiny
 NOISE_FREQUENCY  = 1e6
 LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
@@ -451,9 +452,15 @@ class Table:
         """VGS and gm/ID from the peak towards strong inversion, above the leakage floor."""
         current = self.curve("id", l, vds, vsb)
         ratio = self.curve("gm", l, vds, vsb) / current
-        usable = current >= FLOOR_FACTOR * numpy.min(current)
+
+        # At 27 C and -40 C the least current of a curve is femtoamperes, and the model's deep
+        # subthreshold there reaches gm/ID of 30 and more at currents that no design uses. The
+        # floor is therefore never taken below LEAKAGE_FLOOR, 1 pA a finger, the low end of the
+        # few picoamperes a finger that the hastesizer architecture, Section 4.2, gives at 125 C.
+        floor = max(float(numpy.min(current)), LEAKAGE_FLOOR)
+        usable = current >= FLOOR_FACTOR * floor
         if not usable.any():
-            self._fail("gm_id", f"no point above {FLOOR_FACTOR} times the leakage floor")
+            self._fail("gm_id", f"no point above {FLOOR_FACTOR} times the leakage floor of {floor:.3g} A")
         peak = int(numpy.argmax(numpy.where(usable, ratio, -numpy.inf)))
         end = peak
         while end + 1 < len(ratio) and usable[end + 1]:

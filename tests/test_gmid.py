@@ -149,6 +149,13 @@ def test_leakage_floor(factor, ceiling):
     assert made_up(ratios, currents).ceiling(1.0, 0.2, 0.0) == pytest.approx(ceiling)
 
 
+@pytest.mark.parametrize("current, ceiling", [(0.9999e-10, 18), (1.0001e-10, 30)])
+def test_leakage_floor_is_at_least_a_picoampere(current, ceiling):
+    ratios = [30, 30, 30, 18, 15, 12, 9, 7, 5, 4, 3]
+    currents = [1e-15, 1e-15, current, 1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3, 1e-2]
+    assert made_up(ratios, currents).ceiling(1.0, 0.2, 0.0) == pytest.approx(ceiling)
+
+
 def test_inversion_takes_the_strong_inversion_root():
     vgs = made_up(FALLING).vgs_at(13.5, 1.0, 0.2, 0.0)
     assert vgs == pytest.approx(0.45)
