@@ -41,6 +41,7 @@ Rload   load  0     1e15
 Ccmp    out   0     50f
 
 .control
+set num_threads=1
 ac dec 50 0.01 100meg
 let gain = db(v(out))
 meas ac gain_db find gain at=0.1

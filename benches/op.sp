@@ -18,6 +18,7 @@ Vcm    inp  0  {vdd/2}
 Xota   vdd  vss  inp  out  out  ibias  chargeamp_ota
 
 .control
+set num_threads=1
 op
 let idd_ua = -i(Vdd) * 1e6
 let out_v  = v(out)

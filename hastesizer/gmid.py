@@ -143,9 +143,12 @@ def deck_text(device, process, temp, width, grid, library):
         lines.append(f"X{index:<5d} d  g  0  b  {model}  w={width:g}  l={length:g}")
 
     # operating points
+    # ngspice starts two OpenMP threads a run whatever OMP_NUM_THREADS says, and on a loaded
+    # machine their spin-waits slowed a sweep a hundredfold, so the deck sets one thread itself.
     saves = " ".join(f"{_instance(device, index)}[{name}]" for index in lengths for name in QUANTITIES)
     start, stop, step = (sign * value for value in grid.vgs)
-    control = [".control", "set filetype=binary", "set appendwrite", f"save v(g) v(d) v(b) {saves}"]
+    control = [".control", "set num_threads=1", "set filetype=binary", "set appendwrite",
+               f"save v(g) v(d) v(b) {saves}"]
     for vsb in grid.vsb:
         control.append(f"alter Vb dc = {-sign * vsb:g}")
         for segment in grid.vds:
@@ -230,6 +233,8 @@ def run_sweep(device, process, temp, width, grid, library, folder):
     deck = deck_text(device, process, temp, width, grid, library)
     (folder / "sweep.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if not shutil.which("ngspice", path=environment.get("PATH")):
+        raise TableError(f"{folder}: ngspice is not on PATH")
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
@@ -320,11 +325,16 @@ def table_corners(corners):
     return tuple(found.values())
 
 
+def progress(line):
+    print(line, flush=True)
+
+
 def table_path(folder, device, process, width):
     return Path(folder) / f"{device}_{process}_{width_tag(width)}.npz"
 
 
-def build_table(device, corner, width, grid, library, folder, log=print):
+def build_table(device, corner, width, grid, library, folder, log=None):
+    log = log or progress
     path = table_path(folder, device, corner.process, width)
     deck = deck_text(device, corner.process, corner.temp, width, grid, library)
     key = table_key(deck, model_files(library, corner.process))
@@ -347,7 +357,8 @@ def build_table(device, corner, width, grid, library, folder, log=print):
     return path, time.monotonic() - start
 
 
-def build_tables(library, corners, widths, folder="build/tables", grid=GRID, jobs=None, log=print):
+def build_tables(library, corners, widths, folder="build/tables", grid=GRID, jobs=None, log=None):
+    log = log or progress
     jobs = jobs or len(os.sched_getaffinity(0))
     work = [(device, corner, width) for width in widths for corner in table_corners(corners)
             for device in MODELS]

@@ -47,7 +47,7 @@ def operating_point(tmp_path, l, vgs, vds, vsb):
         f".lib {library()} ss", ".temp 125",
         f"Vg g 0 {vgs}", f"Vd d 0 {vds}", f"Vb b 0 {-vsb}",
         f"X1 d g 0 b {MODEL} w=2 l={l}",
-        ".control", "op",
+        ".control", "set num_threads=1", "op",
         *(f"print @m.x1.m{MODEL}[{name}]" for name in ("id", "gm", "gds")),
         ".endc", ".end", ""]))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
@@ -265,6 +265,13 @@ def test_failing_ngspice_run(tmp_path):
     grid = Grid((1.0,), (0.0, 0.1, 0.05), ((0.3, 0.3, 0.1),), (0.0,))
     with pytest.raises(TableError, match="ngspice failed on nfet ss"):
         gmid.run_sweep("nfet", "ss", 125, 2.0, grid, tmp_path / "absent.lib.spice", tmp_path / "run")
+
+
+def test_ngspice_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    grid = Grid((1.0,), (0.0, 0.1, 0.05), ((0.3, 0.3, 0.1),), (0.0,))
+    with pytest.raises(TableError, match="ngspice is not on PATH"):
+        gmid.run_sweep("nfet", "ss", 125, 2.0, grid, library(), tmp_path / "run")
 
 
 def test_model_library_without_the_section(tmp_path):

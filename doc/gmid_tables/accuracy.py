@@ -38,7 +38,7 @@ def direct(device, corner, width, points, library, folder):
         lines += [f"Vg{index} g{index} 0 {sign * vgs}", f"Vd{index} d{index} 0 {sign * vds}",
                   f"Vb{index} b{index} 0 {-sign * vsb}",
                   f"X{index} d{index} g{index} 0 b{index} {model} w={width:g} l={length}"]
-    lines += [".control", "op"]
+    lines += [".control", "set num_threads=1", "op"]
     lines += [f"print @m.x{index}.m{model}[{name}]" for index in range(len(points)) for name in QUANTITIES]
     lines += [".endc", ".end", ""]
     deck = Path(folder) / f"{device}.sp"

@@ -72,5 +72,5 @@ exits with status 2 and names the device, corner and quantity.
 
 The tables lie in `build/tables/`. A table is rebuilt only when the kit's model files,
 the sweep or the finger width change. Each takes one ngspice process on one thread,
-and `make` runs as many at once as the machine has cores. The table report gives the
-grid, the quantities and the accuracy of a lookup.
+and `make` runs as many at once as the machine has cores. The report "gm/ID tables of
+the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
