@@ -13,7 +13,7 @@ hastesizer builds its own gm/ID tables of ``sky130_fd_pr__nfet_g5v0d10v5`` and
 ``sky130_fd_pr__pfet_g5v0d10v5`` from batch ngspice runs, and the sizer reads every
 device figure from them. This report describes the sweep, the lookups and their
 accuracy. Every figure below was made on the tables that ``hastesizer tables`` built
-at commit 793d8c6, unless a section names another run.
+at commit 14c26d6, unless a section names another run.
 
 2 Sweep
 =======
@@ -137,9 +137,10 @@ ff       1.155     371.6        23.48        1.064     6.00
 6 Accuracy
 ==========
 
-The unit tests compare a lookup with a direct ngspice operating point of the same
-finger at ss, L = 3 um, at VDS = 0.3 V and between grid points at VDS = 0.3125 V.
-There, id, gm and gds agree within 2 %.
+The unit tests compare a lookup with a direct ngspice operating point and noise run
+of the same finger at ss, L = 3 um, at VDS = 0.3 V and between grid points at
+VDS = 0.3125 V, with VGS between grid points. There, id, gm, gds, vth, cgg and both
+noise densities agree within 2 %.
 
 A wider comparison, ``doc/gmid_tables/accuracy.py``, draws 300 points at random (seed
 1) over L of 0.5 um to 6 um, VGS of 0.3 V to 2 V, VDS of 0.1 V to 3.3 V and VSB of
@@ -167,11 +168,13 @@ The largest errors lie in weak inversion between grid points in L below 1 um, wh
 vth rolls off steeply with L, and between the 0.25 V steps of VSB. A lookup at
 L = 3 um, VDS = 0.3 V and VSB = 0.125 V in moderate inversion is 5 % low on gm. The
 test of that point, ``test_lookup_between_vsb_points``, stays in the suite as a
-listed miss. The sizer therefore picks lengths on the grid where it can.
+listed miss. Lookups at lengths and VSB on the grid are free of both errors.
 
 7 Build time
 ============
 
-The CI run gives the build time of the twelve tables on its line ``tables: all 12
-ready in``. On this project's two-core CI machine, the rehearsal of the CI run on a
-clean clone of commit 793d8c6, with the run held to two cores, gave the time below.
+Each table takes one ngspice process about 80 s to 95 s, nearly all of it in the noise
+runs. The CI run prints the total on its line ``tables: all 12 ready in``. A rehearsal
+of the CI run on a clean clone of commit 14c26d6, held to two cores with ``taskset``,
+built the twelve tables in 526 s, and ``make`` and ``make test`` together took 594 s.
+A second ``make`` reuses every table in about 2 s.

@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 import zipfile
 from pathlib import Path
@@ -326,7 +327,9 @@ def table_corners(corners):
 
 
 def progress(line):
-    print(line, flush=True)
+    # One write a line, so that lines from the worker threads do not run into each other.
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
 
 
 def table_path(folder, device, process, width):

@@ -40,21 +40,32 @@ def small():
 # Against a direct ngspice operating point
 # ------------------------------------------------------------------------------
 
+POINT = ("id", "gm", "gds", "vth", "cgg")
+
+
 def operating_point(tmp_path, l, vgs, vds, vsb):
     deck = tmp_path / "point.sp"
     deck.write_text("\n".join([
         "* one nfet finger at ss, 125 C",
         f".lib {library()} ss", ".temp 125",
-        f"Vg g 0 {vgs}", f"Vd d 0 {vds}", f"Vb b 0 {-vsb}",
+        f"Vg g 0 {vgs}", f"Vd d 0 {vds}", f"Vb b 0 {-vsb}", "Vac ac 0 0 ac 1", "Hsense sense 0 Vd 1",
         f"X1 d g 0 b {MODEL} w=2 l={l}",
         ".control", "set num_threads=1", "op",
-        *(f"print @m.x1.m{MODEL}[{name}]" for name in ("id", "gm", "gds")),
+        *(f"print @m.x1.m{MODEL}[{name}]" for name in POINT),
+        "noise v(sense) Vac lin 2 1 1e6 1", "setplot previous",
+        f"let flicker = onoise.m.x1.m{MODEL}[0]", f"let white = onoise.m.x1.m{MODEL}[1]",
+        "print flicker white",
         ".endc", ".end", ""]))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                             env={"OMP_NUM_THREADS": "1", "PATH": shutil.os.environ["PATH"]})
     found = dict(re.findall(r"^@m\.x1\.\S+\[(\w+)\] = (\S+)", result.stdout, re.MULTILINE))
-    assert sorted(found) == ["gds", "gm", "id"], result.stdout[-2000:]
-    return {name: abs(float(value)) for name, value in found.items()}
+    found.update(re.findall(r"^(flicker|white) = (\S+)", result.stdout, re.MULTILINE))
+    assert sorted(found) == sorted(POINT + ("flicker", "white")), result.stdout[-2000:]
+    values = {name: abs(float(value)) for name, value in found.items()}
+    flicker, white = values.pop("flicker") ** 2, values.pop("white") ** 2
+    values["sfl"] = flicker - white
+    values["sth"] = white - flicker / 1e6
+    return values
 
 
 def test_small_table_is_current():
@@ -71,7 +82,7 @@ def test_small_table_is_current():
 ])
 def test_lookup_matches_operating_point(tmp_path, l, vgs, vds, vsb):
     direct = operating_point(tmp_path, l, vgs, vds, vsb)
-    for name in ("id", "gm", "gds"):
+    for name in ("id", "gm", "gds", "vth", "cgg", "sth", "sfl"):
         assert small().lookup(name, l, vgs, vds, vsb) == pytest.approx(direct[name], rel=0.02), name
 
 
