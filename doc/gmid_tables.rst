@@ -166,7 +166,8 @@ pfet    1 to 6       278     gds       2.43    5.78     12.30
 
 The largest errors lie in weak inversion between grid points in L below 1 um, where
 vth rolls off steeply with L, and between the 0.25 V steps of VSB. A lookup at
-L = 3 um, VDS = 0.3 V and VSB = 0.125 V in moderate inversion is 5 % low on gm. The
+L = 3 um, VDS = 0.3 V and VSB = 0.125 V in moderate inversion is 2.6 % low on id
+and 5 % low on gm. The
 test of that point, ``test_lookup_between_vsb_points``, stays in the suite as a
 listed miss. Lookups at lengths and VSB on the grid are free of both errors.
 

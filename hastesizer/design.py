@@ -86,10 +86,24 @@ def _fail(path, key, reason):
     raise DesignError(f"{path}: {key}: {reason}")
 
 
-def _name(path, key, value):
+def read_toml(path, error):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as fault:
+        raise error(f"{path}: not valid TOML: {fault}") from None
+
+
+def check_name(path, key, value, error):
     if not isinstance(value, str) or not NAME.fullmatch(value):
-        _fail(path, key, f"expected a lowercase letter and up to 31 lowercase letters, digits or _, got {value!r}")
+        raise error(f"{path}: {key}: expected a lowercase letter and up to 31 lowercase letters, "
+                    f"digits or _, got {value!r}")
     return value
+
+
+def _name(path, key, value):
+    return check_name(path, key, value, DesignError)
 
 
 def _number(path, key, value, low, high):
@@ -127,12 +141,7 @@ def _device(path, index, entry):
 
 def load_design(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML: {error}") from None
+    table = read_toml(path, DesignError)
     for field in ("cell", "ports", "finger_width", "device"):
         if field not in table:
             _fail(path, field, "missing")

@@ -6,10 +6,9 @@ import dataclasses
 import math
 import os
 import re
-import tomllib
 from pathlib import Path
 
-from .design import NAME, Design, DesignError, load_design, named
+from .design import Design, DesignError, check_name, load_design, named, read_toml
 
 # ------------------------------------------------------------------------------
 # Allowed values
@@ -267,24 +266,13 @@ def _text(path, key, value):
 
 
 def _name(path, key, value):
-    if not isinstance(value, str) or not NAME.fullmatch(value):
-        _fail(path, key, f"expected a lowercase letter and up to 31 lowercase letters, digits or _, got {value!r}")
-    return value
+    return check_name(path, key, value, SpecError)
 
 
 def _choice(path, key, value, allowed):
     if not isinstance(value, str) or value not in allowed:
         _fail(path, key, f"expected one of {', '.join(allowed)}, got {value!r}")
     return value
-
-
-def _read(path):
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path}: not valid TOML: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -338,7 +326,7 @@ def _row(path, index, entry):
 
 def load_limits(path):
     path = Path(path)
-    table = _read(path)
+    table = read_toml(path, SpecError)
     for field in ("kind", "kit", "corner"):
         if field not in table:
             _fail(path, field, "missing")
@@ -468,7 +456,7 @@ def _model_library(path, kit):
 
 def load_spec(path):
     path = Path(path)
-    table = _read(path)
+    table = read_toml(path, SpecError)
     sections = _sections(path, table)
     kit = table["kit"]
     if not isinstance(kit, str) or not KIT.fullmatch(kit):

@@ -82,16 +82,14 @@ def test_small_table_is_current():
 ])
 def test_lookup_matches_operating_point(tmp_path, l, vgs, vds, vsb):
     direct = operating_point(tmp_path, l, vgs, vds, vsb)
-    for name in ("id", "gm", "gds", "vth", "cgg", "sth", "sfl"):
+    for name in POINT + gmid.NOISE:
         assert small().lookup(name, l, vgs, vds, vsb) == pytest.approx(direct[name], rel=0.02), name
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a straight blend across the 0.25 V VSB steps "
-                                       "is 5 % low on gm in moderate inversion")
+                                       "is 2.6 % low on id and 5 % on gm in moderate inversion")
 def test_lookup_between_vsb_points(tmp_path):
-    direct = operating_point(tmp_path, 3.0, 0.8125, 0.3, 0.125)
-    for name in ("id", "gm", "gds"):
-        assert small().lookup(name, 3.0, 0.8125, 0.3, 0.125) == pytest.approx(direct[name], rel=0.02), name
+    test_lookup_matches_operating_point(tmp_path, 3.0, 0.8125, 0.3, 0.125)
 
 
 def test_generator_rebuilds_the_small_table(tmp_path):
@@ -359,22 +357,16 @@ def test_ceiling_command(tmp_path, monkeypatch, capsys):
     assert float(printed(capsys)["gm_id_max"]) == pytest.approx(small().ceiling(1.0, 0.3, 0.0))
 
 
-@pytest.mark.parametrize("arguments, reason", [
-    (["pfet", "ss"],                    "no table; run hastesizer tables"),
-    (["nfet", "sf"],                    "sf: no table corner"),
-    (["nfet", "ss", "--width", "0.5"],  "0.5 um: no table width"),
-    (["nfet", "ss", "--l", "7"],        "l = 7 lies outside the table"),
+@pytest.mark.parametrize("device, corner, options, reason", [
+    ("pfet", "ss", [],                  "no table; run hastesizer tables"),
+    ("nfet", "sf", [],                  "sf: no table corner"),
+    ("nfet", "ss", ["--width", "0.5"],  "0.5 um: no table width"),
+    ("nfet", "ss", ["--l", "7"],        "l = 7 lies outside the table"),
 ])
-def test_lookup_refused(tmp_path, monkeypatch, capsys, arguments, reason):
+def test_lookup_refused(tmp_path, monkeypatch, capsys, device, corner, options, reason):
     out = tables_folder(tmp_path, monkeypatch)
-    options = {"--l": "2", "--vds": "0.3", "--vsb": "0"}
-    device = arguments[:2]
-    extra = arguments[2:]
-    for name, value in zip(extra[::2], extra[1::2]):
-        options[name] = value
-    command = ["lookup", *device, "--vgs", "1.0", "--out", str(out)]
-    for name, value in options.items():
-        command += [name, value]
+    command = ["lookup", device, corner, "--l", "2", "--vgs", "1.0", "--vds", "0.3", "--vsb", "0",
+               "--out", str(out), *options]
     assert main(command) == 2
     assert reason in capsys.readouterr().err
 
