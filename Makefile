@@ -10,7 +10,7 @@ SPEC   ?= specs/humidity_frontend.toml
 export OMP_NUM_THREADS = 1
 
 .DEFAULT_GOAL := all
-.PHONY: all tables lookups test pytest signoff clean
+.PHONY: all tables lookups test pytest check-sizer signoff clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -26,28 +26,31 @@ $(STAMP): pyproject.toml
 # Tables and views of the default design
 # ------------------------------------------------------------------------------
 
-all: tables
+all: $(STAMP)
 	$(PYTHON) -m hastesizer build $(SPEC)
 
 tables: $(STAMP)
 	$(PYTHON) -m hastesizer tables $(SPEC)
 
 lookups: tables
-	@for corner in tt ss ff; do \
+	@for corner in tt ss_hot ff_cold; do \
 	  echo "pfet $$corner, L = 2 um, gm/ID = 14, VDS = 1.5 V, VSB = 0 V"; \
 	  $(PYTHON) -m hastesizer lookup pfet $$corner --l 2 --gm-id 14 --vds 1.5 --vsb 0 || exit 1; \
 	done
-	@echo "nfet ss, L = 1 um, VDS = 0.4 V, VSB = 0 V"
-	$(PYTHON) -m hastesizer ceiling nfet ss --l 1 --vds 0.4 --vsb 0
+	@echo "nfet ss_hot, L = 1 um, VDS = 0.4 V, VSB = 0 V"
+	$(PYTHON) -m hastesizer ceiling nfet ss_hot --l 1 --vds 0.4 --vsb 0
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest all lookups signoff
+test: pytest all lookups check-sizer signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q -rxX
+
+check-sizer: all
+	$(PYTHON) -m hastesizer.check $(SPEC)
 
 signoff: all
 	signoff run -v signoff/chargeamp.toml; status=$$?; \

@@ -12,17 +12,33 @@ gm/ID tables of the thick-oxide devices
 hastesizer builds its own gm/ID tables of ``sky130_fd_pr__nfet_g5v0d10v5`` and
 ``sky130_fd_pr__pfet_g5v0d10v5`` from batch ngspice runs, and the sizer reads every
 device figure from them. This report describes the sweep, the lookups and their
-accuracy. Every figure below was made on the tables that ``hastesizer tables`` built
-at commit 14c26d6, unless a section names another run.
+accuracy. Every figure below was made on the tables that ``hastesizer tables`` built on
+23 December 2026 for the grid of Section 2, unless a section names another run.
 
 2 Sweep
 =======
 
-Each table holds one device, one process and one finger width. The processes and
-their temperatures are those of the corners in the limits file, so there are tables
-at tt (27 C), ss (125 C) and ff (-40 C). The finger widths are those of the
-specification, 2 um for the OTA's devices and 0.42 um for the switches. Both devices
-at three processes and two widths make twelve tables.
+Each table holds one device at one process, one temperature and one finger width. The
+corners of the limits file are tt (27 C), ss (125 C) and ff (-40 C), and their tables
+are built at both finger widths of the specification, 2 um for the OTA's devices and
+0.42 um for the switches. The crossings of the specification add tables of each process
+and temperature that no corner has, at 2 um only and without noise (Section 3). A crossing that
+shares its process and temperature with a corner reads that corner's tables.
+
+The tables of the default specification are listed below. Each row holds both devices,
+so the twenty tables are twelve with noise and eight without.
+
+=======  ===========  ==============  =====  ===============================
+Process  Temperature  Finger widths   Noise  Corners and crossings
+=======  ===========  ==============  =====  ===============================
+tt       27 C         2 um, 0.42 um   yes    tt
+ss       125 C        2 um, 0.42 um   yes    ss_hot, ss_cap_low
+ff       -40 C        2 um, 0.42 um   yes    ff_cold, ff_cap_high
+ss       -40 C        2 um            no     ss_cold
+ff       125 C        2 um            no     ff_hot
+sf       27 C         2 um            no     sf
+fs       27 C         2 um            no     fs
+=======  ===========  ==============  =====  ===============================
 
 The grid is listed below. Every voltage is a magnitude referred to the source, for
 both devices.
@@ -30,17 +46,24 @@ both devices.
 ==========  ==================================================================
 Axis        Points
 ==========  ==================================================================
-L           0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4 and 6 um
+L           0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6 and 20 um
 VGS         0 V to 3.6 V in 25 mV steps
-VDS         0.05 V to 0.6 V in 25 mV steps, then 0.7 V to 3.6 V in 0.1 V steps
+VDS         0.025 V to 0.6 V in 25 mV steps, then 0.7 V to 3.6 V in 0.1 V steps
 VSB         0 V to 1 V in 0.25 V steps
 ==========  ==================================================================
 
-This makes 345,825 points a table. One ngspice process runs each table on one thread,
-in its own folder under ``build/tables/run/``. The operating points come from nested
-``dc`` sweeps of nine fingers, one a length, sharing their terminals. The noise
-densities need one ``noise`` run a point, because ngspice has no noise sweep over
-bias.
+This makes 391,500 points a table. The length of 20 um serves the nfet and pfet
+diodes of the bias network. A lookup between 6 um and 20 um interpolates linearly in L
+across that one wide step, which is coarse, so the sizer looks up only lengths of the
+grid. A comparison with direct ngspice operating points on 23 December 2026, at ss
+with 2 um fingers, VDS = 1 V, VSB = 0 V, L of 8, 10, 13 and 16 um and four values of
+VGS from 0.61 V to 1.51 V, found id and gm up to 21 % high and gds up to 53 % high
+there. At L = 20 um the same points agreed within 0.3 %.
+
+One ngspice process runs each table on one thread, in its own folder under
+``build/tables/run/``. The operating points come from nested ``dc`` sweeps of ten
+fingers, one a length, sharing their terminals. The noise densities need one ``noise``
+run a point, because ngspice has no noise sweep over bias.
 
 The saved quantities are listed below. They are those of one finger.
 
@@ -71,13 +94,23 @@ in deep triode, where ngspice gives NaN. This happens at L = 0.5 um with VDS up 
 3 Files and reuse
 =================
 
-Each table is stored as ``build/tables/DEVICE_PROCESS_WIDTH.npz``, for example
-``nfet_ss_2um.npz``. Its key is a hash of the sweep deck, which holds the grid, the
-process, the temperature and the finger width, and of every model file that the
-kit's library section includes. ``hastesizer tables`` reuses a table whose key
-matches and rebuilds every other one. ``hastesizer lookup`` and ``hastesizer
-ceiling`` refuse a table whose key does not match, so a lookup never reads a table of
-other models or another grid.
+Each table is stored as ``build/tables/DEVICE_PROCESS_TEMP_WIDTH.npz``. TEMP is the
+temperature in degrees Celsius followed by ``c``, with a minus sign written ``m``.
+WIDTH is the finger width in micrometres followed by ``um``, with the decimal point
+written ``p``. Examples are ``nfet_ss_125c_2um.npz`` and ``pfet_ff_m40c_0p42um.npz``.
+
+A table's key is a hash of the sweep deck, which holds the grid, the process, the
+temperature, the finger width and the noise runs, and of every model file that the
+kit's library section includes. ``hastesizer tables`` reuses a table whose key matches
+and rebuilds every other one. ``hastesizer lookup`` and ``hastesizer ceiling`` refuse
+a table whose key does not match, so a lookup never reads a table of other models or
+another grid.
+
+The tables of the crossings serve operating points and saturation only. Their decks
+leave out the noise runs, which take most of a table's time, so their keys differ from
+those of tables with noise. Such a table stores a flag that it holds no noise, and a
+lookup of sth or sfl in it raises ``SizingError``. A table whose flag says that it
+holds noise but that lacks a noise density is refused as unreadable.
 
 4 Lookups
 =========
@@ -87,8 +120,8 @@ interpolates along VGS. The quantities id, gm, gds and the noise densities are
 blended in their logarithm, and the others straight. gds falls tenfold across the
 first 0.3 V of VDS, and id and gm grow exponentially with VGS in weak inversion, so a
 straight blend would overstate them between grid points. A request outside the grid
-raises ``SizingError`` naming the device, the process and the quantity. Nothing is
-extrapolated.
+raises ``SizingError`` naming the device, the process, the temperature and the
+quantity. Nothing is extrapolated.
 
 gm/ID is inverted only on the branch from its peak towards strong inversion, over the
 points whose current is at least 100 times the leakage floor. The floor is the least
@@ -98,22 +131,28 @@ of 30 and more at currents that no design uses. The ceiling is the gm/ID at the 
 of that branch. A request above it, or below the branch's lowest gm/ID at VGS = 3.6 V,
 raises ``SizingError``.
 
+A drain current is inverted to VGS on the rising branch of id, where id grows
+monotonically with VGS. The inversion blends id in its logarithm, as a lookup does, so
+a lookup of id at the VGS found returns the requested current. The same leakage floor
+applies. A current below 100 times the floor, or above the table's largest current at
+that L, VDS and VSB, raises ``SizingError``.
+
 5 Ceilings
 ==========
 
 The ceilings below are those of a 2 um finger at VDS = 1 V and VSB = 0 V, printed by
 ``hastesizer ceiling``.
 
-=======  =======  ========  ======  ======  ======  ======
-Device   Process  L 0.5 um  L 1 um  L 2 um  L 4 um  L 6 um
-=======  =======  ========  ======  ======  ======  ======
-nfet     tt       17.0      18.3    18.4    18.2    19.0
-nfet     ss       12.9      13.8    13.8    17.9    18.5
-nfet     ff       21.9      23.5    23.6    23.4    23.1
-pfet     tt       22.1      21.8    23.7    21.1    21.0
-pfet     ss       16.6      16.5    17.9    15.9    15.9
-pfet     ff       28.3      28.0    29.9    26.7    26.7
-=======  =======  ========  ======  ======  ======  ======
+=======  =======  ========  ======  ======  ======  ======  =======
+Device   Corner   L 0.5 um  L 1 um  L 2 um  L 4 um  L 6 um  L 20 um
+=======  =======  ========  ======  ======  ======  ======  =======
+nfet     tt       17.0      18.3    18.4    18.2    19.0    20.0
+nfet     ss_hot   12.9      13.8    13.8    17.9    18.5    18.4
+nfet     ff_cold  21.9      23.5    23.6    23.4    23.1    23.0
+pfet     tt       22.1      21.8    23.7    21.1    21.0    20.3
+pfet     ss_hot   16.6      16.5    17.9    15.9    15.9    15.5
+pfet     ff_cold  28.3      28.0    29.9    26.7    26.7    25.8
+=======  =======  ========  ======  ======  ======  ======  =======
 
 The design review of the plan found 13.8 for the nfet at ss, 125 C, L = 1 um, and 16.7 and 18.4
 for the pfet at L = 1 um and 2 um. The nfet's figure agrees. The pfet's figures lie
@@ -123,15 +162,15 @@ L = 4 um and 6 um, where its subthreshold slope is steeper, and these lie at the
 100 pA edge too.
 
 ``make lookups`` prints the input pair's point of the sizing plan, a pfet finger at
-L = 2 um, gm/ID = 14, VDS = 1.5 V and VSB = 0 V, at each process. The values are
-listed below.
+L = 2 um, gm/ID = 14, VDS = 1.5 V and VSB = 0 V, at each corner of the limits file.
+The values are listed below.
 
 =======  ========  ===========  ===========  ========  ========
-Process  VGS (V)   ID (nA)      gds (nS)     vth (V)   cgg (fF)
+Corner   VGS (V)   ID (nA)      gds (nS)     vth (V)   cgg (fF)
 =======  ========  ===========  ===========  ========  ========
 tt       1.049     220.5        13.94        0.975     5.65
-ss       0.856     83.9         5.72         0.827     5.23
-ff       1.155     371.6        23.48        1.064     6.00
+ss_hot   0.856     83.9         5.72         0.827     5.23
+ff_cold  1.155     371.6        23.48        1.064     6.00
 =======  ========  ===========  ===========  ========  ========
 
 6 Accuracy
@@ -144,8 +183,9 @@ noise densities agree within 2 %.
 
 A wider comparison, ``doc/gmid_tables/accuracy.py``, draws 300 points at random (seed
 1) over L of 0.5 um to 6 um, VGS of 0.3 V to 2 V, VDS of 0.1 V to 3.3 V and VSB of
-0 V to 1 V, and runs them as one ngspice operating point at ss with 2 um fingers. The
-errors of the lookups are listed below, in percent.
+0 V to 1 V, and runs them as one ngspice operating point at ss with 2 um fingers. It
+stops at 6 um, so the length of 20 um is not part of it. The errors of the lookups
+are listed below, in percent.
 
 ======  ===========  ======  ========  ======  =======  =======
 Device  L (um)       Points  Quantity  Median  90th     Largest
@@ -174,8 +214,15 @@ listed miss. Lookups at lengths and VSB on the grid are free of both errors.
 7 Build time
 ============
 
-Each table takes one ngspice process about 80 s to 95 s, nearly all of it in the noise
-runs. The CI run prints the total on its line ``tables: all 12 ready in``. A rehearsal
-of the CI run on a clean clone of commit 14c26d6, held to two cores with ``taskset``,
-built the twelve tables in 526 s, and ``make`` and ``make test`` together took 594 s.
-A second ``make`` reuses every table in about 2 s.
+The command ``hastesizer tables specs/humidity_frontend.toml --jobs 6``, run on six
+of the eight cores of the project's build machine on 23 December 2026, built the
+twenty tables in 202 s. In that
+run a 2 um table with noise took one ngspice process 96 s to 107 s, nearly all of it in
+the noise runs, and a 2 um table without noise took 7 s to 8 s. That run's grid began
+VDS at 0.05 V, one point fewer than the grid of Section 2.
+
+The same command with ``--jobs 2`` and an empty output folder, run on the grid of
+Section 2 on the same machine and day while it carried other work, built the twenty
+tables in 653 s. A table with noise
+took 95 s to 117 s there, and one without noise 8 s to 9 s. A second run reuses every
+table in about 3 s.

@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
-from .design import MODELS, DesignError, load_design
-from .gmid import GRID, SizingError, TableError, build_tables, load_table, table_corners
+from .design import MODELS, DesignError, design_text, load_design
+from .gmid import GRID, SizingError, TableError, build_tables, load_table, table_work
 from .netlist import netlist_text
+from .sizer import predictions_record, size, summary_lines
 from .spec import SpecError, load_spec
 
 DIRECTIONS   = {"inp": "INPUT", "inn": "INPUT", "ibias": "INPUT", "out": "OUTPUT"}
@@ -19,7 +21,7 @@ DEFAULT_SPEC = "specs/humidity_frontend.toml"
 # Views
 # ------------------------------------------------------------------------------
 
-def write_views(design, source, out, layout=True):
+def write_views(design, source, out, layout=True, extra=None):
     out = Path(out)
     views = {out / "spice" / f"{design.cell}.spice": netlist_text(design)}
 
@@ -34,6 +36,7 @@ def write_views(design, source, out, layout=True):
         layout, cell = draw_ota(design)
         views[out / "gds" / f"{design.cell}.gds"] = layout
         views[out / "lef" / f"{design.cell}.lef"] = lef_text(cell, design.ports, DIRECTIONS)
+    views.update(extra or {})
 
     for path, view in views.items():
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -46,7 +49,16 @@ def write_views(design, source, out, layout=True):
 
 def build(arguments):
     spec = load_spec(arguments.spec)
-    write_views(spec.ota, spec.path, arguments.out, not arguments.no_layout)
+    out = Path(arguments.out)
+    build_tables(spec.model_library, _work(spec), out / "tables", jobs=arguments.jobs)
+    sizing = size(spec, out)
+    for line in summary_lines(sizing):
+        print(line)
+    netlist = f"spice/{sizing.design.cell}.spice"
+    record = json.dumps(predictions_record(sizing, netlist), indent=1) + "\n"
+    extra = {out / "predictions.json": record,
+             out / "design" / f"{sizing.design.cell}.toml": design_text(sizing.design, spec.path)}
+    write_views(sizing.design, spec.path, out, not arguments.no_layout, extra)
 
 
 def draw(arguments):
@@ -57,25 +69,32 @@ def draw(arguments):
 # Tables
 # ------------------------------------------------------------------------------
 
-def _widths(spec):
-    return tuple(dict.fromkeys((spec.topology.device_finger, spec.topology.switch_finger)))
+def _work(spec):
+    return table_work(spec.limits.corners, spec.crossings, spec.topology.device_finger,
+                      spec.topology.switch_finger)
 
 
 def tables(arguments):
     spec = load_spec(arguments.spec)
-    build_tables(spec.model_library, spec.limits.corners, _widths(spec), Path(arguments.out) / "tables",
-                 jobs=arguments.jobs)
+    build_tables(spec.model_library, _work(spec), Path(arguments.out) / "tables", jobs=arguments.jobs)
 
 
 def _table(arguments):
     spec = load_spec(arguments.spec)
-    corners = {corner.process: corner for corner in table_corners(spec.limits.corners)}
-    if arguments.corner not in corners:
-        raise SizingError(f"{arguments.corner}: no table corner; the limits file gives {', '.join(corners)}")
-    if arguments.width not in _widths(spec):
-        raise SizingError(f"{arguments.width:g} um: no table width; the specification uses "
-                          f"{', '.join(f'{width:g}' for width in _widths(spec))} um")
-    return load_table(Path(arguments.out) / "tables", arguments.device, corners[arguments.corner],
+    named = {corner.name: corner for corner in spec.limits.corners + spec.crossings}
+    if arguments.corner not in named:
+        crossings = ", ".join(crossing.name for crossing in spec.crossings) or "none"
+        raise SizingError(f"{arguments.corner}: no corner or crossing of that name; the limits file names "
+                          f"{', '.join(corner.name for corner in spec.limits.corners)}, and the "
+                          f"specification's crossings are {crossings}")
+    corner = named[arguments.corner]
+    widths = {width: table_corner for device, table_corner, width in _work(spec)
+              if device == arguments.device
+              and (table_corner.process, table_corner.temp) == (corner.process, corner.temp)}
+    if arguments.width not in widths:
+        raise SizingError(f"{arguments.width:g} um: no table width at {corner.name}; its tables are at "
+                          f"{', '.join(f'{width:g}' for width in widths)} um")
+    return load_table(Path(arguments.out) / "tables", arguments.device, widths[arguments.width],
                       arguments.width, GRID, spec.model_library)
 
 
@@ -105,7 +124,7 @@ def ceiling(arguments):
 
 def _device_options(parser):
     parser.add_argument("device", choices=sorted(MODELS))
-    parser.add_argument("corner", help="process of a table corner, such as ss")
+    parser.add_argument("corner", help="corner name of the limits file or crossing name of the specification")
     parser.add_argument("--l", type=float, required=True, help="length in um")
     parser.add_argument("--vds", type=float, required=True, help="|VDS| in V")
     parser.add_argument("--vsb", type=float, required=True, help="|VSB| in V")
@@ -118,10 +137,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="hastesizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    builder = commands.add_parser("build", help="write the SPICE, GDS and LEF of a specification's OTA")
+    builder = commands.add_parser("build", help="size a specification's OTA and write its SPICE, GDS, LEF and predictions")
     builder.add_argument("spec")
     builder.add_argument("--out", default="build")
-    builder.add_argument("--no-layout", action="store_true", help="write the netlist only")
+    builder.add_argument("--no-layout", action="store_true", help="write the netlist and predictions only")
+    builder.add_argument("--jobs", type=int, help="ngspice runs at once for the tables; the number of cores when left out")
     builder.set_defaults(run=build)
 
     drawer = commands.add_parser("draw", help="write the SPICE, GDS and LEF of a device list")

@@ -42,6 +42,8 @@ class Device:
     gate: str
     source: str
     body: str
+    current: float | None = None
+    bias: float | None = None
 
     @property
     def model(self):
@@ -171,3 +173,22 @@ def load_design(path):
     if missing := [port for port in ports if port not in used]:
         _fail(path, "ports", f"{', '.join(missing)} reach no device")
     return Design(cell, tuple(ports), width, devices)
+
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+def design_text(design, source):
+    """The device list that load_design reads back, for `hastesizer draw`."""
+    rule = "# " + "-" * 78
+    lines = [rule, f"# {design.cell}.toml    Device list of {design.cell}, written by hastesizer", rule,
+             f"# Sized from {source}.", "",
+             f'cell         = "{design.cell}"',
+             "ports        = [" + ", ".join(f'"{port}"' for port in design.ports) + "]",
+             f"finger_width = {design.finger_width:g}"]
+    for device in design.devices:
+        nets = ", ".join(f'{terminal} = "{net}"' for terminal, net in zip(TERMINALS, device.nets))
+        lines += ["", "[[device]]", f'name    = "{device.name}"', f'type    = "{device.type}"',
+                  f"fingers = {device.fingers}", f"length  = {device.length:g}", f"nets    = {{ {nets} }}"]
+    return "\n".join(lines) + "\n"

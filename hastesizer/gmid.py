@@ -45,9 +45,9 @@ class Grid:
         return len(self.lengths) * len(self.vsb) * len(self.vds_values) * len(self.vgs_values)
 
 
-GRID = Grid(lengths = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0),
+GRID = Grid(lengths = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 20.0),
             vgs     = (0.0, 3.6, 0.025),
-            vds     = ((0.05, 0.6, 0.025), (0.7, 3.6, 0.1)),
+            vds     = ((0.025, 0.6, 0.025), (0.7, 3.6, 0.1)),
             vsb     = (0.0, 0.25, 0.5, 0.75, 1.0))
 
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
@@ -62,7 +62,7 @@ TINY             = numpy.finfo(float).tiny
 NOISE_FREQUENCY  = 1e6
 LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 INCLUDE          = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
-FORMAT           = 1
+FORMAT           = 2
 
 
 class TableError(RuntimeError):
@@ -80,6 +80,10 @@ def _steps(start, stop, step):
 
 def width_tag(width):
     return f"{width:g}um".replace(".", "p")
+
+
+def temp_tag(temp):
+    return f"{temp:g}c".replace("-", "m").replace(".", "p")
 
 
 # ------------------------------------------------------------------------------
@@ -130,7 +134,7 @@ def _instance(device, index):
     return f"@m.x{index}.m{MODELS[device]}"
 
 
-def deck_text(device, process, temp, width, grid, library):
+def deck_text(device, process, temp, width, grid, library, noise=True):
     sign = 1 if device == "nfet" else -1
     model = MODELS[device]
     lengths = range(1, len(grid.lengths) + 1)
@@ -161,6 +165,9 @@ def deck_text(device, process, temp, width, grid, library):
     # noise densities
     # Noise has no sweep of its own, so each point is one run, appended to one raw file. Its
     # two frequencies give the flicker density at 1 Hz and the white density at NOISE_FREQUENCY.
+    if not noise:
+        control += ["echo sweep done", ".endc", "", ".end", ""]
+        return "\n".join(lines + control)
     totals = " ".join(f"onoise.m.x{index}.m{model}" for index in lengths)
     control.append("save all")
     control.append("foreach vsb " + " ".join(f"{-sign * value:g}" for value in grid.vsb))
@@ -226,12 +233,12 @@ def _plots(path, data):
 # One sweep
 # ------------------------------------------------------------------------------
 
-def run_sweep(device, process, temp, width, grid, library, folder):
+def run_sweep(device, process, temp, width, grid, library, folder, noise=True):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    deck = deck_text(device, process, temp, width, grid, library)
+    deck = deck_text(device, process, temp, width, grid, library, noise)
     (folder / "sweep.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if not shutil.which("ngspice", path=environment.get("PATH")):
@@ -244,17 +251,17 @@ def run_sweep(device, process, temp, width, grid, library, folder):
     if result.returncode or errors or "sweep done" not in text:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise TableError(f"{folder / 'ngspice.log'}: ngspice failed on {device} {process}: {detail}")
-    arrays = _arrays(device, grid, folder)
+    arrays = _arrays(device, grid, folder, noise)
     for raw in folder.glob("*.raw"):
         raw.unlink()
     return arrays
 
 
-def _arrays(device, grid, folder):
+def _arrays(device, grid, folder, noise=True):
     sign = 1 if device == "nfet" else -1
     vgs, vds = grid.vgs_values, grid.vds_values
     shape = (len(grid.lengths), len(grid.vsb), len(vds), len(vgs))
-    arrays = {name: numpy.empty(shape) for name in QUANTITIES + NOISE}
+    arrays = {name: numpy.empty(shape) for name in QUANTITIES + (NOISE if noise else ())}
 
     # operating points
     plots = read_raw(folder / "operating.raw")
@@ -284,6 +291,12 @@ def _arrays(device, grid, folder):
                     values = -values
                 arrays[name][index, slot, first:first + len(drains)] = values
 
+    for name in QUANTITIES:
+        if not numpy.all(numpy.isfinite(arrays[name])):
+            raise TableError(f"{folder}: {name} holds values that are not finite")
+    if not noise:
+        return arrays
+
     # noise densities
     # The kit's thermal noise turns negative in deep triode (VDS up to 0.1 V, VGS above 3.3 V
     # at L = 0.5 um), where ngspice gives NaN. Those points stay NaN, and a lookup there raises.
@@ -300,9 +313,6 @@ def _arrays(device, grid, folder):
         # the smallest positive double, so that their logarithm stays defined.
         arrays["sth"][index] = numpy.maximum(white - flicker / NOISE_FREQUENCY, TINY).reshape(shape[1:])
         arrays["sfl"][index] = numpy.maximum(flicker - white, TINY).reshape(shape[1:])
-    for name in QUANTITIES:
-        if not numpy.all(numpy.isfinite(arrays[name])):
-            raise TableError(f"{folder}: {name} holds values that are not finite")
     return arrays
 
 
@@ -314,16 +324,28 @@ def _arrays(device, grid, folder):
 class TableCorner:
     process: str
     temp: float
+    noise: bool = True
 
 
-def table_corners(corners):
-    found = {}
-    for corner in corners:
-        if corner.process in found and found[corner.process].temp != corner.temp:
-            raise TableError(f"process {corner.process} appears at {found[corner.process].temp:g} C "
-                             f"and {corner.temp:g} C; tables hold one temperature a process")
-        found.setdefault(corner.process, TableCorner(corner.process, corner.temp))
-    return tuple(found.values())
+def table_corners(corners, noise=True):
+    """The distinct process and temperature pairs of the corners, in their order."""
+    pairs = dict.fromkeys((corner.process, corner.temp) for corner in corners)
+    return tuple(TableCorner(process, temp, noise) for process, temp in pairs)
+
+
+def table_work(corners, crossings, device_width, switch_width):
+    """Tables of the corners at both widths with noise, then of the other crossings at the device width."""
+    noisy = table_corners(corners)
+    known = {(corner.process, corner.temp) for corner in noisy}
+    quiet = [corner for corner in table_corners(crossings, noise=False)
+             if (corner.process, corner.temp) not in known]
+    work = [(device, corner, width) for width in dict.fromkeys((device_width, switch_width))
+            for corner in noisy for device in MODELS]
+    return work + [(device, corner, device_width) for corner in quiet for device in MODELS]
+
+
+def _label(device, corner, width):
+    return f"{device} {corner.process} {corner.temp:g} C {width:g} um" + ("" if corner.noise else " without noise")
 
 
 def progress(line):
@@ -332,14 +354,14 @@ def progress(line):
     sys.stdout.flush()
 
 
-def table_path(folder, device, process, width):
-    return Path(folder) / f"{device}_{process}_{width_tag(width)}.npz"
+def table_path(folder, device, process, temp, width):
+    return Path(folder) / f"{device}_{process}_{temp_tag(temp)}_{width_tag(width)}.npz"
 
 
 def build_table(device, corner, width, grid, library, folder, log=None):
     log = log or progress
-    path = table_path(folder, device, corner.process, width)
-    deck = deck_text(device, corner.process, corner.temp, width, grid, library)
+    path = table_path(folder, device, corner.process, corner.temp, width)
+    deck = deck_text(device, corner.process, corner.temp, width, grid, library, corner.noise)
     key = table_key(deck, model_files(library, corner.process))
     if path.exists():
         try:
@@ -348,23 +370,21 @@ def build_table(device, corner, width, grid, library, folder, log=None):
             return path, 0.0
         except TableError:
             pass
-    label = f"{device} {corner.process} {width:g} um"
-    log(f"tables: {label} started, {grid.points} points")
+    log(f"tables: {_label(device, corner, width)} started, {grid.points} points")
     start = time.monotonic()
     arrays = run_sweep(device, corner.process, corner.temp, width, grid, library,
-                       Path(folder) / "run" / path.stem)
+                       Path(folder) / "run" / path.stem, corner.noise)
     path.parent.mkdir(parents=True, exist_ok=True)
     numpy.savez_compressed(path, key=key, format=FORMAT, device=device, process=corner.process,
-                           temp=corner.temp, width=width, lengths=numpy.array(grid.lengths),
-                           vgs=grid.vgs_values, vds=grid.vds_values, vsb=numpy.array(grid.vsb), **arrays)
+                           temp=corner.temp, noise=corner.noise, width=width,
+                           lengths=numpy.array(grid.lengths), vgs=grid.vgs_values, vds=grid.vds_values,
+                           vsb=numpy.array(grid.vsb), **arrays)
     return path, time.monotonic() - start
 
 
-def build_tables(library, corners, widths, folder="build/tables", grid=GRID, jobs=None, log=None):
+def build_tables(library, work, folder="build/tables", grid=GRID, jobs=None, log=None):
     log = log or progress
     jobs = jobs or len(os.sched_getaffinity(0))
-    work = [(device, corner, width) for width in widths for corner in table_corners(corners)
-            for device in MODELS]
     log(f"tables: {len(work)} tables in {folder}, at most {jobs} ngspice runs at once")
     start = time.monotonic()
     paths = []
@@ -375,7 +395,7 @@ def build_tables(library, corners, widths, folder="build/tables", grid=GRID, job
             path, seconds = future.result()
             paths.append(path)
             if seconds:
-                log(f"tables: {done} of {len(work)} done, {device} {corner.process} {width:g} um in {seconds:.0f} s")
+                log(f"tables: {done} of {len(work)} done, {_label(device, corner, width)} in {seconds:.0f} s")
     log(f"tables: all {len(work)} ready in {time.monotonic() - start:.0f} s")
     return sorted(paths)
 
@@ -385,11 +405,12 @@ def build_tables(library, corners, widths, folder="build/tables", grid=GRID, job
 # ------------------------------------------------------------------------------
 
 class Table:
-    def __init__(self, device, process, width, lengths, vgs, vds, vsb, arrays, temp=None):
+    def __init__(self, device, process, width, lengths, vgs, vds, vsb, arrays, temp=None, noise=True):
         self.device = device
         self.process = process
         self.width = width
         self.temp = temp
+        self.noise = noise
         self.axes = {"l": numpy.asarray(lengths, float), "vsb": numpy.asarray(vsb, float),
                      "vds": numpy.asarray(vds, float)}
         self.vgs = numpy.asarray(vgs, float)
@@ -406,10 +427,11 @@ class Table:
                     raise TableError(f"{path}: table format {int(stored['format'])}, expected {FORMAT}")
                 if key is not None and str(stored["key"]) != key:
                     raise TableError(f"{path}: built from other model files or another grid; run hastesizer tables")
-                arrays = {name: stored[name] for name in QUANTITIES + NOISE}
+                noise = bool(stored["noise"])
+                arrays = {name: stored[name] for name in QUANTITIES + (NOISE if noise else ())}
                 table = cls(str(stored["device"]), str(stored["process"]), float(stored["width"]),
                             stored["lengths"], stored["vgs"], stored["vds"], stored["vsb"], arrays,
-                            float(stored["temp"]))
+                            float(stored["temp"]), noise)
         except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
             raise TableError(f"{path}: not a readable table: {error}") from None
         shape = (len(table.axes["l"]), len(table.axes["vsb"]), len(table.axes["vds"]), len(table.vgs))
@@ -418,7 +440,8 @@ class Table:
         return table
 
     def _fail(self, quantity, reason):
-        raise SizingError(f"{self.device} at {self.process}: {quantity}: {reason}")
+        where = self.process if self.temp is None else f"{self.process}, {self.temp:g} C"
+        raise SizingError(f"{self.device} at {where}: {quantity}: {reason}")
 
     def _bracket(self, quantity, axis, values, value):
         if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
@@ -427,7 +450,10 @@ class Table:
         span = values[upper] - values[upper - 1]
         return upper - 1, min(max((value - values[upper - 1]) / span, 0.0), 1.0)
 
-    def _blend(self, name, l, vds, vsb, gates):
+    def _column(self, name, l, vds, vsb):
+        """The quantity blended to one L, VDS and VSB on the VGS grid, and whether in its logarithm."""
+        if name in NOISE and not self.noise:
+            self._fail(name, "the table holds no noise; it was built for operating points only")
         if name not in self.arrays:
             self._fail(name, f"not a quantity of the table; it holds {', '.join(self.arrays)}")
         brackets = [self._bracket(name, axis, self.axes[axis], value)
@@ -444,7 +470,11 @@ class Table:
             block = numpy.log(block)
         for _, weight in brackets:
             block = block[0] * (1 - weight) + block[1] * weight
-        values = numpy.interp(gates, self.vgs, block)
+        return block, logarithm
+
+    def _blend(self, name, l, vds, vsb, gates):
+        column, logarithm = self._column(name, l, vds, vsb)
+        values = numpy.interp(gates, self.vgs, column)
         return numpy.exp(values) if logarithm else values
 
     def curve(self, name, l, vds, vsb):
@@ -462,16 +492,19 @@ class Table:
     def gm_id(self, l, vgs, vds, vsb):
         return self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb)
 
-    def _branch(self, l, vds, vsb):
-        """VGS and gm/ID from the peak towards strong inversion, above the leakage floor."""
-        current = self.curve("id", l, vds, vsb)
-        ratio = self.curve("gm", l, vds, vsb) / current
-
+    @staticmethod
+    def _floor(current):
         # At 27 C and -40 C the least current of a curve is femtoamperes, and the model's deep
         # subthreshold there reaches gm/ID of 30 and more at currents that no design uses. The
         # floor is therefore never taken below LEAKAGE_FLOOR, 1 pA a finger, the low end of the
         # few picoamperes a finger that the hastesizer architecture, Section 4.2, gives at 125 C.
-        floor = max(float(numpy.min(current)), LEAKAGE_FLOOR)
+        return max(float(numpy.min(current)), LEAKAGE_FLOOR)
+
+    def _branch(self, l, vds, vsb):
+        """VGS and gm/ID from the peak towards strong inversion, above the leakage floor."""
+        current = self.curve("id", l, vds, vsb)
+        ratio = self.curve("gm", l, vds, vsb) / current
+        floor = self._floor(current)
         usable = current >= FLOOR_FACTOR * floor
         if not usable.any():
             self._fail("gm_id", f"no point above {FLOOR_FACTOR} times the leakage floor of {floor:.3g} A")
@@ -499,11 +532,35 @@ class Table:
         weight = (ratio[upper - 1] - gm_id) / (ratio[upper - 1] - ratio[upper])
         return float(gates[upper - 1] + weight * (gates[upper] - gates[upper - 1]))
 
+    def vgs_at_current(self, current, l, vds, vsb):
+        """VGS at which one finger carries the current, on the rising branch above the leakage floor."""
+        column, logarithm = self._column("id", l, vds, vsb)
+        currents = numpy.exp(column) if logarithm else column
+        lowest = FLOOR_FACTOR * self._floor(currents)
+        top = int(numpy.argmax(currents))
+        bias = f"at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        if current < lowest:
+            self._fail("id", f"{current:g} A lies below {FLOOR_FACTOR} times the leakage floor, "
+                             f"{lowest:.4g} A, {bias}")
+        if current > currents[top]:
+            self._fail("id", f"{current:g} A lies above the table's largest current of "
+                             f"{currents[top]:.4g} A {bias}")
+
+        # Take the root nearest the largest current. Leakage below the floor need not fall
+        # monotonically with VGS, and a root there would be a second, unusable one.
+        below = numpy.nonzero(currents[:top + 1] < current)[0]
+        if not below.size:
+            return float(self.vgs[0])
+        lower = int(below[-1])
+        target = math.log(current) if logarithm else current
+        weight = (target - column[lower]) / (column[lower + 1] - column[lower])
+        return float(self.vgs[lower] + weight * (self.vgs[lower + 1] - self.vgs[lower]))
+
 
 def load_table(folder, device, corner, width, grid, library):
-    """The table of one device, corner and width, refused when the models or the grid changed."""
+    """The table of one device, table corner and width, refused when the models or the grid changed."""
     if device not in MODELS:
         raise SizingError(f"{device}: not a device; expected one of {', '.join(MODELS)}")
-    deck = deck_text(device, corner.process, corner.temp, width, grid, library)
+    deck = deck_text(device, corner.process, corner.temp, width, grid, library, corner.noise)
     key = table_key(deck, model_files(library, corner.process))
-    return Table.load(table_path(folder, device, corner.process, width), key)
+    return Table.load(table_path(folder, device, corner.process, corner.temp, width), key)

@@ -8,7 +8,7 @@ import os
 import re
 from pathlib import Path
 
-from .design import Design, DesignError, check_name, load_design, named, read_toml
+from .design import check_name, named, read_toml
 
 # ------------------------------------------------------------------------------
 # Allowed values
@@ -25,20 +25,24 @@ REFERENCE   = ("10 nA", "100 uA")
 BINDING     = ("0 %", "100 %")
 GAIN        = ("0 dB", "40 dB")
 FINGER      = ("0.42 um", "100 um")
+GRID        = "0.005 um"
+SUPPLY      = ("3.0 V", "3.6 V")
+TEMPERATURE = ("-40 C", "125 C")
 
 KIT           = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 MODEL_LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
 
 SECTIONS = {
-    "capacitors": ("sensor_base", "mim_unit", "reference_units", "integrator_units", "comparator"),
+    "capacitors": ("sensor_base", "mim_unit", "reference_units", "integrator_units", "comparator", "output_stray"),
     "sensor":     ("delta_min", "delta_max"),
     "clock":      ("frequency", "phase", "non_overlap", "plate_delay"),
     "bias":       ("common_mode", "reference"),
     "margins":    ("binding", "gain"),
     "topology":   ("ota", "input_pair", "switch", "device_finger", "switch_finger"),
-    "ota":        ("start",),
 }
-TOP = ("kit", "limits", *SECTIONS)
+TOP      = ("kit", "limits", *SECTIONS)
+OPTIONAL = ("crossing",)
+CROSSING = ("name", "process", "vdd", "temp", "res", "cap")
 
 
 class SpecError(ValueError):
@@ -98,6 +102,7 @@ class Capacitors:
     reference_units: int
     integrator_units: int
     comparator: float
+    output_stray: float
 
     @property
     def reference(self):
@@ -159,7 +164,7 @@ class Spec:
     bias: Bias
     margins: Margins
     topology: Topology
-    ota: Design
+    crossings: tuple
 
 
 # ------------------------------------------------------------------------------
@@ -359,7 +364,7 @@ def load_limits(path):
 # ------------------------------------------------------------------------------
 
 def _sections(path, table):
-    if unknown := [key for key in table if key not in TOP]:
+    if unknown := [key for key in table if key not in TOP + OPTIONAL]:
         _fail(path, unknown[0], "unknown key")
     for key in TOP:
         if key not in table:
@@ -384,7 +389,8 @@ def _capacitors(path, section):
     reference_units = _count(path, "capacitors.reference_units", section["reference_units"])
     integrator_units = _count(path, "capacitors.integrator_units", section["integrator_units"])
     comparator = _positive(path, "capacitors.comparator", section["comparator"], "F")
-    return Capacitors(sensor_base, mim_unit, reference_units, integrator_units, comparator)
+    output_stray = _positive(path, "capacitors.output_stray", section["output_stray"], "F")
+    return Capacitors(sensor_base, mim_unit, reference_units, integrator_units, comparator, output_stray)
 
 
 def _sensor(path, section, capacitors):
@@ -436,12 +442,52 @@ def _topology(path, section):
     ota = _choice(path, "topology.ota", section["ota"], OTAS)
     input_pair = _choice(path, "topology.input_pair", section["input_pair"], INPUT_PAIRS)
     switch = _choice(path, "topology.switch", section["switch"], SWITCHES)
+    pitch = _parse(GRID, "m", shift=6)
     fingers = []
     for field in ("device_finger", "switch_finger"):
         key = f"topology.{field}"
         width = _quantity(path, key, section[field], "m", shift=6)
-        fingers.append(_within(path, key, width, section[field], FINGER, "m", shift=6))
+        _within(path, key, width, section[field], FINGER, "m", shift=6)
+
+        # Allow for rounding, since 2.005 um divides by 0.005 um to 400.99999999999994.
+        steps = width / pitch
+        if abs(steps - round(steps)) > 1e-6:
+            _fail(path, key, f"{section[field]} is off the {GRID} manufacturing grid")
+        fingers.append(width)
     return Topology(ota, input_pair, switch, *fingers)
+
+
+def _crossing(path, index, entry):
+    key = f"crossing[{index}]"
+    if not isinstance(entry, dict):
+        _fail(path, key, "expected a table")
+    if unknown := [field for field in entry if field not in CROSSING]:
+        _fail(path, f"{key}.{unknown[0]}", "unknown key")
+    for field in CROSSING:
+        if field not in entry:
+            _fail(path, f"{key}.{field}", "missing")
+    name = _name(path, f"{key}.name", entry["name"])
+    process = _choice(path, f"{key}.process", entry["process"], PROCESSES)
+    vdd = _number(path, f"{key}.vdd", entry["vdd"])
+    _within(path, f"{key}.vdd", vdd, f"{vdd:g} V", SUPPLY, "V")
+    temp = _number(path, f"{key}.temp", entry["temp"])
+    _within(path, f"{key}.temp", temp, f"{temp:g} C", TEMPERATURE, "C")
+    res = _choice(path, f"{key}.res", entry["res"], PASSIVES)
+    cap = _choice(path, f"{key}.cap", entry["cap"], PASSIVES)
+    if cap != res:
+        _fail(path, f"{key}.cap", f"{cap} differs from res {res}; the sign-off kit sets both to one corner")
+    return Corner(name, process, vdd, temp, res, cap)
+
+
+def _crossings(path, entries):
+    if not isinstance(entries, list):
+        _fail(path, "crossing", "expected an array of tables")
+    crossings = tuple(_crossing(path, index, entry) for index, entry in enumerate(entries))
+    names = [crossing.name for crossing in crossings]
+    for index, name in enumerate(names):
+        if name in names[:index]:
+            _fail(path, f"crossing[{index}].name", f"{name} is already crossing {names.index(name)}")
+    return crossings
 
 
 def _model_library(path, kit):
@@ -462,7 +508,6 @@ def load_spec(path):
     if not isinstance(kit, str) or not KIT.fullmatch(kit):
         _fail(path, "kit", f"expected a kit name of letters, digits and _, got {kit!r}")
     limits_path = path.parent / _text(path, "limits", table["limits"])
-    start = path.parent / _text(path, "ota.start", sections["ota"]["start"])
 
     # design choices
     capacitors = _capacitors(path, sections["capacitors"])
@@ -471,17 +516,15 @@ def load_spec(path):
     bias = _bias(path, sections["bias"])
     margins = _margins(path, sections["margins"])
     topology = _topology(path, sections["topology"])
+    crossings = _crossings(path, table.get("crossing", []))
 
-    # kit, limits and starting design
+    # kit and limits
     model_library = _model_library(path, kit)
     if not limits_path.is_file():
         _fail(path, "limits", f"no such file {limits_path}")
     limits = load_limits(limits_path)
-    try:
-        ota = load_design(start)
-    except DesignError as error:
-        raise SpecError(f"{path}: ota.start: {error}") from None
-    if not math.isclose(ota.finger_width, topology.device_finger, rel_tol=1e-9):
-        _fail(path, "topology.device_finger", f"{sections['topology']['device_finger']} differs from the "
-                                              f"finger_width {ota.finger_width:g} um of {start}")
-    return Spec(path, kit, model_library, limits, capacitors, sensor, clock, bias, margins, topology, ota)
+    corners = [corner.name for corner in limits.corners]
+    for index, crossing in enumerate(crossings):
+        if crossing.name in corners:
+            _fail(path, f"crossing[{index}].name", f"{crossing.name} is already a corner of the limits file")
+    return Spec(path, kit, model_library, limits, capacitors, sensor, clock, bias, margins, topology, crossings)

@@ -2,6 +2,7 @@
 # test_gmid.py    gm/ID tables, lookups and their inversion
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import importlib.util
 import math
 import re
@@ -15,7 +16,7 @@ import pytest
 from hastesizer import gmid
 from hastesizer.cli import main
 from hastesizer.gmid import Grid, SizingError, Table, TableCorner, TableError
-from hastesizer.spec import load_spec
+from hastesizer.spec import Corner, load_spec
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases"
@@ -34,6 +35,15 @@ def library():
 
 def small():
     return gmid.Table.load(SMALL)
+
+
+@pytest.fixture(scope="module")
+def quiet(tmp_path_factory):
+    """The small grid at ss, -40 C, without noise, as a crossing table."""
+    folder = tmp_path_factory.mktemp("quiet")
+    corner = TableCorner("ss", -40, noise=False)
+    path, _ = gmid.build_table("nfet", corner, 2.0, small_table.SMALL, library(), folder, log=lambda line: None)
+    return path
 
 
 # ------------------------------------------------------------------------------
@@ -108,6 +118,49 @@ def test_inversion_returns_the_requested_gm_id():
     vgs = table.vgs_at(10.0, 2.0, 0.3, 0.0)
     assert table.gm_id(2.0, vgs, 0.3, 0.0) == pytest.approx(10.0, rel=0.01)
     assert vgs > table.vgs[numpy.argmax(table.curve("gm", 2.0, 0.3, 0.0) / table.curve("id", 2.0, 0.3, 0.0))]
+
+
+@pytest.mark.parametrize("l, vgs, vds, vsb", [
+    (2.0, 0.8125, 0.3,    0.0),
+    (2.0, 1.2,    0.3,    0.0),
+    (2.5, 0.6125, 0.3125, 0.125),
+    (1.0, 2.9875, 1.25,   0.25),
+])
+def test_current_inversion_round_trip(l, vgs, vds, vsb):
+    table = small()
+    current = table.lookup("id", l, vgs, vds, vsb)
+    assert table.vgs_at_current(current, l, vds, vsb) == pytest.approx(vgs, abs=1e-9)
+
+
+def floor_and_top(table, l, vds, vsb):
+    currents = table.curve("id", l, vds, vsb)
+    return 100 * max(currents.min(), 1e-12), currents.max()
+
+
+def test_current_inversion_just_inside_both_ends():
+    table = small()
+    lowest, highest = floor_and_top(table, 2.0, 0.3, 0.0)
+    for current in (lowest * 1.0001, highest * 0.9999):
+        vgs = table.vgs_at_current(current, 2.0, 0.3, 0.0)
+        assert table.lookup("id", 2.0, vgs, 0.3, 0.0) == pytest.approx(current, rel=1e-9)
+
+
+def test_current_inversion_just_past_both_ends():
+    table = small()
+    lowest, highest = floor_and_top(table, 2.0, 0.3, 0.0)
+    with pytest.raises(SizingError, match=r"nfet at ss, 125 C: id: .* lies below 100 times the leakage floor"):
+        table.vgs_at_current(lowest * 0.9999, 2.0, 0.3, 0.0)
+    with pytest.raises(SizingError, match=r"nfet at ss, 125 C: id: .* lies above the table's largest current"):
+        table.vgs_at_current(highest * 1.0001, 2.0, 0.3, 0.0)
+
+
+def test_current_inversion_at_the_edges_of_the_vgs_grid():
+    table = small()
+    top = table.lookup("id", 2.0, table.vgs[-1], 0.3, 0.0)
+    assert table.vgs_at_current(top, 2.0, 0.3, 0.0) == pytest.approx(table.vgs[-1])
+    bottom = table.lookup("id", 2.0, table.vgs[0], 0.3, 0.0)
+    with pytest.raises(SizingError, match="id: .* lies below 100 times the leakage floor"):
+        table.vgs_at_current(bottom, 2.0, 0.3, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -218,6 +271,24 @@ def test_unknown_quantity():
         made_up(FALLING).lookup("vgs_offset", 1.0, 0.5, 0.2, 0.0)
 
 
+def test_current_inversion_blends_in_the_logarithm():
+    table = made_up(FALLING)
+    assert table.vgs_at_current(1e-9, 1.0, 0.2, 0.0) == pytest.approx(0.1)
+    assert table.vgs_at_current(math.sqrt(1e-9 * 1e-8), 1.0, 0.2, 0.0) == pytest.approx(0.15)
+
+
+def test_current_inversion_skips_leakage_above_the_floor():
+    currents = [1e-9, 1e-13, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3]
+    assert made_up(FALLING, currents).vgs_at_current(1e-9, 1.0, 0.2, 0.0) == pytest.approx(0.4)
+
+
+def test_current_inversion_below_a_falling_top():
+    table = made_up(FALLING, CURRENTS[:9] + [1e-3, 1e-4])
+    assert table.vgs_at_current(1e-3, 1.0, 0.2, 0.0) == pytest.approx(0.7)
+    with pytest.raises(SizingError, match=r"nfet at ss: id: 0\.02 A lies above the table's largest current of 0\.01"):
+        table.vgs_at_current(0.02, 1.0, 0.2, 0.0)
+
+
 def test_missing_noise_point():
     table = made_up(FALLING)
     table.arrays["sth"][0, 0, 0, 5] = numpy.nan
@@ -253,6 +324,62 @@ def test_table_of_the_wrong_shape(tmp_path):
     numpy.savez(tmp_path / "short.npz", **arrays)
     with pytest.raises(TableError, match="do not match the grid"):
         Table.load(tmp_path / "short.npz")
+
+
+def stored_small():
+    with numpy.load(SMALL) as stored:
+        return dict(stored)
+
+
+def test_noise_table_without_noise_arrays(tmp_path):
+    arrays = stored_small()
+    del arrays["sfl"]
+    numpy.savez(tmp_path / "nfet_ss_125c_2um.npz", **arrays)
+    with pytest.raises(TableError, match="not a readable table"):
+        Table.load(tmp_path / "nfet_ss_125c_2um.npz")
+
+
+def test_table_without_the_noise_flag(tmp_path):
+    arrays = stored_small()
+    del arrays["noise"]
+    numpy.savez(tmp_path / "nfet_ss_125c_2um.npz", **arrays)
+    with pytest.raises(TableError, match="not a readable table"):
+        Table.load(tmp_path / "nfet_ss_125c_2um.npz")
+
+
+def test_table_of_the_first_format(tmp_path):
+    arrays = stored_small()
+    arrays["format"] = 1
+    numpy.savez(tmp_path / "nfet_ss_125c_2um.npz", **arrays)
+    with pytest.raises(TableError, match="table format 1, expected 2"):
+        Table.load(tmp_path / "nfet_ss_125c_2um.npz")
+
+
+def test_deck_without_noise():
+    noisy = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library())
+    quiet = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library(), noise=False)
+    assert "noise v(sense)" in noisy and "noise" not in quiet.lower()
+    for line in ("set num_threads=1", "write operating.raw", "echo sweep done", ".endc"):
+        assert line in quiet.splitlines()
+    files = gmid.model_files(library(), "ss")
+    assert gmid.table_key(quiet, files) != gmid.table_key(noisy, files)
+
+
+def test_table_without_noise(quiet):
+    table = Table.load(quiet)
+    assert (table.noise, table.temp, sorted(table.arrays)) == (False, -40, sorted(gmid.QUANTITIES))
+    assert table.lookup("id", 2.0, 1.0, 0.3, 0.0) > 0
+    for name in gmid.NOISE:
+        with pytest.raises(SizingError, match=f"nfet at ss, -40 C: {name}: the table holds no noise"):
+            table.lookup(name, 2.0, 1.0, 0.3, 0.0)
+
+
+def test_load_table_follows_the_noise_flag(quiet):
+    folder = quiet.parent
+    table = gmid.load_table(folder, "nfet", TableCorner("ss", -40, noise=False), 2.0, small_table.SMALL, library())
+    assert not table.noise
+    with pytest.raises(TableError, match="other model files or another grid"):
+        gmid.load_table(folder, "nfet", TableCorner("ss", -40), 2.0, small_table.SMALL, library())
 
 
 def test_garbled_raw_file(tmp_path):
@@ -309,24 +436,93 @@ def test_key_follows_the_model_files(tmp_path):
     assert gmid.table_key("other deck", gmid.model_files(path, "tt")) != before
 
 
-def test_table_corners():
+# ------------------------------------------------------------------------------
+# Table identity and work list
+# ------------------------------------------------------------------------------
+
+def corner(name, process, temp):
+    return Corner(name, process, 3.3, temp, "nom", "nom")
+
+
+CORNERS   = (corner("tt", "tt", 27), corner("ss_hot", "ss", 125), corner("ff_cold", "ff", -40))
+CROSSINGS = (corner("ss_cold", "ss", -40), corner("ff_hot", "ff", 125), corner("sf", "sf", 27),
+             corner("ss_cap_low", "ss", 125), corner("ff_cap_high", "ff", -40))
+
+
+def test_table_corner():
+    assert TableCorner("ss", 125) == TableCorner("ss", 125, noise=True) != TableCorner("ss", 125, noise=False)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        TableCorner("ss", 125).temp = 27
+
+
+@pytest.mark.parametrize("process, temp, width, name", [
+    ("ss", 125,  2.0,  "nfet_ss_125c_2um.npz"),
+    ("ff", -40,  0.42, "nfet_ff_m40c_0p42um.npz"),
+    ("tt", 27.5, 2.0,  "nfet_tt_27p5c_2um.npz"),
+])
+def test_table_path(tmp_path, process, temp, width, name):
+    assert gmid.table_path(tmp_path, "nfet", process, temp, width) == tmp_path / name
+
+
+def test_table_corners_of_the_limits_file():
     spec = load_spec(SPEC)
     assert gmid.table_corners(spec.limits.corners) == (TableCorner("tt", 27), TableCorner("ss", 125),
                                                        TableCorner("ff", -40))
-    cold = spec.limits.corners[1].__class__("ss_cold", "ss", 3.0, -40, "nom", "nom")
-    with pytest.raises(TableError, match="process ss appears at 125 C and -40 C"):
-        gmid.table_corners(spec.limits.corners + (cold,))
+
+
+def test_one_process_at_two_temperatures():
+    assert gmid.table_corners(CORNERS[1:2] + CROSSINGS[:1], noise=False) == (
+        TableCorner("ss", 125, noise=False), TableCorner("ss", -40, noise=False))
+
+
+def test_table_work():
+    work = gmid.table_work(CORNERS, CROSSINGS, 2.0, 0.42)
+    noisy = [(device, process, temp, width) for width in (2.0, 0.42)
+             for process, temp in (("tt", 27), ("ss", 125), ("ff", -40)) for device in ("nfet", "pfet")]
+    quiet = [(device, process, temp, 2.0) for process, temp in (("ss", -40), ("ff", 125), ("sf", 27))
+             for device in ("nfet", "pfet")]
+    assert [(device, corner.process, corner.temp, width) for device, corner, width in work] == noisy + quiet
+    assert [corner.noise for _, corner, _ in work] == [True] * len(noisy) + [False] * len(quiet)
+
+
+def test_table_work_without_crossings_or_a_second_width():
+    work = gmid.table_work(CORNERS, (), 2.0, 2.0)
+    assert len(work) == 6
+    assert all(corner.noise and width == 2.0 for _, corner, width in work)
+
+
+def test_crossing_listed_twice_is_built_once():
+    work = gmid.table_work(CORNERS, CROSSINGS[:1] * 2, 2.0, 0.42)
+    assert [(device, corner) for device, corner, _ in work[12:]] == [
+        ("nfet", TableCorner("ss", -40, noise=False)), ("pfet", TableCorner("ss", -40, noise=False))]
+
+
+def test_build_tables_reuses_a_current_table(tmp_path):
+    grid = Grid((1.0, 20.0), (0.0, 1.0, 0.5), ((0.3, 0.3, 0.1),), (0.0,))
+    work = [("nfet", TableCorner("sf", 27, noise=False), 2.0), ("pfet", TableCorner("ss", -40), 2.0)]
+    lines = []
+    paths = gmid.build_tables(library(), work, tmp_path, grid, jobs=2, log=lines.append)
+    assert [path.name for path in paths] == ["nfet_sf_27c_2um.npz", "pfet_ss_m40c_2um.npz"]
+    assert "tables: nfet sf 27 C 2 um without noise started, 6 points" in lines
+    assert "tables: pfet ss -40 C 2 um started, 6 points" in lines
+    assert [Table.load(path).noise for path in paths] == [False, True]
+    lines.clear()
+    gmid.build_tables(library(), work, tmp_path, grid, jobs=2, log=lines.append)
+    assert sorted(line for line in lines if "reused" in line) == [
+        "tables: nfet_sf_27c_2um.npz reused", "tables: pfet_ss_m40c_2um.npz reused"]
 
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-def tables_folder(tmp_path, monkeypatch):
+def tables_folder(tmp_path, monkeypatch, quiet=None):
     monkeypatch.setattr("hastesizer.cli.GRID", small_table.SMALL)
     folder = tmp_path / "build" / "tables"
     folder.mkdir(parents=True)
-    shutil.copyfile(SMALL, folder / "nfet_ss_2um.npz")
+    shutil.copyfile(SMALL, folder / "nfet_ss_125c_2um.npz")
+    if quiet:
+        shutil.copyfile(quiet, folder / "nfet_ss_m40c_2um.npz")
     return tmp_path / "build"
 
 
@@ -336,7 +532,7 @@ def printed(capsys):
 
 def test_lookup_by_gm_id(tmp_path, monkeypatch, capsys):
     out = tables_folder(tmp_path, monkeypatch)
-    assert main(["lookup", "nfet", "ss", "--l", "2", "--gm-id", "10", "--vds", "0.3", "--vsb", "0",
+    assert main(["lookup", "nfet", "ss_hot", "--l", "2", "--gm-id", "10", "--vds", "0.3", "--vsb", "0",
                  "--out", str(out)]) == 0
     values = printed(capsys)
     assert list(values) == ["vgs_v", "gm_id", "id_per_finger_a", "gds_s", "vth_v", "cgg_f"]
@@ -346,22 +542,43 @@ def test_lookup_by_gm_id(tmp_path, monkeypatch, capsys):
 
 def test_lookup_by_vgs(tmp_path, monkeypatch, capsys):
     out = tables_folder(tmp_path, monkeypatch)
-    assert main(["lookup", "nfet", "ss", "--l", "3", "--vgs", "0.8125", "--vds", "0.3", "--vsb", "0",
+    assert main(["lookup", "nfet", "ss_hot", "--l", "3", "--vgs", "0.8125", "--vds", "0.3", "--vsb", "0",
                  "--out", str(out)]) == 0
     assert float(printed(capsys)["id_per_finger_a"]) == pytest.approx(small().lookup("id", 3, 0.8125, 0.3, 0))
 
 
 def test_ceiling_command(tmp_path, monkeypatch, capsys):
     out = tables_folder(tmp_path, monkeypatch)
-    assert main(["ceiling", "nfet", "ss", "--l", "1", "--vds", "0.3", "--vsb", "0", "--out", str(out)]) == 0
+    assert main(["ceiling", "nfet", "ss_hot", "--l", "1", "--vds", "0.3", "--vsb", "0", "--out", str(out)]) == 0
     assert float(printed(capsys)["gm_id_max"]) == pytest.approx(small().ceiling(1.0, 0.3, 0.0))
 
 
+def test_lookup_at_a_crossing(tmp_path, monkeypatch, capsys, quiet):
+    out = tables_folder(tmp_path, monkeypatch, quiet)
+    assert main(["lookup", "nfet", "ss_cold", "--l", "3", "--vgs", "0.8125", "--vds", "0.3", "--vsb", "0",
+                 "--out", str(out)]) == 0
+    current = float(printed(capsys)["id_per_finger_a"])
+    assert current == pytest.approx(Table.load(quiet).lookup("id", 3, 0.8125, 0.3, 0))
+    assert current < small().lookup("id", 3, 0.8125, 0.3, 0) / 10
+
+
+def test_crossing_at_a_corner_uses_the_corner_table(tmp_path, monkeypatch, capsys):
+    out = tables_folder(tmp_path, monkeypatch)
+    for name in ("ss_hot", "ss_cap_low"):
+        assert main(["ceiling", "nfet", name, "--l", "1", "--vds", "0.3", "--vsb", "0", "--out", str(out)]) == 0
+    assert capsys.readouterr().out.splitlines() == [f"gm_id_max = {small().ceiling(1.0, 0.3, 0.0):.6g}"] * 2
+
+
+NAMES = ("ss: no corner or crossing of that name; the limits file names tt, ss_hot, ff_cold, and the "
+         "specification's crossings are ss_cold, ff_hot, sf, fs, ss_cap_low, ff_cap_high")
+
+
 @pytest.mark.parametrize("device, corner, options, reason", [
-    ("pfet", "ss", [],                  "no table; run hastesizer tables"),
-    ("nfet", "sf", [],                  "sf: no table corner"),
-    ("nfet", "ss", ["--width", "0.5"],  "0.5 um: no table width"),
-    ("nfet", "ss", ["--l", "7"],        "l = 7 lies outside the table"),
+    ("pfet", "ss_hot",  [],                  "no table; run hastesizer tables"),
+    ("nfet", "ss",      [],                  NAMES),
+    ("nfet", "ss_hot",  ["--width", "0.5"],  "0.5 um: no table width at ss_hot; its tables are at 2, 0.42 um"),
+    ("nfet", "ss_cold", ["--width", "0.42"], "0.42 um: no table width at ss_cold; its tables are at 2 um"),
+    ("nfet", "ss_hot",  ["--l", "7"],        "l = 7 lies outside the table"),
 ])
 def test_lookup_refused(tmp_path, monkeypatch, capsys, device, corner, options, reason):
     out = tables_folder(tmp_path, monkeypatch)
@@ -369,13 +586,6 @@ def test_lookup_refused(tmp_path, monkeypatch, capsys, device, corner, options, 
                "--out", str(out), *options]
     assert main(command) == 2
     assert reason in capsys.readouterr().err
-
-
-def test_build_writes_the_start_design(tmp_path):
-    assert main(["build", str(SPEC), "--out", str(tmp_path / "spec")]) == 0
-    assert main(["draw", str(ROOT / "specs" / "ota_start.toml"), "--out", str(tmp_path / "design")]) == 0
-    for view in ("spice/chargeamp_ota.spice", "gds/chargeamp_ota.gds", "lef/chargeamp_ota.lef"):
-        assert (tmp_path / "spec" / view).read_bytes() == (tmp_path / "design" / view).read_bytes()
 
 
 def test_build_of_a_bad_spec_writes_nothing(tmp_path, capsys):

@@ -7,6 +7,7 @@ import pytest
 
 from hastesizer.layout import guard_ring, input_pair, mos, new_layout, tech, via_stack
 from hastesizer.layout.pair import ROLES
+from hastesizer.layout.tech import LayoutError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -121,6 +122,35 @@ def test_everything_on_the_grid(layout):
 def test_bad_inputs_raise(layout, arguments):
     with pytest.raises(ValueError):
         mos(layout, "m", *arguments)
+
+
+def test_span_widens_buses_and_strap(layout):
+    drawn = mos(layout, "m", NFET, 1, 0.5, span=6.72)
+    for terminal in (drawn.source, drawn.drain, drawn.gate):
+        assert terminal.box.width() == pytest.approx(6.72)
+        assert abs(terminal.box.center().x - drawn.diffusion.center().x) <= tech.GRID
+    assert gates(drawn.cell).count() == 1
+
+
+def test_span_up_to_the_buses_changes_nothing(layout):
+    plain = mos(layout, "plain", NFET, 6, 4.0)
+    width = round(plain.source.box.width(), 3)
+    same = mos(layout, "same", NFET, 6, 4.0, span=width)
+    wider = mos(layout, "wider", NFET, 6, 4.0, span=width + 0.01)
+    assert (same.source.box, same.drain.box, same.gate.box) == (plain.source.box, plain.drain.box, plain.gate.box)
+    for terminal in (wider.source, wider.drain, wider.gate):
+        assert terminal.box.width() == pytest.approx(width + 0.01)
+
+
+@pytest.mark.parametrize("span", [-1.0, 0.001, True, "6"])
+def test_bad_span_raises(layout, span):
+    with pytest.raises(LayoutError, match="span"):
+        mos(layout, "m", NFET, 2, 1.0, span=span)
+
+
+def test_span_of_split_terminals_raises(layout):
+    with pytest.raises(LayoutError, match="span"):
+        mos(layout, "m", PFET, 2, 1.0, stripe_nets=["a", "b", "a"], gate_nets=["g", "g"], span=4.0)
 
 
 def test_split_nets_of_the_wrong_count_raise(layout):

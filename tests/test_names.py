@@ -10,7 +10,6 @@ from hastesizer.cli import main
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-START = ROOT / "specs" / "ota_start.toml"
 
 NAME_RULE = "lowercase letter"
 OTA_ORDER = "in that order"
@@ -110,9 +109,9 @@ def test_unique_ports_in_any_order(tmp_path):
     assert subcircuit_line(tmp_path / "build", "small") == "small vss inp out"
 
 
-def test_ota_start(tmp_path):
+def test_sized_ota(tmp_path, sized_design):
     out = tmp_path / "build"
-    assert draw(START, out) == 0
+    assert draw(sized_design, out) == 0
     assert sorted(path.relative_to(out).as_posix() for path in out.rglob("*.*")) == [
         "gds/chargeamp_ota.gds", "lef/chargeamp_ota.lef", "spice/chargeamp_ota.spice"]
     assert subcircuit_line(out, "chargeamp_ota") == "chargeamp_ota vdd vss inp inn out ibias"
@@ -121,8 +120,8 @@ def test_ota_start(tmp_path):
     assert pins == ["vdd", "vss", "inp", "inn", "out", "ibias"]
 
 
-def test_port_order_binds_the_ota_only(tmp_path):
-    text = START.read_text().replace('"chargeamp_ota"', '"chargeamp_ota2"', 1)
+def test_port_order_binds_the_ota_only(tmp_path, sized_design):
+    text = sized_design.read_text().replace('"chargeamp_ota"', '"chargeamp_ota2"', 1)
     text = text.replace('"inp", "inn", "out", "ibias"]', '"ibias", "out", "inn", "inp"]', 1)
     spec = tmp_path / "ota2.toml"
     spec.write_text(text)
@@ -130,7 +129,7 @@ def test_port_order_binds_the_ota_only(tmp_path):
     assert subcircuit_line(tmp_path / "build", "chargeamp_ota2") == "chargeamp_ota2 vdd vss ibias out inn inp"
 
 
-def test_failing_layout_writes_nothing(tmp_path, monkeypatch):
+def test_failing_layout_writes_nothing(tmp_path, monkeypatch, sized_design):
     import hastesizer.lef
 
     def refuse(*arguments):
@@ -138,5 +137,5 @@ def test_failing_layout_writes_nothing(tmp_path, monkeypatch):
 
     monkeypatch.setattr(hastesizer.lef, "lef_text", refuse)
     with pytest.raises(hastesizer.lef.LefError):
-        draw(START, tmp_path / "build")
+        draw(sized_design, tmp_path / "build")
     assert list(tmp_path.rglob("*")) == []

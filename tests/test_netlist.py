@@ -3,15 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import re
-from pathlib import Path
 
 import pytest
 
 from hastesizer.design import DesignError, load_design
 from hastesizer.netlist import netlist_text
 
-ROOT  = Path(__file__).resolve().parents[1]
-START = ROOT / "specs" / "ota_start.toml"
 
 DEVICE = """
 [[device]]
@@ -34,16 +31,16 @@ def write(tmp_path, text):
 # Netlist
 # ------------------------------------------------------------------------------
 
-def test_one_instance_per_finger():
-    design = load_design(START)
+def test_one_instance_per_finger(sized_design):
+    design = load_design(sized_design)
     lines = [line for line in netlist_text(design).splitlines() if line.startswith("XM")]
     assert len(lines) == sum(device.fingers for device in design.devices)
     assert all(re.search(r" w=2 l=[\d.]+$", line) for line in lines)
     assert not any(" m=" in line or " nf=" in line for line in lines)
 
 
-def test_ports_and_pair():
-    design = load_design(START)
+def test_ports_and_pair(sized_design):
+    design = load_design(sized_design)
     text = netlist_text(design)
     assert ".subckt chargeamp_ota vdd vss inp inn out ibias" in text
     pair_a = [line for line in text.splitlines() if line.startswith("XMin_a_")]

@@ -5,8 +5,9 @@
 import klayout.db as db
 import pytest
 
+from hastesizer.design import DesignError
 from hastesizer.layout import tech
-from hastesizer.layout.route import RoutingError, Router
+from hastesizer.layout.route import LANE, VIA_LONG, RoutingError, Router
 from hastesizer.layout.tech import nm
 
 # A cell is only valid while its layout lives.
@@ -24,8 +25,17 @@ def bus(left, bottom, right, top):
     return db.Box(nm(left), nm(bottom), nm(right), nm(top))
 
 
+def lanes(first, last, y):
+    """A bus whose via fits lanes first to last and no other."""
+    return db.Box(first * LANE - VIA_LONG // 2, nm(y), last * LANE + VIA_LONG // 2, nm(y + 0.4))
+
+
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(tech.layer(cell.layout(), name))).merged()
+
+
+def via_columns(cell):
+    return sorted(cut.bbox().center().x for cut in region(cell, "via").each())
 
 
 def test_two_buses_joined():
@@ -81,3 +91,63 @@ def test_no_terminal_fails():
     route, _ = router()
     with pytest.raises(RoutingError, match="no terminal"):
         route.connect("out", [])
+
+
+def test_routing_error_is_a_design_error():
+    route, _ = router(met2=[("other", bus(-1, 0, 11, 30))])
+    with pytest.raises(DesignError):
+        route.connect("out", [bus(0, 2, 10, 2.4)])
+
+
+# ------------------------------------------------------------------------------
+# Lanes
+# ------------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("count", [4, 5])
+def test_lanes_hold_one_stub_each(count):
+    route, cell = router()
+    route.route({f"n{index}": [lanes(1, 5, 1 + 0.5 * index)] for index in range(count)})
+    assert len(via_columns(cell)) == len(set(via_columns(cell))) == count
+    assert region(cell, "met2").space_check(nm(tech.M2_SPACE)).is_empty()
+
+
+def test_more_stubs_than_lanes_fail():
+    route, _ = router()
+    with pytest.raises(RoutingError, match="no free met2 column"):
+        route.route({f"n{index}": [lanes(1, 5, 1 + 0.5 * index)] for index in range(6)})
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_crowded_lanes_reassigned(order):
+    # a and c share lanes 1 and 2, so that whichever comes second moves the other, and that one moves b.
+    terminals = {"a": [lanes(1, 2, 2)], "b": [lanes(2, 3, 3)], "c": [lanes(1, 2, 4)]}
+    route, cell = router()
+    route.route({net: terminals[net] for net in order})
+    assert via_columns(cell) == [LANE, 2 * LANE, 3 * LANE]
+
+
+def test_crowded_lanes_past_the_limit_fail():
+    terminals = {"a": [lanes(1, 2, 2)], "b": [lanes(2, 3, 3)], "c": [lanes(1, 2, 4)], "d": [lanes(1, 2, 5)]}
+    route, _ = router()
+    with pytest.raises(RoutingError, match="no free met2 column"):
+        route.route(terminals)
+
+
+def test_narrow_terminal_keeps_its_middle():
+    spine = bus(5.03, 25, 5.33, 25.6)
+    route, cell = router()
+    route.route({"a": [spine, bus(0, 28, 10, 28.4)], "b": [bus(0, 2, 10, 2.4), bus(0, 27, 10, 27.4)]})
+    assert nm(5.18) in via_columns(cell)
+    assert region(cell, "met2").space_check(nm(tech.M2_SPACE)).is_empty()
+
+
+@pytest.mark.parametrize("pitch, fits", [(0.42, True), (0.41, False)])
+def test_narrow_terminals_side_by_side(pitch, fits):
+    spines = [bus(5.03, 25, 5.33, 25.6), bus(5.03 + pitch, 25, 5.33 + pitch, 25.6)]
+    route, _ = router()
+    if fits:
+        route.route({"a": spines[:1], "b": spines[1:]})
+    else:
+        with pytest.raises(RoutingError, match="no free met2 column"):
+            route.route({"a": spines[:1], "b": spines[1:]})

@@ -4,17 +4,17 @@
 
 import dataclasses
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from hastesizer.spec import SpecError, load_limits, load_spec
+from hastesizer.spec import Corner, SpecError, load_limits, load_spec
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases"
 DEFAULT = ROOT / "specs" / "humidity_frontend.toml"
 LIMITS  = ROOT / "signoff" / "chargeamp.limits.toml"
-START   = ROOT / "specs" / "ota_start.toml"
 
 OUTSIDE = "lies outside"
 BASE    = "not below the sensor's base value"
@@ -23,33 +23,47 @@ PERIOD  = "longer than the period"
 PLATE   = "not shorter than the phase"
 ZERO    = "is zero"
 BELOW   = "less than 1"
+GRID    = "off the 0.005 um manufacturing grid"
 
 REFUSED = [
-    ("spec_garbled.toml",             None,                          "not valid TOML"),
-    ("spec_unknown_key.toml",         "clock.jitter",                "unknown key"),
-    ("spec_missing_cint.toml",        "capacitors.integrator_units", "missing"),
-    ("spec_section_not_table.toml",   "margins",                     "expected a table"),
-    ("spec_wrong_type.toml",          "capacitors.reference_units",  "expected a whole number"),
-    ("spec_zero_units.toml",          "capacitors.integrator_units", BELOW),
-    ("spec_string_number.toml",       "bias.common_mode",            "expected a number"),
-    ("spec_bool.toml",                "bias.common_mode",            "a bool where"),
-    ("spec_bare_number.toml",         "capacitors.sensor_base",      "bare number"),
-    ("spec_wrong_unit.toml",          "capacitors.mim_unit",         "wrong unit"),
-    ("spec_unreadable.toml",          "clock.phase",                 "cannot read"),
-    ("spec_zero_capacitor.toml",      "capacitors.comparator",       ZERO),
-    ("spec_negative_capacitor.toml",  "capacitors.mim_unit",         "is negative"),
-    ("spec_delta_outside_base.toml",  "sensor.delta_max",            BASE),
-    ("spec_delta_reversed.toml",      "sensor.delta_min",            ORDER),
-    ("spec_phases_too_long.toml",     "clock.phase",                 PERIOD),
-    ("spec_zero_non_overlap.toml",    "clock.non_overlap",           ZERO),
-    ("spec_plate_late.toml",          "clock.plate_delay",           PLATE),
-    ("spec_common_mode_high.toml",    "bias.common_mode",            OUTSIDE),
-    ("spec_unknown_switch.toml",      "topology.switch",             "expected one of"),
-    ("spec_finger_narrow.toml",       "topology.switch_finger",      OUTSIDE),
-    ("spec_finger_mismatch.toml",     "topology.device_finger",      "differs from the finger_width"),
-    ("spec_nokit.toml",               "kit",                         "no kit nokit under $PDK_ROOT"),
-    ("spec_limits_missing.toml",      "limits",                      "no such file"),
-    ("spec_ota_refused.toml",         "ota.start",                   "in that order"),
+    ("spec_garbled.toml",                   None,                          "not valid TOML"),
+    ("spec_unknown_key.toml",               "clock.jitter",                "unknown key"),
+    ("spec_missing_cint.toml",              "capacitors.integrator_units", "missing"),
+    ("spec_section_not_table.toml",         "margins",                     "expected a table"),
+    ("spec_wrong_type.toml",                "capacitors.reference_units",  "expected a whole number"),
+    ("spec_zero_units.toml",                "capacitors.integrator_units", BELOW),
+    ("spec_string_number.toml",             "bias.common_mode",            "expected a number"),
+    ("spec_bool.toml",                      "bias.common_mode",            "a bool where"),
+    ("spec_bare_number.toml",               "capacitors.sensor_base",      "bare number"),
+    ("spec_wrong_unit.toml",                "capacitors.mim_unit",         "wrong unit"),
+    ("spec_unreadable.toml",                "clock.phase",                 "cannot read"),
+    ("spec_zero_capacitor.toml",            "capacitors.comparator",       ZERO),
+    ("spec_negative_capacitor.toml",        "capacitors.mim_unit",         "is negative"),
+    ("spec_delta_outside_base.toml",        "sensor.delta_max",            BASE),
+    ("spec_delta_reversed.toml",            "sensor.delta_min",            ORDER),
+    ("spec_phases_too_long.toml",           "clock.phase",                 PERIOD),
+    ("spec_zero_non_overlap.toml",          "clock.non_overlap",           ZERO),
+    ("spec_plate_late.toml",                "clock.plate_delay",           PLATE),
+    ("spec_common_mode_high.toml",          "bias.common_mode",            OUTSIDE),
+    ("spec_unknown_switch.toml",            "topology.switch",             "expected one of"),
+    ("spec_finger_narrow.toml",             "topology.switch_finger",      OUTSIDE),
+    ("spec_finger_mismatch.toml",           "topology.device_finger",      GRID),
+    ("spec_nokit.toml",                     "kit",                         "no kit nokit under $PDK_ROOT"),
+    ("spec_limits_missing.toml",            "limits",                      "no such file"),
+
+    # crossings
+    ("spec_crossing_not_array.toml",        "crossing",                    "expected an array of tables"),
+    ("spec_crossing_missing_key.toml",      "crossing[3].cap",             "missing"),
+    ("spec_crossing_unknown_key.toml",      "crossing[1].samples",         "unknown key"),
+    ("spec_crossing_process.toml",          "crossing[2].process",         "expected one of"),
+    ("spec_crossing_vdd_low.toml",          "crossing[0].vdd",             OUTSIDE),
+    ("spec_crossing_vdd_high.toml",         "crossing[5].vdd",             OUTSIDE),
+    ("spec_crossing_vdd_string.toml",       "crossing[4].vdd",             "expected a number"),
+    ("spec_crossing_temp_cold.toml",        "crossing[5].temp",            OUTSIDE),
+    ("spec_crossing_temp_hot.toml",         "crossing[1].temp",            OUTSIDE),
+    ("spec_crossing_passives_unequal.toml", "crossing[4].cap",             "high differs from res low"),
+    ("spec_crossing_duplicate.toml",        "crossing[4].name",            "ss_cold is already crossing 0"),
+    ("spec_crossing_limits_corner.toml",    "crossing[2].name",            "tt is already a corner of the limits file"),
 ]
 
 # field, a value just inside its limit, one just past it, the key and reason of the refusal
@@ -72,6 +86,8 @@ EDGES = [
     ("gain",            '"40 dB"',    '"40.1 dB"',   "margins.gain",               OUTSIDE),
     ("switch_finger",   '"0.42 um"',  '"0.41 um"',   "topology.switch_finger",     OUTSIDE),
     ("switch_finger",   '"100 um"',   '"101 um"',    "topology.switch_finger",     OUTSIDE),
+    ("device_finger",   '"2.005 um"', '"2.004 um"',  "topology.device_finger",     GRID),
+    ("switch_finger",   '"0.425 um"', '"0.421 um"',  "topology.switch_finger",     GRID),
     ("reference_units", "1",          "0",           "capacitors.reference_units", BELOW),
     ("comparator",      '"1 fF"',     '"0 fF"',      "capacitors.comparator",      ZERO),
 ]
@@ -97,14 +113,24 @@ def refusal(path):
     return str(error.value)
 
 
-def edited(tmp_path, field, value):
-    text = DEFAULT.read_text()
-    text = text.replace('"../signoff/chargeamp.limits.toml"', f'"{LIMITS}"').replace('"ota_start.toml"', f'"{START}"')
-    text, count = re.subn(rf"^{field}( *)= .*$", rf"{field}\g<1>= {value}", text, flags=re.M)
-    assert count == 1
+def copied(tmp_path, text=None):
+    text = DEFAULT.read_text() if text is None else text
     path = tmp_path / "spec.toml"
-    path.write_text(text)
+    path.write_text(text.replace('"../signoff/chargeamp.limits.toml"', f'"{LIMITS}"'))
     return path
+
+
+def edited(tmp_path, field, value):
+    text, count = re.subn(rf"^{field}( *)= .*$", rf"{field}\g<1>= {value}", DEFAULT.read_text(), flags=re.M)
+    assert count == 1
+    return copied(tmp_path, text)
+
+
+def crossing_edited(tmp_path, name, field, value, source=DEFAULT):
+    text, count = re.subn(rf'^(    {{ name = "{name}",.*?\b{field} = )[^,}}]+?( *[,}}])', rf"\g<1>{value}\g<2>",
+                          source.read_text(), flags=re.M)
+    assert count == 1
+    return copied(tmp_path, text)
 
 
 def limits_edited(tmp_path, old, new):
@@ -134,7 +160,20 @@ def test_default():
     assert spec.margins.binding == pytest.approx(0.2)
     assert spec.margins.gain_db == 6.0
     assert (spec.topology.device_finger, spec.topology.switch_finger) == (2.0, 0.42)
-    assert spec.ota.cell == "chargeamp_ota"
+
+
+def test_default_crossings():
+    crossings = load_spec(DEFAULT).crossings
+    assert [(crossing.name, crossing.process, crossing.vdd, crossing.temp, crossing.res, crossing.cap)
+            for crossing in crossings] == [
+        ("ss_cold",     "ss", 3.0, -40, "nom",  "nom"),
+        ("ff_hot",      "ff", 3.0, 125, "nom",  "nom"),
+        ("sf",          "sf", 3.0, 27,  "nom",  "nom"),
+        ("fs",          "fs", 3.0, 27,  "nom",  "nom"),
+        ("ss_cap_low",  "ss", 3.0, 125, "low",  "low"),
+        ("ff_cap_high", "ff", 3.6, -40, "high", "high"),
+    ]
+    assert all(isinstance(crossing, Corner) for crossing in crossings)
 
 
 def test_default_limits():
@@ -210,9 +249,68 @@ def test_missing_file(tmp_path):
     assert refusal(tmp_path / "none.toml") == f"{tmp_path / 'none.toml'}: no such file"
 
 
-def test_device_finger_range_before_design(tmp_path):
-    spec = edited(tmp_path, "device_finger", '"0.41 um"')
-    assert refusal(spec).startswith(f"{spec}: topology.device_finger: 0.41 um {OUTSIDE}")
+def test_device_finger_range_before_grid(tmp_path):
+    spec = edited(tmp_path, "device_finger", '"0.413 um"')
+    assert refusal(spec).startswith(f"{spec}: topology.device_finger: 0.413 um {OUTSIDE}")
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, value, expected", [
+    ("vdd",  "3.0", 3.0),
+    ("vdd",  "3.6", 3.6),
+    ("temp", "-40", -40.0),
+    ("temp", "125", 125.0),
+])
+def test_crossing_edges_load(tmp_path, field, value, expected):
+    spec = load_spec(crossing_edited(tmp_path, "sf", field, value))
+    assert getattr(spec.crossings[2], field) == expected
+
+
+@pytest.mark.parametrize("res, cap", [("low", "high"), ("high", "low"), ("nom", "low"), ("low", "nom")])
+def test_crossing_passives_unequal_either_way(tmp_path, res, cap):
+    path = crossing_edited(tmp_path, "sf", "res", f'"{res}"')
+    path = crossing_edited(tmp_path, "sf", "cap", f'"{cap}"', path)
+    assert refusal(path).startswith(f"{path}: crossing[2].cap: {cap} differs from res {res}")
+
+
+@pytest.mark.parametrize("case, text", [
+    ("spec_crossing_vdd_low.toml",   f"2.999 V {OUTSIDE} 3.0 V to 3.6 V"),
+    ("spec_crossing_vdd_high.toml",  f"3.601 V {OUTSIDE} 3.0 V to 3.6 V"),
+    ("spec_crossing_temp_cold.toml", f"-40.1 C {OUTSIDE} -40 C to 125 C"),
+    ("spec_crossing_temp_hot.toml",  f"125.1 C {OUTSIDE} -40 C to 125 C"),
+])
+def test_crossing_range_named(case, text):
+    assert text in refusal(CASES / case)
+
+
+@pytest.mark.parametrize("field, value, key, reason", [
+    ("vdd",  "true",      "crossing[2].vdd",  "a bool where a number belongs"),
+    ("temp", '"27 C"',    "crossing[2].temp", "expected a number"),
+    ("res",  '"typical"', "crossing[2].res",  "expected one of high, low, nom"),
+    ("cap",  "0",         "crossing[2].cap",  "expected one of high, low, nom"),
+])
+def test_crossing_garbled(tmp_path, field, value, key, reason):
+    path = crossing_edited(tmp_path, "sf", field, value)
+    assert refusal(path).startswith(f"{path}: {key}: {reason}")
+
+
+def test_crossing_not_a_table(tmp_path):
+    path = copied(tmp_path, DEFAULT.read_text().replace("crossing = [\n", 'crossing = [\n    "ss_cold",\n'))
+    assert refusal(path) == f"{path}: crossing[0]: expected a table"
+
+
+def test_crossing_name_checked(tmp_path):
+    path = copied(tmp_path, DEFAULT.read_text().replace('name = "sf", ', 'name = "SF", '))
+    assert refusal(path).startswith(f"{path}: crossing[2].name: expected a lowercase letter")
+
+
+def test_crossings_may_be_absent(tmp_path):
+    text, count = re.subn(r"^crossing = \[\n.*?^\]\n", "", DEFAULT.read_text(), flags=re.M | re.S)
+    assert count == 1 and "crossing" not in tomllib.loads(text)
+    assert load_spec(copied(tmp_path, text)).crossings == ()
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from . import tech
 from .mos import Terminal
-from .tech import box_um, nm
+from .tech import LayoutError, box_um, nm
 from .via import cut_row
 
 RING_WIDTH = tech.LICON + 2 * tech.TAP_ENCL_LICON_END
@@ -41,11 +41,11 @@ def guard_ring(layout, name, kind, around, net, clearance=CLEARANCE):
     """A ring of kind "p" (substrate tap) or "n" (n-well tap) whose tap clears the box around (um) by clearance."""
     tech.check_layout(layout)
     if kind not in KINDS:
-        raise ValueError(f"a guard ring is of kind 'p' or 'n'; got {kind!r}")
+        raise LayoutError(f"a guard ring is of kind 'p' or 'n'; got {kind!r}")
     if around.empty() or around.width() <= 0 or around.height() <= 0:
-        raise ValueError(f"a guard ring needs a box to go around; got {around}")
+        raise LayoutError(f"a guard ring needs a box to go around; got {around}")
     if clearance < CLEARANCE:
-        raise ValueError(f"a guard ring clears its group by at least {CLEARANCE} um; asked for {clearance}")
+        raise LayoutError(f"a guard ring clears its group by at least {CLEARANCE} um; asked for {clearance}")
     cell = layout.create_cell(name)
 
     def draw(layer_name, box):

@@ -11,7 +11,7 @@ from itertools import groupby
 import klayout.db as db
 
 from . import tech
-from .tech import box_um, nm
+from .tech import LayoutError, box_um, nm
 from .via import cut_row
 
 # ------------------------------------------------------------------------------
@@ -64,25 +64,29 @@ class Mos:
 # ------------------------------------------------------------------------------
 
 
-def check(device, nf, length, width, stripe_nets, gate_nets):
+def check(device, nf, length, width, stripe_nets, gate_nets, span):
     if not isinstance(device, str) or device not in tech.DEVICES:
-        raise ValueError(f"unknown device {device!r}; the generator draws {', '.join(tech.DEVICES)}")
+        raise LayoutError(f"unknown device {device!r}; the generator draws {', '.join(tech.DEVICES)}")
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
-        raise ValueError(f"nf must be a whole number of fingers, at least 1; got {nf!r}")
+        raise LayoutError(f"nf must be a whole number of fingers, at least 1; got {nf!r}")
     if not isinstance(length, (int, float)) or isinstance(length, bool):
-        raise ValueError(f"L must be a number of um; got {length!r}")
+        raise LayoutError(f"L must be a number of um; got {length!r}")
     if not isinstance(width, (int, float)) or isinstance(width, bool):
-        raise ValueError(f"W must be a number of um; got {width!r}")
+        raise LayoutError(f"W must be a number of um; got {width!r}")
     if not tech.LENGTH_MIN <= length <= tech.LENGTH_MAX or not tech.on_grid(length):
-        raise ValueError(f"L = {length} um is outside {tech.LENGTH_MIN} to {tech.LENGTH_MAX} um or off the {tech.GRID} um grid")
+        raise LayoutError(f"L = {length} um is outside {tech.LENGTH_MIN} to {tech.LENGTH_MAX} um or off the {tech.GRID} um grid")
     if width < tech.WIDTH_MIN or not tech.on_grid(width):
-        raise ValueError(f"W = {width} um is below {tech.WIDTH_MIN} um or off the {tech.GRID} um grid")
+        raise LayoutError(f"W = {width} um is below {tech.WIDTH_MIN} um or off the {tech.GRID} um grid")
     if stripe_nets is not None and len(stripe_nets) != nf + 1:
-        raise ValueError(f"{nf} fingers have {nf + 1} diffusion stripes; got {len(stripe_nets)} stripe nets")
+        raise LayoutError(f"{nf} fingers have {nf + 1} diffusion stripes; got {len(stripe_nets)} stripe nets")
     if gate_nets is not None and stripe_nets is None:
-        raise ValueError("gate nets apply to split terminals only; give the stripe nets too")
+        raise LayoutError("gate nets apply to split terminals only; give the stripe nets too")
     if gate_nets is not None and len(gate_nets) != nf:
-        raise ValueError(f"{nf} fingers have {nf} gates; got {len(gate_nets)} gate nets")
+        raise LayoutError(f"{nf} fingers have {nf} gates; got {len(gate_nets)} gate nets")
+    if not isinstance(span, (int, float)) or isinstance(span, bool) or span < 0 or not tech.on_grid(span):
+        raise LayoutError(f"the span is a length of at least 0 um on the {tech.GRID} um grid; got {span!r}")
+    if span and stripe_nets is not None:
+        raise LayoutError("split terminals have no buses to span; leave the span out")
 
 
 # ------------------------------------------------------------------------------
@@ -90,10 +94,11 @@ def check(device, nf, length, width, stripe_nets, gate_nets):
 # ------------------------------------------------------------------------------
 
 
-def mos(layout, name, device, nf, length, width=tech.FINGER_WIDTH, stripe_nets=None, gate_nets=None):
+def mos(layout, name, device, nf, length, width=tech.FINGER_WIDTH, stripe_nets=None, gate_nets=None, span=0.0):
     """Draw nf fingers into a new cell. With stripe_nets (one per diffusion stripe, left to right)
-    the stripes are left apart and gate_nets (one per finger) groups the gate straps."""
-    check(device, nf, length, width, stripe_nets, gate_nets)
+    the stripes are left apart and gate_nets (one per finger) groups the gate straps. Otherwise the
+    buses and the gate strap's metal run at least span um, centred on the diffusion."""
+    check(device, nf, length, width, stripe_nets, gate_nets, span)
     tech.check_layout(layout)
     cell = layout.create_cell(name)
     kind = tech.DEVICES[device]
@@ -124,6 +129,9 @@ def mos(layout, name, device, nf, length, width=tech.FINGER_WIDTH, stripe_nets=N
                                    centre + STRIPE_METAL // 2, mcons[-1].top + nm(tech.M1_ENCL_MCON_END)))
     stripe_low, stripe_high = stripe_metal[0].bottom, stripe_metal[0].top
     metal_left, metal_right = stripe_metal[0].left, stripe_metal[-1].right
+    grid = nm(tech.GRID)
+    span_left = (diffusion.center().x - nm(span) // 2) // grid * grid
+    metal_left, metal_right = min(metal_left, span_left), max(metal_right, span_left + nm(span))
 
     # source and drain buses
     source = drain = None
@@ -160,6 +168,8 @@ def mos(layout, name, device, nf, length, width=tech.FINGER_WIDTH, stripe_nets=N
         licon_row += cut_row(cell, "licon", contact_row, tech.LICON, tech.LICON_SPACE, (nm(tech.POLY_ENCL_LICON_END), 0))
         li = draw("li", contact_row)
         cut_row(cell, "mcon", li, tech.MCON, tech.MCON_SPACE, (nm(tech.M1_ENCL_MCON_END), 0))
+        if not split:
+            left, right = min(left, metal_left), max(right, metal_right)
         metal = draw("met1", db.Box(left, middle - STRAP_METAL // 2, right, middle + STRAP_METAL // 2))
         gates.append(Terminal(net, "met1", box_um(metal)))
     npc_margin = nm(tech.NPC_ENCL_LICON)

@@ -9,9 +9,9 @@ import klayout.db as db
 from . import tech
 from .guard import guard_ring
 from .mos import mos
-from .pair import input_pair
-from .route import TRUNK_STEP, Router
-from .tech import nm
+from .pair import input_pair, row_count
+from .route import LANE, TRUNK_STEP, Router
+from .tech import LayoutError, nm
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -39,6 +39,11 @@ EDGE       = 1.0     # from the rings to the cell outline
 SPARE      = 4       # channel tracks beyond one a net
 TAB        = 0.55    # pair spine extension for its via
 
+# Every device's buses and gate strap run at least SPAN, so that a narrow device
+# holds a lane for each of its three stubs and leaves room for the stubs of the
+# other four rows above or below it, with one lane spare.
+SPAN       = round(16 * LANE * tech.DBU, 3)
+
 
 def _place(cell, child, x, y):
     """Place child with its outline's lower left corner at (x, y) um; returns the offset in nm."""
@@ -53,12 +58,12 @@ def _moved(terminal, offset):
     return db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top)).moved(offset)
 
 
-def _rows(layout, cell, design, rows, kind_prefix, bottom, left):
+def _rows(layout, cell, design, rows, bottom, left):
     """Place rows of devices; returns ({net: [met1 boxes]}, outline of the devices in nm)."""
     terminals, outline, y = defaultdict(list), db.Box(), bottom
     for names in rows:
         drawn = [(name, mos(layout, f"{design.cell}_{name}", design.device(name).model,
-                            design.device(name).fingers, design.device(name).length)) for name in names]
+                            design.device(name).fingers, design.device(name).length, span=SPAN)) for name in names]
         height = max(device.box.height() for _, device in drawn)
         x = left
         for name, device in drawn:
@@ -81,13 +86,64 @@ def _ring(layout, cell, name, kind, outline, net):
     return ring
 
 
+# ------------------------------------------------------------------------------
+# Design check
+# ------------------------------------------------------------------------------
+# The floorplan fixes each device's place, ring and body, and the pair draws both
+# sides and the dummies from one finger count, so a design that differs from
+# them is refused here rather than left to LVS.
+
+
+def check_design(design):
+    names = {device.name for device in design.devices}
+    if names != PLACED:
+        raise LayoutError(f"{design.cell}: the layout places the OTA's devices only; "
+                          f"missing {sorted(PLACED - names)}, not placed {sorted(names - PLACED)}")
+    if design.finger_width != tech.FINGER_WIDTH:
+        raise LayoutError(f"{design.cell}: the layout draws {tech.FINGER_WIDTH:g} um fingers; "
+                          f"the design has {design.finger_width:g} um")
+
+    # rings
+    groups = [(NMOS_ROWS, "nfet", "vss"), (PMOS_ROWS, "pfet", "vdd"), ([PAIR], "pfet", design.device("in_a").body)]
+    for group, kind, body in groups:
+        for name in (name for row in group for name in row):
+            device = design.device(name)
+            if device.type != kind or device.body != body:
+                raise LayoutError(f"{design.cell}: {name} sits in the {body} ring as {kind} with its body "
+                                  f"on {body}; the design gives {device.type} with its body on {device.body}")
+
+    # input pair
+    side_a, side_b, dummy = (design.device(name) for name in PAIR)
+    if side_a.fingers != side_b.fingers or side_a.fingers % 4:
+        raise LayoutError(f"{design.cell}: the pair takes the same multiple of 4 fingers a side; "
+                          f"in_a has {side_a.fingers}, in_b {side_b.fingers}")
+    if not side_a.length == side_b.length == dummy.length:
+        raise LayoutError(f"{design.cell}: the pair and its dummies share one length; "
+                          f"got {side_a.length:g}, {side_b.length:g} and {dummy.length:g} um")
+    if side_a.source != side_b.source:
+        raise LayoutError(f"{design.cell}: the pair shares one source; got {side_a.source} and {side_b.source}")
+    rows = row_count(side_a.fingers)
+    if dummy.fingers != 2 * rows:
+        raise LayoutError(f"{design.cell}: {rows} pair rows end in {2 * rows} dummy fingers; "
+                          f"in_dummy has {dummy.fingers}")
+    if sorted((dummy.drain, dummy.source)) != sorted((dummy.gate, side_a.source)):
+        raise LayoutError(f"{design.cell}: each dummy lies between its rail (its gate, {dummy.gate}) and the "
+                          f"pair's source ({side_a.source}); in_dummy joins {dummy.drain} and {dummy.source}")
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+
 def draw_ota(design, layout=None):
+    check_design(design)
     layout = layout or tech.new_layout()
     cell = layout.create_cell(design.cell)
     terminals = defaultdict(list)
 
     # NMOS group and its substrate ring
-    found, nmos = _rows(layout, cell, design, NMOS_ROWS, "n", 0.0, 0.0)
+    found, nmos = _rows(layout, cell, design, NMOS_ROWS, 0.0, 0.0)
     for net, boxes in found.items():
         terminals[net] += boxes
     nring = _ring(layout, cell, f"{design.cell}_nring", "p", nmos, "vss")
@@ -103,7 +159,7 @@ def draw_ota(design, layout=None):
     pair_spec = design.device("in_a")
     pair = input_pair(layout, f"{design.cell}_pair", pair_spec.fingers, pair_spec.length, design.device("in_dummy").gate)
     pair_width = pair.box.width() + 4 * RING_GAP + 2 * WELL_GAP
-    found, pmos = _rows(layout, cell, design, PMOS_ROWS, "p", bottom, pair_width)
+    found, pmos = _rows(layout, cell, design, PMOS_ROWS, bottom, pair_width)
     for net, boxes in found.items():
         terminals[net] += boxes
     pring = _ring(layout, cell, f"{design.cell}_pring", "n", pmos, "vdd")
@@ -134,9 +190,7 @@ def draw_ota(design, layout=None):
     left = min(nring.outline.left, aring.outline.left)
     right = max(nring.outline.right, pring.outline.right)
     router = Router(cell, db.Box(nm(left), nm(channel.bottom), nm(right), nm(channel.top)), met2=blocked)
-    trunks = {}
-    for net in sorted(terminals, key=lambda net: (-len(terminals[net]), net)):
-        trunks[net] = router.connect(net, terminals[net])
+    trunks = router.route(terminals)
     for port in design.ports:
         tech.label(cell, "met3", port, trunks[port].box.to_dtype(tech.DBU))
 

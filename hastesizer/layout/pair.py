@@ -10,7 +10,7 @@ import klayout.db as db
 
 from . import tech
 from .mos import Terminal, mos
-from .tech import box_nm, box_um, nm
+from .tech import LayoutError, box_nm, box_um, nm
 
 DEVICE       = "sky130_fd_pr__pfet_g5v0d10v5"
 ROLES        = ("drain_a", "drain_b", "source", "gate_a", "gate_b", "rail")
@@ -58,17 +58,22 @@ def row_nets(order):
     return stripes + ["rail"], gates + ["rail"]
 
 
+def row_count(fingers):
+    """Rows of a pair by default: one at 4 fingers a side, two above."""
+    return 1 if fingers == 4 else 2
+
+
 def input_pair(layout, name, fingers, length, rail, rows=None):
     """A pair of fingers per side (a multiple of 4), in rows of 1 or 2 (default: 2 above 4 fingers a side)."""
     tech.check_layout(layout)
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 4 or fingers % 4:
-        raise ValueError(f"a common-centroid pair needs a multiple of 4 fingers a side; got {fingers!r}")
+        raise LayoutError(f"a common-centroid pair needs a multiple of 4 fingers a side; got {fingers!r}")
     if rows not in (None, 1, 2):
-        raise ValueError(f"the pair lies in 1 or 2 rows; got {rows!r}")
+        raise LayoutError(f"the pair lies in 1 or 2 rows; got {rows!r}")
     if not rail:
-        raise ValueError("the dummies need a rail net")
+        raise LayoutError("the dummies need a rail net")
     units = fingers // 2
-    rows = rows or (1 if units == 2 else 2)
+    rows = rows or row_count(fingers)
     cell = layout.create_cell(name)
 
     def draw(layer_name, box):

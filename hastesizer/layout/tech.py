@@ -7,6 +7,8 @@
 
 import klayout.db as db
 
+from ..design import DesignError
+
 DBU                 = 0.001     # um per database unit
 GRID                = 0.005     # x.1b manufacturing grid
 
@@ -164,6 +166,17 @@ PMOS_SIDE_GAP       = round(IMPLANT_SPACE + 2 * IMPLANT_ENCL_DIFF, 3)
 WELL_RING_SPACE     = NWELL_SPACE_HV    # between n-well ring outlines on different nets
 
 # ------------------------------------------------------------------------------
+# Errors
+# ------------------------------------------------------------------------------
+# A layout error is a design error, so that the command line reports a design
+# that cannot be drawn as it reports one that cannot be read.
+
+
+class LayoutError(DesignError):
+    pass
+
+
+# ------------------------------------------------------------------------------
 # Grid and layout helpers
 # ------------------------------------------------------------------------------
 
@@ -198,7 +211,7 @@ def layer(layout, name):
 
 def check_layout(layout):
     if abs(layout.dbu - DBU) > 1e-12:
-        raise ValueError(f"the layout's dbu is {layout.dbu} um; the generator draws at {DBU} um")
+        raise LayoutError(f"the layout's dbu is {layout.dbu} um; the generator draws at {DBU} um")
 
 
 def label(cell, metal, text, box):

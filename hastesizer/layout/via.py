@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .tech import box_nm, box_um, nm
+from .tech import LayoutError, box_nm, box_um, nm
 
 GRID_NM = nm(tech.GRID)
 
@@ -73,7 +73,7 @@ def cut_row(cell, name, box, size, space, margin=(0, 0)):
     """Like cut_array, but fails when no cut fits, since a contact missing there would open a net."""
     cuts = cut_array(cell, name, box, size, space, margin)
     if not cuts:
-        raise ValueError(f"no {name} fits in {box} with margin {margin}")
+        raise LayoutError(f"no {name} fits in {box} with margin {margin}")
     return cuts
 
 
@@ -96,10 +96,10 @@ class Stack:
 
 def levels_between(bottom, top):
     if bottom not in tech.METALS or top not in tech.METALS:
-        raise ValueError(f"a via stack runs between two of {', '.join(tech.METALS)}; asked for {bottom} to {top}")
+        raise LayoutError(f"a via stack runs between two of {', '.join(tech.METALS)}; asked for {bottom} to {top}")
     low, high = tech.METALS.index(bottom), tech.METALS.index(top)
     if low >= high:
-        raise ValueError(f"a via stack needs its bottom ({bottom}) below its top ({top})")
+        raise LayoutError(f"a via stack needs its bottom ({bottom}) below its top ({top})")
     return CUTS[low:high]
 
 
@@ -118,9 +118,9 @@ def via_stack(layout, name, box, bottom="li", top="met4"):
     tech.check_layout(layout)
     side, area = minimum(bottom, top)
     if not all(tech.on_grid(value) for value in (box.left, box.bottom, box.right, box.top)):
-        raise ValueError(f"a via stack needs a box on the {tech.GRID} um grid; got {box}")
+        raise LayoutError(f"a via stack needs a box on the {tech.GRID} um grid; got {box}")
     if min(box.width(), box.height()) < side - 1e-9 or box.width() * box.height() <= area:
-        raise ValueError(f"a via stack from {bottom} to {top} needs a box at least {side} um wide "
+        raise LayoutError(f"a via stack from {bottom} to {top} needs a box at least {side} um wide "
                          f"and over {area} um2; got {box}")
     metal_box = box_nm(box)
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spec_finger_mismatch.toml    Device finger unlike the starting design's
+# spec_finger_mismatch.toml    Device finger off the manufacturing grid
 # ------------------------------------------------------------------------------
 
 kit    = "sky130A"
@@ -11,6 +11,7 @@ mim_unit         = "250 fF"
 reference_units  = 2
 integrator_units = 6
 comparator       = "50 fF"
+output_stray     = "40 fF"
 
 [sensor]
 delta_min = "-100 fF"
@@ -34,8 +35,5 @@ gain    = "6 dB"
 ota           = "folded_cascode"
 input_pair    = "pfet"
 switch        = "transmission_gate"
-device_finger = "4 um"
+device_finger = "2.003 um"
 switch_finger = "0.42 um"
-
-[ota]
-start = "../../specs/ota_start.toml"

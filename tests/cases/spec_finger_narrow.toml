@@ -11,6 +11,7 @@ mim_unit         = "250 fF"
 reference_units  = 2
 integrator_units = 6
 comparator       = "50 fF"
+output_stray     = "40 fF"
 
 [sensor]
 delta_min = "-100 fF"
@@ -36,6 +37,3 @@ input_pair    = "pfet"
 switch        = "transmission_gate"
 device_finger = "2 um"
 switch_finger = "0.3 um"
-
-[ota]
-start = "../../specs/ota_start.toml"

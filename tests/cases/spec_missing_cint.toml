@@ -10,6 +10,7 @@ sensor_base      = "500 fF"
 mim_unit         = "250 fF"
 reference_units  = 2
 comparator       = "50 fF"
+output_stray     = "40 fF"
 
 [sensor]
 delta_min = "-100 fF"
@@ -35,6 +36,3 @@ input_pair    = "pfet"
 switch        = "transmission_gate"
 device_finger = "2 um"
 switch_finger = "0.42 um"
-
-[ota]
-start = "../../specs/ota_start.toml"

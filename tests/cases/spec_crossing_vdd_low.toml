@@ -1,9 +1,18 @@
 # ------------------------------------------------------------------------------
-# spec_ota_refused.toml    Starting design that the design reader refuses
+# spec_crossing_vdd_low.toml    Crossing supply just below 3.0 V
 # ------------------------------------------------------------------------------
 
 kit    = "sky130A"
 limits = "../../signoff/chargeamp.limits.toml"
+
+crossing = [
+    { name = "ss_cold",     process = "ss", vdd = 2.999, temp = -40, res = "low",  cap = "low"  },
+    { name = "ff_hot",      process = "ff", vdd = 3.0, temp = 125, res = "low",  cap = "low"  },
+    { name = "sf",          process = "sf", vdd = 3.0, temp = 27,  res = "nom",  cap = "nom"  },
+    { name = "fs",          process = "fs", vdd = 3.0, temp = 27,  res = "nom",  cap = "nom"  },
+    { name = "ss_cap_low",  process = "ss", vdd = 3.0, temp = 125, res = "low",  cap = "low"  },
+    { name = "ff_cap_high", process = "ff", vdd = 3.6, temp = -40, res = "high", cap = "high" },
+]
 
 [capacitors]
 sensor_base      = "500 fF"
@@ -11,6 +20,7 @@ mim_unit         = "250 fF"
 reference_units  = 2
 integrator_units = 6
 comparator       = "50 fF"
+output_stray     = "40 fF"
 
 [sensor]
 delta_min = "-100 fF"
@@ -36,6 +46,3 @@ input_pair    = "pfet"
 switch        = "transmission_gate"
 device_finger = "2 um"
 switch_finger = "0.42 um"
-
-[ota]
-start = "ota_missing_ibias.toml"

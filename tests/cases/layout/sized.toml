@@ -1,28 +1,24 @@
 # ------------------------------------------------------------------------------
-# ota_start.toml    Hand-sized starting point of chargeamp_ota
+# sized.toml    An earlier sizer device list of chargeamp_ota
 # ------------------------------------------------------------------------------
-# Derived in the hand sizing of the OTA (doc/hand_sizing.rst). Every device is a
-# whole number of 2 um fingers; the sizer replaces this file.
+# The sizer wrote it for the default specification before the load held the
+# output stray capacitance, with a tail of 6 fingers. It is kept as a layout case.
 
 cell         = "chargeamp_ota"
 ports        = ["vdd", "vss", "inp", "inn", "out", "ibias"]
 finger_width = 2.0
 
-# ------------------------------------------------------------------------------
-# Signal path
-# ------------------------------------------------------------------------------
-
 [[device]]
 name    = "in_a"
 type    = "pfet"
-fingers = 8
+fingers = 12
 length  = 1.5
 nets    = { drain = "fa", gate = "inp", source = "tail", body = "tail" }
 
 [[device]]
 name    = "in_b"
 type    = "pfet"
-fingers = 8
+fingers = 12
 length  = 1.5
 nets    = { drain = "fb", gate = "inn", source = "tail", body = "tail" }
 
@@ -36,69 +32,65 @@ nets    = { drain = "tail", gate = "tail", source = "tail", body = "tail" }
 [[device]]
 name    = "tail"
 type    = "pfet"
-fingers = 8
+fingers = 6
 length  = 4
 nets    = { drain = "tail", gate = "vbp1", source = "vdd", body = "vdd" }
 
 [[device]]
 name    = "sink_a"
 type    = "nfet"
-fingers = 8
+fingers = 6
 length  = 4
 nets    = { drain = "fa", gate = "ibias", source = "vss", body = "vss" }
 
 [[device]]
 name    = "sink_b"
 type    = "nfet"
-fingers = 8
+fingers = 6
 length  = 4
 nets    = { drain = "fb", gate = "ibias", source = "vss", body = "vss" }
 
 [[device]]
 name    = "ncas_a"
 type    = "nfet"
-fingers = 4
-length  = 2
+fingers = 12
+length  = 4
 nets    = { drain = "mirror", gate = "vbn2", source = "fa", body = "vss" }
 
 [[device]]
 name    = "ncas_b"
 type    = "nfet"
-fingers = 4
-length  = 2
+fingers = 12
+length  = 4
 nets    = { drain = "out", gate = "vbn2", source = "fb", body = "vss" }
 
 [[device]]
 name    = "pcas_a"
 type    = "pfet"
-fingers = 4
-length  = 4
+fingers = 3
+length  = 6
 nets    = { drain = "mirror", gate = "vbp2", source = "pa", body = "vdd" }
 
 [[device]]
 name    = "pcas_b"
 type    = "pfet"
-fingers = 4
-length  = 4
+fingers = 3
+length  = 6
 nets    = { drain = "out", gate = "vbp2", source = "pb", body = "vdd" }
 
 [[device]]
 name    = "top_a"
 type    = "pfet"
-fingers = 4
+fingers = 3
 length  = 4
 nets    = { drain = "pa", gate = "mirror", source = "vdd", body = "vdd" }
 
 [[device]]
 name    = "top_b"
 type    = "pfet"
-fingers = 4
+fingers = 3
 length  = 4
 nets    = { drain = "pb", gate = "mirror", source = "vdd", body = "vdd" }
-
-# ------------------------------------------------------------------------------
-# Bias
-# ------------------------------------------------------------------------------
 
 [[device]]
 name    = "ref"
@@ -111,7 +103,7 @@ nets    = { drain = "nref", gate = "ibias", source = "vss", body = "vss" }
 name    = "ref_cascode"
 type    = "nfet"
 fingers = 2
-length  = 2
+length  = 4
 nets    = { drain = "ibias", gate = "vbn2", source = "nref", body = "vss" }
 
 [[device]]
@@ -125,14 +117,14 @@ nets    = { drain = "nb1", gate = "ibias", source = "vss", body = "vss" }
 name    = "vbp1_sink_cascode"
 type    = "nfet"
 fingers = 2
-length  = 2
+length  = 4
 nets    = { drain = "vbp1", gate = "vbn2", source = "nb1", body = "vss" }
 
 [[device]]
 name    = "vbp1_diode_cascode"
 type    = "pfet"
 fingers = 2
-length  = 4
+length  = 6
 nets    = { drain = "vbp1", gate = "vbp2", source = "pb1", body = "vdd" }
 
 [[device]]

@@ -1,0 +1,402 @@
+# ------------------------------------------------------------------------------
+# check.py    Sizer predictions against ngspice at every corner
+# ------------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .corners import CornerError, corner_lines
+from .design import MODELS, OTA_CELL
+from .spec import SpecError, load_spec
+
+# ------------------------------------------------------------------------------
+# Stated factors
+# ------------------------------------------------------------------------------
+
+GM_FACTOR   = 1.25      # predicted / simulated, both ends inside
+UGF_FACTOR  = 1.25      # predicted / simulated, both ends inside
+GAIN_DB     = 3.0       # |predicted - simulated| in dB
+OFF_GM      = 1e-9      # simulated |gm| in S of a device predicted to carry no current
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+FORMAT   = 1
+TIMEOUT  = 300          # seconds of one ngspice call
+AC_BENCH = Path(__file__).resolve().parents[1] / "benches" / "ac.sp"
+VALUE    = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
+FAILURE  = re.compile(r"error|fatal|aborted", re.IGNORECASE)
+INSTANCE = re.compile(r"xm([a-z][a-z0-9_]*)_(\d+)", re.IGNORECASE)
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Predictions
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    fingers: int
+    current: float
+
+    @property
+    def model(self):
+        return MODELS[self.type]
+
+    def finger_gm(self, finger):
+        return f"@m.xota.xm{self.name}_{finger}.m{self.model}[gm]"
+
+
+@dataclasses.dataclass(frozen=True)
+class Predictions:
+    netlist: Path
+    devices: tuple
+    corners: dict
+
+
+def _number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"{path}: {key}: expected a number, got {value!r}")
+    return float(value)
+
+
+def _field(path, table, key, where=None):
+    if not isinstance(table, dict):
+        raise CheckError(f"{path}: {where or 'file'}: expected an object")
+    if key not in table:
+        raise CheckError(f"{path}: {f'{where}.' if where else ''}{key}: missing")
+    return table[key]
+
+
+def _device(path, name, entry):
+    kind = _field(path, entry, "type", f"devices.{name}")
+    if kind not in MODELS:
+        raise CheckError(f"{path}: devices.{name}.type: expected one of {', '.join(MODELS)}, got {kind!r}")
+    fingers = _field(path, entry, "fingers", f"devices.{name}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise CheckError(f"{path}: devices.{name}.fingers: expected a whole number of at least 1, got {fingers!r}")
+    current = _number(path, f"devices.{name}.current_a", _field(path, entry, "current_a", f"devices.{name}"))
+    return Device(name, kind, fingers, current)
+
+
+def _corner(path, corner, entry, devices):
+    where = f"corners.{corner.name}"
+    stated = {"process": corner.process, "vdd_v": corner.vdd, "temp_c": corner.temp, "res": corner.res,
+              "cap": corner.cap}
+    for key, value in stated.items():
+        found = _field(path, entry, key, where)
+        same = found == value if isinstance(value, str) else math.isclose(_number(path, f"{where}.{key}", found),
+                                                                           value, abs_tol=1e-9)
+        if not same:
+            raise CheckError(f"{path}: {where}.{key}: {found!r} differs from the limits file's {value!r}")
+    gm = _field(path, entry, "gm_s", where)
+    table = {device.name: _number(path, f"{where}.gm_s.{device.name}", _field(path, gm, device.name, f"{where}.gm_s"))
+             for device in devices}
+    return {"gm_s": table,
+            "gain_db": _number(path, f"{where}.gain_db", _field(path, entry, "gain_db", where)),
+            "ugf_hz": _number(path, f"{where}.ugf_hz", _field(path, entry, "ugf_hz", where))}
+
+
+def load_predictions(path, corners):
+    path = Path(path)
+    try:
+        table = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CheckError(f"{path}: no predictions file; run hastesizer build") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: not valid JSON: {error}") from None
+
+    # header
+    found = _field(path, table, "format")
+    if found != FORMAT or isinstance(found, bool):
+        raise CheckError(f"{path}: format {found!r}, expected {FORMAT}")
+    if (cell := _field(path, table, "cell")) != OTA_CELL:
+        raise CheckError(f"{path}: cell {cell!r}, expected {OTA_CELL}")
+    netlist = _field(path, table, "netlist")
+    if not isinstance(netlist, str) or not netlist:
+        raise CheckError(f"{path}: netlist: expected a path, got {netlist!r}")
+
+    # devices and corners
+    entries = _field(path, table, "devices")
+    if not isinstance(entries, dict) or not entries:
+        raise CheckError(f"{path}: devices: expected an object of at least one device")
+    devices = tuple(_device(path, name, entry) for name, entry in entries.items())
+    stated = _field(path, table, "corners")
+    predicted = {corner.name: _corner(path, corner, _field(path, stated, corner.name, "corners"), devices)
+                 for corner in corners}
+    return Predictions(path.parent / netlist, devices, predicted)
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def check_netlist(netlist, devices):
+    """Hold the netlist's instances to the predicted devices, so that no finger goes unsummed."""
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{netlist}: no netlist; run hastesizer build") from None
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        match = INSTANCE.fullmatch(words[0])
+        if not match or len(words) < 6:
+            raise CheckError(f"{netlist}: {words[0]}: not an instance XM<device>_<finger> with four nets and a model")
+        name, finger = match.group(1).lower(), int(match.group(2))
+        found.setdefault(name, []).append((finger, words[5].lower()))
+    expected = {device.name: sorted((finger, device.model) for finger in range(1, device.fingers + 1))
+                for device in devices}
+    for name in sorted(set(found) | set(expected)):
+        if sorted(found.get(name, [])) != expected.get(name, []):
+            raise CheckError(f"{netlist}: device {name}: the netlist's fingers and models differ from the predictions'")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def op_deck(spec, corner, netlist, devices):
+    lines = [f"* op check of {OTA_CELL} at {corner.name}",
+             *corner_lines(spec.model_library, corner),
+             f".include {Path(netlist).resolve()}",
+             "",
+             "Vdd    vdd  0  {vdd}",
+             "Vss    vss  0  0",
+             f"Ibias  vdd  ibias  {spec.bias.reference:g}",
+             f"Vcm    inp  0  {{{spec.bias.common_mode:g}*vdd}}",
+             f"Xota   vdd  vss  inp  out  out  ibias  {OTA_CELL}",
+             "",
+             ".control",
+             "set num_threads=1",
+             "op"]
+    lines += [f"print {device.finger_gm(finger)}" for device in devices for finger in range(1, device.fingers + 1)]
+    return "\n".join(lines + [".endc", "", ".end", ""])
+
+
+def ac_deck(bench, spec, corner, netlist):
+    title, *rest = bench.splitlines()
+    return "\n".join([title, *corner_lines(spec.model_library, corner), f".include {Path(netlist).resolve()}",
+                      *rest, ""])
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def checked_output(returncode, stdout, stderr, log):
+    # Match anywhere in a line, so that an error joined to a progress line is caught too.
+    failures = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAILURE.search(line)]
+    if returncode or failures:
+        detail = failures[0] if failures else f"exit status {returncode}"
+        raise CheckError(f"{log}: ngspice failed: {detail}")
+    return stdout
+
+
+def run_ngspice(deck, folder, name, timeout=TIMEOUT):
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if not shutil.which("ngspice", path=environment.get("PATH")):
+        raise CheckError("ngspice is not on PATH")
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                errors="replace", env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{folder / name}.sp: ngspice ran past the time-out of {timeout:g} s") from None
+    log.write_text(result.stdout + result.stderr)
+    return checked_output(result.returncode, result.stdout, result.stderr, log)
+
+
+def read_values(text, names, source):
+    """The last `name = number` of each name; ngspice prints a measured value twice."""
+    found = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise CheckError(f"{source}: no line {name} = <number>")
+        try:
+            value = float(found[name.lower()])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise CheckError(f"{source}: {name} = {found[name.lower()]}: not a number")
+        values[name] = value
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Comparisons
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Comparison:
+    corner: str
+    device: str
+    quantity: str
+    predicted: str
+    simulated: str
+    factor: str
+    inside: bool
+    miss: float
+
+    @property
+    def line(self):
+        verdict = "inside" if self.inside else "outside"
+        return (f"{self.corner:8s} {self.device:20s} {self.quantity:8s} {self.predicted:>12s} {self.simulated:>12s} "
+                f"{self.factor:>10s}  {verdict}")
+
+
+def _siemens(value):
+    return f"{value * 1e6:.4g} uS"
+
+
+def _hertz(value):
+    return f"{value / 1e6:.4g} MHz"
+
+
+def compare_ratio(corner, device, quantity, predicted, simulated, factor, shown):
+    ratio = predicted / simulated if simulated else math.inf
+    inside = 1 / factor <= ratio <= factor
+    miss = abs(math.log(ratio)) / math.log(factor) if 0 < ratio < math.inf else math.inf
+    return Comparison(corner, device, quantity, shown(predicted), shown(simulated), f"{ratio:.4f}", inside, miss)
+
+
+def compare_gain(corner, predicted, simulated):
+    difference = predicted - simulated
+    return Comparison(corner, "-", "gain", f"{predicted:.2f} dB", f"{simulated:.2f} dB", f"{difference:+.3f} dB",
+                      abs(difference) <= GAIN_DB, abs(difference) / GAIN_DB)
+
+
+def compare_off(corner, device, predicted, simulated):
+    return Comparison(corner, device, "gm", _siemens(predicted), _siemens(simulated), f"{abs(simulated) * 1e9:.4g} nS",
+                      abs(simulated) < OFF_GM, abs(simulated) / OFF_GM)
+
+
+def compare_devices(corner, devices, predicted, gm):
+    comparisons = []
+    for device in devices:
+        if device.current == 0:
+            comparisons.append(compare_off(corner, device.name, predicted["gm_s"][device.name], gm[device.name]))
+        else:
+            comparisons.append(compare_ratio(corner, device.name, "gm", predicted["gm_s"][device.name],
+                                             gm[device.name], GM_FACTOR, _siemens))
+    return comparisons
+
+
+def compare_bench(corner, predicted, gain_db, ugf_hz):
+    return [compare_gain(corner, predicted["gain_db"], gain_db),
+            compare_ratio(corner, "-", "ugf", predicted["ugf_hz"], ugf_hz, UGF_FACTOR, _hertz)]
+
+
+def worst(comparisons):
+    misses = [comparison for comparison in comparisons if not comparison.inside]
+    if not misses:
+        return None
+    return max(misses, key=lambda miss: (miss.miss, miss.corner, miss.device, miss.quantity))
+
+
+def summary(comparisons):
+    if not comparisons:
+        raise CheckError("no comparison was made")
+    miss = worst(comparisons)
+    if miss is None:
+        return f"check-sizer: all {len(comparisons)} comparisons inside the stated factors", 0
+    return (f"check-sizer: worst miss: {miss.corner} {miss.device} {miss.quantity} predicted {miss.predicted} "
+            f"simulated {miss.simulated} factor {miss.factor}"), 1
+
+
+# ------------------------------------------------------------------------------
+# Check
+# ------------------------------------------------------------------------------
+
+def simulate_op(spec, corner, predictions, folder):
+    """gm of every device, summed over its fingers."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    op = run_ngspice(op_deck(spec, corner, predictions.netlist, predictions.devices), folder, "op")
+    names = [device.finger_gm(finger) for device in predictions.devices for finger in range(1, device.fingers + 1)]
+    fingers = read_values(op, names, folder / "op.log")
+    return {device.name: sum(fingers[device.finger_gm(finger)] for finger in range(1, device.fingers + 1))
+            for device in predictions.devices}
+
+
+def simulate_ac(spec, corner, predictions, folder, bench):
+    """DC gain in dB and UGF in Hz of the ac bench."""
+    ac = run_ngspice(ac_deck(bench, spec, corner, predictions.netlist), folder, "ac")
+    values = read_values(ac, ("gain_db", "ugf_mhz"), folder / "ac.log")
+    return values["gain_db"], values["ugf_mhz"] * 1e6
+
+
+def run_check(spec_path, predictions_path, work, corners=None, show=print):
+    spec = load_spec(spec_path)
+    chosen = [corner for corner in spec.limits.corners if corners is None or corner.name in corners]
+    if corners is not None and (unknown := sorted(set(corners) - {corner.name for corner in chosen})):
+        raise CheckError(f"{spec.limits.path}: no corner {', '.join(unknown)}")
+    predictions = load_predictions(predictions_path, chosen)
+    check_netlist(predictions.netlist, predictions.devices)
+    try:
+        bench = AC_BENCH.read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{AC_BENCH}: no ac bench") from None
+
+    # A failed ac run leaves the op comparisons standing, so that a broken circuit still
+    # shows how far its devices lie from the prediction; the run then ends with status 2.
+    comparisons, failures = [], []
+    show(f"{'corner':8s} {'device':20s} {'quantity':8s} {'predicted':>12s} {'simulated':>12s} {'factor':>10s}  verdict")
+    for corner in chosen:
+        folder = Path(work) / corner.name
+        predicted = predictions.corners[corner.name]
+        found = compare_devices(corner.name, predictions.devices, predicted,
+                                simulate_op(spec, corner, predictions, folder))
+        try:
+            gain_db, ugf_hz = simulate_ac(spec, corner, predictions, folder, bench)
+            found += compare_bench(corner.name, predicted, gain_db, ugf_hz)
+        except CheckError as error:
+            failures.append(f"check-sizer: not compared: {corner.name} gain and ugf: {error}")
+        for comparison in found:
+            show(comparison.line)
+        comparisons += found
+    line, status = summary(comparisons)
+    show(line)
+    for failure in failures:
+        show(failure)
+    return 2 if failures else status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hastesizer.check")
+    parser.add_argument("spec")
+    parser.add_argument("--out", default="build", help="folder that holds predictions.json")
+    parser.add_argument("--work", default="build/check", help="folder for the decks and ngspice logs")
+    arguments = parser.parse_args(argv)
+    try:
+        return run_check(arguments.spec, Path(arguments.out) / "predictions.json", arguments.work)
+    except (CheckError, CornerError, SpecError, OSError) as error:
+        print(f"check-sizer: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# passives.py    MIM unit and switch capacitances at a corner
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .corners import corner_lines
+from .design import MODELS
+from .gmid import SizingError
+from .layout.mos import END, STRIPE
+from .layout.tech import DBU, GRID
+
+MIM            = "sky130_fd_pr__cap_mim_m3_1"
+PROBE_SIDES    = (10.0, 12.0)
+SWITCH_LENGTH  = 0.5
+FREQUENCY      = 1e6
+TIMEOUT        = 120
+VALUE          = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+@dataclasses.dataclass(frozen=True)
+class Passives:
+    corner: str
+    unit: float           # one MIM unit, F
+    summing: float        # switches on sum in the transfer phase, F
+    output: float         # switches on out in the transfer phase, F
+
+
+# ------------------------------------------------------------------------------
+# Switches of the transfer phase
+# ------------------------------------------------------------------------------
+# The switches of the hastesizer architecture, Section 1.3: sample and transfer
+# switches are gates of two fingers a device with the held net on the middle
+# diffusion, and a one-finger dummy a device on the held net. The reset switch
+# is a plain gate of one finger a device. In the transfer phase the transfer
+# switch and the sample dummies are on; the rest are off.
+
+@dataclasses.dataclass(frozen=True)
+class Switch:
+    name: str
+    fingers: int
+    held: str
+    other: str
+    on: bool
+
+
+SWITCHES = (
+    Switch("sample",         2, "sum",      "out", False),
+    Switch("sample_dummy",   1, "sum",      "sum", True),
+    Switch("transfer",       2, "cint_top", "out", True),
+    Switch("transfer_dummy", 1, "cint_top", "cint_top", False),
+    Switch("reset",          1, "sum",      "cint_top", False),
+)
+
+
+def _junction(width, stripe, inner):
+    """Area (um2) and perimeter (um) of one finger's share of a source or drain stripe."""
+    if inner:
+        return width * stripe / 2, stripe
+    return width * stripe, 2 * stripe + width
+
+
+def switch_lines(width):
+    stripe, end = STRIPE * DBU, END * DBU
+    lines = []
+    for switch in SWITCHES:
+        for device in ("nfet", "pfet"):
+            gate = "vdd" if (device == "nfet") == switch.on else "0"
+            body = "0" if device == "nfet" else "vdd"
+            for finger in range(1, switch.fingers + 1):
+                # Two fingers share their middle diffusion, the held net; one finger has two ends.
+                shared = switch.fingers == 2
+                drain = _junction(width, stripe if shared else end, shared)
+                source = _junction(width, end, False)
+                lines.append(f"X{switch.name}_{device}_{finger}  {switch.held} {gate} {switch.other} {body}  "
+                             f"{MODELS[device]}  w={width:g} l={SWITCH_LENGTH:g}  "
+                             f"ad={drain[0]:.5g} pd={drain[1]:.5g} as={source[0]:.5g} ps={source[1]:.5g}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def _run(deck, folder, names):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "passives.sp").write_text(deck)
+    if not shutil.which("ngspice"):
+        raise SizingError(f"{folder}: ngspice is not on PATH")
+    try:
+        result = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"{folder}: ngspice did not finish in {TIMEOUT} s") from None
+    text = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(text)
+    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if result.returncode or errors:
+        raise SizingError(f"{folder / 'ngspice.log'}: ngspice failed: {errors[0] if errors else f'exit {result.returncode}'}")
+    values = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            values[match.group(1).lower()] = float(match.group(2))
+    if missing := [name for name in names if name not in values]:
+        raise SizingError(f"{folder / 'ngspice.log'}: no value for {', '.join(missing)}")
+    return values
+
+
+def _header(title, library, corner):
+    rule = "* " + "-" * 78
+    return [title, rule, "* passives.sp    Passive capacitances, written by hastesizer", rule, "",
+            *corner_lines(library, corner), ""]
+
+
+def unit_side(library, corner, unit, folder):
+    """Side in um of the square MIM unit that gives `unit` farads at a corner of nominal capacitance."""
+    if corner.cap != "nom":
+        raise SizingError(f"{corner.name}: the MIM unit is sized at nominal capacitance, not cap {corner.cap}")
+    lines = _header(f"* MIM unit side at {corner.name}", library, corner)
+    for index, side in enumerate(PROBE_SIDES):
+        lines.append(f"X{index}  probe{index} 0  {MIM}  w={side:g} l={side:g}")
+        lines.append(f"V{index}  probe{index} 0  0")
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print @c.x{index}.c1[capacitance]" for index in range(len(PROBE_SIDES))]
+    lines += [".endc", ".end", ""]
+    values = _run("\n".join(lines), folder, [f"@c.x{index}.c1[capacitance]" for index in range(len(PROBE_SIDES))])
+
+    # The kit's MIM is ca (w + dw) (l + dw), so the root of a square's capacitance is linear in its side.
+    roots = [math.sqrt(values[f"@c.x{index}.c1[capacitance]"]) for index in range(len(PROBE_SIDES))]
+    slope = (roots[1] - roots[0]) / (PROBE_SIDES[1] - PROBE_SIDES[0])
+    side = PROBE_SIDES[0] + (math.sqrt(unit) - roots[0]) / slope
+    return round(round(side / GRID) * GRID, 3)
+
+
+def passives(library, corner, side, switch_width, common_mode, folder):
+    lines = _header(f"* MIM unit and switch capacitances at {corner.name}", library, corner)
+    lines += [f"Xunit  unit 0  {MIM}  w={side:g} l={side:g}", "Vunit  unit 0  0", "",
+              "Vdd  vdd  0  {vdd}",
+              f"Vsum sum  0  dc {{{common_mode:g} * vdd}} ac 1",
+              f"Vout out  0  dc {{{common_mode:g} * vdd}} ac 0", ""]
+    lines += switch_lines(switch_width)
+    frequency = f"{FREQUENCY:g}"
+    lines += ["", ".control", "set num_threads=1", "op", "print @c.xunit.c1[capacitance]",
+              f"ac lin 1 {frequency} {frequency}",
+              f"let summing = abs(imag(i(Vsum))) / (2 * pi * {frequency})", "print summing",
+              "alter @vsum[acmag] = 0", "alter @vout[acmag] = 1",
+              f"ac lin 1 {frequency} {frequency}",
+              f"let output = abs(imag(i(Vout))) / (2 * pi * {frequency})", "print output",
+              ".endc", ".end", ""]
+    values = _run("\n".join(lines), folder, ["@c.xunit.c1[capacitance]", "summing", "output"])
+    return Passives(corner.name, values["@c.xunit.c1[capacitance]"], values["summing"], values["output"])

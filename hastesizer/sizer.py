@@ -1,0 +1,802 @@
+# ------------------------------------------------------------------------------
+# sizer.py    Folded-cascode OTA sized from gm/ID tables
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import itertools
+import math
+from pathlib import Path
+
+from .design import OTA_CELL, OTA_PORTS, Design, Device
+from .gmid import GRID, SizingError, TableCorner, TableError, load_table, table_corners
+from .passives import passives, unit_side
+
+# ------------------------------------------------------------------------------
+# Method
+# ------------------------------------------------------------------------------
+# Steps and rules of the hastesizer architecture, Section 4.3.
+
+CEILING_SHARE     = 0.85      # of the corner's highest gm/ID
+SATURATION        = 5.0       # V of ID/gds for a saturated current source
+ALLOWANCE         = 0.02      # V added on each side of the output range
+DETECTOR          = 1 / 6     # of VDD between VCM and a detector threshold
+REFERENCE_FINGERS = 2         # fingers of the reference diode
+PAIR_UNIT         = 4         # fingers a side come in common-centroid units of four
+SETTLING_TAU      = math.log(1000)
+FORMAT            = 1
+
+LENGTHS = {
+    "pair":  1.5,
+    "diode": 20.0,
+}
+
+# Choices searched for saturation, the first of each being the starting point.
+# Source lengths shorter than 3 um lose output resistance; a pfet near 2 um draws
+# substrate current (Hand sizing of chargeamp_ota, Section 14.2), so its cascodes
+# start at 4 um.
+NMOS_SOURCE_LENGTHS   = (4.0, 3.0, 6.0)
+PMOS_SOURCE_LENGTHS   = (4.0, 3.0, 6.0)
+NMOS_CASCODE_LENGTHS  = (2.0, 3.0, 4.0)
+PMOS_CASCODE_LENGTHS  = (4.0, 6.0)
+CASCODE_SHARES        = (1, 2, 4)
+
+BISECTIONS = 40
+SWEEPS     = 200
+TOLERANCE  = 1e-7
+VDS_MIN    = GRID.vds[0][0]
+
+UNITS = {"uA": 1e-6, "MHz": 1e6, "us": 1e-6, "dB": 1.0, "deg": 1.0}
+
+# ------------------------------------------------------------------------------
+# Topology
+# ------------------------------------------------------------------------------
+# The folded cascode with a low-voltage cascode mirror, its wide-swing bias and
+# the input dummies. vbn2 comes from three series fingers with one gate; at these
+# currents a plain wide-swing diode cannot lift the sinks' drains to 0.3 V.
+
+TOPOLOGY = (
+    ("in_a",               "pfet", "fa",      "inp",    "tail",    "tail"),
+    ("in_b",               "pfet", "fb",      "inn",    "tail",    "tail"),
+    ("in_dummy",           "pfet", "tail",    "tail",   "tail",    "tail"),
+    ("tail",               "pfet", "tail",    "vbp1",   "vdd",     "vdd"),
+    ("sink_a",             "nfet", "fa",      "ibias",  "vss",     "vss"),
+    ("sink_b",             "nfet", "fb",      "ibias",  "vss",     "vss"),
+    ("ncas_a",             "nfet", "mirror",  "vbn2",   "fa",      "vss"),
+    ("ncas_b",             "nfet", "out",     "vbn2",   "fb",      "vss"),
+    ("pcas_a",             "pfet", "mirror",  "vbp2",   "pa",      "vdd"),
+    ("pcas_b",             "pfet", "out",     "vbp2",   "pb",      "vdd"),
+    ("top_a",              "pfet", "pa",      "mirror", "vdd",     "vdd"),
+    ("top_b",              "pfet", "pb",      "mirror", "vdd",     "vdd"),
+    ("ref",                "nfet", "nref",    "ibias",  "vss",     "vss"),
+    ("ref_cascode",        "nfet", "ibias",   "vbn2",   "nref",    "vss"),
+    ("vbp1_sink",          "nfet", "nb1",     "ibias",  "vss",     "vss"),
+    ("vbp1_sink_cascode",  "nfet", "vbp1",    "vbn2",   "nb1",     "vss"),
+    ("vbp1_diode_cascode", "pfet", "vbp1",    "vbp2",   "pb1",     "vdd"),
+    ("vbp1_diode",         "pfet", "pb1",     "vbp1",   "vdd",     "vdd"),
+    ("vbn2_source",        "pfet", "vbn2",    "vbp1",   "vdd",     "vdd"),
+    ("vbn2_diode_top",     "nfet", "vbn2",    "vbn2",   "vbn2_m1", "vss"),
+    ("vbn2_diode_middle",  "nfet", "vbn2_m1", "vbn2",   "vbn2_m2", "vss"),
+    ("vbn2_diode_bottom",  "nfet", "vbn2_m2", "vbn2",   "vss",     "vss"),
+    ("vbp2_sink",          "nfet", "vbp2",    "ibias",  "vss",     "vss"),
+    ("vbp2_diode",         "pfet", "vbp2",    "vbp2",   "vdd",     "vdd"),
+)
+NETS  = {name: (drain, gate, source, body) for name, _, drain, gate, source, body in TOPOLOGY}
+TYPES = {name: kind for name, kind, *_ in TOPOLOGY}
+
+# Devices of one finger by topology; the rest are drawn from their operating points.
+SINGLE  = ("vbn2_diode_top", "vbn2_diode_middle", "vbn2_diode_bottom", "vbp2_diode")
+CHAIN   = ("vbn2_diode_bottom", "vbn2_diode_middle", "vbn2_diode_top")
+SOURCES = ("sink_a", "sink_b", "top_a", "top_b", "tail")
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Knobs:
+    nmos_length: float
+    pmos_length: float
+    ncascode_length: float
+    pcascode_length: float
+    ncascode_share: int
+    pcascode_share: int
+
+
+START = Knobs(NMOS_SOURCE_LENGTHS[0], PMOS_SOURCE_LENGTHS[0], NMOS_CASCODE_LENGTHS[0], PMOS_CASCODE_LENGTHS[0],
+              CASCODE_SHARES[0], CASCODE_SHARES[0])
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """What the sizer means a device to be: its current, its current a finger and its length."""
+    name: str
+    type: str
+    length: float
+    current: float
+    density: float
+
+    @property
+    def fingers(self):
+        return self.current / self.density if self.density else 0.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Operating:
+    current: float
+    vgs: float
+    vds: float
+    vsb: float
+    gm: float
+    gds: float
+    gmbs: float
+    cgg: float
+    cgs: float
+    cdd: float
+
+    @property
+    def gm_id(self):
+        return self.gm / self.current if self.current else 0.0
+
+    @property
+    def early(self):
+        return self.current / self.gds if self.gds else math.inf
+
+
+OFF = Operating(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Prediction:
+    corner: object
+    nodes: dict
+    devices: dict
+    saturation: dict
+    range: tuple
+    unit: float
+    reference: float
+    integrator: float
+    summing: float
+    output: float
+    beta: float
+    load: float
+    gain_db: float
+    ugf: float
+    phase_margin: float
+    fold_pole: float
+    mirror_pole: float
+    slew: float
+    settling: float
+    supply: float
+
+    @property
+    def gm(self):
+        return {name: device.gm for name, device in self.devices.items()}
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizing:
+    spec: object
+    knobs: Knobs
+    points: dict
+    design: Design
+    predictions: dict
+    crossings: dict
+    sizing_corner: str
+    pair_gm_id: float
+    notes: tuple
+
+
+# ------------------------------------------------------------------------------
+# Numerics
+# ------------------------------------------------------------------------------
+
+def _bisect(function, low, high):
+    """Root of an increasing function, or the nearer end when it lies outside."""
+    if function(low) >= 0:
+        return low
+    if function(high) <= 0:
+        return high
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _even(value):
+    return 2 * max(1, math.ceil(value / 2 - 1e-9))
+
+
+# ------------------------------------------------------------------------------
+# Corner tables
+# ------------------------------------------------------------------------------
+
+class Tables:
+    def __init__(self, spec, folder):
+        self.spec = spec
+        self.folder = Path(folder)
+        self.noisy = {(corner.process, corner.temp) for corner in table_corners(spec.limits.corners)}
+        self.loaded = {}
+        self.chains = {}
+
+    def chain(self, corner, points):
+        key = (corner.process, corner.temp, corner.vdd, points[CHAIN[0]].density, points[CHAIN[0]].length)
+        if key not in self.chains:
+            self.chains[key] = _chain(self.get("nfet", corner), points, corner.vdd)
+        return self.chains[key]
+
+    def get(self, device, corner):
+        key = (device, corner.process, corner.temp)
+        if key not in self.loaded:
+            table_corner = TableCorner(corner.process, corner.temp, (corner.process, corner.temp) in self.noisy)
+            self.loaded[key] = load_table(self.folder, device, table_corner, self.spec.topology.device_finger,
+                                          GRID, self.spec.model_library)
+        return self.loaded[key]
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+
+def _finger(table, point, vds, vsb):
+    vgs = table.vgs_at_current(point.density, point.length, vds, vsb)
+    values = {name: table.lookup(name, point.length, vgs, vds, vsb)
+              for name in ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cdd")}
+    return vgs, values
+
+
+def _operating(table, point, vds, vsb):
+    if not point.current:
+        return OFF
+    vgs, values = _finger(table, point, vds, vsb)
+    scale = point.fingers
+    return Operating(point.current, vgs, vds, vsb, scale * values["gm"], scale * values["gds"],
+                     scale * values["gmbs"], scale * values["cgg"], scale * values["cgs"], scale * values["cdd"])
+
+
+def _vgs(table, point, vds, vsb):
+    return table.vgs_at_current(point.density, point.length, max(vds, VDS_MIN), vsb)
+
+
+def _chain(table, points, top_limit):
+    """Voltages of the three series fingers with one gate that make vbn2."""
+    current = points[CHAIN[0]].density
+    length = points[CHAIN[0]].length
+
+    def current_at(vgs, vds, vsb):
+        return table.lookup("id", length, vgs, vds, vsb)
+
+    def solve(gate):
+        first = _bisect(lambda vds: current_at(gate, vds, 0.0) - current, VDS_MIN, gate)
+        if gate - first <= VDS_MIN:
+            return first, gate
+        second = first + _bisect(lambda vds: current_at(gate - first, vds, first) - current, VDS_MIN, gate - first)
+        return first, second
+
+    def excess(gate):
+        first, second = solve(gate)
+        if gate - second <= VDS_MIN:
+            return -current
+        return current_at(gate - second, gate - second, second) - current
+
+    gate = _bisect(excess, 0.5, top_limit)
+    first, second = solve(gate)
+    residues = [current_at(gate, first, 0.0), current_at(gate - first, second - first, first),
+                current_at(gate - second, gate - second, second)]
+    if any(abs(value / current - 1) > 1e-3 for value in residues) or gate - second < VDS_MIN:
+        raise SizingError(f"vbn2: the series fingers find no operating point inside the table "
+                          f"(currents {', '.join(f'{value:.3g}' for value in residues)} A against {current:.3g} A)")
+    return gate, first, second
+
+
+def _nodes(points, tables, corner, common_mode, out):
+    nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
+    vdd = corner.vdd
+    vcm = common_mode * vdd
+    vbn2, first, second = tables.chain(corner, points)
+
+    # vbp2 diode
+    diode = points["vbp2_diode"]
+    gate = 1.0
+    for _ in range(SWEEPS):
+        settled = _vgs(pfet, diode, gate, 0.0)
+        if abs(settled - gate) < TOLERANCE:
+            break
+        gate = settled
+    vbp2 = vdd - gate
+
+    v = {"vdd": vdd, "vss": 0.0, "inp": vcm, "inn": out, "out": out, "vbn2": vbn2, "vbp2": vbp2,
+         "vbn2_m2": first, "vbn2_m1": second,
+         "ibias": 0.9, "nref": 0.3, "nb1": 0.3, "vbp1": vdd - 1.0, "pb1": vdd - 0.3,
+         "tail": vcm + 0.9, "fa": 0.3, "fb": 0.3, "pa": vdd - 0.3, "pb": vdd - 0.3, "mirror": vdd - 1.0}
+    p = points
+    for _ in range(SWEEPS):
+        old = dict(v)
+        v["nref"] = vbn2 - _vgs(nfet, p["ref_cascode"], v["ibias"] - v["nref"], v["nref"])
+        v["ibias"] = _vgs(nfet, p["ref"], v["nref"], 0.0)
+        v["nb1"] = vbn2 - _vgs(nfet, p["vbp1_sink_cascode"], v["vbp1"] - v["nb1"], v["nb1"])
+        v["pb1"] = vbp2 + _vgs(pfet, p["vbp1_diode_cascode"], v["pb1"] - v["vbp1"], vdd - v["pb1"])
+        v["vbp1"] = vdd - _vgs(pfet, p["vbp1_diode"], vdd - v["pb1"], 0.0)
+        v["fb"] = vbn2 - _vgs(nfet, p["ncas_b"], out - v["fb"], v["fb"])
+        v["fa"] = vbn2 - _vgs(nfet, p["ncas_a"], v["mirror"] - v["fa"], v["fa"])
+        v["pb"] = vbp2 + _vgs(pfet, p["pcas_b"], v["pb"] - out, vdd - v["pb"])
+        v["pa"] = vbp2 + _vgs(pfet, p["pcas_a"], v["pa"] - v["mirror"], vdd - v["pa"])
+        v["mirror"] = vdd - _vgs(pfet, p["top_a"], vdd - v["pa"], 0.0)
+        v["tail"] = vcm + _vgs(pfet, p["in_b"], v["tail"] - v["fb"], 0.0)
+        if max(abs(v[name] - old[name]) for name in v) < TOLERANCE:
+            return v
+    raise SizingError(f"{corner.name}: the bias point did not settle in {SWEEPS} sweeps")
+
+
+def _terminals(name, voltages):
+    drain, _, source, body = (voltages[net] for net in NETS[name])
+    if TYPES[name] == "nfet":
+        return drain - source, source - body
+    return source - drain, body - source
+
+
+def operating_points(points, tables, corner, common_mode, out, names=None):
+    voltages = _nodes(points, tables, corner, common_mode, out)
+    devices = {}
+    for name, point in points.items():
+        if names is not None and name not in names:
+            continue
+        vds, vsb = _terminals(name, voltages)
+        if point.current and vds < VDS_MIN:
+            raise SizingError(f"{name} at {corner.name}: VDS of {vds:.3f} V lies below the table's {VDS_MIN:g} V")
+        devices[name] = _operating(tables.get(point.type, corner), point, vds, vsb)
+    return voltages, devices
+
+
+# ------------------------------------------------------------------------------
+# Design point
+# ------------------------------------------------------------------------------
+
+def design_points(spec, knobs, tail_fingers, pair_density):
+    unit = spec.bias.reference / REFERENCE_FINGERS
+    side = tail_fingers * unit / 2
+    lengths = dict(LENGTHS, ncascode=knobs.ncascode_length, pcascode=knobs.pcascode_length)
+    sources = {"nfet": knobs.nmos_length, "pfet": knobs.pmos_length}
+    rows = {
+        "in_a":               ("pair",     side,             pair_density),
+        "in_b":               ("pair",     side,             pair_density),
+        "in_dummy":           ("pair",     0.0,              0.0),
+        "tail":               ("source",   2 * side,         unit),
+        "sink_a":             ("source",   2 * side,         unit),
+        "sink_b":             ("source",   2 * side,         unit),
+        "ncas_a":             ("ncascode", side,             unit / knobs.ncascode_share),
+        "ncas_b":             ("ncascode", side,             unit / knobs.ncascode_share),
+        "pcas_a":             ("pcascode", side,             unit / knobs.pcascode_share),
+        "pcas_b":             ("pcascode", side,             unit / knobs.pcascode_share),
+        "top_a":              ("source",   side,             unit),
+        "top_b":              ("source",   side,             unit),
+        "ref":                ("source",   REFERENCE_FINGERS * unit, unit),
+        "ref_cascode":        ("ncascode", REFERENCE_FINGERS * unit, unit),
+        "vbp1_sink":          ("source",   2 * unit,         unit),
+        "vbp1_sink_cascode":  ("ncascode", 2 * unit,         unit),
+        "vbp1_diode_cascode": ("pcascode", 2 * unit,         unit),
+        "vbp1_diode":         ("source",   2 * unit,         unit),
+        "vbn2_source":        ("source",   unit,             unit),
+        "vbn2_diode_top":     ("diode",    unit,             unit),
+        "vbn2_diode_middle":  ("diode",    unit,             unit),
+        "vbn2_diode_bottom":  ("diode",    unit,             unit),
+        "vbp2_sink":          ("source",   2 * unit,         unit),
+        "vbp2_diode":         ("diode",    2 * unit,         2 * unit),
+    }
+    points = {}
+    for name, (group, current, density) in rows.items():
+        length = sources[TYPES[name]] if group == "source" else lengths[group]
+        points[name] = Point(name, TYPES[name], length, current, density)
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Load, range and figures
+# ------------------------------------------------------------------------------
+
+def output_range(spec, corner, unit):
+    reference = spec.capacitors.reference_units * unit
+    integrator = spec.capacitors.integrator_units * unit
+    delta = max(abs(spec.sensor.delta_min), abs(spec.sensor.delta_max))
+    step = (delta + abs(spec.capacitors.sensor_base - reference)) * corner.vdd / integrator
+    middle = spec.bias.common_mode * corner.vdd
+    reach = DETECTOR * corner.vdd + step + ALLOWANCE
+    return middle - reach, middle + reach, step
+
+
+def _parallel(first, second):
+    return first * second / (first + second)
+
+
+def _cascoded(cascode, below):
+    """Resistance looking into a cascode's drain with `below` at its source."""
+    own = 1 / cascode.gds
+    return own + below + (cascode.gm + cascode.gmbs) * own * below
+
+
+def saturation(spec, points, tables, corner, unit):
+    """ID/gds of the sources at VCM and of each output stack at its range edge, or why it has none."""
+    common_mode = spec.bias.common_mode
+    low, high, _ = output_range(spec, corner, unit)
+    _, devices = operating_points(points, tables, corner, common_mode, common_mode * corner.vdd, SOURCES)
+    ratios = {name: devices[name].early for name in SOURCES}
+    for label, out, names in (("low", low, ("sink_b", "ncas_b")), ("high", high, ("top_b", "pcas_b"))):
+        try:
+            _, edge = operating_points(points, tables, corner, common_mode, out, names)
+        except (SizingError, TableError) as error:
+            ratios[f"out at {label} edge"] = str(error)
+            continue
+        for name in names:
+            ratios[f"{name} at {label} edge"] = edge[name].early
+    return ratios
+
+
+def predict(spec, points, tables, corner, passive):
+    common_mode = spec.bias.common_mode
+    vcm = common_mode * corner.vdd
+    nodes, devices = operating_points(points, tables, corner, common_mode, vcm)
+    low, high, step = output_range(spec, corner, passive.unit)
+    ratios = saturation(spec, points, tables, corner, passive.unit)
+
+    # load
+    reference = spec.capacitors.reference_units * passive.unit
+    integrator = spec.capacitors.integrator_units * passive.unit
+    summing = devices["in_b"].cgg + passive.summing
+    output = devices["ncas_b"].cdd + devices["pcas_b"].cdd + passive.output + spec.capacitors.output_stray
+    beta = integrator / (integrator + spec.capacitors.sensor_base + reference + summing)
+    load = integrator * (1 - beta) + spec.capacitors.comparator + output
+
+    # gain and bandwidth
+    gm1 = devices["in_b"].gm
+    down = _cascoded(devices["ncas_b"], 1 / (devices["sink_b"].gds + devices["in_b"].gds))
+    up = _cascoded(devices["pcas_b"], 1 / devices["top_b"].gds)
+    gain = gm1 * _parallel(down, up)
+    ugf = gm1 / (2 * math.pi * load)
+
+    # phase margin in the transfer loop
+    fold = devices["sink_b"].cdd + devices["in_b"].cdd + devices["ncas_b"].cgs
+    mirror = devices["top_a"].cgg + devices["top_b"].cgg + devices["ncas_a"].cdd + devices["pcas_a"].cdd
+    fold_pole = (devices["ncas_b"].gm + devices["ncas_b"].gmbs) / (2 * math.pi * fold)
+    mirror_pole = devices["top_a"].gm / (2 * math.pi * mirror)
+    crossover = beta * ugf
+    phase = 90 - math.degrees(math.atan(crossover / fold_pole) + math.atan(crossover / mirror_pole)
+                              - math.atan(crossover / (2 * mirror_pole)))
+
+    # slew, settling and supply
+    slew = min(points["tail"].current, points["sink_b"].current) / load
+    excursion = DETECTOR * corner.vdd + step
+    settling = excursion / slew + SETTLING_TAU / (2 * math.pi * crossover)
+    supply = spec.bias.reference + sum(points[name].current for name in
+                                       ("vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"))
+    return Prediction(corner, nodes, devices, ratios, (low, high), passive.unit, reference, integrator,
+                      summing, output, beta, load, 20 * math.log10(gain), ugf, phase, fold_pole, mirror_pole,
+                      slew, settling, supply)
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def _limit(spec, name):
+    row = spec.limits.row(name)
+    scale = UNITS.get(row.unit)
+    if scale is None:
+        raise SizingError(f"{spec.limits.path}: {name}: unit {row.unit!r} is not one the sizer reads")
+    return (None if row.minimum is None else row.minimum * scale,
+            None if row.maximum is None else row.maximum * scale)
+
+
+def _pair_target(spec, tables, corner, vds):
+    table = tables.get(spec.topology.input_pair, corner)
+    length = LENGTHS["pair"]
+    ceiling = table.ceiling(length, vds, 0.0)
+    gm_id = CEILING_SHARE * ceiling
+    vgs = table.vgs_at(gm_id, length, vds, 0.0)
+    return gm_id, table.lookup("gm", length, vgs, vds, 0.0), table.lookup("id", length, vgs, vds, 0.0)
+
+
+def _size_current(spec, knobs, tables, loads, ugf_target):
+    """Tail fingers and the pair's current a finger that meet the UGF target at every corner."""
+    corners = spec.limits.corners
+    unit = spec.bias.reference / REFERENCE_FINGERS
+    margin = 1 + spec.margins.binding
+    summing = {corner.name: 0.0 for corner in corners}
+    output = {corner.name: 0.0 for corner in corners}
+    pair_vds = {corner.name: spec.bias.common_mode * corner.vdd for corner in corners}
+    tail, chosen = None, None
+    for _ in range(8):
+        needs = {}
+        for corner in corners:
+            passive = loads[corner.name]
+            reference = spec.capacitors.reference_units * passive.unit
+            integrator = spec.capacitors.integrator_units * passive.unit
+            beta = integrator / (integrator + spec.capacitors.sensor_base + reference
+                                 + summing[corner.name] + passive.summing)
+            load = (integrator * (1 - beta) + spec.capacitors.comparator + output[corner.name] + passive.output
+                    + spec.capacitors.output_stray)
+            gm_needed = 2 * math.pi * margin * ugf_target * load
+            gm_id, gm_finger, current_finger = _pair_target(spec, tables, corner, pair_vds[corner.name])
+            needs[corner.name] = (gm_needed / gm_finger * current_finger, gm_id, current_finger)
+        worst = max(needs, key=lambda name: needs[name][0])
+        side, gm_id, density = needs[worst]
+        fingers = _even(2 * side / unit)
+
+        # Every corner must reach the UGF target with the pair at the worst corner's density.
+        while True:
+            points = design_points(spec, knobs, fingers, density)
+            short = []
+            for corner in corners:
+                _, devices = operating_points(points, tables, corner, spec.bias.common_mode,
+                                              spec.bias.common_mode * corner.vdd)
+                summing[corner.name] = devices["in_b"].cgg
+                output[corner.name] = devices["ncas_b"].cdd + devices["pcas_b"].cdd
+                pair_vds[corner.name] = devices["in_b"].vds
+                prediction = predict(spec, points, tables, corner, loads[corner.name])
+                if prediction.ugf < margin * ugf_target:
+                    short.append(corner.name)
+            if not short:
+                break
+            fingers += 2
+        if (fingers, worst) == (tail, chosen):
+            return fingers, density, gm_id, worst
+        tail, chosen = fingers, worst
+    raise SizingError("ugf: the tail current did not settle in 8 rounds of load and size")
+
+
+def _side_knobs(side):
+    if side == "n":
+        return [dict(nmos_length=source, ncascode_length=cascode, ncascode_share=share)
+                for source, cascode, share in itertools.product(NMOS_SOURCE_LENGTHS, NMOS_CASCODE_LENGTHS,
+                                                                CASCODE_SHARES)]
+    return [dict(pmos_length=source, pcascode_length=cascode, pcascode_share=share)
+            for source, cascode, share in itertools.product(PMOS_SOURCE_LENGTHS, PMOS_CASCODE_LENGTHS,
+                                                            CASCODE_SHARES)]
+
+
+SIDES = {"n": ("sink", "ncas"), "p": ("top", "pcas", "tail")}
+
+
+def _side_ratios(ratios, side):
+    """ID/gds of one side's sources and cascodes; a stack that leaves the table counts as 0 V."""
+    return [0.0 if isinstance(ratio, str) else ratio for check, ratio in ratios.items()
+            if check.startswith(SIDES[side]) or check.startswith("out at")]
+
+
+def _saturation_misses(prediction):
+    misses = []
+    for check, ratio in prediction.saturation.items():
+        if isinstance(ratio, str):
+            misses.append(f"{prediction.corner.name}: {check}: {ratio}")
+        elif ratio < SATURATION:
+            misses.append(f"{prediction.corner.name}: {check}: ID/gds {ratio:.2f} V, "
+                          f"{SATURATION - ratio:.2f} V below {SATURATION:g} V")
+    return misses
+
+
+def _gm_id_misses(spec, tables, prediction):
+    corner = prediction.corner
+    table = tables.get(spec.topology.input_pair, corner)
+    pair = prediction.devices["in_b"]
+    ceiling = table.ceiling(LENGTHS["pair"], pair.vds, pair.vsb)
+    if pair.gm_id > CEILING_SHARE * ceiling + 1e-9:
+        return [f"{corner.name}: in_b: gm/ID {pair.gm_id:.2f} lies above {CEILING_SHARE:g} of the ceiling {ceiling:.2f}"]
+    return []
+
+
+def _row_misses(spec, predictions):
+    """Misses of the specification's limits, and misses of the design targets inside them."""
+    margin = spec.margins.binding
+    checks = (
+        ("supply_current", lambda p: p.supply,       1e-6, "uA"),
+        ("dc_gain",        lambda p: p.gain_db,      1.0,  "dB"),
+        ("ugf",            lambda p: p.ugf,          1e6,  "MHz"),
+        ("phase_margin",   lambda p: p.phase_margin, 1.0,  "deg"),
+        ("settling",       lambda p: p.settling,     1e-6, "us"),
+    )
+    failures, notes = [], []
+    for row, figure, scale, unit in checks:
+        minimum, maximum = _limit(spec, row)
+        for prediction in predictions.values():
+            value = figure(prediction)
+            where = f"{row} at {prediction.corner.name}"
+            if minimum is not None:
+                target = minimum + spec.margins.gain_db if row == "dc_gain" else minimum * (1 + margin)
+                if value < minimum:
+                    failures.append(f"{where}: predicted {value / scale:.3g} {unit}, "
+                                    f"{(minimum - value) / scale:.3g} {unit} below the limit of {minimum / scale:g} {unit}")
+                elif value < target:
+                    notes.append(f"{where}: predicted {value / scale:.3g} {unit}, "
+                                 f"{(target - value) / scale:.3g} {unit} short of the design target of {target / scale:.3g} {unit}")
+            if maximum is not None:
+                target = maximum * (1 - margin)
+                if value > maximum:
+                    failures.append(f"{where}: predicted {value / scale:.3g} {unit}, "
+                                    f"{(value - maximum) / scale:.3g} {unit} above the limit of {maximum / scale:g} {unit}")
+                elif value > target:
+                    notes.append(f"{where}: predicted {value / scale:.3g} {unit}, "
+                                 f"{(value - target) / scale:.3g} {unit} over the design target of {target / scale:.3g} {unit}")
+    return failures, notes
+
+
+def _evaluate(spec, knobs, tables, loads, fingers, density):
+    points = design_points(spec, knobs, fingers, density)
+    predictions = {corner.name: predict(spec, points, tables, corner, loads[corner.name])
+                   for corner in spec.limits.corners}
+    crossings = {corner.name: predict(spec, points, tables, corner, loads[corner.name])
+                 for corner in spec.crossings}
+    return points, predictions, crossings
+
+
+def _choose(spec, tables, loads, fingers, density):
+    """Source and cascode lengths and cascode shares, one side at a time.
+
+    A choice must hold every source and cascode of its side saturated at the corners.
+    Of those, the first in order that holds them at every crossing too is taken, and
+    when none does, the one whose worst crossing comes nearest."""
+    knobs = START
+    for side in ("n", "p"):
+        passing, nearest = None, None
+        for option in _side_knobs(side):
+            trial = dataclasses.replace(knobs, **option)
+            points = design_points(spec, trial, fingers, density)
+            try:
+                if any(min(_side_ratios(saturation(spec, points, tables, corner, loads[corner.name].unit), side))
+                       < SATURATION for corner in spec.limits.corners):
+                    continue
+                worst = min((min(_side_ratios(saturation(spec, points, tables, corner, loads[corner.name].unit), side))
+                             for corner in spec.crossings), default=math.inf)
+            except (SizingError, TableError):
+                continue
+            if worst >= SATURATION:
+                passing = trial
+                break
+            if nearest is None or worst > nearest[0]:
+                nearest = (worst, trial)
+        if passing is None and nearest is None:
+            raise SizingError(f"saturation: no source length, cascode length or cascode share holds the "
+                              f"{side}fet sources and cascodes saturated at every corner")
+        knobs = passing or nearest[1]
+    return knobs
+
+
+def size(spec, folder="build"):
+    folder = Path(folder)
+    tables = Tables(spec, folder / "tables")
+    corners = spec.limits.corners
+    nominal = [corner for corner in corners if corner.cap == "nom"]
+    if not nominal:
+        raise SizingError(f"{spec.limits.path}: no corner of nominal capacitance to size the MIM unit at")
+    side = unit_side(spec.model_library, nominal[0], spec.capacitors.mim_unit, folder / "sizer" / "mim")
+    loads = {corner.name: passives(spec.model_library, corner, side, spec.topology.switch_finger,
+                                   spec.bias.common_mode, folder / "sizer" / corner.name)
+             for corner in (*corners, *spec.crossings)}
+    ugf_target = _limit(spec, "ugf")[0]
+
+    # current at the starting choice, then the choice, then the current again
+    fingers, density, _, _ = _size_current(spec, START, tables, loads, ugf_target)
+    knobs = _choose(spec, tables, loads, fingers, density)
+    fingers, density, gm_id, worst = _size_current(spec, knobs, tables, loads, ugf_target)
+    points, predictions, crossings = _evaluate(spec, knobs, tables, loads, fingers, density)
+
+    misses = [miss for prediction in predictions.values()
+              for miss in _saturation_misses(prediction) + _gm_id_misses(spec, tables, prediction)]
+    failures, notes = _row_misses(spec, predictions)
+    if misses or failures:
+        raise SizingError("the specification can't be met:\n  " + "\n  ".join(misses + failures))
+    notes = [f"crossing {miss}" for prediction in crossings.values() for miss in _saturation_misses(prediction)] + notes
+    design = draw(spec, points, tables, spec.limits.corner(worst))
+    return Sizing(spec, knobs, points, design, predictions, crossings, worst, gm_id, tuple(notes))
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+# Every device is drawn from its operating point at the sizing corner: its gm/ID
+# there gives the current a finger, and its current over that gives its fingers.
+
+def _fingers(name, exact):
+    if name in ("in_a", "in_b"):
+        return PAIR_UNIT * max(1, round(exact / PAIR_UNIT))
+    if name == "tail":
+        return 2 * max(1, round(exact / 2))
+    return max(1, round(exact))
+
+
+def draw(spec, points, tables, corner):
+    _, devices = operating_points(points, tables, corner, spec.bias.common_mode,
+                                  spec.bias.common_mode * corner.vdd)
+    fingers = {}
+    for name, point in points.items():
+        if name in SINGLE or not point.current:
+            continue
+        device = devices[name]
+        table = tables.get(point.type, corner)
+        vgs = table.vgs_at(device.gm_id, point.length, device.vds, device.vsb)
+        gm = table.lookup("gm", point.length, vgs, device.vds, device.vsb)
+        per_finger = gm / device.gm_id
+        fingers[name] = _fingers(name, point.current / per_finger)
+    for name in SINGLE:
+        fingers[name] = 1
+
+    # Two dummy fingers end each row of the pair, which lies in one row at four fingers a side.
+    fingers["in_dummy"] = 2 if fingers["in_a"] == PAIR_UNIT else 4
+
+    parts = []
+    for name, kind, drain, gate, source, body in TOPOLOGY:
+        point = points[name]
+        parts.append(Device(name, kind, fingers[name], point.length, drain, gate, source, body,
+                            current=point.current, bias=devices[name].vgs))
+    return Design(OTA_CELL, OTA_PORTS, spec.topology.device_finger, tuple(parts))
+
+
+# ------------------------------------------------------------------------------
+# Predictions file
+# ------------------------------------------------------------------------------
+
+def _corner_record(prediction):
+    corner = prediction.corner
+    return {
+        "process": corner.process, "vdd_v": corner.vdd, "temp_c": corner.temp, "res": corner.res, "cap": corner.cap,
+        "range_v": list(prediction.range),
+        "saturation_v": {check: ratio for check, ratio in prediction.saturation.items()},
+        "nodes_v": prediction.nodes,
+        "devices": {name: dataclasses.asdict(device) | {"gm_id": device.gm_id}
+                    for name, device in prediction.devices.items()},
+    }
+
+
+def predictions_record(sizing, netlist):
+    devices = {device.name: {"type": device.type, "fingers": device.fingers, "width_um": sizing.design.finger_width,
+                             "length_um": device.length, "current_a": device.current, "vgs_v": device.bias}
+               for device in sizing.design.devices}
+    corners = {}
+    for name, prediction in sizing.predictions.items():
+        corners[name] = _corner_record(prediction) | {
+            "gm_s": prediction.gm,
+            "gain_db": prediction.gain_db,
+            "ugf_hz": prediction.ugf,
+            "phase_margin_deg": prediction.phase_margin,
+            "fold_pole_hz": prediction.fold_pole,
+            "mirror_pole_hz": prediction.mirror_pole,
+            "slew_v_per_us": prediction.slew * 1e-6,
+            "settling_us": prediction.settling * 1e6,
+            "supply_a": prediction.supply,
+            "beta": prediction.beta,
+            "load_f": prediction.load,
+            "summing_f": prediction.summing,
+            "output_f": prediction.output,
+            "mim_unit_f": prediction.unit,
+        }
+    return {
+        "format": FORMAT,
+        "cell": sizing.design.cell,
+        "netlist": netlist,
+        "spec": str(sizing.spec.path),
+        "sizing_corner": sizing.sizing_corner,
+        "pair_gm_id": sizing.pair_gm_id,
+        "knobs": dataclasses.asdict(sizing.knobs),
+        "notes": list(sizing.notes),
+        "devices": devices,
+        "corners": corners,
+        "crossings": {name: _corner_record(prediction) for name, prediction in sizing.crossings.items()},
+    }
+
+
+def summary_lines(sizing):
+    fingers = {device.name: device.fingers for device in sizing.design.devices}
+    knobs = sizing.knobs
+    lines = [f"sizer: sized at {sizing.sizing_corner}, pair at gm/ID {sizing.pair_gm_id:.2f}, "
+             f"{fingers['in_a']} fingers a side, tail {fingers['tail']} fingers, sinks {fingers['sink_a']}, "
+             f"sources at L = {knobs.nmos_length:g} um (n) and {knobs.pmos_length:g} um (p), cascodes at "
+             f"L = {knobs.ncascode_length:g} um and {knobs.pcascode_length:g} um with "
+             f"{knobs.ncascode_share} and {knobs.pcascode_share} fingers a unit current"]
+    for name, prediction in sizing.predictions.items():
+        low, high = prediction.range
+        lines.append(f"sizer: {name:8s} gain {prediction.gain_db:6.2f} dB  UGF {prediction.ugf / 1e6:5.2f} MHz  "
+                     f"PM {prediction.phase_margin:5.1f} deg  settling {prediction.settling * 1e6:5.2f} us  "
+                     f"supply {prediction.supply * 1e6:5.2f} uA  range {low:.3f} V to {high:.3f} V")
+    lines += [f"sizer: note: {note}" for note in sizing.notes]
+    return lines

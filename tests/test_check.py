@@ -1,0 +1,284 @@
+# ------------------------------------------------------------------------------
+# test_check.py    Prediction check against ngspice
+# ------------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hastesizer import check
+from hastesizer.check import CheckError, Device, compare_bench, compare_devices, summary
+
+ROOT        = Path(__file__).resolve().parents[1]
+CASES       = Path(__file__).resolve().parent / "cases"
+SPEC        = ROOT / "specs" / "humidity_frontend.toml"
+NETLIST     = CASES / "check_ota.spice"
+PREDICTIONS = CASES / "check_predictions.json"
+
+PAIR  = Device("in_a", "pfet", 8, 1e-6)
+DUMMY = Device("in_dummy", "pfet", 4, 0.0)
+
+CONDITIONS = {"ss_hot":  {"process": "ss", "vdd_v": 3.0, "temp_c": 125.0, "res": "high", "cap": "high"},
+              "ff_cold": {"process": "ff", "vdd_v": 3.6, "temp_c": -40.0, "res": "low", "cap": "low"}}
+
+
+def compared(gm_ratio=1.0, gain_difference=0.0, ugf_ratio=1.0, dummy_gm=0.0, corner="tt"):
+    predicted = {"gm_s": {"in_a": 10e-6 * gm_ratio, "in_dummy": 0.0},
+                 "gain_db": 80.0 + gain_difference, "ugf_hz": 3e6 * ugf_ratio}
+    found = (compare_devices(corner, (PAIR, DUMMY), predicted, {"in_a": 10e-6, "in_dummy": dummy_gm})
+             + compare_bench(corner, predicted, 80.0, 3e6))
+    return {(comparison.device, comparison.quantity): comparison for comparison in found}
+
+
+def all_corners(tmp_path, change=None):
+    """The test predictions with tt copied to every corner of the limits file, or with change applied."""
+    table = json.loads(PREDICTIONS.read_text())
+    table["netlist"] = str(NETLIST)
+    for name, conditions in CONDITIONS.items():
+        table["corners"][name] = dict(copy.deepcopy(table["corners"]["tt"]), **conditions)
+    if change:
+        change(table)
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "predictions.json").write_text(json.dumps(table))
+    return out
+
+
+def run_main(tmp_path, out):
+    return check.main([str(SPEC), "--out", str(out), "--work", str(tmp_path / "work")])
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script + "\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+# ------------------------------------------------------------------------------
+# Stated factors
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, inside", [(1.2499, True), (1.2501, False), (1 / 1.2499, True), (1 / 1.2501, False)])
+@pytest.mark.parametrize("quantity", ["gm", "ugf"])
+def test_ratio_factor(ratio, inside, quantity):
+    if quantity == "gm":
+        comparison = compared(gm_ratio=ratio)["in_a", "gm"]
+    else:
+        comparison = compared(ugf_ratio=ratio)["-", "ugf"]
+    assert comparison.inside is inside
+    assert comparison.line.endswith("inside" if inside else "outside")
+
+
+@pytest.mark.parametrize("difference, inside", [(2.999, True), (3.001, False), (-2.999, True), (-3.001, False)])
+def test_gain_difference(difference, inside):
+    assert compared(gain_difference=difference)["-", "gain"].inside is inside
+
+
+@pytest.mark.parametrize("gm, inside", [(0.999e-9, True), (1.001e-9, False), (-0.999e-9, True), (-1.001e-9, False)])
+def test_off_device(gm, inside):
+    assert compared(dummy_gm=gm)["in_dummy", "gm"].inside is inside
+
+
+def test_zero_simulated_gm_is_outside():
+    comparisons = compare_devices("tt", (PAIR,), {"gm_s": {"in_a": 1e-5}}, {"in_a": 0.0})
+    assert not comparisons[0].inside and math.isinf(comparisons[0].miss)
+
+
+def test_all_inside():
+    comparisons = list(compared(gm_ratio=1.1, gain_difference=-2.0, ugf_ratio=0.9).values())
+    assert summary(comparisons) == ("check-sizer: all 4 comparisons inside the stated factors", 0)
+
+
+# ------------------------------------------------------------------------------
+# Worst miss
+# ------------------------------------------------------------------------------
+# A ratio of 1.5 misses by 1.82 of its factor, 6 dB by 2.0, 3 nS by 3.0, a ratio
+# of 0.5 by 3.11, a ratio of 1.3 by 1.18, 3.5 dB by 1.17 and 1.1 nS by 1.1.
+
+@pytest.mark.parametrize("first, second, named", [
+    (dict(gm_ratio=1.5), dict(gain_difference=6.0, corner="ss_hot"), "ss_hot - gain"),
+    (dict(dummy_gm=3e-9), dict(gm_ratio=0.5, corner="ff_cold"), "ff_cold in_a gm"),
+    (dict(ugf_ratio=1.3, gain_difference=-3.5), dict(dummy_gm=1.1e-9, corner="ss_hot"), "tt - ugf"),
+])
+def test_worst_miss_in_both_orders(first, second, named):
+    comparisons = list(compared(**first).values()) + list(compared(**second).values())
+    for order in (comparisons, comparisons[::-1]):
+        line, status = summary(order)
+        assert status == 1
+        assert line.startswith(f"check-sizer: worst miss: {named} predicted ")
+
+
+def test_worst_miss_line():
+    line, _ = summary(list(compared(gm_ratio=0.5).values()))
+    assert line == "check-sizer: worst miss: tt in_a gm predicted 5 uS simulated 10 uS factor 0.5000"
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+OP_OUTPUT = """
+Using SPARSE 1.3 as Direct Linear Solver
+No. of Data Rows : 1
+gain_db             =  8.930305e+01
+ugf_hz              =  3.893357e+06
+gain_db = 8.9303050000e+01
+ugf_mhz = 3.8933570000e+00
+Note: Simulation executed from .control section
+"""
+
+
+def test_values_read():
+    assert check.read_values(OP_OUTPUT, ("gain_db", "ugf_mhz"), "ac.log") == {"gain_db": 89.30305,
+                                                                             "ugf_mhz": 3.893357}
+
+
+def test_missing_value_fails():
+    with pytest.raises(CheckError, match="no line ugf_mhz"):
+        check.read_values(OP_OUTPUT.replace("ugf_mhz", "ugf_khz"), ("gain_db", "ugf_mhz"), "ac.log")
+
+
+@pytest.mark.parametrize("garbled", ["8.93e+0x1", "nan", "1.0e+00,  0.0e+00", ""])
+def test_garbled_value_fails(garbled):
+    text = OP_OUTPUT.replace("gain_db = 8.9303050000e+01", f"gain_db = {garbled}")
+    with pytest.raises(CheckError, match="not a number"):
+        check.read_values(text, ("gain_db",), "ac.log")
+
+
+def test_non_zero_exit_fails():
+    with pytest.raises(CheckError, match="exit status 1"):
+        check.checked_output(1, OP_OUTPUT, "", "op.log")
+
+
+@pytest.mark.parametrize("stdout, stderr", [
+    (" Reference value :  0.00000e+00Error: no such device or model name m.xota.xmin_zz_1", ""),
+    (OP_OUTPUT, "Error: Could not find include file /nokit/chargeamp_ota.spice"),
+    (OP_OUTPUT, "ERROR: fatal error in ngspice, exit(1)"),
+    (OP_OUTPUT + "op simulation(s) aborted\n", ""),
+])
+def test_error_line_fails(stdout, stderr):
+    with pytest.raises(CheckError, match="ngspice failed"):
+        check.checked_output(0, stdout, stderr, "op.log")
+
+
+def test_time_out_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 5")
+    with pytest.raises(CheckError, match="time-out"):
+        check.run_ngspice("* empty\n.end\n", tmp_path, "op", timeout=0.5)
+
+
+@pytest.mark.parametrize("script", ["exit 1", "echo 'Error: no such vector ugf_hz'", "echo 'Circuit: * op check'"])
+def test_failed_run_ends_with_status_two(tmp_path, monkeypatch, capsys, script):
+    out = all_corners(tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, script)
+    assert run_main(tmp_path, out) == 2
+    assert capsys.readouterr().err.startswith("check-sizer: ")
+
+
+# ------------------------------------------------------------------------------
+# Predictions and netlist
+# ------------------------------------------------------------------------------
+
+def drop_corner(table):
+    del table["corners"]["ff_cold"]
+
+
+def drop_device(table):
+    del table["corners"]["ss_hot"]["gm_s"]["tail"]
+
+
+def wrong_format(table):
+    table["format"] = 2
+
+
+def wrong_supply(table):
+    table["corners"]["tt"]["vdd_v"] = 3.0
+
+
+def missing_netlist(table):
+    table["netlist"] = "spice/chargeamp_ota.spice"
+
+
+def extra_finger(table):
+    table["devices"]["in_a"]["fingers"] = 9
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_corner, "corners.ff_cold: missing"),
+    (drop_device, "corners.ss_hot.gm_s.tail: missing"),
+    (wrong_format, "format 2, expected 1"),
+    (wrong_supply, "corners.tt.vdd_v"),
+    (missing_netlist, "no netlist"),
+    (extra_finger, "device in_a"),
+])
+def test_bad_predictions_end_with_status_two(tmp_path, capsys, change, message):
+    assert run_main(tmp_path, all_corners(tmp_path, change)) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_missing_predictions_end_with_status_two(tmp_path, capsys):
+    assert run_main(tmp_path, tmp_path) == 2
+    assert "no predictions file" in capsys.readouterr().err
+
+
+def test_decks(tmp_path):
+    spec = check.load_spec(SPEC)
+    corner = spec.limits.corner("ss_hot")
+    op = check.op_deck(spec, corner, NETLIST, (PAIR, DUMMY)).splitlines()
+    assert "set num_threads=1" in op and ".param vdd=3" in op and ".temp 125" in op
+    assert "Vcm    inp  0  {0.5*vdd}" in op and "Ibias  vdd  ibias  5e-07" in op
+    assert sum(line.startswith("print @m.xota.xm") for line in op) == 12
+    bench = check.AC_BENCH.read_text()
+    ac = check.ac_deck(bench, spec, corner, NETLIST)
+    assert ac.startswith(bench.splitlines()[0] + "\n* models at ss_hot")
+    assert f".include {NETLIST}" in ac and bench.split("\n", 1)[1] in ac
+
+
+# ------------------------------------------------------------------------------
+# ngspice at tt
+# ------------------------------------------------------------------------------
+# tests/cases/check_predictions.json holds gm of every device from one ngspice-45
+# run at tt of op_deck on tests/cases/check_ota.spice, with each finger's id
+# printed beside its gm for current_a, and gain_db and ugf_hz from one run of
+# ac_deck at tt on the same netlist, all rounded to four digits.
+
+def test_start_design_inside_at_tt(tmp_path):
+    lines = []
+    assert check.run_check(SPEC, PREDICTIONS, tmp_path, corners=("tt",), show=lines.append) == 0
+    assert lines[-1] == "check-sizer: all 26 comparisons inside the stated factors"
+
+
+def test_halved_gm_misses_at_tt(tmp_path):
+    table = json.loads(PREDICTIONS.read_text())
+    table["netlist"] = str(NETLIST)
+    table["corners"]["tt"]["gm_s"]["ncas_b"] /= 2
+    halved = tmp_path / "predictions.json"
+    halved.write_text(json.dumps(table))
+    lines = []
+    assert check.run_check(SPEC, halved, tmp_path / "work", corners=("tt",), show=lines.append) == 1
+    head, factor = lines[-1].rsplit(" ", 1)
+    assert head == "check-sizer: worst miss: tt ncas_b gm predicted 8.69 uS simulated 17.38 uS factor"
+    assert float(factor) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_failed_ac_run_keeps_the_op_comparisons(tmp_path, monkeypatch):
+    table = json.loads(PREDICTIONS.read_text())
+    table["netlist"] = str(NETLIST)
+    table["corners"]["tt"]["gm_s"]["ncas_b"] /= 2
+    halved = tmp_path / "predictions.json"
+    halved.write_text(json.dumps(table))
+    real = shutil.which("ngspice")
+    fake_ngspice(tmp_path, monkeypatch, f'if [ "$2" = ac.sp ]; then echo "Error: measure ugf_hz : out of interval"; '
+                                        f'exit 0; fi\nexec {real} "$@"')
+    lines = []
+    assert check.run_check(SPEC, halved, tmp_path / "work", corners=("tt",), show=lines.append) == 2
+    assert any(line.startswith("check-sizer: worst miss: tt ncas_b gm") for line in lines)
+    assert lines[-1].startswith("check-sizer: not compared: tt gain and ugf: ")
+    assert not any(" gain " in line or " ugf " in line for line in lines if not line.startswith("check-sizer"))

@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------------------
+# test_sizer.py    Folded-cascode sizer on the default specification
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import os
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from hastesizer import sizer
+from hastesizer.cli import main
+from hastesizer.gmid import SizingError, TableError
+from hastesizer.spec import load_spec
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "sizer"
+SPEC  = ROOT / "specs" / "humidity_frontend.toml"
+
+
+def spec():
+    return load_spec(SPEC)
+
+
+# ------------------------------------------------------------------------------
+# Default design
+# ------------------------------------------------------------------------------
+
+def test_targets_at_the_worst_corner(sizing):
+    hot = sizing.predictions["ss_hot"]
+    assert sizing.sizing_corner == "ss_hot"
+    assert hot.ugf >= 1.2 * 2e6
+    assert hot.gain_db >= 76.0
+    assert all(prediction.supply <= 8e-6 for prediction in sizing.predictions.values())
+    assert all(prediction.phase_margin >= 72 for prediction in sizing.predictions.values())
+    assert all(prediction.settling <= 2.0e-6 for prediction in sizing.predictions.values())
+
+
+def test_output_range_by_hand(sizing):
+    # tt: a 249.985 fF unit gives Cref = 499.970 fF and Cint = 1499.909 fF, so
+    # dVmax = (100 fF + 0.030 fF) x 3.3 V / 1499.909 fF = 0.220080 V and the low end is
+    # 1.65 V - 0.55 V - 0.220080 V - 0.020 V.
+    # ss_hot: a 283.490 fF unit gives Cref = 566.980 fF, Cint = 1700.941 fF and
+    # dVmax = 166.980 fF x 3.0 V / 1700.941 fF = 0.294509 V.
+    tt, hot = sizing.predictions["tt"], sizing.predictions["ss_hot"]
+    assert tt.unit == pytest.approx(249.985e-15, abs=0.01e-15)
+    assert hot.unit == pytest.approx(283.490e-15, abs=0.01e-15)
+    assert tt.range == pytest.approx((0.859920, 2.440080), abs=2e-6)
+    assert hot.range == pytest.approx((0.685491, 2.314509), abs=2e-6)
+
+
+def test_every_source_saturated_at_the_corners(sizing):
+    for prediction in sizing.predictions.values():
+        for check, ratio in prediction.saturation.items():
+            assert not isinstance(ratio, str) and ratio >= sizer.SATURATION, (prediction.corner.name, check)
+
+
+def test_crossings_are_sized_and_their_misses_noted(sizing):
+    assert sorted(sizing.crossings) == sorted(crossing.name for crossing in spec().crossings)
+    noted = [note for note in sizing.notes if note.startswith("crossing ")]
+    for name, prediction in sizing.crossings.items():
+        low, high, _ = sizer.output_range(spec(), prediction.corner, prediction.unit)
+        assert prediction.range == (low, high)
+        for check, ratio in prediction.saturation.items():
+            missed = isinstance(ratio, str) or ratio < sizer.SATURATION
+            assert missed == any(note.startswith(f"crossing {name}: {check}:") for note in noted)
+
+
+def test_pair_at_its_gm_id_target(sizing, build_folder):
+    hot = sizing.predictions["ss_hot"]
+    pair = hot.devices["in_b"]
+    table = sizer.Tables(spec(), build_folder / "tables").get("pfet", hot.corner)
+    ceiling = table.ceiling(sizer.LENGTHS["pair"], pair.vds, 0.0)
+    assert pair.gm_id == pytest.approx(sizing.pair_gm_id, rel=0.01)
+    assert pair.gm_id <= sizer.CEILING_SHARE * ceiling * 1.001
+
+
+def test_sinks_carry_the_whole_tail(sizing):
+    points = sizing.points
+    assert points["sink_b"].current >= points["tail"].current
+    assert points["sink_b"].current - points["in_b"].current >= points["in_b"].current
+    for prediction in sizing.predictions.values():
+        assert prediction.slew == pytest.approx(points["tail"].current / prediction.load)
+
+
+def test_whole_fingers(sizing):
+    design = sizing.design
+    unit = spec().bias.reference / sizer.REFERENCE_FINGERS
+    assert design.device("in_a").fingers % sizer.PAIR_UNIT == 0
+    assert design.device("in_a").fingers == design.device("in_b").fingers
+    assert design.device("tail").fingers % 2 == 0
+    assert design.device("in_dummy").fingers == (2 if design.device("in_a").fingers == 4 else 4)
+    for name in ("tail", "sink_a", "sink_b", "top_a", "top_b", "ref", "vbp1_sink", "vbp1_diode", "vbn2_source",
+                 "vbp2_sink"):
+        device = design.device(name)
+        assert device.fingers * unit == pytest.approx(device.current), name
+    pair = design.device("in_a")
+    assert pair.current / pair.fingers == pytest.approx(sizing.points["in_a"].density, rel=0.2)
+
+
+def test_supply_is_the_sum_of_the_branches(sizing):
+    points = sizing.points
+    branches = ["vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"]
+    expected = spec().bias.reference + sum(points[name].current for name in branches)
+    assert sizing.predictions["tt"].supply == pytest.approx(expected)
+    assert expected == pytest.approx(0.5e-6 + 0.5e-6 + 0.25e-6 + 0.5e-6 + points["tail"].current * 2)
+
+
+# ------------------------------------------------------------------------------
+# Rows and limits
+# ------------------------------------------------------------------------------
+
+def predicted(**changes):
+    figures = dict(supply=5e-6, gain_db=85.0, ugf=3e6, phase_margin=80.0, settling=1e-6)
+    figures.update(changes)
+    return {"tt": SimpleNamespace(corner=SimpleNamespace(name="tt"), **figures)}
+
+
+@pytest.mark.parametrize("field, value, row, words", [
+    ("supply",       10.01e-6, "supply_current", "above the limit of 10 uA"),
+    ("gain_db",      69.99,    "dc_gain",        "below the limit of 70 dB"),
+    ("ugf",          1.999e6,  "ugf",            "below the limit of 2 MHz"),
+    ("phase_margin", 59.9,     "phase_margin",   "below the limit of 60 deg"),
+    ("settling",     2.501e-6, "settling",       "above the limit of 2.5 us"),
+])
+def test_just_past_a_limit(field, value, row, words):
+    failures, _ = sizer._row_misses(spec(), predicted(**{field: value}))
+    assert len(failures) == 1 and failures[0].startswith(f"{row} at tt: ") and words in failures[0]
+
+
+@pytest.mark.parametrize("field, value, row, words", [
+    ("supply",       9.99e-6,  "supply_current", "over the design target of 8 uA"),
+    ("gain_db",      75.99,    "dc_gain",        "short of the design target of 76 dB"),
+    ("ugf",          2.39e6,   "ugf",            "short of the design target of 2.4 MHz"),
+    ("phase_margin", 71.9,     "phase_margin",   "short of the design target of 72 deg"),
+    ("settling",     2.01e-6,  "settling",       "over the design target of 2 us"),
+])
+def test_inside_a_limit_short_of_its_target(field, value, row, words):
+    failures, notes = sizer._row_misses(spec(), predicted(**{field: value}))
+    assert failures == [] and len(notes) == 1 and notes[0].startswith(f"{row} at tt: ") and words in notes[0]
+
+
+def test_targets_met():
+    assert sizer._row_misses(spec(), predicted(supply=7.99e-6, gain_db=76.01, ugf=2.41e6, phase_margin=72.1,
+                                               settling=1.99e-6)) == ([], [])
+
+
+def test_spec_that_cannot_be_met_writes_nothing(tables, tmp_path, capsys):
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "tables").symlink_to(tables, target_is_directory=True)
+    assert main(["build", str(CASES / "low_supply.toml"), "--out", str(out), "--no-layout"]) == 2
+    error = capsys.readouterr().err
+    assert "the specification can't be met" in error
+    assert "supply_current at tt: predicted" in error and "above the limit of 3 uA" in error
+    assert sorted(path.name for path in out.iterdir()) == ["sizer", "tables"]
+
+
+# ------------------------------------------------------------------------------
+# Build and numerics
+# ------------------------------------------------------------------------------
+
+def test_build_writes_netlist_design_and_predictions(tables, tmp_path, sizing):
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "tables").symlink_to(tables, target_is_directory=True)
+    assert main(["build", str(SPEC), "--out", str(out), "--no-layout"]) == 0
+    record = json.loads((out / "predictions.json").read_text())
+    assert record["netlist"] == "spice/chargeamp_ota.spice" and (out / record["netlist"]).is_file()
+    assert sorted(record["corners"]) == ["ff_cold", "ss_hot", "tt"]
+    assert record["corners"]["tt"]["range_v"] == list(sizing.predictions["tt"].range)
+    assert {name: entry["fingers"] for name, entry in record["devices"].items()} == {
+        device.name: device.fingers for device in sizing.design.devices}
+    assert main(["draw", str(out / "design" / "chargeamp_ota.toml"), "--out", str(tmp_path / "again"),
+                 "--no-layout"]) == 0
+    assert (tmp_path / "again" / "spice" / "chargeamp_ota.spice").read_text() == \
+        (out / "spice" / "chargeamp_ota.spice").read_text()
+
+
+def test_missing_tables(tmp_path):
+    with pytest.raises(TableError, match="no table; run hastesizer tables"):
+        sizer.Tables(spec(), tmp_path).get("nfet", spec().limits.corners[0])
+
+
+@pytest.mark.parametrize("low, high, root", [(0.0, 4.0, 1.5), (2.0, 4.0, 2.0), (0.0, 1.0, 1.0)])
+def test_bisection(low, high, root):
+    assert sizer._bisect(lambda value: value - 1.5, low, high) == pytest.approx(root, abs=1e-9)
+
+
+def test_pair_current_from_gm_over_gm_id(sizing):
+    # ID1 = gm1 / (gm/ID) with gm1 = 2 pi x 1.2 x 2 MHz x C_L at the sizing corner, rounded
+    # up to the next whole pair of tail fingers.
+    hot = sizing.predictions[sizing.sizing_corner]
+    unit = spec().bias.reference / sizer.REFERENCE_FINGERS
+    needed = 2 * math.pi * 1.2 * 2e6 * hot.load / sizing.pair_gm_id
+    assert needed <= sizing.points["in_b"].current < needed + unit
+
+
+# ------------------------------------------------------------------------------
+# Switch capacitances
+# ------------------------------------------------------------------------------
+
+def test_switch_capacitance_against_a_transient(tmp_path):
+    # The ac measurement of the passives run against the charge that a 10 mV ramp of the
+    # net draws in a transient run of the same switches, at tt.
+    from hastesizer.corners import corner_lines
+    from hastesizer.passives import passives, switch_lines
+
+    corner = spec().limits.corner("tt")
+    measured = passives(spec().model_library, corner, 11.03, 0.42, 0.5, tmp_path / "ac")
+    for name, driven, held in (("summing", "sum", "out"), ("output", "out", "sum")):
+        deck = ["* switch charge at tt", *corner_lines(spec().model_library, corner), "Vdd vdd 0 {vdd}",
+                f"Vstep {driven} 0 pwl(0 {{0.5 * vdd}} 1u {{0.5 * vdd + 0.01}})", f"Vhold {held} 0 {{0.5 * vdd}}",
+                *switch_lines(0.42), ".control", "set num_threads=1", "tran 10n 1u",
+                "meas tran charge integ i(Vstep) from=0 to=1u", f"let {name} = abs(charge) / 0.01",
+                f"print {name}", ".endc", ".end", ""]
+        (tmp_path / f"{name}.sp").write_text("\n".join(deck))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+        values = dict(line.split(" = ") for line in result.stdout.splitlines() if line.count(" = ") == 1)
+        assert float(values[name]) == pytest.approx(getattr(measured, name), rel=0.02, abs=0)

@@ -12,11 +12,10 @@ of them makes the Python environment of Section 2 in `.venv/`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds or reuses the gm/ID tables and writes the SPICE, GDS and LEF of the default design under `build/` |
-| `make test` | Runs the unit tests, builds every view, prints the table lookups of Section 4, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
+| `make` | Builds or reuses the gm/ID tables, sizes the default design and writes its SPICE, GDS, LEF and predictions under `build/` |
+| `make test` | Runs the unit tests, builds every view, prints the table lookups of Section 4, runs the prediction check of Section 5, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
 
-The default design is `specs/humidity_frontend.toml`. Until the sizer exists, its OTA
-is the hand-sized device list that it names, `specs/ota_start.toml`.
+The default design is `specs/humidity_frontend.toml`.
 
 ## 2 Tools
 
@@ -34,8 +33,9 @@ The project needs the tools below on PATH, and the SKY130 kit (`sky130A`) under
 OPEN` means that every failing item is listed in `signoff/pending`, which holds each
 row, cell and fault of the specification that is not met or not built yet.
 
-`.ci/run` checks that the tools are on PATH and runs the two commands of Section 1 in
-order. It fails when `make` leaves the SPICE, GDS or LEF of `chargeamp_ota` missing.
+`.ci/run` checks that the tools are on PATH, installs `make` and `patch` when they are
+missing and runs the two commands of Section 1 in order. It fails when `make` leaves
+the SPICE, GDS, LEF or predictions of `chargeamp_ota` missing.
 
 ## 3 Layout of the repository
 
@@ -47,7 +47,7 @@ The repository is laid out as below.
 | `specs/` | Design inputs (TOML) |
 | `benches/` | ngspice decks |
 | `signoff/` | `chargeamp.toml`, the locked limits file and the pending list |
-| `tests/` | pytest tests, with own inputs in `tests/cases/` |
+| `tests/` | pytest tests, with own inputs in `tests/cases/` and deliberate bug patches in `tests/faults/` |
 | `doc/` | Hand sizing, design review table and reports |
 
 Generated views go under `build/`, which is not committed.
@@ -59,18 +59,58 @@ through the `hastesizer` script in the environment. Its commands are listed belo
 
 | Command | What it does |
 |---|---|
-| `build SPEC` | Reads a specification and writes the SPICE, GDS and LEF of its OTA |
-| `draw DESIGN` | Writes the SPICE, GDS and LEF of a device list such as `specs/ota_start.toml` |
-| `tables [SPEC]` | Builds the gm/ID tables of both devices at every process of the limits file and at both finger widths, or reuses them |
+| `build SPEC` | Builds or reuses the tables, sizes the specification's OTA and writes its SPICE, GDS, LEF, device list and predictions; `--no-layout` leaves out the GDS and LEF |
+| `draw DESIGN` | Writes the SPICE, GDS and LEF of a device list such as `build/design/chargeamp_ota.toml` |
+| `tables [SPEC]` | Builds the gm/ID tables of both devices at every corner of the limits file at both finger widths, and at every other crossing of the specification at the device finger width without noise, or reuses them |
 | `lookup DEVICE CORNER --l L --vgs V --vds V --vsb V` | Prints gm/ID, drain current, gds, vth and cgg of one finger; `--gm-id X` in place of `--vgs` inverts gm/ID |
 | `ceiling DEVICE CORNER --l L --vds V --vsb V` | Prints the highest usable gm/ID of one finger |
 
-DEVICE is `nfet` or `pfet`, CORNER is a process of the limits file (`tt`, `ss` or
-`ff`), and voltages are magnitudes referred to the source. `--width` picks the
-0.42 um tables of the switches in place of the 2 um ones. A request outside a table
-exits with status 2 and names the device, corner and quantity.
+DEVICE is `nfet` or `pfet`, and CORNER is a corner name of the limits file (`tt`,
+`ss_hot` or `ff_cold`) or a crossing name of the specification, such as `ss_cold`. The
+table of that corner's process and temperature is read. Voltages are magnitudes
+referred to the source. `--width` picks the 0.42 um tables of the switches in place of
+the 2 um ones. A crossing has tables at the 2 um width only, unless it shares its
+process and temperature with a corner of the limits file. An unknown corner name exits
+with status 2 and lists the names. A request outside a table exits with status 2 and
+names the device, process, temperature and quantity.
 
 The tables lie in `build/tables/`. A table is rebuilt only when the kit's model files,
 the sweep or the finger width change. Each takes one ngspice process on one thread,
 and `make` runs as many at once as the machine has cores. The report "gm/ID tables of
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
+
+## 5 Sizer and its prediction check
+
+`build` sizes the OTA along the hastesizer architecture, Section 4.3, from the
+specification and the tables. When a binding row of the limits file can't be met at a
+corner, or a current source or cascode leaves saturation there, it names the row or
+device, the corner and the shortfall, exits with status 2 and writes nothing. A
+prediction inside a limit but short of the design margin of the specification is
+printed as a note, and so is a saturation miss at a crossing of the specification.
+
+The views of the default design lie under `build/`, as listed below.
+
+| File | Contents |
+|---|---|
+| `spice/chargeamp_ota.spice` | Schematic netlist, one instance a finger |
+| `gds/chargeamp_ota.gds`, `lef/chargeamp_ota.lef` | Layout and its abstract |
+| `design/chargeamp_ota.toml` | Device list that `draw` reads |
+| `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, gain, UGF, phase margin, slew, settling time, supply current and the sized output range, unrounded; at each crossing the range and the saturation figures |
+
+`make check-sizer` simulates the emitted netlist with ngspice at every corner of the
+limits file, as a follower at VCM for the gm of each device and in the ac bench for
+the DC gain and UGF, and compares each with the prediction. The tool states its
+factors below. The check prints one line a comparison and ends with the worst miss,
+if any, and exits non-zero on a miss or on a simulation that fails.
+
+| Figure | Prediction against ngspice |
+|---|---|
+| gm of each device | within 1.25 times |
+| UGF | within 1.25 times |
+| DC gain | within 3 dB |
+| gm of a device that carries no current | below 1 nS |
+
+The fault `gmid_swap` of `signoff/chargeamp.toml` plants `tests/faults/gmid_swap.patch`,
+which draws the devices from gm x (gm/ID) in place of gm / (gm/ID), and the check
+must name its miss.
+
