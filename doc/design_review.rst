@@ -18,8 +18,9 @@ its failing case fixed.
 2 Findings of the design review
 ===============================
 
-The findings R1 to R12 are listed below. R3 is covered, and R4 and R5 are covered
-for the gm/ID tables.
+The findings R1 to R12 are listed below. R3 to R6 and R8 are covered. The runs that
+the table names are those of the report "chargeamp_ota, sized and laid out", made at
+commit ef7553b.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +54,12 @@ for the gm/ID tables.
      - serious
      - Saturation is taken from the tables (ID/gds >= 5 V), current sources are at
        L = 4 um, and the gain target is 76 dB (Section 4.3).
-     - The ac bench's gain at ss_hot, 87.1 dB on the schematic
-       (``signoff sim signoff/chargeamp.toml ac --schematic``) and the same after
-       extraction (report "chargeamp_ota, hand-sized, laid out", Section 4).
+     - Covered. The sizer's test ``test_every_source_saturated_at_the_corners`` holds
+       every source and output stack at ID/gds >= 5 V at the three corners, and
+       ``test_targets_at_the_worst_corner`` holds the predicted gain at ss_hot at
+       76 dB or more. The sized OTA predicts 90.4 dB at ss_hot, ``make check-sizer``
+       finds the schematic's ac bench within 0.5 dB of every predicted gain, and the
+       ac bench gives 90.3 dB at ss_hot after extraction.
    * - R4
      - The VDS grid of the gm/ID tables skipped the bias points, so a sink's gds was
        overstated 3.3 times and the gain prediction fell 8 dB low.
@@ -66,8 +70,9 @@ for the gm/ID tables.
        the table tests looks up an nfet finger at ss, L = 3 um, VDS = 0.3 V and
        0.3125 V, and holds id, gm and gds within 2 % of a direct ngspice operating
        point. ``test_gds_blends_in_its_logarithm`` holds a tenfold fall of gds
-       between two VDS points to its geometric mean. The gain prediction is not
-       built yet; the sizer will cover it.
+       between two VDS points to its geometric mean. The gain prediction is compared
+       with the ac bench by ``make check-sizer`` at tt, ss_hot and ff_cold against the
+       3 dB that the tool states, and lies within 0.5 dB at each.
    * - R5
      - The sizer's gm/ID targets lay above what the devices reach at ss_hot, and ID1
        was worked out wrong.
@@ -81,15 +86,20 @@ for the gm/ID tables.
        and keeps one at 100.01 times, ``test_inversion_just_below_and_above_the_ceiling``
        raises ``SizingError`` naming device and corner just above the ceiling, and
        ``test_nfet_ceiling_near_review`` finds the nfet's ceiling at ss, L = 1 um,
-       VSB = 0 V within 0.3 of 13.8. The targets and ID1 are not built yet; the
-       sizer will cover them.
+       VSB = 0 V within 0.3 of 13.8. In the sizer's tests,
+       ``test_pair_at_its_gm_id_target`` holds the pair at 85 % of its ceiling at
+       ss_hot, and ``test_pair_current_from_gm_over_gm_id`` finds ID1 at gm1 / (gm/ID)
+       rounded up to the next whole pair of tail fingers.
    * - R6
      - The gm/ID-swap fault could show only as a crash of the sizer, which is no
        catch.
      - serious
      - The patch sits where gm/ID becomes current, so the patched sizer still writes
        a netlist, and the fault names the check's miss line (Section 4.4).
-     - Not built yet. The prediction check will cover it.
+     - Covered. ``test_gmid_swap_is_drawn_and_caught`` applies
+       ``tests/faults/gmid_swap.patch`` to a copy, whose sizer writes its netlist and
+       predictions, and the prediction check names its worst miss. The sign-off's
+       faults check catches the fault ``gmid_swap`` by the same line.
    * - R7
      - The top plates moved while the summing node floated, which lost about 10 % of
        the charge each cycle.
@@ -102,7 +112,8 @@ for the gm/ID tables.
      - Slew was taken as I_tail / C_L while the sinks carried less than the tail.
      - minor
      - I_casc >= ID1, and slew = min(I_tail, I_sink) / C_L (Section 4.3).
-     - Not built yet. The sizer will cover it.
+     - Covered. ``test_sinks_carry_the_whole_tail`` holds each sink's current at the
+       tail's or more, so I_casc >= ID1, and slew at min(I_tail, I_sink) / C_L.
    * - R9
      - The loop bench's DC inductor resonates near 0.04 Hz, so a sweep from lower
        frequencies sees two 180 deg steps.
@@ -169,17 +180,20 @@ stands in the part's row of the pending list.
      - The output range at ss with cap low, 0.63 V to 2.37 V, does not fit the plan's
        rule of two stacks of 0.35 V.
      - The sizer computes the output range at the listed crossings too.
-     - The OTA holds. Held at those edges at ss, 3.0 V, at -40 C, 27 C and 125 C,
-       its lowest gain is 72.1 dB (``doc/ota_report/swing.sp``). The sizer is not
-       built yet.
+     - The sizer computes the range and the saturation of both output stacks at six
+       crossings. At ss with cap low at 125 C they miss ID/gds >= 5 V, at 3.04 V for
+       the NMOS cascode and 2.60 V for the PMOS cascode, for every choice the sizer
+       tries; the miss stands in the sizer's row of the pending list. The hand-sized
+       OTA held 72.1 dB at those edges (``doc/ota_report/swing.sp``); the sized OTA
+       has not been run there.
 
 4 Findings of the switch study and its review
 =============================================
 
 A later study of the switches changed the plan's switches, and a review of that change
 by a reviewer who had no part in it raised further findings. The findings S1 to S6 are
-listed below, in the same form as R1 to R12. None is covered yet, because the parts
-that they concern are not built or, for S4, only half built.
+listed below, in the same form as R1 to R12. S4 is covered. The others are not,
+because the parts that they concern are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +242,12 @@ that they concern are not built or, for S4, only half built.
      - minor
      - Tables are built at both finger widths, and the switch capacitances enter Cp
        and C_out in step 1 of the sizing (Sections 4.2 and 4.3).
-     - Half built. ``hastesizer tables`` builds every table at 2 um and at 0.42 um.
-       The sizer's load, compared with the ac and loop benches by the prediction
-       check, will cover the rest.
+     - Covered. ``hastesizer tables`` builds every table at 2 um and at 0.42 um. The
+       switches sit at VCM, beyond the tables' VSB of 1 V, so the sizer takes their
+       capacitance on ``sum`` and ``out`` from an ngspice run of the kit's fingers
+       with their drawn junctions, about 3 fF and 6 fF at tt.
+       ``test_switch_capacitance_against_a_transient`` holds that ac figure within
+       2 % of the charge that a 10 mV ramp draws in a transient run.
    * - S5
      - No row checked the mismatch between a dummy and its main device. The corners
        carry no mismatch, and the offset row's 16.5 fC is 33 times the 0.5 fC budget.

@@ -369,18 +369,19 @@ def _sections(path, table):
     for key in TOP:
         if key not in table:
             _fail(path, key, "missing")
-    sections = {}
-    for name, fields in SECTIONS.items():
-        section = table[name]
-        if not isinstance(section, dict):
-            _fail(path, name, "expected a table")
-        if unknown := [field for field in section if field not in fields]:
-            _fail(path, f"{name}.{unknown[0]}", "unknown key")
-        for field in fields:
-            if field not in section:
-                _fail(path, f"{name}.{field}", "missing")
-        sections[name] = section
-    return sections
+    return {name: _keyed(path, name, table[name], fields) for name, fields in SECTIONS.items()}
+
+
+def _keyed(path, key, entry, fields):
+    """The table at key, holding every one of fields and nothing else."""
+    if not isinstance(entry, dict):
+        _fail(path, key, "expected a table")
+    if unknown := [field for field in entry if field not in fields]:
+        _fail(path, f"{key}.{unknown[0]}", "unknown key")
+    for field in fields:
+        if field not in entry:
+            _fail(path, f"{key}.{field}", "missing")
+    return entry
 
 
 def _capacitors(path, section):
@@ -459,13 +460,7 @@ def _topology(path, section):
 
 def _crossing(path, index, entry):
     key = f"crossing[{index}]"
-    if not isinstance(entry, dict):
-        _fail(path, key, "expected a table")
-    if unknown := [field for field in entry if field not in CROSSING]:
-        _fail(path, f"{key}.{unknown[0]}", "unknown key")
-    for field in CROSSING:
-        if field not in entry:
-            _fail(path, f"{key}.{field}", "missing")
+    _keyed(path, key, entry, CROSSING)
     name = _name(path, f"{key}.name", entry["name"])
     process = _choice(path, f"{key}.process", entry["process"], PROCESSES)
     vdd = _number(path, f"{key}.vdd", entry["vdd"])
