@@ -181,9 +181,10 @@ stands in the part's row of the pending list.
        rule of two stacks of 0.35 V.
      - The sizer computes the output range at the listed crossings too.
      - The sizer computes the range and the saturation of both output stacks at six
-       crossings. At ss with cap low at 125 C they miss ID/gds >= 5 V, at 3.04 V for
-       the NMOS cascode and 2.60 V for the PMOS cascode, for every choice the sizer
-       tries; the miss stands in the sizer's row of the pending list. The hand-sized
+       crossings. At ss with cap low at 125 C no choice that the sizer tries brings
+       them to ID/gds >= 5 V. The chosen design reaches 3.04 V on the NMOS cascode and
+       2.60 V on the PMOS cascode, and the miss stands in the sizer's row of the
+       pending list. The hand-sized
        OTA held 72.1 dB at those edges (``doc/ota_report/swing.sp``); the sized OTA
        has not been run there.
 

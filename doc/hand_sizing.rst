@@ -10,10 +10,12 @@ Hand sizing of chargeamp_ota
 =======
 
 This document derives the hand-sized starting point of the folded-cascode OTA
-``chargeamp_ota`` (``specs/ota_start.toml``) along the sizing method of the
-hastesizer architecture, Section 4.3. It sizes at ss_hot, the corner with the least
-gm, and predicts tt, ss_hot and ff_cold. Every device figure is an ngspice operating
-point of single 2 um fingers on the kit's models, printed by one of the decks below.
+``chargeamp_ota`` along the sizing method of the hastesizer architecture, Section 4.3.
+That design was the device list ``specs/ota_start.toml``, which commit ef7553b removed
+when the sizer replaced it. It stays in the history at commit cbd0b4a. The derivation
+sizes at ss_hot, the corner with the least gm, and predicts tt, ss_hot and ff_cold.
+Every device figure is an ngspice operating point of single 2 um fingers on the kit's
+models, printed by one of the decks below.
 Each deck loads the sky130A combined library from ``$PDK_ROOT`` and runs on one
 thread from the repository's root, for example as
 ``OMP_NUM_THREADS=1 ngspice -b doc/hand_sizing/points_tt.sp``.
@@ -391,9 +393,11 @@ out. The NMOS cascodes at L = 2 um give isub/id = 2.7e-8 at ff_cold.
 15 Comparison with the schematic
 ================================
 
-The schematic OTA, simulated by ``signoff sim signoff/chargeamp.toml ac --schematic``
-and ``signoff sim signoff/chargeamp.toml op --schematic``, gives the figures below at
-tt, with the ratio of the hand prediction (Section 12 and Section 13) to them.
+The schematic of the starting point, simulated by
+``signoff sim signoff/chargeamp.toml ac --schematic`` and
+``signoff sim signoff/chargeamp.toml op --schematic`` while it was the design, gave
+the figures below at tt, with the ratio of the hand prediction (Section 12 and
+Section 13) to them.
 
 ====================  ===========  ========================
 Figure at tt          Schematic    Hand / schematic

@@ -1,120 +1,392 @@
 .. ------------------------------------------------------------------------------
-.. ota_report.rst    Layout and extracted figures of chargeamp_ota
+.. ota_report.rst    Sizing, layout and checked figures of chargeamp_ota
 .. ------------------------------------------------------------------------------
 
-=====================================
-chargeamp_ota, hand-sized, laid out
-=====================================
+====================================
+chargeamp_ota, sized and laid out
+====================================
 
 1 Scope
 =======
 
-This report gives the layout and the extracted figures of the folded-cascode OTA
-``chargeamp_ota`` at its hand-sized starting point (``specs/ota_start.toml``, derived
-in the hand sizing of the OTA). Every figure below was made by ``signoff run
-signoff/chargeamp.toml`` on the views that ``make`` wrote at commit a12a30d, unless a
-section names another run.
+This report covers the folded-cascode OTA ``chargeamp_ota`` as hastesizer sizes it
+from the default specification, ``specs/humidity_frontend.toml``. It gives the sizing,
+the devices, the predictions and their check, the layout and its sign-off, a hand
+check of the predictions at tt, and the saturation figures at the crossings.
 
-2 Layout
+Every figure below comes from the run at commit ef7553b on a clean clone, unless a
+section names another deck. That run was ``make``, then
+``.venv/bin/python -m hastesizer.check specs/humidity_frontend.toml`` (the command of
+``make check-sizer``), then ``signoff run -v signoff/chargeamp.toml``. The predictions
+are those of its ``build/predictions.json``, the devices those of its
+``build/design/chargeamp_ota.toml``, and the extracted netlist and bench logs lie in
+its ``build/signoff/chargeamp/``.
+
+2 Sizing
 ========
 
-The generator draws the cell with klayout.db only. The NMOS devices lie in a closed
-p+ substrate ring at the bottom, a routing channel with one met3 trunk a net lies
-above it, and the PMOS devices and the input pair lie above the channel in two closed
-n+ rings, the pair's well tied to the tail node. The pair is common-centroid in two
-rows (ABBA over BAAB) with one dummy finger at each end of each row.
+The sizer follows the method of the hastesizer architecture, Section 4.3. It sized this
+design at ss_hot, the corner that asks for the most current. Its choices are listed
+below.
+
+========================================  ==========================================
+Quantity                                  Value
+========================================  ==========================================
+Sizing corner                             ss_hot
+Pair gm/ID target                         14.87, 85 % of the ceiling of 17.49
+Tail current                              2.0 uA, 1.0 uA a side
+Current a finger of the sources           0.25 uA (ibias over two reference fingers)
+Source length, NMOS and PMOS              4 um
+NMOS cascode length                       4 um, four fingers a unit current
+PMOS cascode length                       6 um, one finger a unit current
+Input pair length                         1.5 um
+vbn2 chain and vbp2 diode length          20 um
+========================================  ==========================================
+
+The passives come from the kit's models. The sizer sizes the square MIM unit to
+250 fF at tt from two kit instances, and at each corner it reads from kit instances
+the unit's capacitance and the capacitance that the switches of the transfer phase put
+on ``sum`` and on ``out``. The values at the three corners are listed below, in fF.
+
+=========  =========  ================  ================
+Corner     MIM unit   Switches on sum   Switches on out
+=========  =========  ================  ================
+tt         249.98     3.14              6.10
+ss_hot     283.49     3.21              6.26
+ff_cold    218.72     3.06              5.94
+=========  =========  ================  ================
+
+The load at each corner is C_L = Cint (1 - beta) + 50 fF + C_out, with beta = Cint /
+(Cint + C0 + Cref + Cp), Cint six units, Cref two units, C0 = 500 fF and Cp the input
+gate of in_b and the switches on ``sum``. C_out holds the cascodes' drain capacitance,
+the switches on ``out`` and output_stray, 40 fF in the specification, which stands for
+the wiring and drain junctions on ``out`` that the schematic leaves out.
+
+The pair's current comes from gm1 = 2 pi x 1.2 x 2 MHz x C_L at every corner, with 1.2
+the design margin on the UGF limit of 2 MHz. At ss_hot C_L is 776.8 fF, so gm1 must
+reach 11.71 uS, and at the pair's gm/ID target of 14.87 a side needs 0.79 uA. The tail is a whole, even number of 0.25 uA fingers, so the
+sizer rounds it up to eight fingers, 2.0 uA, and the pair reaches 14.87 uS at ss_hot.
+The sinks carry the whole tail each. The fingers of every device but the vbn2 chain
+and the vbp2 diode, which have one each, follow from its current and its gm/ID at
+ss_hot. They are rounded to whole fingers, the pair's in units of four a side and the
+tail's in pairs.
+
+The source length, the cascode length and the cascode share (the fingers that carry
+one unit current) are searched one side at a time, 27 choices for the NMOS side and
+18 for the PMOS side, for ID/gds >= 5 V of every source and cascode at the three corners. The sizer takes the
+first choice that also holds every crossing, and when none does, the choice whose
+worst crossing comes nearest. No choice holds the crossing ss_cap_low (Section 7), so
+both sides carry the nearest choice.
+
+3 Design
+========
+
+The devices of the sized design are listed below. Every finger is 2 um wide, and the
+netlist writes one instance a finger, 127 in all.
+
+======================  ======  ========  ========  ==============
+Device                  Type    Fingers   L (um)    Current (uA)
+======================  ======  ========  ========  ==============
+in_a                    pfet    16        1.5       1.0
+in_b                    pfet    16        1.5       1.0
+in_dummy                pfet    4         1.5       0
+tail                    pfet    8         4         2.0
+sink_a                  nfet    8         4         2.0
+sink_b                  nfet    8         4         2.0
+ncas_a                  nfet    16        4         1.0
+ncas_b                  nfet    16        4         1.0
+pcas_a                  pfet    4         6         1.0
+pcas_b                  pfet    4         6         1.0
+top_a                   pfet    4         4         1.0
+top_b                   pfet    4         4         1.0
+ref                     nfet    2         4         0.5
+ref_cascode             nfet    2         4         0.5
+vbp1_sink               nfet    2         4         0.5
+vbp1_sink_cascode       nfet    2         4         0.5
+vbp1_diode_cascode      pfet    2         6         0.5
+vbp1_diode              pfet    2         4         0.5
+vbn2_source             pfet    1         4         0.25
+vbn2_diode_top          nfet    1         20        0.25
+vbn2_diode_middle       nfet    1         20        0.25
+vbn2_diode_bottom       nfet    1         20        0.25
+vbp2_sink               nfet    2         4         0.5
+vbp2_diode              pfet    1         20        0.5
+======================  ======  ========  ========  ==============
+
+4 Predictions and the prediction check
+======================================
+
+The sizer's predictions at the three corners of the specification are listed below.
+The design margin of the specification is 20 % on each limit and 6 dB on the gain, and
+every prediction keeps it.
+
+==========================  ========  ========  ========  ===========
+Figure                      tt        ss_hot    ff_cold   Limit
+==========================  ========  ========  ========  ===========
+Load C_L (fF)               719.1     776.8     663.8
+Feedback factor beta        0.585     0.600     0.567
+DC gain (dB)                92.07     90.39     91.98     at least 70
+Unity-gain freq. (MHz)      4.115     3.046     5.290     at least 2
+Phase margin (deg)          78.6      79.7      77.7      at least 60
+Slew rate (V/us)            2.78      2.57      3.01
+Settling time (us)          0.734     0.910     0.713     at most 2.5
+Supply current (uA)         5.75      5.75      5.75      at most 10
+Output range, low (V)       0.860     0.685     0.734
+Output range, high (V)      2.440     2.315     2.866
+==========================  ========  ========  ========  ===========
+
+The prediction check (hastesizer architecture, Section 4.4) simulated the emitted
+netlist with ngspice at the three corners. It made 78 comparisons, the gm of 24
+devices and the gain and UGF at each corner, and all lie inside the stated factors.
+Its extremes are listed below, each as the ratio of prediction to simulation, or for
+the gain as their difference.
+
+===================  ============  ===================  ======================
+Comparison           Extreme       Where                Stated factor
+===================  ============  ===================  ======================
+gm                   0.949         vbp2_sink, ff_cold   1.25 times either way
+gm of in_dummy       4.8e-17 nS    ss_hot               below 1 nS simulated
+DC gain              -0.41 dB      ff_cold              3 dB either way
+UGF                  0.982         ss_hot               1.25 times either way
+===================  ============  ===================  ======================
+
+The gm of in_dummy, which carries no current, is compared with the bound on its
+simulated gm. The other 69 gm ratios lie from 0.949 to 1.0002.
+
+5 Layout and sign-off
+=====================
+
+The generator draws the cell with klayout.db. The NMOS devices lie in a closed p+
+substrate ring at the bottom, a routing channel with one met3 trunk a net lies above
+it, and the input pair and the PMOS devices lie above the channel in their own n+
+rings. The pair is common-centroid in two rows, the second with A and B swapped, with
+one dummy finger at each end of each row.
 
 The layout's figures are listed below.
 
-=========================  =================
+=========================  ========================
 Quantity                   Value
-=========================  =================
-Outline                    124.77 um x 56.03 um
-Area                       6990.9 um2
-Wiring capacitance         623.7 fF
-Transistor fingers         87
-=========================  =================
+=========================  ========================
+Outline                    165.75 um x 56.03 um
+Area                       9287 um2
+Wiring capacitance         791.8 fF
+Transistor fingers         127
+=========================  ========================
 
-3 Sign-off checks
-=================
+The cell passed the drawn checks below.
 
-The cell passes the drawn checks below in that run.
-
-=====  ==============================================================
+=====  ==================================================================
 Check  Result
-=====  ==============================================================
-drc    no violation in the kit's KLayout deck and in Magic's full rules
-lvs    the extraction matches the schematic, device sizes included
-pex    the capacitance-only extraction is the netlist that the benches ran
-lef    size, pins on their own nets' metal, all metal covered
-=====  ==============================================================
+=====  ==================================================================
+drc    no violation, without density and antenna rules
+lvs    127 devices and 6 ports match, ports in the configuration's order
+pex    capacitance-only extraction, no wiring resistors
+lef    size as the outline, 6 pins, no metal outside a PIN or OBS
+=====  ==================================================================
 
-4 Extracted figures
-===================
-
-The op and ac benches ran on the extracted netlist at the three corners of the
-specification. The ac bench loads ``out`` with the integrator load of the
-transfer phase. Cint (six units) and Cref (two units) are kit MIM instances of
-250 fF at tt, so that they follow the cap corner, while the ideal sensor stays at
-C0 = 500 fF. Cp is 0.1 pF and the comparator is 50 fF. The figures below were made by
-``signoff run signoff/chargeamp.toml`` on the views that ``make`` wrote at commit
-7d43311, on a clean clone of that commit.
+The op and ac benches ran on the extracted netlist at the three corners. The ac bench
+loads ``out`` with Cint (six kit MIM units) in series with two kit MIM units of Cref,
+the ideal sensor at C0 = 500 fF and Cp = 100 fF, and 50 fF for the comparator. The
+figures are listed below.
 
 ========================  ========  ========  ========  ===========
 Figure                    tt        ss_hot    ff_cold   Limit
 ========================  ========  ========  ========  ===========
-Supply current (uA)       5.79      5.78      5.80      at most 10
-DC gain (dB)              89.30     87.09     90.47     at least 70
-Unity-gain freq. (MHz)    3.73      2.82      4.73      at least 2
+Supply current (uA)       5.83      5.81      5.85      at most 10
+DC gain (dB)              92.09     90.31     92.39     at least 70
+Unity-gain freq. (MHz)    3.88      2.90      4.94      at least 2
 ========================  ========  ========  ========  ===========
 
-The 30 mismatch samples at tt in the same run gave the extremes below.
+The 30 mismatch samples at tt gave the extremes below.
 
 ========================  =================  ===========
 Figure                    Worst of 30        Limit
 ========================  =================  ===========
-Supply current (uA)       6.14 (sample 8)    at most 10
-DC gain (dB)              86.65 (sample 5)   at least 70
-Unity-gain freq. (MHz)    3.38 (sample 5)    at least 2
+Supply current (uA)       6.17 (sample 12)   at most 10
+DC gain (dB)              88.80 (sample 28)  at least 70
+Unity-gain freq. (MHz)    3.15 (sample 28)   at least 2
 ========================  =================  ===========
 
-The gain at ss_hot after extraction is 87.1 dB, 11.1 dB above the 76 dB that the plan
-targets. The UGF at ss_hot is 2.82 MHz into the cap-high load, 41 % above its limit
-and above the plan's design margin of 20 %. On the schematic the same bench gives
-2.93 MHz at ss_hot (``signoff sim signoff/chargeamp.toml ac --schematic`` at commit
-7d43311), 1.1 % below the 2.96 MHz that "Hand sizing of chargeamp_ota" predicts for
-the cap-high load in its Section 12. Before the load followed the cap corner, the ac
-bench held Cint and Cref at their tt values and gave 3.04 MHz at ss_hot after
-extraction (commit a12a30d).
+The extraction holds capacitance only, so the extracted gain equals the schematic gain
+of the prediction check at each corner. The extracted UGF lies 5.7 % below the
+prediction at tt, 4.7 % at ss_hot and 6.7 % at ff_cold. Against the schematic in the
+same ac bench, the prediction check's simulation, the extraction lowers the UGF by
+7.1 % at tt, 6.4 % at ss_hot and 8.1 % at ff_cold. The supply current lies 1.4 %
+above the prediction at tt, which counts the design currents of the branches.
 
-5 Hand check of the ac figures
-==============================
+signoff planted the fault gmid_swap, ``tests/faults/gmid_swap.patch``, in a copy of
+the tree and ran ``make check-sizer`` there, after the same command had passed on an
+unpatched copy. The patched sizer drew 4 input fingers a side, 2 tail fingers and
+1 sink finger a side while it still predicted the figures of Section 4. The check
+exited with status 2 and named the worst miss, ncas_a at tt, predicted at 18.1 uS of
+gm against 0 uS simulated. At all three corners the ac run found no unity-gain
+crossing, so gain and UGF were not compared. signoff counts the fault as passed,
+since the check named its miss.
 
-``doc/ota_report/hand_check.sp`` reads the operating point of the schematic at tt
-and works the gain and the UGF by hand from it. The gain is gm1 x Rout, with gm1 the
-sum of the output-side input fingers' gm and Rout the parallel of the two cascoded
-branches, each (gm + gmbs) / gds of its cascode times the resistance below it. The
-UGF is gm1 / (2 pi C_L), with C_L the integrator load of the ac bench (0.635 pF of
-Cint in series with Csum, and 50 fF) and the cascodes' drain capacitance.
-
-The deck printed gm1 = 17.27 uS, Rout = 1.73 GOhm and C_L = 0.685 pF. The comparison
-is listed below.
-
-=================  ==========  =====================  =====================
-Figure at tt       By hand     ac bench, schematic    ac bench, extracted
-=================  ==========  =====================  =====================
-DC gain (dB)       89.52       89.30                  89.30
-UGF (MHz)          4.01        3.89                   3.73
-=================  ==========  =====================  =====================
-
-The hand gain lies 0.2 dB above both benches. The hand UGF lies 3.1 % above the
-schematic bench and 7.5 % above the extracted one, whose wiring adds capacitance on
-``out``. The schematic figures were made by ``signoff sim
-signoff/chargeamp.toml ac --schematic`` on the same views.
-
-6 Open items
+6 Hand check
 ============
 
-The OTA's phase margin in the transfer loop, its supply rejection and its noise are
-measured by benches of the chargeamp block that are not built yet. They stand in
+6.1 Operating point
+-------------------
+
+``doc/ota_report/hand_check.sp`` puts the OTA in the follower at VCM at tt and prints
+the sums over fingers that the hand calculation needs. It ran as
+``OMP_NUM_THREADS=1 ngspice -b doc/ota_report/hand_check.sp`` from the root of the
+same clone, on the views of the run of Section 1, into which the deck was copied.
+``out`` sat at 1.650 V. The sums are listed below. ngspice gives cgs as a negative
+transcapacitance, so the table gives its magnitude.
+
+=================  ==========================  ===========
+Sum                Devices                     Value
+=================  ==========================  ===========
+gm_input           in_b, gm                    18.81 uS
+gds_input          in_b, gds                   79.6 nS
+id_tail            tail, id                    2.038 uA
+gds_sink           sink_b, gds                 248.1 nS
+gm_ncascode        ncas_b, gm                  18.64 uS
+gmbs_ncascode      ncas_b, gmbs                6.86 uS
+gds_ncascode       ncas_b, gds                 20.06 nS
+gm_pcascode        pcas_b, gm                  8.923 uS
+gmbs_pcascode      pcas_b, gmbs                2.635 uS
+gds_pcascode       pcas_b, gds                 22.69 nS
+gds_top            top_b, gds                  94.92 nS
+gm_mirror          top_a, gm                   10.82 uS
+cdd_sink           sink_b, cdd                 12.89 fF
+cdd_input          in_b, cdd                   -0.00004 fF
+cgs_ncascode       ncas_b, cgs                 209.80 fF
+cgg_top_a          top_a, cgg                  51.54 fF
+cgg_top_b          top_b, cgg                  51.53 fF
+cdd_ncascode_a     ncas_a, cdd                 0.013 fF
+cdd_pcascode_a     pcas_a, cdd                 0.034 fF
+cdd_ncascode       ncas_b, cdd                 0.040 fF
+cdd_pcascode       pcas_b, cdd                 0.007 fF
+=================  ==========================  ===========
+
+``tests/test_hand_check.py`` fails when a sum of the deck and the device list that the
+sizer writes differ in their fingers.
+
+6.2 Gain
+--------
+
+Each cascoded branch has the resistance R = r_cas + r_below + (gm + gmbs) r_cas
+r_below, with r_cas = 1/gds of the cascode and r_below the resistance at its source.
+Below ncas_b, r_below = 1 / (248.1 nS + 79.6 nS) = 3.051 MOhm, and with r_cas =
+49.85 MOhm, R_down = 49.85 MOhm + 3.051 MOhm + 25.50 uS x 49.85 MOhm x 3.051 MOhm =
+3.931 GOhm. Below pcas_b, r_below = 1 / 94.92 nS = 10.535 MOhm, and with r_cas =
+44.06 MOhm, R_up = 44.06 MOhm + 10.535 MOhm + 11.558 uS x 44.06 MOhm x 10.535 MOhm =
+5.420 GOhm. Rout = R_down || R_up = 2.279 GOhm, and the gain is
+gm1 Rout = 18.81 uS x 2.279 GOhm = 42 850, or 92.64 dB.
+
+6.3 Load and UGF
+----------------
+
+Cint and Cref take the MIM unit of 249.98 fF at tt, so Cint = 1499.91 fF and
+Cref = 499.97 fF. Cp is the summing capacitance of the predictions, 65.38 fF, which
+holds the input gate of in_b from the tables (62.24 fF) and the switches on ``sum``.
+The feedback factor is beta = 1499.91 / (1499.91 + 500 + 499.97 + 65.38) = 0.5847.
+C_out = 0.040 fF + 0.007 fF + 6.10 fF + 40 fF = 46.15 fF, the cascodes' drains from
+the deck, the switches on ``out`` and output_stray. The schematic gives the fingers
+no junction areas, so the cascodes' drains add only 0.047 fF. The output capacitance
+of the predictions, 46.15 fF, holds the same three parts with the cascodes' drains
+taken from the tables. C_L = 1499.91 fF x (1 - 0.5847) + 50 fF + 46.15 fF =
+719.06 fF, and UGF = 18.81 uS / (2 pi x 719.06 fF) = 4.163 MHz.
+
+6.4 Phase margin
+----------------
+
+The loop crosses over at beta x UGF = 0.5847 x 4.163 MHz = 2.434 MHz. The folding
+node holds C_fold = 12.89 fF + 0.00 fF + 209.80 fF = 222.69 fF (drains of sink_b and
+in_b, gate to source of ncas_b), so its pole lies at
+(18.64 uS + 6.86 uS) / (2 pi x 222.69 fF) = 18.22 MHz. The mirror node holds
+C_mirror = 51.54 fF + 51.53 fF + 0.013 fF + 0.034 fF = 103.11 fF (gates of top_a and
+top_b, drains of ncas_a and pcas_a), so its pole lies at
+10.82 uS / (2 pi x 103.11 fF) = 16.70 MHz. As in the sizer's prediction, the mirror
+adds a zero at twice its pole, and
+PM = 90 - atan(2.434 / 18.22) - atan(2.434 / 16.70) + atan(2.434 / 33.40) =
+90 - 7.61 - 8.29 + 4.17 = 78.27 deg.
+
+6.5 Slew and settling
+---------------------
+
+The tail current of 2.038 uA slews the load at 2.038 uA / 719.06 fF = 2.834 V/us. The
+largest step is dVmax = (100 fF + 0.03 fF) x 3.3 V / 1499.91 fF = 0.220 V, with
+0.03 fF the difference of C0 and Cref, so the output moves
+VDD/6 + dVmax = 0.550 V + 0.220 V = 0.770 V. Settling takes
+0.770 V / 2.834 V/us + ln(1000) / (2 pi x 2.434 MHz) = 0.272 us + 0.452 us = 0.723 us.
+
+6.6 Comparison
+--------------
+
+The hand figures at tt are compared with the predictions below.
+
+=======================  ==========  ============  ========================
+Figure at tt             By hand     Prediction    Hand against prediction
+=======================  ==========  ============  ========================
+DC gain (dB)             92.64       92.07         +0.57 dB (1.068 times)
+UGF (MHz)                4.163       4.115         1.012
+Fold pole (MHz)          18.22       18.89         0.965
+Mirror pole (MHz)        16.70       16.61         1.006
+Phase margin (deg)       78.27       78.64         -0.37 deg
+Slew rate (V/us)         2.834       2.781         1.019
+Settling time (us)       0.723       0.734         0.986
+=======================  ==========  ============  ========================
+
+The gain and the UGF agree with the prediction within 10 %, as the hand check
+requires. The hand gain lies 0.57 dB above the prediction and 0.55 dB above the
+schematic ac bench of the prediction check (92.09 dB). The two operating points
+differ most in gmbs of ncas_b, 6.86 uS in the deck against 8.40 uS in the prediction,
+which lowers R_down, and in gds of top_b, 94.92 nS against 111.2 nS, which raises
+R_up. The poles, phase margin, slew rate and settling time agree within 3.5 %. The
+predicted slew rate takes the design's tail current of 2.0 uA. These four figures are
+hand calculations from one operating point, not measurements. No bench of the
+sign-off measures them yet, since the loop and settle benches are not built.
+
+7 Crossings
+===========
+
+The sizer predicts the output range and the saturation of both output stacks at the
+six crossings of the specification as well as at the corners. The table below gives,
+for the corners and then the crossings, the process, supply and temperature, the
+resistor and capacitor corner where it is not nominal, and the sized output range. It
+gives the folding node fb and the PMOS cascode's source pb as their distance from the
+rail, with the output at VCM, and the worst ID/gds of each side's sources and
+cascodes with its device and the range edge where it lies.
+
+===========  ========================  ===============  ======  =========  =====================  =====================
+Case         Conditions                Range (V)        fb (V)  VDD - pb   NMOS side ID/gds (V)   PMOS side ID/gds (V)
+                                                                (V)
+===========  ========================  ===============  ======  =========  =====================  =====================
+tt           tt, 3.3 V, 27 C           0.860 to 2.440   0.317   0.282      7.79, sink_b, low      8.83, top_b, high
+ss_hot       ss, 3.0 V, 125 C, high    0.685 to 2.315   0.399   0.336      6.97, ncas_b, low      9.13, pcas_b, high
+ff_cold      ff, 3.6 V, -40 C, low     0.734 to 2.866   0.258   0.239      5.18, sink_b, low      6.68, top_b, high
+ss_cold      ss, 3.0 V, -40 C          0.780 to 2.220   0.258   0.245      5.11, sink_b, low      7.14, top_b, high
+ff_hot       ff, 3.0 V, 125 C          0.780 to 2.220   0.396   0.325      11.92, sink_b, low     9.42, top_b, high
+sf           sf, 3.0 V, 27 C           0.780 to 2.220   0.322   0.284      8.09, sink_b, low      8.90, top_b, high
+fs           fs, 3.0 V, 27 C           0.780 to 2.220   0.311   0.280      7.47, sink_b, low      8.76, top_b, high
+ss_cap_low   ss, 3.0 V, 125 C, low     0.608 to 2.392   0.399   0.336      3.04, ncas_b, low      2.60, pcas_b, high
+ff_cap_high  ff, 3.6 V, -40 C, high    0.827 to 2.773   0.258   0.239      5.19, sink_b, low      6.71, top_b, high
+===========  ========================  ===============  ======  =========  =====================  =====================
+
+At ss_cap_low (ss, 3.0 V, 125 C, cap low) the output stacks miss the rule of 5 V.
+ncas_b reaches 3.04 V at the low edge and pcas_b 2.60 V at the high edge, and no
+choice of source length, cascode length and cascode share that the sizer tries holds
+either stack there. The cascode bias holds fb between 0.26 V at -40 C and 0.40 V at
+125 C above vss, and pb between 0.24 V at -40 C and 0.34 V at 125 C below vdd. This
+crossing has the bias of ss_hot, where both lie farthest from their rails, and the
+low MIM unit of 218.72 fF, which gives the largest step, dVmax = 0.372 V. Its range
+therefore leaves only 0.61 V to each rail, so ncas_b keeps about 0.21 V of VDS above
+fb and pcas_b about 0.27 V of VSD below pb at the range edges.
+
+The miss stays in ``signoff/pending``, in the sizer's row. No bench of CI measures the
+gain at those edges.
+
+8 Open items
+============
+
+This report does not cover the figures that only benches of the chargeamp block can
+measure. The loop, settle, offset, transfer, psrr and noise benches are not built, so
+the phase margin, settling time, residual offset, charge transfer, supply rejection
+and noise of the block are not measured, and Section 6 gives the phase margin, slew
+rate and settling time by hand only. The block ``chargeamp`` is not laid out, so DRC,
+LVS, extraction and LEF judge ``chargeamp_ota`` alone. These items stand in
 ``signoff/pending``.
