@@ -6,15 +6,15 @@ import argparse
 import dataclasses
 import json
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from . import ngspice
 from .corners import CornerError, corner_lines
 from .design import MODELS, OTA_CELL
+from .ngspice import NgspiceError
 from .spec import SpecError, load_spec
 
 # ------------------------------------------------------------------------------
@@ -31,10 +31,7 @@ OFF_GM      = 1e-9      # simulated |gm| in S of a device predicted to carry no 
 # ------------------------------------------------------------------------------
 
 FORMAT   = 1
-TIMEOUT  = 300          # seconds of one ngspice call
 AC_BENCH = Path(__file__).resolve().parents[1] / "benches" / "ac.sp"
-VALUE    = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
-FAILURE  = re.compile(r"error|fatal|aborted", re.IGNORECASE)
 INSTANCE = re.compile(r"xm([a-z][a-z0-9_]*)_(\d+)", re.IGNORECASE)
 
 
@@ -197,55 +194,6 @@ def ac_deck(bench, spec, corner, netlist):
 
 
 # ------------------------------------------------------------------------------
-# ngspice
-# ------------------------------------------------------------------------------
-
-def checked_output(returncode, stdout, stderr, log):
-    # Match anywhere in a line, so that an error joined to a progress line is caught too.
-    failures = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAILURE.search(line)]
-    if returncode or failures:
-        detail = failures[0] if failures else f"exit status {returncode}"
-        raise CheckError(f"{log}: ngspice failed: {detail}")
-    return stdout
-
-
-def run_ngspice(deck, folder, name, timeout=TIMEOUT):
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if not shutil.which("ngspice", path=environment.get("PATH")):
-        raise CheckError("ngspice is not on PATH")
-    log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                errors="replace", env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{folder / name}.sp: ngspice ran past the time-out of {timeout:g} s") from None
-    log.write_text(result.stdout + result.stderr)
-    return checked_output(result.returncode, result.stdout, result.stderr, log)
-
-
-def read_values(text, names, source):
-    """The last `name = number` of each name; ngspice prints a measured value twice."""
-    found = {}
-    for line in text.splitlines():
-        if match := VALUE.match(line):
-            found[match.group(1).lower()] = match.group(2)
-    values = {}
-    for name in names:
-        if name.lower() not in found:
-            raise CheckError(f"{source}: no line {name} = <number>")
-        try:
-            value = float(found[name.lower()])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CheckError(f"{source}: {name} = {found[name.lower()]}: not a number")
-        values[name] = value
-    return values
-
-
-# ------------------------------------------------------------------------------
 # Comparisons
 # ------------------------------------------------------------------------------
 
@@ -335,17 +283,17 @@ def simulate_op(spec, corner, predictions, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    op = run_ngspice(op_deck(spec, corner, predictions.netlist, predictions.devices), folder, "op")
+    op = ngspice.run(op_deck(spec, corner, predictions.netlist, predictions.devices), folder, "op")
     names = [device.finger_gm(finger) for device in predictions.devices for finger in range(1, device.fingers + 1)]
-    fingers = read_values(op, names, folder / "op.log")
+    fingers = ngspice.read_values(op, names, folder / "op.log")
     return {device.name: sum(fingers[device.finger_gm(finger)] for finger in range(1, device.fingers + 1))
             for device in predictions.devices}
 
 
 def simulate_ac(spec, corner, predictions, folder, bench):
     """DC gain in dB and UGF in Hz of the ac bench."""
-    ac = run_ngspice(ac_deck(bench, spec, corner, predictions.netlist), folder, "ac")
-    values = read_values(ac, ("gain_db", "ugf_mhz"), folder / "ac.log")
+    ac = ngspice.run(ac_deck(bench, spec, corner, predictions.netlist), folder, "ac")
+    values = ngspice.read_values(ac, ("gain_db", "ugf_mhz"), folder / "ac.log")
     return values["gain_db"], values["ugf_mhz"] * 1e6
 
 
@@ -373,7 +321,7 @@ def run_check(spec_path, predictions_path, work, corners=None, show=print):
         try:
             gain_db, ugf_hz = simulate_ac(spec, corner, predictions, folder, bench)
             found += compare_bench(corner.name, predicted, gain_db, ugf_hz)
-        except CheckError as error:
+        except (CheckError, NgspiceError) as error:
             failures.append(f"check-sizer: not compared: {corner.name} gain and ugf: {error}")
         for comparison in found:
             show(comparison.line)
@@ -393,7 +341,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return run_check(arguments.spec, Path(arguments.out) / "predictions.json", arguments.work)
-    except (CheckError, CornerError, SpecError, OSError) as error:
+    except (CheckError, CornerError, NgspiceError, SpecError, OSError) as error:
         print(f"check-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -4,24 +4,22 @@
 
 import dataclasses
 import math
-import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
+from . import ngspice
 from .corners import corner_lines
 from .design import MODELS
 from .gmid import SizingError
 from .layout.mos import END, STRIPE
 from .layout.tech import DBU, GRID
+from .ngspice import NgspiceError
 
 MIM            = "sky130_fd_pr__cap_mim_m3_1"
 PROBE_SIDES    = (10.0, 12.0)
 SWITCH_LENGTH  = 0.5
 FREQUENCY      = 1e6
 TIMEOUT        = 120
-VALUE          = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -93,26 +91,11 @@ def _run(deck, folder, names):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "passives.sp").write_text(deck)
-    if not shutil.which("ngspice"):
-        raise SizingError(f"{folder}: ngspice is not on PATH")
     try:
-        result = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{folder}: ngspice did not finish in {TIMEOUT} s") from None
-    text = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(text)
-    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode or errors:
-        raise SizingError(f"{folder / 'ngspice.log'}: ngspice failed: {errors[0] if errors else f'exit {result.returncode}'}")
-    values = {}
-    for line in text.splitlines():
-        if match := VALUE.match(line):
-            values[match.group(1).lower()] = float(match.group(2))
-    if missing := [name for name in names if name not in values]:
-        raise SizingError(f"{folder / 'ngspice.log'}: no value for {', '.join(missing)}")
-    return values
+        return ngspice.read_values(ngspice.run(deck, folder, "passives", TIMEOUT), names,
+                                   folder / "passives.log")
+    except NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def _header(title, library, corner):

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from hastesizer import check
+from hastesizer import check, ngspice
 from hastesizer.check import CheckError, Device, compare_bench, compare_devices, summary
+from hastesizer.ngspice import NgspiceError
 
 ROOT        = Path(__file__).resolve().parents[1]
 CASES       = Path(__file__).resolve().parent / "cases"
@@ -136,25 +137,25 @@ Note: Simulation executed from .control section
 
 
 def test_values_read():
-    assert check.read_values(OP_OUTPUT, ("gain_db", "ugf_mhz"), "ac.log") == {"gain_db": 89.30305,
+    assert ngspice.read_values(OP_OUTPUT, ("gain_db", "ugf_mhz"), "ac.log") == {"gain_db": 89.30305,
                                                                              "ugf_mhz": 3.893357}
 
 
 def test_missing_value_fails():
-    with pytest.raises(CheckError, match="no line ugf_mhz"):
-        check.read_values(OP_OUTPUT.replace("ugf_mhz", "ugf_khz"), ("gain_db", "ugf_mhz"), "ac.log")
+    with pytest.raises(NgspiceError, match="no line ugf_mhz"):
+        ngspice.read_values(OP_OUTPUT.replace("ugf_mhz", "ugf_khz"), ("gain_db", "ugf_mhz"), "ac.log")
 
 
 @pytest.mark.parametrize("garbled", ["8.93e+0x1", "nan", "1.0e+00,  0.0e+00", ""])
 def test_garbled_value_fails(garbled):
     text = OP_OUTPUT.replace("gain_db = 8.9303050000e+01", f"gain_db = {garbled}")
-    with pytest.raises(CheckError, match="not a number"):
-        check.read_values(text, ("gain_db",), "ac.log")
+    with pytest.raises(NgspiceError, match="not a number"):
+        ngspice.read_values(text, ("gain_db",), "ac.log")
 
 
 def test_non_zero_exit_fails():
-    with pytest.raises(CheckError, match="exit status 1"):
-        check.checked_output(1, OP_OUTPUT, "", "op.log")
+    with pytest.raises(NgspiceError, match="exit status 1"):
+        ngspice.checked_output(1, OP_OUTPUT, "", "op.log")
 
 
 @pytest.mark.parametrize("stdout, stderr", [
@@ -164,14 +165,14 @@ def test_non_zero_exit_fails():
     (OP_OUTPUT + "op simulation(s) aborted\n", ""),
 ])
 def test_error_line_fails(stdout, stderr):
-    with pytest.raises(CheckError, match="ngspice failed"):
-        check.checked_output(0, stdout, stderr, "op.log")
+    with pytest.raises(NgspiceError, match="ngspice failed"):
+        ngspice.checked_output(0, stdout, stderr, "op.log")
 
 
 def test_time_out_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "sleep 5")
-    with pytest.raises(CheckError, match="time-out"):
-        check.run_ngspice("* empty\n.end\n", tmp_path, "op", timeout=0.5)
+    with pytest.raises(NgspiceError, match="time-out"):
+        ngspice.run("* empty\n.end\n", tmp_path, "op", timeout=0.5)
 
 
 @pytest.mark.parametrize("script", ["exit 1", "echo 'Error: no such vector ugf_hz'", "echo 'Circuit: * op check'"])

@@ -4,14 +4,12 @@
 
 import json
 import math
-import os
-import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from hastesizer import sizer
+from hastesizer import ngspice, sizer
 from hastesizer.cli import main
 from hastesizer.gmid import SizingError, TableError
 from hastesizer.spec import load_spec
@@ -217,8 +215,5 @@ def test_switch_capacitance_against_a_transient(tmp_path):
                 *switch_lines(0.42), ".control", "set num_threads=1", "tran 10n 1u",
                 "meas tran charge integ i(Vstep) from=0 to=1u", f"let {name} = abs(charge) / 0.01",
                 f"print {name}", ".endc", ".end", ""]
-        (tmp_path / f"{name}.sp").write_text("\n".join(deck))
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-        values = dict(line.split(" = ") for line in result.stdout.splitlines() if line.count(" = ") == 1)
-        assert float(values[name]) == pytest.approx(getattr(measured, name), rel=0.02, abs=0)
+        values = ngspice.read_values(ngspice.run("\n".join(deck), tmp_path, name), (name,), name)
+        assert values[name] == pytest.approx(getattr(measured, name), rel=0.02, abs=0)
