@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------------------
 * The second figure beside the loop bench: the OTA cell alone in a transfer
 * network of kit MIM units, the ideal sensor at C0 and the block's plate
-* resistors, with no switches, broken at its inverting input by Tian's probe.
+* resistors, with the switches' capacitances in place of the switches, broken at
+* its inverting input by Tian's probe.
 
 .include $ROOT/build/spice/chargeamp_bench.spice
 
@@ -33,6 +34,12 @@ Csen     sum  sensor_top  {c0}
 XRref    cref_top    0  plate_resistor
 XRsen    sensor_top  0  plate_resistor
 Ccmp     out  0    {comparator}
+
+* switches of the transfer phase
+* The block's switches load sum and out with their junctions and overlaps, as the
+* sizer's passives run measured them at tt.
+Cswitch_sum  sum  0  {switch_summing}
+Cswitch_out  out  0  {switch_output}
 
 * probe and DC path
 * The inductor is 1e13 H so that it sets the operating point and is open at the

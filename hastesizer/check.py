@@ -24,6 +24,7 @@ from .spec import SpecError, load_spec
 GM_FACTOR   = 1.25      # predicted / simulated, both ends inside
 UGF_FACTOR  = 1.25      # predicted / simulated, both ends inside
 GAIN_DB     = 3.0       # |predicted - simulated| in dB
+PM_DEGREES  = 3.0       # |predicted - simulated| phase margin in the transfer network
 OFF_GM      = 1e-9      # simulated |gm| in S of a device predicted to carry no current
 
 # ------------------------------------------------------------------------------
@@ -32,7 +33,8 @@ OFF_GM      = 1e-9      # simulated |gm| in S of a device predicted to carry no 
 
 FORMAT   = 1
 ROOT     = Path(__file__).resolve().parents[1]
-AC_BENCH = ROOT / "benches" / "ac.sp"
+AC_BENCH   = ROOT / "benches" / "ac.sp"
+LOOP_BENCH = ROOT / "benches" / "loop_network.sp"
 INCLUDE  = Path("spice") / "chargeamp_bench.spice"
 INSTANCE = re.compile(r"xm([a-z][a-z0-9_]*)_(\d+)", re.IGNORECASE)
 
@@ -105,9 +107,8 @@ def _corner(path, corner, entry, devices):
     gm = _field(path, entry, "gm_s", where)
     table = {device.name: _number(path, f"{where}.gm_s.{device.name}", _field(path, gm, device.name, f"{where}.gm_s"))
              for device in devices}
-    return {"gm_s": table,
-            "gain_db": _number(path, f"{where}.gain_db", _field(path, entry, "gain_db", where)),
-            "ugf_hz": _number(path, f"{where}.ugf_hz", _field(path, entry, "ugf_hz", where))}
+    figures = ("gain_db", "ugf_hz", "block_phase_margin_deg", "block_loop_ugf_hz")
+    return {"gm_s": table} | {key: _number(path, f"{where}.{key}", _field(path, entry, key, where)) for key in figures}
 
 
 def load_predictions(path, corners):
@@ -246,6 +247,12 @@ def compare_gain(corner, predicted, simulated):
                       abs(difference) <= GAIN_DB, abs(difference) / GAIN_DB)
 
 
+def compare_phase(corner, predicted, simulated):
+    difference = predicted - simulated
+    return Comparison(corner, "-", "pm", f"{predicted:.2f} deg", f"{simulated:.2f} deg", f"{difference:+.2f} deg",
+                      abs(difference) <= PM_DEGREES, abs(difference) / PM_DEGREES)
+
+
 def compare_off(corner, device, predicted, simulated):
     return Comparison(corner, device, "gm", _siemens(predicted), _siemens(simulated), f"{abs(simulated) * 1e9:.4g} nS",
                       abs(simulated) < OFF_GM, abs(simulated) / OFF_GM)
@@ -265,6 +272,11 @@ def compare_devices(corner, devices, predicted, gm):
 def compare_bench(corner, predicted, gain_db, ugf_hz):
     return [compare_gain(corner, predicted["gain_db"], gain_db),
             compare_ratio(corner, "-", "ugf", predicted["ugf_hz"], ugf_hz, UGF_FACTOR, _hertz)]
+
+
+def compare_loop(corner, predicted, pm_deg, loop_ugf_hz):
+    return [compare_phase(corner, predicted["block_phase_margin_deg"], pm_deg),
+            compare_ratio(corner, "-", "loop_ugf", predicted["block_loop_ugf_hz"], loop_ugf_hz, UGF_FACTOR, _hertz)]
 
 
 def worst(comparisons):
@@ -307,17 +319,47 @@ def simulate_ac(spec, corner, predictions, folder, bench):
     return values["gain_db"], values["ugf_mhz"] * 1e6
 
 
-def run_check(spec_path, predictions_path, work, corners=None, show=print):
+def loop_deck(bench, spec, corner, netlist, wiring=True):
+    """The transfer network, on a schematic with the specification's wiring on out, which the
+    prediction counts and an extracted netlist holds itself."""
+    lines = ac_deck(bench, spec, corner, netlist).splitlines()
+    if not wiring:
+        return "\n".join([*lines, ""])
+    control = next((index for index, line in enumerate(lines) if line.strip().lower() == ".control"), None)
+    if control is None:
+        raise CheckError(f"{LOOP_BENCH}: no .control section")
+    wiring = f"Cwiring  out  0  {spec.capacitors.output_stray:g}"
+    return "\n".join([*lines[:control], wiring, *lines[control:], ""])
+
+
+def simulate_loop(spec, corner, predictions, folder, bench, wiring=True):
+    """Phase margin in degrees and crossover in Hz of the transfer network."""
+    loop = ngspice.run(loop_deck(bench, spec, corner, predictions.netlist, wiring), folder, "loop_network")
+    values = ngspice.read_values(loop, ("network_pm_deg", "network_ugf_mhz"), folder / "loop_network.log")
+    return values["network_pm_deg"], values["network_ugf_mhz"] * 1e6
+
+
+def run_check(spec_path, predictions_path, work, corners=None, show=print, extracted=None):
+    """Compare the predictions with ngspice; with `extracted`, the benches run on that netlist
+    of the OTA instead, and gm is not compared, as an extraction names no finger."""
     spec = load_spec(spec_path)
     chosen = [corner for corner in spec.limits.corners if corners is None or corner.name in corners]
     if corners is not None and (unknown := sorted(set(corners) - {corner.name for corner in chosen})):
         raise CheckError(f"{spec.limits.path}: no corner {', '.join(unknown)}")
     predictions = load_predictions(predictions_path, chosen)
-    check_netlist(predictions.netlist, predictions.devices)
-    try:
-        bench = bench_text(AC_BENCH.read_text(), Path(predictions_path).parent)
-    except FileNotFoundError:
-        raise CheckError(f"{AC_BENCH}: no ac bench") from None
+    if extracted is None:
+        check_netlist(predictions.netlist, predictions.devices)
+    else:
+        if not Path(extracted).is_file():
+            raise CheckError(f"{extracted}: no extracted netlist")
+        predictions = dataclasses.replace(predictions, netlist=Path(extracted))
+        show(f"check-sizer: benches on {extracted}; gm is not compared")
+    benches = {}
+    for name, path in (("ac", AC_BENCH), ("loop", LOOP_BENCH)):
+        try:
+            benches[name] = bench_text(path.read_text(), Path(predictions_path).parent)
+        except FileNotFoundError:
+            raise CheckError(f"{path}: no {name} bench") from None
 
     # A failed ac run leaves the op comparisons standing, so that a broken circuit still
     # shows how far its devices lie from the prediction; the run then ends with status 2.
@@ -326,13 +368,22 @@ def run_check(spec_path, predictions_path, work, corners=None, show=print):
     for corner in chosen:
         folder = Path(work) / corner.name
         predicted = predictions.corners[corner.name]
-        found = compare_devices(corner.name, predictions.devices, predicted,
-                                simulate_op(spec, corner, predictions, folder))
+        if extracted is None:
+            found = compare_devices(corner.name, predictions.devices, predicted,
+                                    simulate_op(spec, corner, predictions, folder))
+        else:
+            folder.mkdir(parents=True, exist_ok=True)
+            found = []
         try:
-            gain_db, ugf_hz = simulate_ac(spec, corner, predictions, folder, bench)
+            gain_db, ugf_hz = simulate_ac(spec, corner, predictions, folder, benches["ac"])
             found += compare_bench(corner.name, predicted, gain_db, ugf_hz)
         except (CheckError, NgspiceError) as error:
             failures.append(f"check-sizer: not compared: {corner.name} gain and ugf: {error}")
+        try:
+            pm_deg, loop_ugf_hz = simulate_loop(spec, corner, predictions, folder, benches["loop"], extracted is None)
+            found += compare_loop(corner.name, predicted, pm_deg, loop_ugf_hz)
+        except (CheckError, NgspiceError) as error:
+            failures.append(f"check-sizer: not compared: {corner.name} phase margin: {error}")
         for comparison in found:
             show(comparison.line)
         comparisons += found
@@ -348,9 +399,11 @@ def main(argv=None):
     parser.add_argument("spec")
     parser.add_argument("--out", default="build", help="folder that holds predictions.json")
     parser.add_argument("--work", default="build/check", help="folder for the decks and ngspice logs")
+    parser.add_argument("--extracted", help="run the benches on this extracted netlist of the OTA")
     arguments = parser.parse_args(argv)
     try:
-        return run_check(arguments.spec, Path(arguments.out) / "predictions.json", arguments.work)
+        return run_check(arguments.spec, Path(arguments.out) / "predictions.json", arguments.work,
+                         extracted=arguments.extracted)
     except (CheckError, CornerError, NgspiceError, SpecError, OSError) as error:
         print(f"check-sizer: {error}", file=sys.stderr)
         return 2

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from .design import MODELS, DesignError, design_text, load_design
+from .extraction import ExtractionError, wiring
 from .gmid import GRID, SizingError, TableError, build_tables, load_table, table_work
 from .block import BLOCK_CELL, block
 from .netlist import bench_text, block_text, netlist_text
@@ -124,6 +125,10 @@ def ceiling(arguments):
     print(f"gm_id_max = {table.ceiling(arguments.l, arguments.vds, arguments.vsb):.6g}")
 
 
+def stray(arguments):
+    print(f"wiring_ff = {wiring(arguments.netlist, arguments.net) * 1e15:.4g}")
+
+
 # ------------------------------------------------------------------------------
 # Parser
 # ------------------------------------------------------------------------------
@@ -173,10 +178,15 @@ def main(argv=None):
     _device_options(ceiler)
     ceiler.set_defaults(run=ceiling)
 
+    strayer = commands.add_parser("wiring", help="extracted wiring capacitance on one net, for output_stray")
+    strayer.add_argument("netlist", help="extracted netlist, as signoff writes it")
+    strayer.add_argument("--net", default="out")
+    strayer.set_defaults(run=stray)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, SpecError, SizingError, TableError) as error:
+    except (DesignError, SpecError, SizingError, TableError, ExtractionError) as error:
         print(f"hastesizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy
 
 from .design import MODELS
+from .layout.mos import finger_diffusion
 
 # ------------------------------------------------------------------------------
 # Grid and quantities
@@ -50,10 +51,14 @@ GRID = Grid(lengths = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 20.0),
             vds     = ((0.025, 0.6, 0.025), (0.7, 3.6, 0.1)),
             vsb     = (0.0, 0.25, 0.5, 0.75, 1.0))
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds",
+              "cjd", "cjs", "cjd_end", "cjs_end")
+SAVED      = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds",
+              "cgso", "cgdo", "cgbo", "capbd", "capbs")
+JUNCTIONS  = ("capbd", "capbs")
 NOISE      = ("sth", "sfl")
 UNSIGNED   = ("id", "vth", "vdsat")
-OPPOSITE   = ("cgs", "cgd")
+OPPOSITE   = ("cgs", "cgd", "cdg")
 LOGARITHM  = ("id", "gm", "gds", "sth", "sfl")
 
 FLOOR_FACTOR     = 100
@@ -62,7 +67,7 @@ TINY             = numpy.finfo(float).tiny
 NOISE_FREQUENCY  = 1e6
 LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 INCLUDE          = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
-FORMAT           = 2
+FORMAT           = 3
 
 
 class TableError(RuntimeError):
@@ -134,6 +139,10 @@ def _instance(device, index):
     return f"@m.x{index}.m{MODELS[device]}"
 
 
+def _diffusion(drawn):
+    return "  ".join(f"{key}={value:.5g}" for key, value in drawn.items())
+
+
 def deck_text(device, process, temp, width, grid, library, noise=True):
     sign = 1 if device == "nfet" else -1
     model = MODELS[device]
@@ -144,13 +153,20 @@ def deck_text(device, process, temp, width, grid, library, noise=True):
              f".lib {library} {process}", f".temp {temp:g}", "",
              "Vg     g      0  0", "Vd     d      0  0", "Vb     b      0  0",
              "Vac    ac     0  0  ac 1", "Hsense sense  0  Vd  1", ""]
+    # Each finger carries the diffusion of a middle finger of a drawn row. One more finger
+    # with end stripes on both sides gives the junctions of a row's ends, which do not
+    # depend on the length.
+    middle, end = _diffusion(finger_diffusion(3, 1, width)), _diffusion(finger_diffusion(1, 0, width))
     for index, length in zip(lengths, grid.lengths):
-        lines.append(f"X{index:<5d} d  g  0  b  {model}  w={width:g}  l={length:g}")
+        lines.append(f"X{index:<5d} d  g  0  b  {model}  w={width:g}  l={length:g}  {middle}")
+    ends = len(grid.lengths) + 1
+    lines.append(f"X{ends:<5d} d  g  0  b  {model}  w={width:g}  l={grid.lengths[0]:g}  {end}")
 
     # operating points
     # ngspice starts two OpenMP threads a run whatever OMP_NUM_THREADS says, and on a loaded
     # machine their spin-waits slowed a sweep a hundredfold, so the deck sets one thread itself.
-    saves = " ".join(f"{_instance(device, index)}[{name}]" for index in lengths for name in QUANTITIES)
+    saves = " ".join(f"{_instance(device, index)}[{name}]" for index in lengths for name in SAVED)
+    saves += " " + " ".join(f"{_instance(device, ends)}[{name}]" for name in JUNCTIONS)
     start, stop, step = (sign * value for value in grid.vgs)
     control = [".control", "set num_threads=1", "set filetype=binary", "set appendwrite",
                f"save v(g) v(d) v(b) {saves}"]
@@ -257,6 +273,25 @@ def run_sweep(device, process, temp, width, grid, library, folder, noise=True):
     return arrays
 
 
+def _terminal(found):
+    """Terminal capacitances: BSIM's intrinsic parts with the overlaps and the junctions.
+
+    ngspice's cgg, cgs, cgd, cdd and css leave out the overlaps (cgso, cgdo, cgbo) and
+    the junctions (capbd, capbs), which are most of a saturated finger's drain. cdg and
+    cds are the drain charge's pull by the gate and by the source, which delay the
+    drain current of a finger driven at its gate or at its source."""
+    values = {name: found[name] for name in ("id", "gm", "gds", "gmbs", "vth", "vdsat")}
+    values["cgg"] = found["cgg"] + found["cgso"] + found["cgdo"] + found["cgbo"]
+    values["cgs"] = found["cgs"] + found["cgso"]
+    values["cgd"] = found["cgd"] + found["cgdo"]
+    values["cdd"] = found["cdd"] + found["cgdo"] + found["capbd"]
+    values["css"] = found["css"] + found["cgso"] + found["capbs"]
+    values["cdg"] = found["cdg"] + found["cgdo"]
+    values["cds"] = found["cds"]
+    values["cjd"], values["cjs"] = found["capbd"], found["capbs"]
+    return values
+
+
 def _arrays(device, grid, folder, noise=True):
     sign = 1 if device == "nfet" else -1
     vgs, vds = grid.vgs_values, grid.vds_values
@@ -279,17 +314,23 @@ def _arrays(device, grid, folder, noise=True):
                 or numpy.max(numpy.abs(sign * vectors["v(d)"] - expect_drain)) > 1e-6 \
                 or numpy.max(numpy.abs(-sign * vectors["v(b)"] - grid.vsb[slot])) > 1e-6:
             raise TableError(f"{folder}: dc plot {number + 1} does not hold the grid's points")
+        def vector(index, name):
+            key = f"{_instance(device, index)}[{name}]"
+            if key not in vectors:
+                raise TableError(f"{folder}: dc plot {number + 1} has no vector {key}")
+            values = vectors[key].reshape(len(drains), len(vgs))
+            if name in UNSIGNED:
+                return numpy.abs(values)
+            return -values if name in OPPOSITE else values
+
+        ends = len(grid.lengths) + 1
+        end_drain, end_source = vector(ends, "capbd"), vector(ends, "capbs")
         for index in range(len(grid.lengths)):
-            for name in QUANTITIES:
-                key = f"{_instance(device, index + 1)}[{name}]"
-                if key not in vectors:
-                    raise TableError(f"{folder}: dc plot {number + 1} has no vector {key}")
-                values = vectors[key].reshape(len(drains), len(vgs))
-                if name in UNSIGNED:
-                    values = numpy.abs(values)
-                elif name in OPPOSITE:
-                    values = -values
+            found = {name: vector(index + 1, name) for name in SAVED}
+            for name, values in _terminal(found).items():
                 arrays[name][index, slot, first:first + len(drains)] = values
+            arrays["cjd_end"][index, slot, first:first + len(drains)] = end_drain
+            arrays["cjs_end"][index, slot, first:first + len(drains)] = end_source
 
     for name in QUANTITIES:
         if not numpy.all(numpy.isfinite(arrays[name])):

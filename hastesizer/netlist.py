@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from .block import MIM, Resistor
-from .layout.mos import finger_diffusion
+from .layout.mos import row_diffusion
+from .layout.ota import PLACED, diffusions
 
 
 def instance_names(device):
@@ -11,16 +12,22 @@ def instance_names(device):
     return [f"XM{device.name}_{finger}" for finger in range(1, device.fingers + 1)]
 
 
-def subcircuit(design, diffusion=False):
-    """A cell's subcircuit; with `diffusion`, each finger carries the junctions that mos() draws for it."""
+def drawn_diffusion(design):
+    """ad, as, pd and ps of every finger: as the OTA's layout draws them, or a row a device."""
+    if {device.name for device in design.devices} == PLACED:
+        return diffusions(design)
+    return {device.name: row_diffusion(device.fingers, design.finger_width) for device in design.devices}
+
+
+def subcircuit(design):
+    """A cell's subcircuit, each finger with the junctions that its layout draws."""
+    drawn = drawn_diffusion(design)
     lines = [f".subckt {design.cell} {' '.join(design.ports)}"]
     for device in design.devices:
         nets = " ".join(device.nets)
-        for finger, name in enumerate(instance_names(device)):
+        for name, diffusion in zip(instance_names(device), drawn[device.name]):
             line = f"{name:24s} {nets:36s} {device.model} w={design.finger_width:g} l={device.length:g}"
-            if diffusion:
-                drawn = finger_diffusion(device.fingers, finger, design.finger_width)
-                line += "".join(f" {key}={value:.5g}" for key, value in drawn.items())
+            line += "".join(f" {key}={value:.5g}" for key, value in diffusion.items())
             lines.append(line)
     lines.append(f".ends {design.cell}")
     return lines
@@ -38,10 +45,8 @@ def netlist_text(design):
 def block_text(block):
     """The block and every cell below it, one subcircuit a cell."""
     lines = _banner(block.cell)
-    ota, *cells = block.cells
-    lines += subcircuit(ota) + [""]
-    for cell in cells:
-        lines += subcircuit(cell, diffusion=True) + [""]
+    for cell in block.cells:
+        lines += subcircuit(cell) + [""]
     lines.append(f".subckt {block.cell} {' '.join(block.ports)}")
     for instance in block.instances:
         lines.append(f"{instance.name:24s} {' '.join(instance.nets):60s} {instance.cell}")
@@ -72,6 +77,8 @@ def bench_text(sizing):
         ("delta_max",        spec.sensor.delta_max),
         ("comparator",       capacitors.comparator),
         ("cp",               typical.summing),
+        ("switch_summing",   typical.passive.summing),
+        ("switch_output",    typical.passive.output),
         ("ibias",            spec.bias.reference),
         ("common_mode",      spec.bias.common_mode),
         ("period",           clock.period),
@@ -84,7 +91,8 @@ def bench_text(sizing):
     )
     lines = [rule, "* chargeamp_bench.spice    Bench load and clock, written by hastesizer", rule,
              f"* Sized from {spec.path}. cp is the sizer's summing-node capacitance at "
-             f"{spec.limits.corners[0].name}.", ""]
+             f"{spec.limits.corners[0].name}, and switch_summing and switch_output are the",
+             "* junctions and overlaps of the block's switches on sum and out in the transfer phase.", ""]
     lines += [f".param {name:16s} = {value:.12g}" for name, value in values]
 
     # integrator load of the OTA benches

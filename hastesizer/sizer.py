@@ -97,6 +97,12 @@ SINGLE  = ("vbn2_diode_top", "vbn2_diode_middle", "vbn2_diode_bottom")
 CHAIN   = ("vbn2_diode_bottom", "vbn2_diode_middle", "vbn2_diode_top")
 SOURCES = ("sink_a", "sink_b", "top_a", "top_b", "tail")
 PAIR    = ("in_a", "in_b")
+FINGER  = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds", "cjd", "cjs", "cjd_end",
+           "cjs_end")
+
+# Nodes between the pair and out: the folding node of the direct path, and the
+# mirror path through fa, the mirror's gate node, pa and pb.
+MIRROR_PATH = ("fa", "mirror", "pa", "pb")
 
 
 # ------------------------------------------------------------------------------
@@ -143,7 +149,11 @@ class Operating:
     gmbs: float
     cgg: float
     cgs: float
+    cgd: float
     cdd: float
+    css: float
+    cdg: float
+    cds: float
 
     @property
     def gm_id(self):
@@ -154,7 +164,7 @@ class Operating:
         return self.current / self.gds if self.gds else math.inf
 
 
-OFF = Operating(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+OFF = Operating(*[0.0] * 14)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -174,8 +184,9 @@ class Prediction:
     gain_db: float
     ugf: float
     phase_margin: float
-    fold_pole: float
-    mirror_pole: float
+    crossover: float
+    poles: dict
+    delays: dict
     slew: float
     settling: float
     supply: float
@@ -183,10 +194,19 @@ class Prediction:
     block_crossover: float
     block_settling: float
     plate: float
+    passive: object
 
     @property
     def gm(self):
         return {name: device.gm for name, device in self.devices.items()}
+
+    @property
+    def fold_pole(self):
+        return self.poles["fb"]
+
+    @property
+    def mirror_pole(self):
+        return min(self.poles[node] for node in MIRROR_PATH)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -260,9 +280,19 @@ class Tables:
 
 def _finger(table, point, vds, vsb):
     vgs = table.vgs_at_current(point.density, point.length, vds, vsb)
-    values = {name: table.lookup(name, point.length, vgs, vds, vsb)
-              for name in ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cdd")}
+    values = {name: table.lookup(name, point.length, vgs, vds, vsb) for name in FINGER}
     return vgs, values
+
+
+def end_stripes(name, fingers):
+    """End stripes of a device on its drain and on its source, as the OTA's layout draws it.
+
+    A row of n fingers begins with a source stripe and ends with a drain stripe when n is
+    odd, a source stripe when n is even. The pair's fingers lie between shared stripes."""
+    if name in PAIR:
+        return 0, 0
+    odd = max(1, round(fingers)) % 2
+    return odd, 2 - odd
 
 
 def _operating(table, point, vds, vsb):
@@ -270,8 +300,15 @@ def _operating(table, point, vds, vsb):
         return OFF
     vgs, values = _finger(table, point, vds, vsb)
     scale = point.fingers
+
+    # The table's finger has a middle finger's diffusion; each end stripe of the row
+    # takes the place of half a shared stripe.
+    drain_ends, source_ends = end_stripes(point.name, scale)
+    drain = scale * values["cdd"] + drain_ends * (values["cjd_end"] - values["cjd"])
+    source = scale * values["css"] + source_ends * (values["cjs_end"] - values["cjs"])
     return Operating(point.current, vgs, vds, vsb, scale * values["gm"], scale * values["gds"],
-                     scale * values["gmbs"], scale * values["cgg"], scale * values["cgs"], scale * values["cdd"])
+                     scale * values["gmbs"], scale * values["cgg"], scale * values["cgs"], scale * values["cgd"],
+                     drain, source, scale * values["cdg"], scale * values["cds"])
 
 
 def _vgs(table, point, vds, vsb):
@@ -457,6 +494,93 @@ def _plate(capacitance, resistance, s):
     return s * capacitance / (1 + s * resistance * capacitance)
 
 
+def input_capacitance(devices):
+    """Capacitance that in_b's gate puts on sum.
+
+    With inp held, the tail node follows half of inn, so half of in_b's gate-source
+    capacitance is driven and the rest of its gate capacitance whole."""
+    pair = devices["in_b"]
+    return pair.cgg - pair.cgs / 2
+
+
+def node_poles(devices):
+    """Pole in Hz of each node between the pair and out: its conductance over its capacitance."""
+    def cascode(name):
+        return devices[name].gm + devices[name].gmbs
+
+    d = devices
+    nodes = {
+        "fb":     (cascode("ncas_b"), d["sink_b"].cdd + d["in_b"].cdd + d["ncas_b"].css),
+        "fa":     (cascode("ncas_a"), d["sink_a"].cdd + d["in_a"].cdd + d["ncas_a"].css),
+        "mirror": (d["top_a"].gm,     d["top_a"].cgg + d["top_b"].cgg + d["ncas_a"].cdd + d["pcas_a"].cdd),
+        "pa":     (cascode("pcas_a"), d["top_a"].cdd + d["pcas_a"].css),
+        "pb":     (cascode("pcas_b"), d["top_b"].cdd + d["pcas_b"].css),
+    }
+    return {node: conductance / (2 * math.pi * capacitance) for node, (conductance, capacitance) in nodes.items()}
+
+
+def finger_delays(devices):
+    """Delay in s of each signal device's drain current behind its gate or source drive.
+
+    The drain's share of the channel charge follows the gate (cdg) and the source (cds),
+    so a quasi-static finger answers a drive with a right-half-plane zero at g / c. A
+    pair finger is driven at its gate by the input and at its source by the tail, which
+    follows half the input."""
+    def source_driven(name):
+        return devices[name].cds / (devices[name].gm + devices[name].gmbs)
+
+    def gate_driven(name):
+        return devices[name].cdg / devices[name].gm
+
+    pair = devices["in_b"]
+    return {
+        "in_b":   (2 * pair.cdg - pair.cds) / pair.gm,
+        "in_a":   devices["in_a"].cds / devices["in_a"].gm,
+        "ncas_a": source_driven("ncas_a"),
+        "ncas_b": source_driven("ncas_b"),
+        "pcas_a": source_driven("pcas_a"),
+        "pcas_b": source_driven("pcas_b"),
+        "top_a":  gate_driven("top_a"),
+        "top_b":  gate_driven("top_b"),
+    }
+
+
+def ota_response(poles, delays):
+    """The OTA's transconductance over its low-frequency value, as a function of s.
+
+    Half the output current comes straight through fb, half through the mirror path. The
+    mirror's gate node is loaded by top_a through pa, so pa's pole and the delays of
+    top_a and pcas_a sit inside the mirror; the two halves keep the mirror's pole-zero pair."""
+    def single(node, s):
+        return 1 / (1 + s / (2 * math.pi * poles[node]))
+
+    def zero(name, s):
+        return 1 - s * delays[name]
+
+    def response(s):
+        loop = single("pa", s) * zero("top_a", s) * zero("pcas_a", s)
+        mirror = 1 / (s / (2 * math.pi * poles["mirror"]) + loop)
+        direct = zero("in_b", s) * single("fb", s) * zero("ncas_b", s)
+        folded = (zero("in_a", s) * single("fa", s) * zero("ncas_a", s) * mirror * zero("top_b", s)
+                  * single("pb", s) * zero("pcas_b", s))
+        return (direct + folded) / 2
+
+    return response
+
+
+def crossing(gain, low=1e3, high=1e10):
+    """Frequency in Hz at which |gain(f)| falls through 1, between `low` and `high`."""
+    if abs(gain(low)) <= 1 or abs(gain(high)) >= 1:
+        raise SizingError(f"the loop has no crossover between {low:g} Hz and {high:g} Hz")
+    for _ in range(BISECTIONS * 2):
+        middle = math.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def block_loop(gm, integrator, summing, output, plates, resistance, poles):
     """Crossover and phase margin of the transfer loop with the plates' resistors.
 
@@ -470,16 +594,7 @@ def block_loop(gm, integrator, summing, output, plates, resistance, poles):
         feedback = s * integrator / (s * integrator + summed)
         return gm * feedback / (s * output + series) * poles(s)
 
-    low, high = 1e3, 1e10
-    if abs(gain(low)) <= 1 or abs(gain(high)) >= 1:
-        raise SizingError("the transfer loop has no crossover between 1 kHz and 10 GHz")
-    for _ in range(BISECTIONS * 2):
-        middle = math.sqrt(low * high)
-        if abs(gain(middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    crossover = math.sqrt(low * high)
+    crossover = crossing(gain)
     return crossover, 180 + math.degrees(cmath.phase(gain(crossover)))
 
 
@@ -511,7 +626,7 @@ def predict(spec, points, tables, corner, passive):
     # load
     reference = spec.capacitors.reference_units * passive.unit
     integrator = spec.capacitors.integrator_units * passive.unit
-    summing = devices["in_b"].cgg + passive.summing
+    summing = input_capacitance(devices) + passive.summing
     output = devices["ncas_b"].cdd + devices["pcas_b"].cdd + passive.output + spec.capacitors.output_stray
     beta = integrator / (integrator + spec.capacitors.sensor_base + reference + summing)
     load = integrator * (1 - beta) + spec.capacitors.comparator + output
@@ -524,21 +639,18 @@ def predict(spec, points, tables, corner, passive):
     ugf = gm1 / (2 * math.pi * load)
 
     # phase margin in the transfer loop
-    fold = devices["sink_b"].cdd + devices["in_b"].cdd + devices["ncas_b"].cgs
-    mirror = devices["top_a"].cgg + devices["top_b"].cgg + devices["ncas_a"].cdd + devices["pcas_a"].cdd
-    fold_pole = (devices["ncas_b"].gm + devices["ncas_b"].gmbs) / (2 * math.pi * fold)
-    mirror_pole = devices["top_a"].gm / (2 * math.pi * mirror)
-    crossover = beta * ugf
-    phase = 90 - math.degrees(math.atan(crossover / fold_pole) + math.atan(crossover / mirror_pole)
-                              - math.atan(crossover / (2 * mirror_pole)))
+    poles, delays = node_poles(devices), finger_delays(devices)
+    response = ota_response(poles, delays)
+
+    def loop(frequency):
+        return beta * gm1 / (2j * math.pi * frequency * load) * response(2j * math.pi * frequency)
+
+    crossover = crossing(loop)
+    phase = 180 + math.degrees(cmath.phase(loop(crossover)))
 
     # transfer loop of the block, with the plates' resistors
-    def poles(s):
-        return (1 + s / (4 * math.pi * mirror_pole)) / ((1 + s / (2 * math.pi * fold_pole))
-                                                        * (1 + s / (2 * math.pi * mirror_pole)))
-
     block_crossover, block_phase = block_loop(gm1, integrator, summing, output + spec.capacitors.comparator,
-                                              (spec.capacitors.sensor_base, reference), passive.plate, poles)
+                                              (spec.capacitors.sensor_base, reference), passive.plate, response)
 
     # slew, settling and supply
     slew = min(points["tail"].current, points["sink_b"].current) / load
@@ -553,8 +665,9 @@ def predict(spec, points, tables, corner, passive):
     supply = spec.bias.reference + sum(points[name].current for name in
                                        ("vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"))
     return Prediction(corner, nodes, devices, ratios, (low, high), passive.unit, reference, integrator,
-                      summing, output, beta, load, 20 * math.log10(gain), ugf, phase, fold_pole, mirror_pole,
-                      slew, settling, supply, block_phase, block_crossover, block_settling, passive.plate)
+                      summing, output, beta, load, 20 * math.log10(gain), ugf, phase, crossover, poles, delays,
+                      slew, settling, supply, block_phase, block_crossover, block_settling, passive.plate,
+                      passive)
 
 
 # ------------------------------------------------------------------------------
@@ -612,7 +725,7 @@ def _size_current(spec, knobs, tables, loads, ugf_target):
             for corner in corners:
                 _, devices = operating_points(points, tables, corner, spec.bias.common_mode,
                                               spec.bias.common_mode * corner.vdd)
-                summing[corner.name] = devices["in_b"].cgg
+                summing[corner.name] = input_capacitance(devices)
                 output[corner.name] = devices["ncas_b"].cdd + devices["pcas_b"].cdd
                 pair_vds[corner.name] = devices["in_b"].vds
                 prediction = predict(spec, points, tables, corner, loads[corner.name])
@@ -743,7 +856,8 @@ def rank(choices):
     choice holds does not steer. Of the rest, a choice that meets every design target
     at the corners beats one that does not, one that misses by less beats one that
     misses by more, and the highest pole breaks a tie: the folding pole for the NMOS
-    side, and for the PMOS side, which leaves the folding pole alone, the mirror pole."""
+    side, and for the PMOS side, which leaves the folding pole alone, the lowest pole
+    of the mirror path."""
     if not choices:
         raise ValueError("no choice to rank")
     held = {name for choice in choices for name, ratio in choice.crossings.items() if ratio >= SATURATION}
@@ -914,8 +1028,9 @@ def predictions_record(sizing, netlist):
             "gain_db": prediction.gain_db,
             "ugf_hz": prediction.ugf,
             "phase_margin_deg": prediction.phase_margin,
-            "fold_pole_hz": prediction.fold_pole,
-            "mirror_pole_hz": prediction.mirror_pole,
+            "loop_ugf_hz": prediction.crossover,
+            "poles_hz": prediction.poles,
+            "delays_s": prediction.delays,
             "slew_v_per_us": prediction.slew * 1e-6,
             "settling_us": prediction.settling * 1e6,
             "block_phase_margin_deg": prediction.block_phase_margin,

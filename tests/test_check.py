@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from hastesizer import check, ngspice
-from hastesizer.check import CheckError, Device, compare_bench, compare_devices, summary
+from hastesizer.check import CheckError, Device, compare_bench, compare_devices, compare_loop, summary
 from hastesizer.cli import main
 from hastesizer.ngspice import NgspiceError
 
@@ -28,11 +28,13 @@ CONDITIONS = {"ss_hot":  {"process": "ss", "vdd_v": 3.0, "temp_c": 125.0, "res":
               "ff_cold": {"process": "ff", "vdd_v": 3.6, "temp_c": -40.0, "res": "low", "cap": "low"}}
 
 
-def compared(gm_ratio=1.0, gain_difference=0.0, ugf_ratio=1.0, dummy_gm=0.0, corner="tt"):
+def compared(gm_ratio=1.0, gain_difference=0.0, ugf_ratio=1.0, dummy_gm=0.0, corner="tt", pm_difference=0.0,
+             loop_ratio=1.0):
     predicted = {"gm_s": {"in_a": 10e-6 * gm_ratio, "in_dummy": 0.0},
-                 "gain_db": 80.0 + gain_difference, "ugf_hz": 3e6 * ugf_ratio}
+                 "gain_db": 80.0 + gain_difference, "ugf_hz": 3e6 * ugf_ratio,
+                 "block_phase_margin_deg": 110.0 + pm_difference, "block_loop_ugf_hz": 5e6 * loop_ratio}
     found = (compare_devices(corner, (PAIR, DUMMY), predicted, {"in_a": 10e-6, "in_dummy": dummy_gm})
-             + compare_bench(corner, predicted, 80.0, 3e6))
+             + compare_bench(corner, predicted, 80.0, 3e6) + compare_loop(corner, predicted, 110.0, 5e6))
     return {(comparison.device, comparison.quantity): comparison for comparison in found}
 
 
@@ -83,6 +85,18 @@ def test_gain_difference(difference, inside):
     assert compared(gain_difference=difference)["-", "gain"].inside is inside
 
 
+@pytest.mark.parametrize("difference, inside", [(2.999, True), (3.001, False), (-2.999, True), (-3.001, False)])
+def test_phase_margin_difference(difference, inside):
+    comparison = compared(pm_difference=difference)["-", "pm"]
+    assert comparison.inside is inside
+    assert comparison.line.split()[2:5] == ["pm", f"{110 + difference:.2f}", "deg"]
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.2499, True), (1.2501, False), (1 / 1.2499, True), (1 / 1.2501, False)])
+def test_loop_crossover_factor(ratio, inside):
+    assert compared(loop_ratio=ratio)["-", "loop_ugf"].inside is inside
+
+
 @pytest.mark.parametrize("gm, inside", [(0.999e-9, True), (1.001e-9, False), (-0.999e-9, True), (-1.001e-9, False)])
 def test_off_device(gm, inside):
     assert compared(dummy_gm=gm)["in_dummy", "gm"].inside is inside
@@ -95,19 +109,22 @@ def test_zero_simulated_gm_is_outside():
 
 def test_all_inside():
     comparisons = list(compared(gm_ratio=1.1, gain_difference=-2.0, ugf_ratio=0.9).values())
-    assert summary(comparisons) == ("check-sizer: all 4 comparisons inside the stated factors", 0)
+    assert summary(comparisons) == ("check-sizer: all 6 comparisons inside the stated factors", 0)
 
 
 # ------------------------------------------------------------------------------
 # Worst miss
 # ------------------------------------------------------------------------------
 # A ratio of 1.5 misses by 1.82 of its factor, 6 dB by 2.0, 3 nS by 3.0, a ratio
-# of 0.5 by 3.11, a ratio of 1.3 by 1.18, 3.5 dB by 1.17 and 1.1 nS by 1.1.
+# of 0.5 by 3.11, a ratio of 1.3 by 1.18, 3.5 dB by 1.17, 1.1 nS by 1.1, 4 deg of
+# phase margin by 1.33, 3.3 deg by 1.1 and 3.6 dB by 1.2.
 
 @pytest.mark.parametrize("first, second, named", [
     (dict(gm_ratio=1.5), dict(gain_difference=6.0, corner="ss_hot"), "ss_hot - gain"),
     (dict(dummy_gm=3e-9), dict(gm_ratio=0.5, corner="ff_cold"), "ff_cold in_a gm"),
     (dict(ugf_ratio=1.3, gain_difference=-3.5), dict(dummy_gm=1.1e-9, corner="ss_hot"), "tt - ugf"),
+    (dict(pm_difference=-4.0), dict(gain_difference=3.5, corner="ff_cold"), "tt - pm"),
+    (dict(pm_difference=3.3), dict(gain_difference=-3.6, corner="ss_hot"), "ss_hot - gain"),
 ])
 def test_worst_miss_in_both_orders(first, second, named):
     comparisons = list(compared(**first).values()) + list(compared(**second).values())
@@ -208,6 +225,10 @@ def missing_netlist(table):
     table["netlist"] = "spice/chargeamp_ota.spice"
 
 
+def drop_phase_margin(table):
+    del table["corners"]["ff_cold"]["block_phase_margin_deg"]
+
+
 def extra_finger(table):
     table["devices"]["in_a"]["fingers"] = 9
 
@@ -219,6 +240,7 @@ def extra_finger(table):
     (wrong_supply, "corners.tt.vdd_v"),
     (missing_netlist, "no netlist"),
     (extra_finger, "device in_a"),
+    (drop_phase_margin, "corners.ff_cold.block_phase_margin_deg: missing"),
 ])
 def test_bad_predictions_end_with_status_two(tmp_path, capsys, change, message):
     assert run_main(tmp_path, all_corners(tmp_path, change)) == 2
@@ -248,13 +270,14 @@ def test_decks(tmp_path):
 # ------------------------------------------------------------------------------
 # tests/cases/check_predictions.json holds gm of every device from one ngspice-45
 # run at tt of op_deck on tests/cases/check_ota.spice, with each finger's id
-# printed beside its gm for current_a, and gain_db and ugf_hz from one run of
-# ac_deck at tt on the same netlist, all rounded to four digits.
+# printed beside its gm for current_a, gain_db and ugf_hz from one run of
+# ac_deck at tt on the same netlist, and the phase margin and crossover from one
+# run of loop_deck at tt on it, all rounded to four digits.
 
 def test_start_design_inside_at_tt(tmp_path):
     lines = []
     assert check.run_check(SPEC, PREDICTIONS, tmp_path, corners=("tt",), show=lines.append) == 0
-    assert lines[-1] == "check-sizer: all 26 comparisons inside the stated factors"
+    assert lines[-1] == "check-sizer: all 28 comparisons inside the stated factors"
 
 
 def test_halved_gm_misses_at_tt(tmp_path):
@@ -347,3 +370,19 @@ def test_check_without_the_include_names_it(tmp_path):
     (tmp_path / "predictions.json").write_text(json.dumps(table))
     with pytest.raises(CheckError, match=f"{tmp_path / 'spice' / 'chargeamp_bench.spice'}: no bench include"):
         check.run_check(SPEC, tmp_path / "predictions.json", tmp_path / "work", corners=("tt",))
+
+
+def test_failed_loop_run_keeps_the_other_comparisons(tmp_path, monkeypatch):
+    table = json.loads(PREDICTIONS.read_text())
+    table["netlist"] = str(NETLIST)
+    (tmp_path / "predictions.json").write_text(json.dumps(table))
+    shutil.copytree(PREDICTIONS.parent / "spice", tmp_path / "spice")
+    real = shutil.which("ngspice")
+    fake_ngspice(tmp_path, monkeypatch, f'if [ "$2" = loop_network.sp ]; then echo "Error: measure network_ugf_hz '
+                                        f': out of interval"; exit 0; fi\nexec {real} "$@"')
+    lines = []
+    status = check.run_check(SPEC, tmp_path / "predictions.json", tmp_path / "work", corners=("tt",),
+                             show=lines.append)
+    assert status == 2
+    assert lines[-2] == "check-sizer: all 26 comparisons inside the stated factors"
+    assert lines[-1].startswith("check-sizer: not compared: tt phase margin: ")

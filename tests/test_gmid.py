@@ -16,6 +16,7 @@ import pytest
 from hastesizer import gmid
 from hastesizer.cli import main
 from hastesizer.gmid import Grid, SizingError, Table, TableCorner, TableError
+from hastesizer.layout.mos import finger_diffusion
 from hastesizer.spec import Corner, load_spec
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -50,7 +51,9 @@ def quiet(tmp_path_factory):
 # Against a direct ngspice operating point
 # ------------------------------------------------------------------------------
 
-POINT = ("id", "gm", "gds", "vth", "cgg")
+POINT   = ("id", "gm", "gds", "vth", "cgg")
+PRINTED = POINT + ("cgso", "cgdo", "cgbo")
+MIDDLE  = "  ".join(f"{key}={value:.5g}" for key, value in finger_diffusion(3, 1, 2.0).items())
 
 
 def operating_point(tmp_path, l, vgs, vds, vsb):
@@ -59,9 +62,9 @@ def operating_point(tmp_path, l, vgs, vds, vsb):
         "* one nfet finger at ss, 125 C",
         f".lib {library()} ss", ".temp 125",
         f"Vg g 0 {vgs}", f"Vd d 0 {vds}", f"Vb b 0 {-vsb}", "Vac ac 0 0 ac 1", "Hsense sense 0 Vd 1",
-        f"X1 d g 0 b {MODEL} w=2 l={l}",
+        f"X1 d g 0 b {MODEL} w=2 l={l}  {MIDDLE}",
         ".control", "set num_threads=1", "op",
-        *(f"print @m.x1.m{MODEL}[{name}]" for name in POINT),
+        *(f"print @m.x1.m{MODEL}[{name}]" for name in PRINTED),
         "noise v(sense) Vac lin 2 1 1e6 1", "setplot previous",
         f"let flicker = onoise.m.x1.m{MODEL}[0]", f"let white = onoise.m.x1.m{MODEL}[1]",
         "print flicker white",
@@ -70,12 +73,50 @@ def operating_point(tmp_path, l, vgs, vds, vsb):
                             env={"OMP_NUM_THREADS": "1", "PATH": shutil.os.environ["PATH"]})
     found = dict(re.findall(r"^@m\.x1\.\S+\[(\w+)\] = (\S+)", result.stdout, re.MULTILINE))
     found.update(re.findall(r"^(flicker|white) = (\S+)", result.stdout, re.MULTILINE))
-    assert sorted(found) == sorted(POINT + ("flicker", "white")), result.stdout[-2000:]
+    assert sorted(found) == sorted(PRINTED + ("flicker", "white")), result.stdout[-2000:]
     values = {name: abs(float(value)) for name, value in found.items()}
+    values["cgg"] += values.pop("cgso") + values.pop("cgdo") + values.pop("cgbo")
     flicker, white = values.pop("flicker") ** 2, values.pop("white") ** 2
     values["sfl"] = flicker - white
     values["sth"] = white - flicker / 1e6
     return values
+
+
+# ------------------------------------------------------------------------------
+# Terminal capacitances against an ac run
+# ------------------------------------------------------------------------------
+# One finger of the table's geometry at tt, driven at its drain at 1 MHz: the
+# gate's current gives Cgd and the drain's current the drain capacitance.
+
+AC_POINT = dict(l=4.0, vgs=1.2, vds=1.5, vsb=0.0)
+AC_GRID  = Grid(lengths=(4.0,), vgs=(1.0, 1.4, 0.2), vds=((1.5, 1.5, 0.1),), vsb=(0.0,))
+
+
+def ac_capacitances(tmp_path):
+    deck = tmp_path / "ac.sp"
+    frequency = 1e6
+    deck.write_text("\n".join([
+        "* one nfet finger at tt, 27 C, driven at its drain",
+        f".lib {library()} tt", ".temp 27",
+        f"Vg g 0 {AC_POINT['vgs']}", f"Vd d 0 dc {AC_POINT['vds']} ac 1", "Vb b 0 0",
+        f"X1 d g 0 b {MODEL} w=2 l={AC_POINT['l']}  {MIDDLE}",
+        ".control", "set num_threads=1", f"ac lin 1 {frequency:g} {frequency:g}",
+        f"let cgd = abs(imag(i(Vg))) / (2 * pi * {frequency:g})",
+        f"let cdd = abs(imag(i(Vd))) / (2 * pi * {frequency:g})",
+        "print cgd cdd", ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            env={"OMP_NUM_THREADS": "1", "PATH": shutil.os.environ["PATH"]})
+    found = dict(re.findall(r"^(cgd|cdd) = (\S+)", result.stdout, re.MULTILINE))
+    assert sorted(found) == ["cdd", "cgd"], result.stdout[-2000:]
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_terminal_capacitances_match_an_ac_run(tmp_path):
+    arrays = gmid.run_sweep("nfet", "tt", 27, 2.0, AC_GRID, library(), tmp_path / "sweep", noise=False)
+    measured = ac_capacitances(tmp_path)
+    point = (0, 0, 0, 1)
+    for name in ("cgd", "cdd"):
+        assert arrays[name][point] == pytest.approx(measured[name], rel=0.05), name
 
 
 def test_small_table_is_current():
@@ -347,11 +388,11 @@ def test_table_without_the_noise_flag(tmp_path):
         Table.load(tmp_path / "nfet_ss_125c_2um.npz")
 
 
-def test_table_of_the_first_format(tmp_path):
+def test_table_of_an_older_format(tmp_path):
     arrays = stored_small()
-    arrays["format"] = 1
+    arrays["format"] = 2
     numpy.savez(tmp_path / "nfet_ss_125c_2um.npz", **arrays)
-    with pytest.raises(TableError, match="table format 1, expected 2"):
+    with pytest.raises(TableError, match="table format 2, expected 3"):
         Table.load(tmp_path / "nfet_ss_125c_2um.npz")
 
 

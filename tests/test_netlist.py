@@ -7,6 +7,7 @@ import re
 import pytest
 
 from hastesizer.design import DesignError, load_design
+from hastesizer.layout.ota import diffusions
 from hastesizer.netlist import netlist_text
 
 
@@ -35,8 +36,18 @@ def test_one_instance_per_finger(sized_design):
     design = load_design(sized_design)
     lines = [line for line in netlist_text(design).splitlines() if line.startswith("XM")]
     assert len(lines) == sum(device.fingers for device in design.devices)
-    assert all(re.search(r" w=2 l=[\d.]+$", line) for line in lines)
+    assert all(re.search(r" w=2 l=[\d.]+ ad=[\d.]+ pd=[\d.]+ as=[\d.]+ ps=[\d.]+$", line) for line in lines)
     assert not any(" m=" in line or " nf=" in line for line in lines)
+
+
+def test_drawn_diffusion_of_the_ota(sized_design):
+    design = load_design(sized_design)
+    lines = {line.split()[0]: line for line in netlist_text(design).splitlines() if line.startswith("XM")}
+    drawn = diffusions(design)
+    assert lines["XMin_b_1"].endswith(" ".join(f"{key}={value:.5g}" for key, value in drawn["in_b"][0].items()))
+    assert "ad=0.28 pd=2.28 as=0.57 ps=4.57" in lines["XMtail_1"]
+    last = f"XMtail_{design.device('tail').fingers}"
+    assert "ad=0.28 pd=2.28 as=0.57 ps=4.57" in lines[last]
 
 
 def test_ports_and_pair(sized_design):

@@ -2,6 +2,7 @@
 # test_sizer.py    Folded-cascode sizer on the default specification
 # ------------------------------------------------------------------------------
 
+import cmath
 import json
 import math
 from pathlib import Path
@@ -260,6 +261,70 @@ def test_block_loop_with_plate_resistance_crosses_higher():
 def test_block_loop_without_crossover_fails():
     with pytest.raises(SizingError, match="no crossover"):
         sizer.block_loop(1e-15, 1.5e-12, 65e-15, 96e-15, (500e-15, 500e-15), 1e3, _flat)
+
+
+# ------------------------------------------------------------------------------
+# Higher poles and finger delays
+# ------------------------------------------------------------------------------
+
+def device(gm=0.0, gmbs=0.0, cgg=0.0, cgs=0.0, cdd=0.0, css=0.0, cdg=0.0, cds=0.0):
+    return sizer.Operating(1e-6, 1.0, 1.0, 0.0, gm, 0.0, gmbs, cgg, cgs, 0.0, cdd, css, cdg, cds)
+
+
+def test_node_poles_by_hand():
+    devices = {name: device() for name in ("in_a", "in_b", "sink_a", "sink_b", "top_b", "pcas_a")}
+    devices.update(ncas_b=device(gm=20e-6, gmbs=5e-6, css=50e-15), ncas_a=device(gm=10e-6, css=40e-15, cdd=5e-15),
+                   sink_b=device(cdd=30e-15), in_b=device(cdd=20e-15), top_a=device(gm=12e-6, cgg=40e-15),
+                   top_b=device(cgg=40e-15, cdd=4e-15), pcas_b=device(gm=10e-6, gmbs=2e-6, css=36e-15),
+                   pcas_a=device(gm=8e-6, css=20e-15))
+    poles = sizer.node_poles(devices)
+    assert poles["fb"] == pytest.approx(25e-6 / (2 * math.pi * 100e-15))
+    assert poles["fa"] == pytest.approx(10e-6 / (2 * math.pi * 40e-15))
+    assert poles["mirror"] == pytest.approx(12e-6 / (2 * math.pi * 85e-15))
+    assert poles["pb"] == pytest.approx(12e-6 / (2 * math.pi * 40e-15))
+    assert poles["pa"] == pytest.approx(8e-6 / (2 * math.pi * 20e-15))
+
+
+def test_finger_delays_by_hand():
+    pair = device(gm=20e-6, cdg=30e-15, cds=20e-15)
+    devices = {name: device(gm=10e-6, gmbs=2e-6, cdg=6e-15, cds=12e-15) for name in
+               ("ncas_a", "ncas_b", "pcas_a", "pcas_b", "top_a", "top_b")}
+    delays = sizer.finger_delays(dict(devices, in_a=pair, in_b=pair))
+    assert delays["in_b"] == pytest.approx(40e-15 / 20e-6)
+    assert delays["in_a"] == pytest.approx(1e-9)
+    assert delays["ncas_b"] == pytest.approx(1e-9)
+    assert delays["top_b"] == pytest.approx(0.6e-9)
+
+
+POLES  = {"fb": 50e6, "fa": 50e6, "mirror": 20e6, "pa": 60e6, "pb": 60e6}
+DELAYS = dict.fromkeys(("in_a", "in_b", "ncas_a", "ncas_b", "pcas_a", "pcas_b", "top_a", "top_b"), 0.0)
+
+
+def test_response_without_delays_by_hand():
+    # At 1 MHz each path's phase is the sum of its poles' phases to first order; the
+    # mirror's loop takes pa's pole off the mirror pole's.
+    response = sizer.ota_response(POLES, DELAYS)
+    frequency = 1e6
+    direct = -math.atan(frequency / 50e6)
+    folded = -math.atan(frequency / 50e6) - (frequency / 20e6 - frequency / 60e6) - math.atan(frequency / 60e6)
+    assert math.degrees(cmath.phase(response(2j * math.pi * frequency))) == pytest.approx(
+        math.degrees((direct + folded) / 2), abs=0.02)
+    assert abs(response(2j * math.pi * 1.0)) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_delay_lags_the_response():
+    frequency = 1e6
+    plain = cmath.phase(sizer.ota_response(POLES, DELAYS)(2j * math.pi * frequency))
+    delayed = cmath.phase(sizer.ota_response(POLES, dict(DELAYS, ncas_b=2e-9))(2j * math.pi * frequency))
+    assert math.degrees(plain - delayed) == pytest.approx(360 * frequency * 2e-9 / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("name, fingers, ends", [
+    ("sink_a", 1, (1, 1)), ("sink_a", 2, (0, 2)), ("ncas_b", 3, (1, 1)), ("tail", 8, (0, 2)),
+    ("in_a", 20, (0, 0)), ("in_b", 4, (0, 0)),
+])
+def test_end_stripes(name, fingers, ends):
+    assert sizer.end_stripes(name, fingers) == ends
 
 
 def test_plate_tail_by_hand():

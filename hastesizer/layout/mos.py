@@ -64,10 +64,13 @@ class Mos:
 # ------------------------------------------------------------------------------
 
 def _share(width, stripe, inner):
-    """Area (um2) and perimeter (um) of one finger's part of a diffusion stripe."""
+    """Area (um2) and perimeter (um) of one finger's part of a diffusion stripe.
+
+    The kit's models take the perimeter with its gate edges (permod = 1), so a stripe's
+    whole outline counts, and a stripe between two gates is split in half between them."""
     if inner:
-        return width * stripe / 2, stripe
-    return width * stripe, 2 * stripe + width
+        return width * stripe / 2, width + stripe
+    return width * stripe, 2 * (width + stripe)
 
 
 def finger_diffusion(fingers, finger, width):
@@ -83,6 +86,11 @@ def finger_diffusion(fingers, finger, width):
         sides["source" if index % 2 == 0 else "drain"] = _share(width, stripe if inner else end, inner)
     (ad, pd), (source_area, ps) = sides["drain"], sides["source"]
     return {"ad": ad, "pd": pd, "as": source_area, "ps": ps}
+
+
+def row_diffusion(fingers, width):
+    """finger_diffusion() of every finger of a row."""
+    return [finger_diffusion(fingers, finger, width) for finger in range(fingers)]
 
 
 # ------------------------------------------------------------------------------

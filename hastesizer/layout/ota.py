@@ -8,8 +8,8 @@ import klayout.db as db
 
 from . import tech
 from .guard import guard_ring
-from .mos import mos
-from .pair import input_pair, row_count
+from .mos import mos, row_diffusion
+from .pair import input_pair, pair_diffusion, row_count
 from .route import LANE, TRUNK_STEP, Router
 from .tech import LayoutError, nm
 
@@ -129,6 +129,24 @@ def check_design(design):
     if sorted((dummy.drain, dummy.source)) != sorted((dummy.gate, side_a.source)):
         raise LayoutError(f"{design.cell}: each dummy lies between its rail (its gate, {dummy.gate}) and the "
                           f"pair's source ({side_a.source}); in_dummy joins {dummy.drain} and {dummy.source}")
+
+
+# ------------------------------------------------------------------------------
+# Diffusion as drawn
+# ------------------------------------------------------------------------------
+
+def diffusions(design):
+    """ad, as, pd and ps of every finger of every device, by device, as draw_ota() draws them."""
+    check_design(design)
+    width = design.finger_width
+    side, rail = pair_diffusion(width)
+    dummy = design.device("in_dummy")
+    if dummy.drain != dummy.gate:
+        rail = {"ad": rail["as"], "pd": rail["ps"], "as": rail["ad"], "ps": rail["pd"]}
+    drawn = {name: row_diffusion(design.device(name).fingers, width) for name in PLACED - set(PAIR)}
+    drawn.update({name: [side] * design.device(name).fingers for name in PAIR[:2]})
+    drawn["in_dummy"] = [rail] * dummy.fingers
+    return drawn
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .mos import Terminal, mos
+from .mos import Terminal, finger_diffusion, mos
 from .tech import LayoutError, box_nm, box_um, nm
 
 DEVICE       = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -61,6 +61,16 @@ def row_nets(order):
 def row_count(fingers):
     """Rows of a pair by default: one at 4 fingers a side, two above."""
     return 1 if fingers == 4 else 2
+
+
+def pair_diffusion(width):
+    """Diffusion of a side's finger and of a dummy finger, its rail stripe being `ad` and `pd`.
+
+    A side's fingers lie between shared stripes, and each dummy owns a row's end stripe
+    whole and half of the pair's first source stripe."""
+    first = finger_diffusion(2, 0, width)
+    dummy = {"ad": first["as"], "pd": first["ps"], "as": first["ad"], "ps": first["pd"]}
+    return finger_diffusion(3, 1, width), dummy
 
 
 def input_pair(layout, name, fingers, length, rail, rows=None):

@@ -4,13 +4,18 @@
 * Written by hand in the form that hastesizer build writes, with the load that
 * benches/ac.sp held when check_predictions.json was made: C0 = 500 fF,
 * Cp = 100 fF, two Cref and six Cint units of 11.03 um, 50 fF for the comparator,
-* 0.5 uA and VCM at VDD/2.
+* 0.5 uA and VCM at VDD/2. The transfer network of benches/loop_network.sp takes
+* the MIM side, the plate resistor of the default design at 0.35 um by 17.5 um,
+* and 3.4 fF and 6.7 fF of switch capacitance on sum and out.
 
 .param c0               = 5e-13
 .param comparator       = 5e-14
 .param cp               = 1e-13
 .param ibias            = 5e-07
 .param common_mode      = 0.5
+.param mim_side         = 11.03
+.param switch_summing   = 3.4e-15
+.param switch_output    = 6.7e-15
 
 .subckt integrator_load out
 XCint_1  series out  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -26,3 +31,7 @@ Cp       series 0    {cp}
 Ccmp     out    0    {comparator}
 Rseries  series 0    1e15
 .ends integrator_load
+
+.subckt plate_resistor first second
+XR  first second 0  sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+.ends plate_resistor
