@@ -22,14 +22,9 @@ Xota   vdd  vss  vcm  sum_gate  out  ibias  chargeamp_ota
 * ------------------------------------------------------------------------------
 * Transfer network
 * ------------------------------------------------------------------------------
-XCint_1  sum  out  sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
-XCint_2  sum  out  sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
-XCint_3  sum  out  sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
-XCint_4  sum  out  sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
-XCint_5  sum  out  sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
-XCint_6  sum  out  sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
-XCref_1  sum  cref_top    sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
-XCref_2  sum  cref_top    sky130_fd_pr__cap_mim_m3_1  w={mim_side}  l={mim_side}
+* Cint and Cref come from the bench include, as many MIM units as the
+* specification gives.
+Xcapacitors  sum  out  cref_top  transfer_capacitors
 Csen     sum  sensor_top  {c0}
 XRref    cref_top    0  plate_resistor
 XRsen    sensor_top  0  plate_resistor

@@ -320,16 +320,17 @@ def simulate_ac(spec, corner, predictions, folder, bench):
 
 
 def loop_deck(bench, spec, corner, netlist, wiring=True):
-    """The transfer network, on a schematic with the specification's wiring on out, which the
-    prediction counts and an extracted netlist holds itself."""
-    lines = ac_deck(bench, spec, corner, netlist).splitlines()
+    """The transfer network; with `wiring`, the specification's wiring on out too, which the
+    prediction counts and which an extracted netlist holds itself."""
+    deck = ac_deck(bench, spec, corner, netlist)
     if not wiring:
-        return "\n".join([*lines, ""])
+        return deck
+    lines = deck.splitlines()
     control = next((index for index, line in enumerate(lines) if line.strip().lower() == ".control"), None)
     if control is None:
         raise CheckError(f"{LOOP_BENCH}: no .control section")
-    wiring = f"Cwiring  out  0  {spec.capacitors.output_stray:g}"
-    return "\n".join([*lines[:control], wiring, *lines[control:], ""])
+    capacitor = f"Cwiring  out  0  {spec.capacitors.output_stray:g}"
+    return "\n".join([*lines[:control], capacitor, *lines[control:], ""])
 
 
 def simulate_loop(spec, corner, predictions, folder, bench, wiring=True):

@@ -104,6 +104,12 @@ def bench_text(sizing):
               "* The resistor gives the series node a DC path with its pole near 1e-4 Hz.",
               "Rseries  series 0    1e15", ".ends integrator_load", ""]
 
+    # Cint and Cref of the transfer network bench
+    lines += [".subckt transfer_capacitors sum out cref_top"]
+    lines += [f"XCint_{index}  sum out       {mim}" for index in range(1, capacitors.integrator_units + 1)]
+    lines += [f"XCref_{index}  sum cref_top  {mim}" for index in range(1, capacitors.reference_units + 1)]
+    lines += [".ends transfer_capacitors", ""]
+
     # plate resistor of the block
     plate = Resistor("xr", "first", "second", *sizing.plate)
     lines += [".subckt plate_resistor first second", f"XR  first second 0  {plate.model} l={plate.length:g}",

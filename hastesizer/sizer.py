@@ -11,6 +11,7 @@ from pathlib import Path
 from .block import plate_resistor
 from .design import OTA_CELL, OTA_PORTS, Design, Device
 from .gmid import GRID, SizingError, TableCorner, TableError, load_table, table_corners
+from .layout.ota import end_stripes
 from .passives import passives, unit_side
 
 # ------------------------------------------------------------------------------
@@ -174,7 +175,6 @@ class Prediction:
     devices: dict
     saturation: dict
     range: tuple
-    unit: float
     reference: float
     integrator: float
     summing: float
@@ -193,12 +193,19 @@ class Prediction:
     block_phase_margin: float
     block_crossover: float
     block_settling: float
-    plate: float
     passive: object
 
     @property
     def gm(self):
         return {name: device.gm for name, device in self.devices.items()}
+
+    @property
+    def unit(self):
+        return self.passive.unit
+
+    @property
+    def plate(self):
+        return self.passive.plate
 
     @property
     def fold_pole(self):
@@ -284,17 +291,6 @@ def _finger(table, point, vds, vsb):
     return vgs, values
 
 
-def end_stripes(name, fingers):
-    """End stripes of a device on its drain and on its source, as the OTA's layout draws it.
-
-    A row of n fingers begins with a source stripe and ends with a drain stripe when n is
-    odd, a source stripe when n is even. The pair's fingers lie between shared stripes."""
-    if name in PAIR:
-        return 0, 0
-    odd = max(1, round(fingers)) % 2
-    return odd, 2 - odd
-
-
 def _operating(table, point, vds, vsb):
     if not point.current:
         return OFF
@@ -303,7 +299,7 @@ def _operating(table, point, vds, vsb):
 
     # The table's finger has a middle finger's diffusion; each end stripe of the row
     # takes the place of half a shared stripe.
-    drain_ends, source_ends = end_stripes(point.name, scale)
+    drain_ends, source_ends = end_stripes(point.name, max(1, round(scale)))
     drain = scale * values["cdd"] + drain_ends * (values["cjd_end"] - values["cjd"])
     source = scale * values["css"] + source_ends * (values["cjs_end"] - values["cjs"])
     return Operating(point.current, vgs, vds, vsb, scale * values["gm"], scale * values["gds"],
@@ -664,10 +660,9 @@ def predict(spec, points, tables, corner, passive):
     block_settling = spec.clock.plate_delay + tail + settling
     supply = spec.bias.reference + sum(points[name].current for name in
                                        ("vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"))
-    return Prediction(corner, nodes, devices, ratios, (low, high), passive.unit, reference, integrator,
+    return Prediction(corner, nodes, devices, ratios, (low, high), reference, integrator,
                       summing, output, beta, load, 20 * math.log10(gain), ugf, phase, crossover, poles, delays,
-                      slew, settling, supply, block_phase, block_crossover, block_settling, passive.plate,
-                      passive)
+                      slew, settling, supply, block_phase, block_crossover, block_settling, passive)
 
 
 # ------------------------------------------------------------------------------

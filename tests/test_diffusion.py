@@ -7,6 +7,7 @@ import pytest
 
 from hastesizer.layout import input_pair, mos, new_layout, tech
 from hastesizer.layout.mos import finger_diffusion, row_diffusion
+from hastesizer.layout.ota import end_stripes
 from hastesizer.layout.pair import pair_diffusion
 
 NFET      = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -95,3 +96,23 @@ def test_pair_fingers_match_the_gds(tmp_path):
     drain, source = share(pieces[2], False), share(pieces[3], False)
     assert_close(dummy, {"ad": rail[0], "pd": rail[1], "as": first[0], "ps": first[1]})
     assert_close(side, {"ad": drain[0], "pd": drain[1], "as": source[0], "ps": source[1]})
+
+
+# ------------------------------------------------------------------------------
+# End stripes of the OTA's devices
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, fingers, ends", [
+    ("sink_a", 1, (1, 1)), ("sink_a", 2, (0, 2)), ("ncas_b", 3, (1, 1)), ("tail", 8, (0, 2)),
+    ("in_a", 20, (0, 0)), ("in_b", 4, (0, 0)),
+])
+def test_end_stripes(name, fingers, ends):
+    assert end_stripes(name, fingers) == ends
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 6])
+def test_end_stripes_are_the_whole_stripes_of_a_row(fingers):
+    whole = finger_diffusion(1, 0, WIDTH)["ad"]
+    drawn = row_diffusion(fingers, WIDTH)
+    counted = (sum(finger["ad"] == whole for finger in drawn), sum(finger["as"] == whole for finger in drawn))
+    assert end_stripes("sink_a", fingers) == counted

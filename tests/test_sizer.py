@@ -319,14 +319,6 @@ def test_delay_lags_the_response():
     assert math.degrees(plain - delayed) == pytest.approx(360 * frequency * 2e-9 / 2, rel=0.01)
 
 
-@pytest.mark.parametrize("name, fingers, ends", [
-    ("sink_a", 1, (1, 1)), ("sink_a", 2, (0, 2)), ("ncas_b", 3, (1, 1)), ("tail", 8, (0, 2)),
-    ("in_a", 20, (0, 0)), ("in_b", 4, (0, 0)),
-])
-def test_end_stripes(name, fingers, ends):
-    assert sizer.end_stripes(name, fingers) == ends
-
-
 def test_plate_tail_by_hand():
     # one plate alone: its tail falls to 0.1 % of its step after RC ln(1000)
     resistance, capacitance = 100e3, 600e-15

@@ -88,6 +88,15 @@ def finger_diffusion(fingers, finger, width):
     return {"ad": ad, "pd": pd, "as": source_area, "ps": ps}
 
 
+def row_ends(fingers):
+    """End stripes of a row of mos() on its drain and on its source.
+
+    A row begins with a source stripe and ends with a drain stripe when its count of
+    fingers is odd, with a source stripe when it is even."""
+    odd = fingers % 2
+    return odd, 2 - odd
+
+
 def row_diffusion(fingers, width):
     """finger_diffusion() of every finger of a row."""
     return [finger_diffusion(fingers, finger, width) for finger in range(fingers)]

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import tech
 from .guard import guard_ring
-from .mos import mos, row_diffusion
+from .mos import mos, row_diffusion, row_ends
 from .pair import input_pair, pair_diffusion, row_count
 from .route import LANE, TRUNK_STEP, Router
 from .tech import LayoutError, nm
@@ -134,6 +134,12 @@ def check_design(design):
 # ------------------------------------------------------------------------------
 # Diffusion as drawn
 # ------------------------------------------------------------------------------
+
+def end_stripes(name, fingers):
+    """End stripes of a device on its drain and on its source as draw_ota() draws it; the
+    pair's sides lie between shared stripes, the dummies taking the rows' ends."""
+    return (0, 0) if name in PAIR[:2] else row_ends(fingers)
+
 
 def diffusions(design):
     """ad, as, pd and ps of every finger of every device, by device, as draw_ota() draws them."""

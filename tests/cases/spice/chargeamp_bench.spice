@@ -32,6 +32,17 @@ Ccmp     out    0    {comparator}
 Rseries  series 0    1e15
 .ends integrator_load
 
+.subckt transfer_capacitors sum out cref_top
+XCint_1  sum out       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCint_2  sum out       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCint_3  sum out       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCint_4  sum out       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCint_5  sum out       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCint_6  sum out       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCref_1  sum cref_top  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCref_2  sum cref_top  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+.ends transfer_capacitors
+
 .subckt plate_resistor first second
 XR  first second 0  sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 .ends plate_resistor
