@@ -61,11 +61,20 @@ VGS from 0.61 V to 1.51 V, found id and gm up to 21 % high and gds up to 53 % hi
 there. At L = 20 um the same points agreed within 0.3 %.
 
 One ngspice process runs each table on one thread, in its own folder under
-``build/tables/run/``. The operating points come from nested ``dc`` sweeps of ten
-fingers, one a length, sharing their terminals. The noise densities need one ``noise``
+``build/tables/run/``. The operating points come from nested ``dc`` sweeps of eleven
+fingers sharing their terminals. Ten of them, one a length, carry the drain and source
+diffusion of a middle finger of a drawn row, half of a shared stripe on each side. The
+eleventh carries an end stripe whole on each side and gives the junctions of a row's
+ends, which do not depend on the length. The diffusion comes from the same function
+and rule table that draw the device, and the sweep deck holds it, so the table's key
+of Section 3 changes with the drawn geometry. The noise densities need one ``noise``
 run a point, because ngspice has no noise sweep over bias.
 
-The saved quantities are listed below. They are those of one finger.
+The saved quantities are listed below. They are those of one finger. The capacitances
+are terminal capacitances, each with the other terminals held, as an ac run at the
+terminals measures them. ngspice's BSIM4 reports the intrinsic parts (cgg, cgs, cgd,
+cdd, css, cdg, cds), the overlaps (cgso, cgdo, cgbo) and the junctions (capbd, capbs)
+at each operating point of the ``dc`` sweep, and the table holds their sums.
 
 ==========  =======  =============================================================
 Quantity    Unit     Meaning
@@ -76,13 +85,34 @@ gds         S        output conductance
 gmbs        S        body transconductance
 vth         V        threshold voltage
 vdsat       V        saturation voltage
-cgg         F        gate capacitance
-cgs         F        gate-to-source capacitance, positive
-cgd         F        gate-to-drain capacitance, positive
-cdd         F        drain capacitance of the channel, without the junction
+cgg         F        gate capacitance, cgg + cgso + cgdo + cgbo
+cgs         F        gate-to-source capacitance, positive, cgs + cgso
+cgd         F        gate-to-drain capacitance, positive, cgd + cgdo
+cdd         F        drain capacitance, cdd + cgdo + capbd
+css         F        source capacitance, css + cgso + capbs
+cdg         F        pull of the drain charge by the gate, positive, cdg + cgdo
+cds         F        pull of the drain charge by the source, intrinsic only
+cjd         F        drain junction of a middle finger, capbd
+cjs         F        source junction of a middle finger, capbs
+cjd_end     F        drain junction of an end stripe, the eleventh finger's capbd
+cjs_end     F        source junction of an end stripe, the eleventh finger's capbs
 sth         A2/Hz    white drain-current noise density, every generator of the device
 sfl         A2/Hz    flicker drain-current noise density at 1 Hz
 ==========  =======  =============================================================
+
+Tables of format 2 held the intrinsic cgg, cgs, cgd and cdd alone, and their fingers
+had no diffusion. The move is listed below for one nfet finger at tt, L = 4 um,
+VGS = 1.2 V, VDS = 1.5 V and VSB = 0 V. The ac figures come from one ngspice run that
+drives the finger's drain at 1 MHz and reads the gate's and the drain's currents,
+made on 23 December 2026 by ``test_terminal_capacitances_match_an_ac_run``, which
+holds the table within 5 % of the ac run.
+
+========  =====================  ===================  ===========
+Quantity  Format 2, intrinsic    Format 3, terminal   ac run
+========  =====================  ===================  ===========
+cgd       -0.0047 fF             0.611 fF             0.611 fF
+cdd       0.0059 fF              0.845 fF             0.844 fF
+========  =====================  ===================  ===========
 
 The noise densities are read at 1 Hz and 1 MHz at the drain, through an ideal drain
 source. The white density is the 1 MHz density less the flicker part, and the flicker
@@ -226,3 +256,6 @@ Section 2 on the same machine and day while it carried other work, built the twe
 tables in 653 s. A table with noise
 took 95 s to 117 s there, and one without noise 8 s to 9 s. A second run reuses every
 table in about 3 s.
+
+Tables of format 3, with the eleventh finger and the saved overlaps and junctions,
+took 242 s for the twenty with ``--jobs 6`` on the same machine on 23 December 2026.

@@ -496,12 +496,114 @@ at VCM. It gives 69.57 dB at the low edge and 83.59 dB at the high edge. The row
 dc_gain does not hold at the low edge, by 0.43 dB. This crossing is outside CI, and
 the miss is part of the pending row above.
 
-9 Open items
-============
+9 Device capacitances as drawn
+==============================
+
+9.1 Changes
+-----------
+
+Before this change every device of the netlist had no drain or source diffusion, and
+the tables held BSIM's intrinsic capacitances, which leave out the overlaps and the
+junctions. The change gives each finger the ad, as, pd and ps of the diffusion that the
+layout draws for it, including the gate edges in the perimeters, as the kit's models
+expect (permod = 1). The tables now hold terminal capacitances, as the report "gm/ID
+tables of the thick-oxide devices", Section 2, describes. The sizer adds the junctions
+of each row's end stripes to a device's drain and source, and counts on sum half of
+in_b's gate-source capacitance, because the tail follows half of the input.
+``output_stray`` now stands for the wiring on out alone, 23.4 fF, the figure that
+``hastesizer wiring`` read from the extracted OTA of the signoff run of Section 9.3.
+
+The phase margin now takes the poles of fb, fa, the mirror's gate node, pa and pb,
+each the conductance of its cascode or diode over the node's capacitance, with pa
+inside the mirror's loop. It also takes a delay for each signal finger, because the
+drain's share of the channel charge follows the gate and the source. A finger driven
+at its gate lags by cdg / gm, and one driven at its source by cds / (gm + gmbs). The
+need for the delays was found on 23 December 2026 with the OTA's output held at VCM
+and its two output branches apart. There, the direct path lagged by 1.94 deg and the
+mirror path by 5.09 deg at 1 MHz at tt, against 1.10 deg and 3.87 deg from the poles
+alone.
+
+9.2 Design
+----------
+
+The design that commit 698dca0 sizes is listed below. Its supply is 6.0 uA at every
+corner.
+
+======================  ========  ==========  ===========================
+Devices                 Fingers   L (um)      Current a finger
+======================  ========  ==========  ===========================
+in_a, in_b              20        1.5         pair at gm/ID 14.87
+tail, sink_a, sink_b    8         3           one unit current
+top_a, top_b            4         3           one unit current
+ncas_a, ncas_b          8         2           half a unit current
+pcas_a, pcas_b          4         4           one unit current
+vbp2 diode on sinks     2 on 3    20 and 3
+======================  ========  ==========  ===========================
+
+The signoff run of commit 698dca0 measured 8,193 um2 for the OTA's layout, against
+15,084 um2 for the design of Section 8.2. It ended SIGNOFF OPEN, with lock, DRC, LVS,
+extraction, LEF and the three faults passing.
+
+9.3 Phase margin and UGF
+------------------------
+
+The figures at commit 698dca0 are listed below. The predicted ones are those of
+``build/predictions.json``. The schematic ones are from ``make check-sizer``, with
+the phase margin and crossover taken in the transfer network of
+``benches/loop_network.sp`` and the UGF in the ac bench. The extracted ones are from
+``python -m hastesizer.check specs/humidity_frontend.toml --extracted
+build/signoff/chargeamp/netlists/chargeamp_ota.spice``, on the extraction of that
+commit's signoff run. That run's own ac bench gave the same extracted UGF.
+
+===================================  ========  ========  ========  ===========
+Figure                               tt        ss_hot    ff_cold   Limit
+===================================  ========  ========  ========  ===========
+Phase margin, predicted (deg)        118.3     122.9     116.5     at least 60
+Phase margin, schematic (deg)        115.7     122.0     113.6
+Phase margin, extracted (deg)        110.4     114.2     108.5
+Crossover, predicted (MHz)           6.51      4.04      7.84
+Crossover, schematic (MHz)           7.18      4.38      8.81
+Crossover, extracted (MHz)           5.27      3.54      6.45
+UGF, predicted (MHz)                 4.205     3.102     5.420     at least 2
+UGF, schematic (MHz)                 4.432     3.256     5.758
+UGF, extracted (MHz)                 4.251     3.140     5.487
+===================================  ========  ========  ========  ===========
+
+The prediction check finds all 84 comparisons inside its stated factors, the phase
+margin within 3 deg of the schematic at every corner. Every phase margin, extracted
+included, keeps the design margin of 20 % above 60 deg. Without the plate resistors,
+the transfer loop's predicted phase margin is 81.7, 82.4 and 81.1 deg, and the row
+takes the lesser of the two loops.
+
+The extracted UGF lies 4.1 %, 3.6 % and 4.7 % below the schematic's, against 6.4 % to
+8.1 % in Section 5. It is not yet within 3 %. What is still missing from the
+schematic is the wiring on out, 23.4 fF of a load near 710 fF at tt, about 3 %. The
+prediction counts it through ``output_stray`` and lies within 1.2 % of the extracted
+UGF.
+
+The extracted phase margin lies 7.8 to 8.7 deg below the prediction, because the
+prediction holds no wiring on the OTA's inner nodes. ``hastesizer wiring`` read the
+figures below from the same extraction, coupling capacitances included.
+
+=========  =========  =============================================
+Net        Wiring     Node capacitance of the devices at tt
+=========  =========  =============================================
+fb         46.9 fF    82 fF
+fa         43.4 fF    82 fF
+mirror     52.6 fF    91 fF
+pa, pb     15.9 fF    40 fF
+inn        43.7 fF    on sum, beside the 64 fF that the prediction puts there
+=========  =========  =============================================
+
+10 Open items
+=============
 
 This report does not cover the figures of the chargeamp block; the report "The
 integrator block chargeamp on its schematic" gives those of its loop, settle,
 transfer and psrr benches. The offset and noise benches are not built. The block is
 not laid out, so DRC, LVS, extraction and LEF judge ``chargeamp_ota`` alone. The hand
 check of Section 6 is of the design of commit ef7553b and was not repeated for the
-design of Section 8. These items stand in ``signoff/pending``.
+designs of Sections 8 and 9, and the block report's figures are of the design of
+commit b86a62b, not of Section 9.2. The schematic UGF is not yet within 3 % of the
+extracted one, and the prediction holds no wiring on the OTA's inner nodes
+(Section 9.3). The items of the specification stand in ``signoff/pending``.

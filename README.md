@@ -65,6 +65,7 @@ through the `hastesizer` script in the environment. Its commands are listed belo
 | `tables [SPEC]` | Builds the gm/ID tables of both devices at every corner of the limits file at both finger widths, and at every other crossing of the specification at the device finger width without noise, or reuses them |
 | `lookup DEVICE CORNER --l L --vgs V --vds V --vsb V` | Prints gm/ID, drain current, gds, vth and cgg of one finger; `--gm-id X` in place of `--vgs` inverts gm/ID |
 | `ceiling DEVICE CORNER --l L --vds V --vsb V` | Prints the highest usable gm/ID of one finger |
+| `wiring NETLIST [--net NET]` | Prints the extracted wiring capacitance on one net (default `out`) of a netlist that signoff extracted, for the specification's `output_stray` |
 
 DEVICE is `nfet` or `pfet`, and CORNER is a corner name of the limits file (`tt`,
 `ss_hot` or `ff_cold`) or a crossing name of the specification, such as `ss_cold`. The
@@ -93,7 +94,7 @@ The views of the default design lie under `build/`, as listed below.
 
 | File | Contents |
 |---|---|
-| `spice/chargeamp_ota.spice` | Schematic netlist, one instance a finger |
+| `spice/chargeamp_ota.spice` | Schematic netlist, one instance a finger, each with the ad, as, pd and ps of the diffusion that the layout draws for it |
 | `spice/chargeamp.spice` | Schematic of the integrator block, one subcircuit a cell |
 | `spice/chargeamp_bench.spice` | Bench include: sensor, load, bias, clock and MIM unit of the specification |
 | `gds/chargeamp_ota.gds`, `lef/chargeamp_ota.lef` | Layout and its abstract |
@@ -101,8 +102,12 @@ The views of the default design lie under `build/`, as listed below.
 | `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, gain, UGF, phase margin, slew, settling time, supply current and the sized output range, unrounded; at each crossing the range and the saturation figures |
 
 `make check-sizer` simulates the emitted netlist with ngspice at every corner of the
-limits file, as a follower at VCM for the gm of each device and in the ac bench for
-the DC gain and UGF, and compares each with the prediction. The ac bench takes the
+limits file, as a follower at VCM for the gm of each device, in the ac bench for
+the DC gain and UGF, and in the transfer network of `benches/loop_network.sp` for the
+phase margin and crossover of the transfer loop, and compares each with the
+prediction. The transfer network takes Cint, Cref, the plate resistor and the
+switches' capacitances from the bench include, and the check adds the specification's
+`output_stray` on out, which the prediction counts. The ac bench takes the
 specification's load and bias from the bench include that `build` writes,
 `spice/chargeamp_bench.spice`, which it names as `$ROOT/build/spice/chargeamp_bench.spice`.
 signoff puts the project's root for `$ROOT`, and the check puts its `--out` folder for
@@ -116,7 +121,14 @@ if any, and exits non-zero on a miss or on a simulation that fails.
 | gm of each device | within 1.25 times |
 | UGF | within 1.25 times |
 | DC gain | within 3 dB |
+| Phase margin of the transfer network | within 3 deg |
+| Crossover of the transfer network | within 1.25 times |
 | gm of a device that carries no current | below 1 nS |
+
+With `--extracted NETLIST` the check runs the ac and transfer-network benches on an
+extracted netlist of the OTA, such as `build/signoff/chargeamp/netlists/chargeamp_ota.spice`,
+and compares gain, UGF, phase margin and crossover only, without the added wiring.
+This run is not part of `make test`.
 
 The fault `gmid_swap` of `signoff/chargeamp.toml` plants `tests/faults/gmid_swap.patch`,
 which draws the devices from gm x (gm/ID) in place of gm / (gm/ID), and the check
