@@ -47,29 +47,20 @@ def assert_close(netlist, measured):
 # Rows of mos()
 # ------------------------------------------------------------------------------
 
-def test_end_finger_matches_the_gds(tmp_path):
+@pytest.mark.parametrize("fingers, finger, source, drain", [
+    (4, 0, (0, True), (1, False)),
+    (4, 1, (2, False), (1, False)),
+    (3, 2, (2, False), (3, True)),
+], ids=["end", "middle", "odd_end"])
+def test_finger_matches_the_gds(tmp_path, fingers, finger, source, drain):
     layout = new_layout()
-    mos(layout, "row", NFET, 4, 1.0, WIDTH)
+    mos(layout, "row", NFET, fingers, 1.0, WIDTH)
     pieces = written(tmp_path, layout, "row")
-    assert len(pieces) == 5
-    source, drain = share(pieces[0], True), share(pieces[1], False)
-    assert_close(finger_diffusion(4, 0, WIDTH), {"as": source[0], "ps": source[1], "ad": drain[0], "pd": drain[1]})
-
-
-def test_middle_finger_matches_the_gds(tmp_path):
-    layout = new_layout()
-    mos(layout, "row", NFET, 4, 1.0, WIDTH)
-    pieces = written(tmp_path, layout, "row")
-    drain, source = share(pieces[1], False), share(pieces[2], False)
-    assert_close(finger_diffusion(4, 1, WIDTH), {"ad": drain[0], "pd": drain[1], "as": source[0], "ps": source[1]})
-
-
-def test_odd_row_ends_in_a_whole_drain(tmp_path):
-    layout = new_layout()
-    mos(layout, "row", NFET, 3, 1.0, WIDTH)
-    pieces = written(tmp_path, layout, "row")
-    drain, source = share(pieces[3], True), share(pieces[2], False)
-    assert_close(finger_diffusion(3, 2, WIDTH), {"ad": drain[0], "pd": drain[1], "as": source[0], "ps": source[1]})
+    assert len(pieces) == fingers + 1
+    source_area, source_perimeter = share(pieces[source[0]], source[1])
+    drain_area, drain_perimeter = share(pieces[drain[0]], drain[1])
+    assert_close(finger_diffusion(fingers, finger, WIDTH),
+                 {"as": source_area, "ps": source_perimeter, "ad": drain_area, "pd": drain_perimeter})
 
 
 def test_row_sums_to_the_drawn_diffusion(tmp_path):
