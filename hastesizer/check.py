@@ -24,8 +24,10 @@ from .spec import SpecError, load_spec
 GM_FACTOR   = 1.25      # predicted / simulated, both ends inside
 UGF_FACTOR  = 1.25      # predicted / simulated, both ends inside
 GAIN_DB     = 3.0       # |predicted - simulated| in dB
-PM_DEGREES  = 3.0       # |predicted - simulated| phase margin in the transfer network
+PM_DEGREES  = 3.0       # |predicted - simulated| phase margin, transfer and sample loops
 OFF_GM      = 1e-9      # simulated |gm| in S of a device predicted to carry no current
+STARTUP_VGS = 0.03      # |predicted - simulated| VGS in V of the start-up device, the
+                        # allowance that the sizer's bound on its current carries
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -35,6 +37,8 @@ FORMAT   = 1
 ROOT     = Path(__file__).resolve().parents[1]
 AC_BENCH   = ROOT / "benches" / "ac.sp"
 LOOP_BENCH = ROOT / "benches" / "loop_network.sp"
+SAMPLE_BENCH = ROOT / "benches" / "sample_loop.sp"
+STARTUP    = "startup"
 INCLUDE  = Path("spice") / "chargeamp_bench.spice"
 INSTANCE = re.compile(r"xm([a-z][a-z0-9_]*)_(\d+)", re.IGNORECASE)
 
@@ -107,8 +111,13 @@ def _corner(path, corner, entry, devices):
     gm = _field(path, entry, "gm_s", where)
     table = {device.name: _number(path, f"{where}.gm_s.{device.name}", _field(path, gm, device.name, f"{where}.gm_s"))
              for device in devices}
-    figures = ("gain_db", "ugf_hz", "block_phase_margin_deg", "block_loop_ugf_hz")
-    return {"gm_s": table} | {key: _number(path, f"{where}.{key}", _field(path, entry, key, where)) for key in figures}
+    figures = ("gain_db", "ugf_hz", "block_phase_margin_deg", "block_loop_ugf_hz", "sample_phase_margin_deg",
+               "sample_loop_ugf_hz")
+    startup = _field(path, entry, "startup", where)
+    bound = {key: _number(path, f"{where}.startup.{key}", _field(path, startup, key, f"{where}.startup"))
+             for key in ("vgs_v", "current_bound_a")}
+    return ({"gm_s": table, "startup": bound}
+            | {key: _number(path, f"{where}.{key}", _field(path, entry, key, where)) for key in figures})
 
 
 def load_predictions(path, corners):
@@ -185,9 +194,20 @@ def op_deck(spec, corner, netlist, devices):
              "",
              ".control",
              "set num_threads=1",
-             "op"]
+             "op",
+             "let startup_vgs = v(ibias) - v(xota.vbn2)"]
     lines += [f"print {device.finger_gm(finger)}" for device in devices for finger in range(1, device.fingers + 1)]
+    lines += [f"print {name}" for name in startup_vectors(devices)]
     return "\n".join(lines + [".endc", "", ".end", ""])
+
+
+def startup_vectors(devices):
+    """The start-up device's VGS and its fingers' currents, as the op deck prints them."""
+    device = next((device for device in devices if device.name == STARTUP), None)
+    if device is None:
+        raise CheckError(f"the predictions hold no {STARTUP} device")
+    return ["startup_vgs"] + [device.finger_gm(finger).replace("[gm]", "[id]")
+                              for finger in range(1, device.fingers + 1)]
 
 
 def bench_text(bench, out):
@@ -247,9 +267,9 @@ def compare_gain(corner, predicted, simulated):
                       abs(difference) <= GAIN_DB, abs(difference) / GAIN_DB)
 
 
-def compare_phase(corner, predicted, simulated):
+def compare_phase(corner, predicted, simulated, quantity="pm"):
     difference = predicted - simulated
-    return Comparison(corner, "-", "pm", f"{predicted:.2f} deg", f"{simulated:.2f} deg", f"{difference:+.2f} deg",
+    return Comparison(corner, "-", quantity, f"{predicted:.2f} deg", f"{simulated:.2f} deg", f"{difference:+.2f} deg",
                       abs(difference) <= PM_DEGREES, abs(difference) / PM_DEGREES)
 
 
@@ -277,6 +297,22 @@ def compare_bench(corner, predicted, gain_db, ugf_hz):
 def compare_loop(corner, predicted, pm_deg, loop_ugf_hz):
     return [compare_phase(corner, predicted["block_phase_margin_deg"], pm_deg),
             compare_ratio(corner, "-", "loop_ugf", predicted["block_loop_ugf_hz"], loop_ugf_hz, UGF_FACTOR, _hertz)]
+
+
+def compare_sample(corner, predicted, pm_deg, ugf_hz):
+    return [compare_phase(corner, predicted["sample_phase_margin_deg"], pm_deg, "pm_sample"),
+            compare_ratio(corner, "-", "ugf_sample", predicted["sample_loop_ugf_hz"], ugf_hz, UGF_FACTOR, _hertz)]
+
+
+def compare_startup(corner, predicted, vgs, current):
+    """The start-up device's VGS within STARTUP_VGS, and its current at most the predicted bound."""
+    difference = predicted["vgs_v"] - vgs
+    bound = predicted["current_bound_a"]
+    return [Comparison(corner, STARTUP, "vgs", f"{predicted['vgs_v']:.4f} V", f"{vgs:.4f} V",
+                       f"{difference * 1e3:+.1f} mV", abs(difference) <= STARTUP_VGS, abs(difference) / STARTUP_VGS),
+            Comparison(corner, STARTUP, "id", f"<= {bound:.3g} A", f"{current:.3g} A",
+                       f"{current / bound:.3g}" if bound > 0 else "inf", current <= bound,
+                       current / bound if bound > 0 else math.inf)]
 
 
 def worst(comparisons):
@@ -307,9 +343,11 @@ def simulate_op(spec, corner, predictions, folder):
     folder.mkdir(parents=True)
     op = ngspice.run(op_deck(spec, corner, predictions.netlist, predictions.devices), folder, "op")
     names = [device.finger_gm(finger) for device in predictions.devices for finger in range(1, device.fingers + 1)]
-    fingers = ngspice.read_values(op, names, folder / "op.log")
-    return {device.name: sum(fingers[device.finger_gm(finger)] for finger in range(1, device.fingers + 1))
-            for device in predictions.devices}
+    startup = startup_vectors(predictions.devices)
+    values = ngspice.read_values(op, names + startup, folder / "op.log")
+    gm = {device.name: sum(values[device.finger_gm(finger)] for finger in range(1, device.fingers + 1))
+          for device in predictions.devices}
+    return gm, values[startup[0]], sum(values[name] for name in startup[1:])
 
 
 def simulate_ac(spec, corner, predictions, folder, bench):
@@ -340,6 +378,13 @@ def simulate_loop(spec, corner, predictions, folder, bench, wiring=True):
     return values["network_pm_deg"], values["network_ugf_mhz"] * 1e6
 
 
+def simulate_sample(spec, corner, predictions, folder, bench, wiring=True):
+    """Phase margin in degrees and crossover in Hz of the auto-zero loop."""
+    loop = ngspice.run(loop_deck(bench, spec, corner, predictions.netlist, wiring), folder, "sample_loop")
+    values = ngspice.read_values(loop, ("pm_deg", "ugf_mhz"), folder / "sample_loop.log")
+    return values["pm_deg"], values["ugf_mhz"] * 1e6
+
+
 def run_check(spec_path, predictions_path, work, corners=None, show=print, extracted=None):
     """Compare the predictions with ngspice; with `extracted`, the benches run on that netlist
     of the OTA instead, and gm is not compared, as an extraction names no finger."""
@@ -356,7 +401,7 @@ def run_check(spec_path, predictions_path, work, corners=None, show=print, extra
         predictions = dataclasses.replace(predictions, netlist=Path(extracted))
         show(f"check-sizer: benches on {extracted}; gm is not compared")
     benches = {}
-    for name, path in (("ac", AC_BENCH), ("loop", LOOP_BENCH)):
+    for name, path in (("ac", AC_BENCH), ("loop", LOOP_BENCH), ("sample", SAMPLE_BENCH)):
         try:
             benches[name] = bench_text(path.read_text(), Path(predictions_path).parent)
         except FileNotFoundError:
@@ -370,8 +415,9 @@ def run_check(spec_path, predictions_path, work, corners=None, show=print, extra
         folder = Path(work) / corner.name
         predicted = predictions.corners[corner.name]
         if extracted is None:
-            found = compare_devices(corner.name, predictions.devices, predicted,
-                                    simulate_op(spec, corner, predictions, folder))
+            gm, vgs, current = simulate_op(spec, corner, predictions, folder)
+            found = compare_devices(corner.name, predictions.devices, predicted, gm)
+            found += compare_startup(corner.name, predicted["startup"], vgs, current)
         else:
             folder.mkdir(parents=True, exist_ok=True)
             found = []
@@ -385,6 +431,11 @@ def run_check(spec_path, predictions_path, work, corners=None, show=print, extra
             found += compare_loop(corner.name, predicted, pm_deg, loop_ugf_hz)
         except (CheckError, NgspiceError) as error:
             failures.append(f"check-sizer: not compared: {corner.name} phase margin: {error}")
+        try:
+            pm_deg, ugf_hz = simulate_sample(spec, corner, predictions, folder, benches["sample"], extracted is None)
+            found += compare_sample(corner.name, predicted, pm_deg, ugf_hz)
+        except (CheckError, NgspiceError) as error:
+            failures.append(f"check-sizer: not compared: {corner.name} sample-loop phase margin: {error}")
         for comparison in found:
             show(comparison.line)
         comparisons += found

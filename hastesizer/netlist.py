@@ -2,7 +2,9 @@
 # netlist.py    SPICE netlist of a sized cell
 # ------------------------------------------------------------------------------
 
-from .block import MIM, Resistor
+import dataclasses
+
+from .block import MIM, RESET, SWITCH, Resistor
 from .layout.mos import row_diffusion
 from .layout.ota import PLACED, diffusions
 
@@ -114,4 +116,9 @@ def bench_text(sizing):
     plate = Resistor("xr", "first", "second", *sizing.plate)
     lines += [".subckt plate_resistor first second", f"XR  first second 0  {plate.model} l={plate.length:g}",
               ".ends plate_resistor", ""]
+
+    # The block's switch cells under names of their own, so that a bench of the OTA
+    # alone can build the sample phase around it.
+    for cell, name in ((SWITCH, "bench_switch"), (RESET, "bench_reset")):
+        lines += subcircuit(dataclasses.replace(cell, cell=name, finger_width=spec.topology.switch_finger)) + [""]
     return "\n".join(lines)

@@ -29,6 +29,9 @@ class Passives:
     summing: float        # switches on sum in the transfer phase, F
     output: float         # switches on out in the transfer phase, F
     plate: float          # one plate resistor, Ohm
+    sample_summing: float # switches on sum in the sample phase, F
+    sample_output: float  # switches on out in the sample phase, F
+    switch: float         # the closed sample switch at VCM, Ohm
 
 
 # ------------------------------------------------------------------------------
@@ -38,7 +41,8 @@ class Passives:
 # switches are gates of two fingers a device with the held net on the middle
 # diffusion, and a one-finger dummy a device on the held net. The reset switch
 # is a plain gate of one finger a device. In the transfer phase the transfer
-# switch and the sample dummies are on; the rest are off.
+# switch and the sample dummies are on, and in the sample phase the sample
+# switch and the transfer dummies; the rest are off.
 
 @dataclasses.dataclass(frozen=True)
 class Switch:
@@ -48,6 +52,7 @@ class Switch:
     held: str
     other: str
     on: bool
+    sample: bool
 
     def part(self, kind):
         """The block cell's device of this switch, `kind` being nfet or pfet."""
@@ -55,25 +60,33 @@ class Switch:
 
 
 SWITCHES = (
-    Switch("sample",         SWITCH, "pass",  "sum",      "out",      False),
-    Switch("sample_dummy",   SWITCH, "dummy", "sum",      "sum",      True),
-    Switch("transfer",       SWITCH, "pass",  "cint_top", "out",      True),
-    Switch("transfer_dummy", SWITCH, "dummy", "cint_top", "cint_top", False),
-    Switch("reset",          RESET,  "pass",  "sum",      "cint_top", False),
+    Switch("sample",         SWITCH, "pass",  "sum",      "out",      False, True),
+    Switch("sample_dummy",   SWITCH, "dummy", "sum",      "sum",      True,  False),
+    Switch("transfer",       SWITCH, "pass",  "cint_top", "out",      True,  False),
+    Switch("transfer_dummy", SWITCH, "dummy", "cint_top", "cint_top", False, True),
+    Switch("reset",          RESET,  "pass",  "sum",      "cint_top", False, False),
 )
 
+# In the sample phase Cint's held plate floats on Cint, a short at 1 MHz beside
+# the switches' femtofarads, so the sample run puts it on sum.
+SAMPLE_NETS = {"sum": "sum_s", "out": "out_s", "cint_top": "sum_s"}
 
-def switch_lines(width):
+
+def switch_lines(width, phase="transfer"):
+    """The block's switches as kit devices, in the transfer or the sample phase."""
     lines = []
     for switch in SWITCHES:
+        on = switch.sample if phase == "sample" else switch.on
+        held, other = (SAMPLE_NETS[net] if phase == "sample" else net for net in (switch.held, switch.other))
         for device in ("nfet", "pfet"):
-            gate = "vdd" if (device == "nfet") == switch.on else "0"
+            gate = "vdd" if (device == "nfet") == on else "0"
             body = "0" if device == "nfet" else "vdd"
             part = switch.part(device)
             fingers = part.fingers
             for finger in range(fingers):
                 diffusion = finger_diffusion(fingers, finger, width)
-                lines.append(f"X{switch.name}_{device}_{finger + 1}  {switch.held} {gate} {switch.other} {body}  "
+                name = switch.name if phase == "transfer" else f"{switch.name}_{phase}"
+                lines.append(f"X{name}_{device}_{finger + 1}  {held} {gate} {other} {body}  "
                              f"{MODELS[device]}  w={width:g} l={part.length:g}  "
                              f"ad={diffusion['ad']:.5g} pd={diffusion['pd']:.5g} "
                              f"as={diffusion['as']:.5g} ps={diffusion['ps']:.5g}")
@@ -129,17 +142,24 @@ def passives(library, corner, side, switch_width, common_mode, plate, folder):
               f"Vplate  plate 0  {PLATE_PROBE:g}", "",
               "Vdd  vdd  0  {vdd}",
               f"Vsum sum  0  dc {{{common_mode:g} * vdd}} ac 1",
-              f"Vout out  0  dc {{{common_mode:g} * vdd}} ac 0", ""]
-    lines += switch_lines(switch_width)
+              f"Vout out  0  dc {{{common_mode:g} * vdd}} ac 0",
+              f"Vsum_s sum_s  0  dc {{{common_mode:g} * vdd}} ac 1",
+              f"Vout_s out_s  0  dc {{{common_mode:g} * vdd}} ac 0", ""]
+    lines += switch_lines(switch_width) + [""] + switch_lines(switch_width, "sample")
     frequency = f"{FREQUENCY:g}"
     lines += ["", ".control", "set num_threads=1", "op", "print @c.xunit.c1[capacitance]",
               f"let plate = {PLATE_PROBE:g} / -i(Vplate)", "print plate",
               f"ac lin 1 {frequency} {frequency}",
               f"let summing = abs(imag(i(Vsum))) / (2 * pi * {frequency})", "print summing",
+              f"let sample_summing = abs(imag(i(Vsum_s))) / (2 * pi * {frequency})", "print sample_summing",
+              "let switch = 1 / abs(real(i(Vsum_s)))", "print switch",
               "alter @vsum[acmag] = 0", "alter @vout[acmag] = 1",
+              "alter @vsum_s[acmag] = 0", "alter @vout_s[acmag] = 1",
               f"ac lin 1 {frequency} {frequency}",
               f"let output = abs(imag(i(Vout))) / (2 * pi * {frequency})", "print output",
+              f"let sample_output = abs(imag(i(Vout_s))) / (2 * pi * {frequency})", "print sample_output",
               ".endc", ".end", ""]
-    values = _run("\n".join(lines), folder, ["@c.xunit.c1[capacitance]", "summing", "output", "plate"])
+    values = _run("\n".join(lines), folder, ["@c.xunit.c1[capacitance]", "summing", "output", "plate",
+                                              "sample_summing", "sample_output", "switch"])
     return Passives(corner.name, values["@c.xunit.c1[capacitance]"], values["summing"], values["output"],
-                    values["plate"])
+                    values["plate"], values["sample_summing"], values["sample_output"], values["switch"])

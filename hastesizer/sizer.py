@@ -28,6 +28,8 @@ PAIR_UNIT         = 4         # fingers a side come in common-centroid units of 
 SETTLING_BAND     = 1e-3      # of the step, for the settling time
 SETTLING_TAU      = math.log(1 / SETTLING_BAND)
 TAIL_STEPS        = 50        # grid points a plate time constant
+STARTUP_CURRENT   = 2.5e-9    # A, the start-up device's most in operation
+STARTUP_VGS       = 0.03      # V added to its VGS for the bound on its current
 FORMAT            = 1
 
 LENGTHS = {
@@ -44,6 +46,10 @@ PMOS_SOURCE_LENGTHS   = (4.0, 3.0, 6.0)
 NMOS_CASCODE_LENGTHS  = (2.0, 3.0, 4.0)
 PMOS_CASCODE_LENGTHS  = (4.0, 6.0)
 CASCODE_SHARES        = (1, 2, 4)
+
+# The start-up device is one finger, at the first length whose current in
+# operation stays below STARTUP_CURRENT with the design margin everywhere.
+STARTUP_LENGTHS       = (1.0, 2.0, 4.0)
 
 # The vbp2 diode as (sink fingers, diode fingers): a unit current a sink finger
 # spread over the diode's fingers. A diode at a lower current a finger lifts vbp2,
@@ -63,6 +69,8 @@ UNITS = {"uA": 1e-6, "MHz": 1e6, "us": 1e-6, "dB": 1.0, "deg": 1.0}
 # The folded cascode with a low-voltage cascode mirror, its wide-swing bias and
 # the input dummies. vbn2 comes from three series fingers with one gate; at these
 # currents a plain wide-swing diode cannot lift the sinks' drains to 0.3 V.
+# The bias loop also holds still with vbn2 near 0 V and ibias at VDD; the
+# start-up device then pulls vbp1 into vbn2 until ibias falls below vbn2.
 
 TOPOLOGY = (
     ("in_a",               "pfet", "fa",      "inp",    "tail",    "tail"),
@@ -89,6 +97,7 @@ TOPOLOGY = (
     ("vbn2_diode_bottom",  "nfet", "vbn2_m2", "vbn2",   "vss",     "vss"),
     ("vbp2_sink",          "nfet", "vbp2",    "ibias",  "vss",     "vss"),
     ("vbp2_diode",         "pfet", "vbp2",    "vbp2",   "vdd",     "vdd"),
+    ("startup",            "nfet", "vbp1",    "ibias",  "vbn2",    "vss"),
 )
 NETS  = {name: (drain, gate, source, body) for name, _, drain, gate, source, body in TOPOLOGY}
 TYPES = {name: kind for name, kind, *_ in TOPOLOGY}
@@ -119,6 +128,7 @@ class Knobs:
     ncascode_share: int
     pcascode_share: int
     vbp2_split: tuple
+    startup_length: float = STARTUP_LENGTHS[0]
 
 
 START = Knobs(NMOS_SOURCE_LENGTHS[0], PMOS_SOURCE_LENGTHS[0], NMOS_CASCODE_LENGTHS[0], PMOS_CASCODE_LENGTHS[0],
@@ -193,6 +203,9 @@ class Prediction:
     block_phase_margin: float
     block_crossover: float
     block_settling: float
+    sample_phase_margin: float
+    sample_crossover: float
+    startup: object
     passive: object
 
     @property
@@ -214,6 +227,15 @@ class Prediction:
     @property
     def mirror_pole(self):
         return min(self.poles[node] for node in MIRROR_PATH)
+
+
+@dataclasses.dataclass(frozen=True)
+class Startup:
+    """The start-up device in operation, and a bound on its current."""
+    vgs: float
+    vds: float
+    vsb: float
+    bound: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -401,6 +423,43 @@ def operating_points(points, tables, corner, common_mode, out, names=None):
     return voltages, devices
 
 
+def _scaled(point, current):
+    """The point at another current on the same fingers."""
+    return dataclasses.replace(point, current=current, density=point.density * current / point.current)
+
+
+def mirrored(points, tables, corner, common_mode):
+    """The points with the tail's and the sinks' currents as their mirrors give them.
+
+    The tail sits at a larger VDS than vbp1_diode, whose gate it shares, and carries a
+    few percent more than its share; the pair, the cascodes and the top sources follow.
+    Three passes settle the tail's node to well below a millivolt."""
+    nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
+    vdd = corner.vdd
+    current = dict(points)
+    for _ in range(3):
+        v = _nodes(current, tables, corner, common_mode, common_mode * vdd)
+        tail = points["tail"]
+        tail_current = tail.fingers * pfet.lookup("id", tail.length, vdd - v["vbp1"], vdd - v["tail"], 0.0)
+        sinks = {side: points[f"sink_{side}"].fingers
+                 * nfet.lookup("id", points[f"sink_{side}"].length, v["ibias"], v[f"f{side}"], 0.0)
+                 for side in ("a", "b")}
+        current["tail"] = _scaled(tail, tail_current)
+        for side in ("a", "b"):
+            branch = sinks[side] - tail_current / 2
+            current[f"in_{side}"] = _scaled(points[f"in_{side}"], tail_current / 2)
+            current[f"sink_{side}"] = _scaled(points[f"sink_{side}"], sinks[side])
+            current[f"ncas_{side}"] = _scaled(points[f"ncas_{side}"], branch)
+
+        # The mirror takes the a side's current, and the output settles where the b side
+        # carries the same.
+        top = current["ncas_a"].current
+        for name in ("top_a", "top_b", "pcas_a", "pcas_b"):
+            current[name] = _scaled(points[name], top)
+        current["ncas_b"] = _scaled(points["ncas_b"], top)
+    return current
+
+
 # ------------------------------------------------------------------------------
 # Design point
 # ------------------------------------------------------------------------------
@@ -436,7 +495,9 @@ def design_points(spec, knobs, tail_fingers, pair_density):
         "vbn2_diode_bottom":  ("diode",    unit,             unit),
         "vbp2_sink":          ("source",   sinks * unit,     unit),
         "vbp2_diode":         ("diode",    sinks * unit,     sinks * unit / diodes),
+        "startup":            ("startup",  0.0,              0.0),
     }
+    lengths["startup"] = knobs.startup_length
     points = {}
     for name, (group, current, density) in rows.items():
         length = sources[TYPES[name]] if group == "source" else lengths[group]
@@ -594,6 +655,37 @@ def block_loop(gm, integrator, summing, output, plates, resistance, poles):
     return crossover, 180 + math.degrees(cmath.phase(gain(crossover)))
 
 
+def sample_loop(gm, summing, output, plates, plate_resistance, switch, poles):
+    """Crossover and phase margin of the auto-zero loop.
+
+    In the sample phase the OTA drives its output node and, through the closed
+    sample switch, sum with Cref and the sensor on their plate resistors. Its
+    inverting input sits on sum, so the feedback is sum's share of out."""
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        summed = s * summing + sum(_plate(plate, plate_resistance, s) for plate in plates)
+        branch = summed / (1 + switch * summed)
+        return gm / (s * output + branch) / (1 + switch * summed) * poles(s)
+
+    crossover = crossing(gain)
+    return crossover, 180 + math.degrees(cmath.phase(gain(crossover)))
+
+
+def startup_operating(point, table, nodes):
+    """The start-up device at the bias point, and its current at VGS raised by STARTUP_VGS.
+
+    In operation its gate (ibias) lies below its source (vbn2), and vbn2 lies above the
+    table's highest VSB. The current grows with VGS and falls with VSB, so the table's
+    value at VGS no lower than 0 V and VSB no higher than its top bounds it from above."""
+    vgs = nodes["ibias"] - nodes["vbn2"]
+    vds = nodes["vbp1"] - nodes["vbn2"]
+    vsb = nodes["vbn2"]
+    gate = min(max(vgs + STARTUP_VGS, GRID.vgs[0]), GRID.vgs[1])
+    body = min(max(vsb, GRID.vsb[0]), GRID.vsb[-1])
+    bound = table.lookup("id", point.length, gate, max(vds, VDS_MIN), body)
+    return Startup(vgs, vds, vsb, bound)
+
+
 def plate_tail(sensors, reference, resistance, vdd, band):
     """Time after which the two plates' exponential tails leave less than `band` of each step."""
     worst = 0.0
@@ -615,9 +707,10 @@ def plate_tail(sensors, reference, resistance, vdd, band):
 def predict(spec, points, tables, corner, passive):
     common_mode = spec.bias.common_mode
     vcm = common_mode * corner.vdd
+    ratios = saturation(spec, points, tables, corner, passive.unit)
+    points = mirrored(points, tables, corner, common_mode)
     nodes, devices = operating_points(points, tables, corner, common_mode, vcm)
     low, high, step = output_range(spec, corner, passive.unit)
-    ratios = saturation(spec, points, tables, corner, passive.unit)
 
     # load
     reference = spec.capacitors.reference_units * passive.unit
@@ -648,6 +741,15 @@ def predict(spec, points, tables, corner, passive):
     block_crossover, block_phase = block_loop(gm1, integrator, summing, output + spec.capacitors.comparator,
                                               (spec.capacitors.sensor_base, reference), passive.plate, response)
 
+    # auto-zero loop through the sample switch
+    sample_summing = input_capacitance(devices) + passive.sample_summing
+    sample_output = (devices["ncas_b"].cdd + devices["pcas_b"].cdd + passive.sample_output
+                     + spec.capacitors.output_stray + spec.capacitors.comparator)
+    sample_crossover, sample_phase = sample_loop(gm1, sample_summing, sample_output,
+                                                 (spec.capacitors.sensor_base, reference), passive.plate,
+                                                 passive.switch, response)
+    startup = startup_operating(points["startup"], tables.get("nfet", corner), nodes)
+
     # slew, settling and supply
     slew = min(points["tail"].current, points["sink_b"].current) / load
     excursion = DETECTOR * corner.vdd + step
@@ -662,7 +764,8 @@ def predict(spec, points, tables, corner, passive):
                                        ("vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"))
     return Prediction(corner, nodes, devices, ratios, (low, high), reference, integrator,
                       summing, output, beta, load, 20 * math.log10(gain), ugf, phase, crossover, poles, delays,
-                      slew, settling, supply, block_phase, block_crossover, block_settling, passive)
+                      slew, settling, supply, block_phase, block_crossover, block_settling, sample_phase,
+                      sample_crossover, startup, passive)
 
 
 # ------------------------------------------------------------------------------
@@ -670,7 +773,10 @@ def predict(spec, points, tables, corner, passive):
 # ------------------------------------------------------------------------------
 
 def _limit(spec, name):
-    row = spec.limits.row(name)
+    try:
+        row = spec.limits.row(name)
+    except KeyError:
+        raise SizingError(f"{spec.limits.path}: no row {name}, which the sizer predicts") from None
     scale = UNITS.get(row.unit)
     if scale is None:
         raise SizingError(f"{spec.limits.path}: {name}: unit {row.unit!r} is not one the sizer reads")
@@ -783,6 +889,7 @@ def _row_checks(spec):
         ("dc_gain",        lambda p: p.gain_db,      1.0,  "dB"),
         ("ugf",            lambda p: p.ugf,          1e6,  "MHz"),
         ("phase_margin",   lambda p: min(p.phase_margin, p.block_phase_margin), 1.0, "deg"),
+        ("phase_margin_sample", lambda p: p.sample_phase_margin, 1.0, "deg"),
         ("settling",       lambda p: p.block_settling,     1e-6, "us"),
     )
     for row, figure, scale, unit in checks:
@@ -890,6 +997,25 @@ def _choose(spec, tables, loads, fingers, density):
     return knobs
 
 
+def _startup(spec, tables, knobs, fingers, density):
+    """The knobs with the first start-up length whose bound holds at every corner and crossing."""
+    margin = 1 + spec.margins.binding
+    misses = []
+    for length in STARTUP_LENGTHS:
+        trial = dataclasses.replace(knobs, startup_length=length)
+        points = design_points(spec, trial, fingers, density)
+        bounds = {}
+        for corner in (*spec.limits.corners, *spec.crossings):
+            nodes = _nodes(points, tables, corner, spec.bias.common_mode, spec.bias.common_mode * corner.vdd)
+            bounds[corner.name] = startup_operating(points["startup"], tables.get("nfet", corner), nodes).bound
+        worst = max(bounds, key=lambda name: (bounds[name], name))
+        if bounds[worst] * margin <= STARTUP_CURRENT:
+            return trial
+        misses.append(f"L = {length:g} um: {bounds[worst] * 1e9:.3g} nA at {worst}")
+    raise SizingError(f"startup: no length holds the start-up device's current in operation below "
+                      f"{STARTUP_CURRENT * 1e9:g} nA with the design margin; {'; '.join(misses)}")
+
+
 def size(spec, folder="build"):
     folder = Path(folder)
     tables = Tables(spec, folder / "tables")
@@ -908,6 +1034,7 @@ def size(spec, folder="build"):
     fingers, density, _, _ = _size_current(spec, START, tables, loads, ugf_target)
     knobs = _choose(spec, tables, loads, fingers, density)
     fingers, density, gm_id, worst = _size_current(spec, knobs, tables, loads, ugf_target)
+    knobs = _startup(spec, tables, knobs, fingers, density)
 
     # The gm/ID target holds at the sized point; the drawn pair, rounded up, may lie above it.
     exact = design_points(spec, knobs, fingers, density)
@@ -974,7 +1101,7 @@ def draw(spec, points, tables, corner):
         gm = table.lookup("gm", point.length, vgs, device.vds, device.vsb)
         per_finger = gm / device.gm_id
         fingers[name] = _fingers(name, point.current / per_finger)
-    for name in SINGLE:
+    for name in (*SINGLE, "startup"):
         fingers[name] = 1
 
     # Two dummy fingers end each row of the pair, which lies in one row at four fingers a side.
@@ -1002,6 +1129,8 @@ def _corner_record(prediction):
         "nodes_v": prediction.nodes,
         "devices": {name: dataclasses.asdict(device) | {"gm_id": device.gm_id}
                     for name, device in prediction.devices.items()},
+        "startup": {"vgs_v": prediction.startup.vgs, "vds_v": prediction.startup.vds,
+                    "vsb_v": prediction.startup.vsb, "current_bound_a": prediction.startup.bound},
     }
 
 
@@ -1031,6 +1160,9 @@ def predictions_record(sizing, netlist):
             "block_phase_margin_deg": prediction.block_phase_margin,
             "block_loop_ugf_hz": prediction.block_crossover,
             "block_settling_us": prediction.block_settling * 1e6,
+            "sample_phase_margin_deg": prediction.sample_phase_margin,
+            "sample_loop_ugf_hz": prediction.sample_crossover,
+            "switch_ohm": prediction.passive.switch,
             "plate_resistance_ohm": prediction.plate,
             "supply_a": prediction.supply,
             "beta": prediction.beta,
@@ -1071,5 +1203,8 @@ def summary_lines(sizing):
         lines.append(f"sizer: {name:8s} block loop PM {prediction.block_phase_margin:5.1f} deg at "
                      f"{prediction.block_crossover / 1e6:5.2f} MHz  block settling {prediction.block_settling * 1e6:5.2f} us  "
                      f"plate resistor {prediction.plate / 1e3:5.1f} kOhm")
+        lines.append(f"sizer: {name:8s} sample loop PM {prediction.sample_phase_margin:5.1f} deg at "
+                     f"{prediction.sample_crossover / 1e6:5.2f} MHz  sample switch {prediction.passive.switch / 1e3:5.1f} kOhm  "
+                     f"start-up device below {prediction.startup.bound * 1e12:.3g} pA at VGS {prediction.startup.vgs:+.3f} V")
     lines += [f"sizer: note: {note}" for note in sizing.notes]
     return lines

@@ -23,6 +23,7 @@ PREDICTIONS = CASES / "check_predictions.json"
 
 PAIR  = Device("in_a", "pfet", 8, 1e-6)
 DUMMY = Device("in_dummy", "pfet", 4, 0.0)
+START = Device("startup", "nfet", 1, 0.0)
 
 CONDITIONS = {"ss_hot":  {"process": "ss", "vdd_v": 3.0, "temp_c": 125.0, "res": "high", "cap": "high"},
               "ff_cold": {"process": "ff", "vdd_v": 3.6, "temp_c": -40.0, "res": "low", "cap": "low"}}
@@ -95,6 +96,43 @@ def test_phase_margin_difference(difference, inside):
 @pytest.mark.parametrize("ratio, inside", [(1.2499, True), (1.2501, False), (1 / 1.2499, True), (1 / 1.2501, False)])
 def test_loop_crossover_factor(ratio, inside):
     assert compared(loop_ratio=ratio)["-", "loop_ugf"].inside is inside
+
+
+@pytest.mark.parametrize("difference, inside", [(2.999, True), (3.001, False), (-2.999, True), (-3.001, False)])
+def test_sample_phase_margin_difference(difference, inside):
+    predicted = {"sample_phase_margin_deg": 105.0 + difference, "sample_loop_ugf_hz": 8e6}
+    margin, crossover = check.compare_sample("tt", predicted, 105.0, 8e6)
+    assert margin.inside is inside and margin.quantity == "pm_sample"
+    assert crossover.inside
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.2499, True), (1.2501, False), (1 / 1.2499, True), (1 / 1.2501, False)])
+def test_sample_crossover_factor(ratio, inside):
+    predicted = {"sample_phase_margin_deg": 105.0, "sample_loop_ugf_hz": 8e6 * ratio}
+    assert check.compare_sample("tt", predicted, 105.0, 8e6)[1].inside is inside
+
+
+@pytest.mark.parametrize("difference, inside", [(0.0299, True), (0.0301, False), (-0.0299, True), (-0.0301, False)])
+def test_startup_vgs_difference(difference, inside):
+    predicted = {"vgs_v": -0.4 + difference, "current_bound_a": 1e-15}
+    vgs, current = check.compare_startup("tt", predicted, -0.4, 1e-20)
+    assert vgs.inside is inside and current.inside
+
+
+@pytest.mark.parametrize("current, inside", [(0.999e-15, True), (1.001e-15, False), (-1e-21, True)])
+def test_startup_current_against_its_bound(current, inside):
+    comparison = check.compare_startup("tt", {"vgs_v": -0.4, "current_bound_a": 1e-15}, -0.4, current)[1]
+    assert comparison.inside is inside
+
+
+def test_op_deck_without_a_startup_device_fails():
+    with pytest.raises(CheckError, match="the predictions hold no startup device"):
+        check.startup_vectors((PAIR, DUMMY))
+
+
+def test_startup_with_no_bound_is_outside():
+    comparison = check.compare_startup("tt", {"vgs_v": -0.4, "current_bound_a": 0.0}, -0.4, 1e-22)[1]
+    assert not comparison.inside and math.isinf(comparison.miss)
 
 
 @pytest.mark.parametrize("gm, inside", [(0.999e-9, True), (1.001e-9, False), (-0.999e-9, True), (-1.001e-9, False)])
@@ -233,6 +271,24 @@ def extra_finger(table):
     table["devices"]["in_a"]["fingers"] = 9
 
 
+def drop_sample_margin(table):
+    del table["corners"]["ss_hot"]["sample_phase_margin_deg"]
+
+
+def drop_startup_bound(table):
+    del table["corners"]["tt"]["startup"]["current_bound_a"]
+
+
+def garbled_startup_vgs(table):
+    table["corners"]["ff_cold"]["startup"]["vgs_v"] = "low"
+
+
+def drop_startup_device(table):
+    del table["devices"]["startup"]
+    for corner in table["corners"].values():
+        del corner["gm_s"]["startup"]
+
+
 @pytest.mark.parametrize("change, message", [
     (drop_corner, "corners.ff_cold: missing"),
     (drop_device, "corners.ss_hot.gm_s.tail: missing"),
@@ -241,6 +297,10 @@ def extra_finger(table):
     (missing_netlist, "no netlist"),
     (extra_finger, "device in_a"),
     (drop_phase_margin, "corners.ff_cold.block_phase_margin_deg: missing"),
+    (drop_sample_margin, "corners.ss_hot.sample_phase_margin_deg: missing"),
+    (drop_startup_bound, "corners.tt.startup.current_bound_a: missing"),
+    (garbled_startup_vgs, "corners.ff_cold.startup.vgs_v: expected a number"),
+    (drop_startup_device, "device startup: the netlist's fingers and models differ"),
 ])
 def test_bad_predictions_end_with_status_two(tmp_path, capsys, change, message):
     assert run_main(tmp_path, all_corners(tmp_path, change)) == 2
@@ -255,10 +315,12 @@ def test_missing_predictions_end_with_status_two(tmp_path, capsys):
 def test_decks(tmp_path):
     spec = check.load_spec(SPEC)
     corner = spec.limits.corner("ss_hot")
-    op = check.op_deck(spec, corner, NETLIST, (PAIR, DUMMY)).splitlines()
+    op = check.op_deck(spec, corner, NETLIST, (PAIR, DUMMY, START)).splitlines()
     assert "set num_threads=1" in op and ".param vdd=3" in op and ".temp 125" in op
     assert "Vcm    inp  0  {0.5*vdd}" in op and "Ibias  vdd  ibias  5e-07" in op
-    assert sum(line.startswith("print @m.xota.xm") for line in op) == 12
+    assert sum(line.startswith("print @m.xota.xm") for line in op) == 14
+    assert "let startup_vgs = v(ibias) - v(xota.vbn2)" in op and "print startup_vgs" in op
+    assert "print @m.xota.xmstartup_1.msky130_fd_pr__nfet_g5v0d10v5[id]" in op
     bench = check.AC_BENCH.read_text()
     ac = check.ac_deck(bench, spec, corner, NETLIST)
     assert ac.startswith(bench.splitlines()[0] + "\n* models at ss_hot")
@@ -271,13 +333,15 @@ def test_decks(tmp_path):
 # tests/cases/check_predictions.json holds gm of every device from one ngspice-45
 # run at tt of op_deck on tests/cases/check_ota.spice, with each finger's id
 # printed beside its gm for current_a, gain_db and ugf_hz from one run of
-# ac_deck at tt on the same netlist, and the phase margin and crossover from one
-# run of loop_deck at tt on it, all rounded to four digits.
+# ac_deck at tt on the same netlist, and the phase margins and crossovers from one
+# run of loop_deck at tt on it with the loop bench and one with the sample bench,
+# all rounded to four digits. The start-up device's VGS is that run's, and its
+# bound is ten times the current that the run gives it.
 
 def test_start_design_inside_at_tt(tmp_path):
     lines = []
     assert check.run_check(SPEC, PREDICTIONS, tmp_path, corners=("tt",), show=lines.append) == 0
-    assert lines[-1] == "check-sizer: all 28 comparisons inside the stated factors"
+    assert lines[-1] == "check-sizer: all 33 comparisons inside the stated factors"
 
 
 def test_halved_gm_misses_at_tt(tmp_path):
@@ -384,5 +448,5 @@ def test_failed_loop_run_keeps_the_other_comparisons(tmp_path, monkeypatch):
     status = check.run_check(SPEC, tmp_path / "predictions.json", tmp_path / "work", corners=("tt",),
                              show=lines.append)
     assert status == 2
-    assert lines[-2] == "check-sizer: all 26 comparisons inside the stated factors"
+    assert lines[-2] == "check-sizer: all 31 comparisons inside the stated factors"
     assert lines[-1].startswith("check-sizer: not compared: tt phase margin: ")

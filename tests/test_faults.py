@@ -53,3 +53,17 @@ def test_gmid_swap_is_drawn_and_caught(tmp_path, tables):
     checked = run(copy, "-m", "hastesizer.check", SPEC)
     assert checked.returncode != 0
     assert "check-sizer: worst miss:" in checked.stdout
+
+
+def test_startup_removed_builds_without_the_device(tmp_path, tables):
+    copy = copy_project(tmp_path, tables)
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "startup_removed.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    # The patched sizer still writes its views, with no start-up device in them.
+    built = run(copy, "-m", "hastesizer", "build", SPEC)
+    assert built.returncode == 0, built.stderr
+    netlist = (copy / "build" / "spice" / "chargeamp_ota.spice").read_text()
+    assert "XMvbn2_diode_top_1" in netlist and "XMstartup" not in netlist
+    assert (copy / "build" / "gds" / "chargeamp_ota.gds").is_file()

@@ -84,7 +84,14 @@ def test_sinks_carry_the_whole_tail(sizing):
     assert points["sink_b"].current >= points["tail"].current
     assert points["sink_b"].current - points["in_b"].current >= points["in_b"].current
     for prediction in sizing.predictions.values():
-        assert prediction.slew == pytest.approx(points["tail"].current / prediction.load)
+        tail = prediction.devices["tail"].current
+        assert tail == pytest.approx(points["tail"].current, rel=0.06)
+        assert prediction.slew == pytest.approx(min(tail, prediction.devices["sink_b"].current) / prediction.load)
+
+
+def test_limit_that_the_limits_file_lacks_fails():
+    with pytest.raises(SizingError, match="no row no_such_row, which the sizer predicts"):
+        sizer._limit(spec(), "no_such_row")
 
 
 def test_whole_fingers(sizing):
@@ -102,15 +109,21 @@ def test_whole_fingers(sizing):
     assert pair.current / pair.fingers == pytest.approx(sizing.points["in_a"].density, rel=0.2)
 
 
-def test_supply_is_the_sum_of_the_branches(sizing):
+def test_supply_is_the_sum_of_the_branches(sizing, build_folder):
+    """The prediction sums the branches as their mirrors give them; the drawn branches
+    sum to the design's supply."""
     points = sizing.points
+    specification = spec()
+    tables = sizer.Tables(specification, build_folder / "tables")
+    mirrored = sizer.mirrored(points, tables, specification.limits.corner("tt"), specification.bias.common_mode)
     branches = ["vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"]
-    expected = spec().bias.reference + sum(points[name].current for name in branches)
+    expected = specification.bias.reference + sum(mirrored[name].current for name in branches)
     assert sizing.predictions["tt"].supply == pytest.approx(expected)
     sinks, _ = sizing.knobs.vbp2_split
     assert points["vbp2_diode"].current == pytest.approx(sinks * 0.25e-6)
-    assert expected == pytest.approx(0.5e-6 + 0.5e-6 + 0.25e-6 + points["vbp2_diode"].current
-                                     + points["tail"].current * 2)
+    drawn = specification.bias.reference + sum(points[name].current for name in branches)
+    assert drawn == pytest.approx(0.5e-6 + 0.5e-6 + 0.25e-6 + points["vbp2_diode"].current
+                                  + points["tail"].current * 2)
 
 
 # ------------------------------------------------------------------------------
@@ -119,7 +132,7 @@ def test_supply_is_the_sum_of_the_branches(sizing):
 
 def predicted(**changes):
     figures = dict(supply=5e-6, gain_db=85.0, ugf=3e6, phase_margin=80.0, block_phase_margin=80.0,
-                   block_settling=1e-6)
+                   sample_phase_margin=80.0, block_settling=1e-6)
     figures.update(changes)
     return {"tt": SimpleNamespace(corner=SimpleNamespace(name="tt"), **figures)}
 
@@ -131,6 +144,7 @@ def predicted(**changes):
     ("phase_margin", 59.9,     "phase_margin",   "below the limit of 60 deg"),
     ("block_phase_margin", 59.9, "phase_margin", "below the limit of 60 deg"),
     ("block_settling", 2.501e-6, "settling",     "above the limit of 2.5 us"),
+    ("sample_phase_margin", 59.9, "phase_margin_sample", "below the limit of 60 deg"),
 ])
 def test_just_past_a_limit(field, value, row, words):
     failures, _ = sizer._row_misses(spec(), predicted(**{field: value}))
@@ -144,6 +158,7 @@ def test_just_past_a_limit(field, value, row, words):
     ("phase_margin", 71.9,     "phase_margin",   "short of the design target of 72 deg"),
     ("block_phase_margin", 71.9, "phase_margin", "short of the design target of 72 deg"),
     ("block_settling", 2.01e-6,  "settling",     "over the design target of 2 us"),
+    ("sample_phase_margin", 71.9, "phase_margin_sample", "short of the design target of 72 deg"),
 ])
 def test_inside_a_limit_short_of_its_target(field, value, row, words):
     failures, notes = sizer._row_misses(spec(), predicted(**{field: value}))
@@ -152,7 +167,8 @@ def test_inside_a_limit_short_of_its_target(field, value, row, words):
 
 def test_targets_met():
     assert sizer._row_misses(spec(), predicted(supply=7.99e-6, gain_db=76.01, ugf=2.41e6, phase_margin=72.1,
-                                               block_phase_margin=72.1, block_settling=1.99e-6)) == ([], [])
+                                               block_phase_margin=72.1, sample_phase_margin=72.1,
+                                               block_settling=1.99e-6)) == ([], [])
 
 
 @pytest.mark.parametrize("network, block", [(59.0, 61.0), (61.0, 59.0)])
@@ -261,6 +277,130 @@ def test_block_loop_with_plate_resistance_crosses_higher():
 def test_block_loop_without_crossover_fails():
     with pytest.raises(SizingError, match="no crossover"):
         sizer.block_loop(1e-15, 1.5e-12, 65e-15, 96e-15, (500e-15, 500e-15), 1e3, _flat)
+
+
+# ------------------------------------------------------------------------------
+# Auto-zero loop
+# ------------------------------------------------------------------------------
+# With equal capacitance C on out and on sum and no plate resistance, the loop is
+# gm / (s C (2 + s R C)): it crosses where w C sqrt(4 + (w R C)^2) = gm, with a
+# margin of 90 deg less atan(w R C / 2).
+
+def test_sample_loop_by_hand():
+    gm, capacitance, switch = 1e-5, 1e-12, 1e5
+
+    def excess(omega):
+        return omega * capacitance * math.sqrt(4 + (omega * switch * capacitance) ** 2) - gm
+
+    omega = sizer._bisect(excess, 1e3, 1e9)
+    crossover, margin = sizer.sample_loop(gm, capacitance, capacitance, (), 1.0, switch, _flat)
+    assert crossover == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(omega * switch * capacitance / 2)), abs=1e-4)
+
+
+def test_sample_loop_without_a_switch_is_the_plain_follower():
+    gm, summing, output, plates = 18.6e-6, 65e-15, 96e-15, (500e-15, 500e-15)
+    crossover, margin = sizer.sample_loop(gm, summing, output, plates, 1e-3, 1e-3, _flat)
+    assert crossover == pytest.approx(gm / (2 * math.pi * (summing + output + sum(plates))), rel=1e-3)
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_sample_loop_switch_costs_phase():
+    arguments = (18.6e-6, 65e-15, 96e-15, (500e-15, 500e-15), 129e3)
+    _, closed = sizer.sample_loop(*arguments, 1e-3, _flat)
+    _, resistive = sizer.sample_loop(*arguments, 26e3, _flat)
+    assert resistive < closed
+
+
+# ------------------------------------------------------------------------------
+# Start-up device
+# ------------------------------------------------------------------------------
+
+class Recorder:
+    def __init__(self):
+        self.asked = []
+
+    def lookup(self, name, length, vgs, vds, vsb):
+        self.asked.append((name, length, vgs, vds, vsb))
+        return 1e-15
+
+
+@pytest.mark.parametrize("nodes, asked", [
+    (dict(ibias=0.85, vbn2=1.23, vbp1=2.19), (0.0, 0.96, 1.0)),
+    (dict(ibias=0.85, vbn2=0.86, vbp1=2.19), (0.02, 1.33, 0.86)),
+    (dict(ibias=1.40, vbn2=0.50, vbp1=2.19), (0.93, 1.69, 0.5)),
+])
+def test_startup_bound_looks_up_above_its_vgs_and_below_its_vsb(nodes, asked):
+    table = Recorder()
+    point = sizer.Point("startup", "nfet", 1.0, 0.0, 0.0)
+    found = sizer.startup_operating(point, table, nodes)
+    assert found.vgs == pytest.approx(nodes["ibias"] - nodes["vbn2"])
+    assert found.vsb == pytest.approx(nodes["vbn2"]) and found.bound == 1e-15
+    name, length, vgs, vds, vsb = table.asked[0]
+    assert (name, length) == ("id", 1.0)
+    assert (vgs, vds, vsb) == pytest.approx(asked)
+
+
+def test_startup_device_is_off_at_every_corner_and_crossing(sizing):
+    assert sizing.knobs.startup_length == sizer.STARTUP_LENGTHS[0]
+    assert sizing.design.device("startup").fingers == 1
+    margin = 1 + spec().margins.binding
+    for prediction in (*sizing.predictions.values(), *sizing.crossings.values()):
+        assert prediction.startup.vgs < 0
+        assert prediction.startup.bound * margin < sizer.STARTUP_CURRENT
+
+
+@pytest.mark.parametrize("scale, length", [(1.0001, 1.0), (0.9999, 2.0)])
+def test_startup_length_just_past_its_limit(sizing, build_folder, monkeypatch, scale, length):
+    specification = spec()
+    tables = sizer.Tables(specification, build_folder / "tables")
+    fingers, density = sizing.design.device("tail").fingers, sizing.points["in_a"].density
+    first = sizer.dataclasses.replace(sizing.knobs, startup_length=sizer.STARTUP_LENGTHS[0])
+    points = sizer.design_points(specification, first, fingers, density)
+    worst = 0.0
+    for corner in (*specification.limits.corners, *specification.crossings):
+        nodes = sizer._nodes(points, tables, corner, 0.5, 0.5 * corner.vdd)
+        worst = max(worst, sizer.startup_operating(points["startup"], tables.get("nfet", corner), nodes).bound)
+    monkeypatch.setattr(sizer, "STARTUP_CURRENT", worst * (1 + specification.margins.binding) * scale)
+    knobs = sizer._startup(specification, tables, first, fingers, density)
+    assert knobs.startup_length == length
+
+
+def test_startup_with_no_length_that_holds_fails(sizing, build_folder, monkeypatch):
+    specification = spec()
+    tables = sizer.Tables(specification, build_folder / "tables")
+    monkeypatch.setattr(sizer, "STARTUP_CURRENT", 1e-30)
+    with pytest.raises(SizingError, match=r"startup: no length .* L = 1 um: .* L = 4 um"):
+        sizer._startup(specification, tables, sizing.knobs, sizing.design.device("tail").fingers,
+                       sizing.points["in_a"].density)
+
+
+# ------------------------------------------------------------------------------
+# Mirrored currents
+# ------------------------------------------------------------------------------
+
+def test_mirrored_currents_keep_the_fingers_and_the_branches(sizing, build_folder):
+    specification = spec()
+    tables = sizer.Tables(specification, build_folder / "tables")
+    for corner in specification.limits.corners:
+        found = sizer.mirrored(sizing.points, tables, corner, specification.bias.common_mode)
+        for name, point in sizing.points.items():
+            if point.current:
+                assert found[name].fingers == pytest.approx(point.fingers, rel=1e-12)
+        tail = found["tail"].current
+        assert found["in_a"].current == found["in_b"].current == pytest.approx(tail / 2)
+        assert found["ncas_a"].current == pytest.approx(found["sink_a"].current - tail / 2)
+        assert found["top_b"].current == found["pcas_b"].current == found["ncas_b"].current
+        assert tail == pytest.approx(sizing.points["tail"].current, rel=0.06)
+
+
+def test_mirrored_tail_against_the_op_at_tt(sizing, build_folder):
+    """The tail at tt carried 2.058 uA in one ngspice op of the sized schematic as a
+    follower at VCM (8 fingers of 257.2 nA), against 2 uA drawn."""
+    specification = spec()
+    tables = sizer.Tables(specification, build_folder / "tables")
+    found = sizer.mirrored(sizing.points, tables, specification.limits.corner("tt"), 0.5)
+    assert found["tail"].current == pytest.approx(2.058e-6, rel=0.005)
 
 
 # ------------------------------------------------------------------------------

@@ -22,7 +22,7 @@ from .tech import LayoutError, nm
 NMOS_ROWS = [
     ["sink_a", "sink_b", "ref", "vbp1_sink", "vbp2_sink"],
     ["ncas_a", "ncas_b", "ref_cascode", "vbp1_sink_cascode"],
-    ["vbn2_diode_top", "vbn2_diode_middle", "vbn2_diode_bottom"],
+    ["vbn2_diode_top", "vbn2_diode_middle", "vbn2_diode_bottom", "startup"],
 ]
 PMOS_ROWS = [
     ["pcas_a", "pcas_b", "vbp1_diode_cascode", "vbp2_diode"],

@@ -91,4 +91,5 @@ XMvbn2_diode_bottom_1    vbn2_m2 vbn2 vss vss                 sky130_fd_pr__nfet
 XMvbp2_sink_1            vbp2 ibias vss vss                   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 XMvbp2_sink_2            vbp2 ibias vss vss                   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 XMvbp2_diode_1           vbp2 vbp2 vdd vdd                    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XMstartup_1              vbp1 ibias vbn2 vss                  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 .ends chargeamp_ota

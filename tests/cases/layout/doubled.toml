@@ -2,6 +2,7 @@
 # doubled.toml    sized.toml with every finger count doubled
 # ------------------------------------------------------------------------------
 # The pair has 24 fingers a side in two rows.
+# The start-up device of one finger at L = 1 um is added, since the floorplan places it.
 
 cell         = "chargeamp_ota"
 ports        = ["vdd", "vss", "inp", "inn", "out", "ibias"]
@@ -174,3 +175,10 @@ type    = "pfet"
 fingers = 2
 length  = 20
 nets    = { drain = "vbp2", gate = "vbp2", source = "vdd", body = "vdd" }
+
+[[device]]
+name    = "startup"
+type    = "nfet"
+fingers = 1
+length  = 1
+nets    = { drain = "vbp1", gate = "ibias", source = "vbn2", body = "vss" }

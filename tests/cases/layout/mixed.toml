@@ -4,6 +4,7 @@
 # Outside the pair, devices in file order alternate 32 and 1 fingers, with
 # lengths stepping through the sizer's grid from 0.5 um to 20 um. The pair
 # has 16 fingers a side at 0.6 um.
+# The start-up device of one finger at L = 1 um is added, since the floorplan places it.
 
 cell         = "chargeamp_ota"
 ports        = ["vdd", "vss", "inp", "inn", "out", "ibias"]
@@ -176,3 +177,10 @@ type    = "pfet"
 fingers = 32
 length  = 0.5
 nets    = { drain = "vbp2", gate = "vbp2", source = "vdd", body = "vdd" }
+
+[[device]]
+name    = "startup"
+type    = "nfet"
+fingers = 1
+length  = 1
+nets    = { drain = "vbp1", gate = "ibias", source = "vbn2", body = "vss" }

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # pair_unequal.toml    Pair of 12 and 8 fingers, refused by the layout
 # ------------------------------------------------------------------------------
+# The start-up device of one finger at L = 1 um is added, since the floorplan places it.
 
 cell         = "chargeamp_ota"
 ports        = ["vdd", "vss", "inp", "inn", "out", "ibias"]
@@ -173,3 +174,10 @@ type    = "pfet"
 fingers = 1
 length  = 20
 nets    = { drain = "vbp2", gate = "vbp2", source = "vdd", body = "vdd" }
+
+[[device]]
+name    = "startup"
+type    = "nfet"
+fingers = 1
+length  = 1
+nets    = { drain = "vbp1", gate = "ibias", source = "vbn2", body = "vss" }

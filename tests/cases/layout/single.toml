@@ -2,6 +2,7 @@
 # single.toml    Every device one finger at 0.5 um
 # ------------------------------------------------------------------------------
 # The pair has 4 fingers a side in one row, so two dummies.
+# The start-up device is added, since the floorplan places it.
 
 cell         = "chargeamp_ota"
 ports        = ["vdd", "vss", "inp", "inn", "out", "ibias"]
@@ -174,3 +175,10 @@ type    = "pfet"
 fingers = 1
 length  = 0.5
 nets    = { drain = "vbp2", gate = "vbp2", source = "vdd", body = "vdd" }
+
+[[device]]
+name    = "startup"
+type    = "nfet"
+fingers = 1
+length  = 0.5
+nets    = { drain = "vbp1", gate = "ibias", source = "vbn2", body = "vss" }

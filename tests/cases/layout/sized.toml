@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 # The sizer wrote it for the default specification before the load held the
 # output stray capacitance, with a tail of 6 fingers. It is kept as a layout case.
+# The start-up device of one finger at L = 1 um is added, since the floorplan places it.
 
 cell         = "chargeamp_ota"
 ports        = ["vdd", "vss", "inp", "inn", "out", "ibias"]
@@ -175,3 +176,10 @@ type    = "pfet"
 fingers = 1
 length  = 20
 nets    = { drain = "vbp2", gate = "vbp2", source = "vdd", body = "vdd" }
+
+[[device]]
+name    = "startup"
+type    = "nfet"
+fingers = 1
+length  = 1
+nets    = { drain = "vbp1", gate = "ibias", source = "vbn2", body = "vss" }

@@ -74,6 +74,20 @@ unit   = "us"
 about  = "transfer phase to 0.1 % at a 200 kHz clock"
 
 [[spec]]
+name   = "phase_margin_sample"
+figure = "sample_loop.pm_deg"
+min    = 60
+unit   = "deg"
+about  = "loop-gain probe in the sample (auto-zero) configuration, through the sample switch"
+
+[[spec]]
+name   = "start_up"
+figure = "startup.t_start_us"
+max    = 50
+unit   = "us"
+about  = "from the supply at 90 % of a 10 us ramp until bias and out hold within 1 % of their operating point, with a transistor reference"
+
+[[spec]]
 name      = "offset"
 figure    = "offset.c_offset_ff"
 min       = -5

@@ -6,7 +6,8 @@
 * Cp = 100 fF, two Cref and six Cint units of 11.03 um, 50 fF for the comparator,
 * 0.5 uA and VCM at VDD/2. The transfer network of benches/loop_network.sp takes
 * the MIM side, the plate resistor of the default design at 0.35 um by 17.5 um,
-* and 3.4 fF and 6.7 fF of switch capacitance on sum and out.
+* and 3.4 fF and 6.7 fF of switch capacitance on sum and out. The switch cells
+* of benches/sample_loop.sp are the block's, at 0.42 um fingers.
 
 .param c0               = 5e-13
 .param comparator       = 5e-14
@@ -46,3 +47,17 @@ XCref_2  sum cref_top  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .subckt plate_resistor first second
 XR  first second 0  sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 .ends plate_resistor
+
+.subckt bench_switch driven held on off vdd vss
+XMpass_n_1               held on driven vss                   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0588 pd=0.7 as=0.1197 ps=1.41
+XMpass_n_2               held on driven vss                   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0588 pd=0.7 as=0.1197 ps=1.41
+XMpass_p_1               held off driven vdd                  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0588 pd=0.7 as=0.1197 ps=1.41
+XMpass_p_2               held off driven vdd                  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0588 pd=0.7 as=0.1197 ps=1.41
+XMdummy_n_1              held off held vss                    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1197 pd=1.41 as=0.1197 ps=1.41
+XMdummy_p_1              held on held vdd                     sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1197 pd=1.41 as=0.1197 ps=1.41
+.ends bench_switch
+
+.subckt bench_reset sum cint_top on off vdd vss
+XMpass_n_1               sum on cint_top vss                  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1197 pd=1.41 as=0.1197 ps=1.41
+XMpass_p_1               sum off cint_top vdd                 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1197 pd=1.41 as=0.1197 ps=1.41
+.ends bench_reset

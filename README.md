@@ -99,13 +99,14 @@ The views of the default design lie under `build/`, as listed below.
 | `spice/chargeamp_bench.spice` | Bench include: sensor, load, bias, clock and MIM unit of the specification |
 | `gds/chargeamp_ota.gds`, `lef/chargeamp_ota.lef` | Layout and its abstract |
 | `design/chargeamp_ota.toml` | Device list that `draw` reads |
-| `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, gain, UGF, phase margin, slew, settling time, supply current and the sized output range, unrounded; at each crossing the range and the saturation figures |
+| `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, gain, UGF, the phase margins of the transfer and sample loops, slew, settling time, supply current, the sized output range and the bound on the start-up device's current, unrounded; at each crossing the range, the saturation figures and the start-up bound |
 
 `make check-sizer` simulates the emitted netlist with ngspice at every corner of the
 limits file, as a follower at VCM for the gm of each device, in the ac bench for
-the DC gain and UGF, and in the transfer network of `benches/loop_network.sp` for the
-phase margin and crossover of the transfer loop, and compares each with the
-prediction. The transfer network takes Cint, Cref, the plate resistor and the
+the DC gain and UGF, in the transfer network of `benches/loop_network.sp` for the
+phase margin and crossover of the transfer loop, and in `benches/sample_loop.sp` for
+those of the auto-zero loop, and compares each with the prediction. The follower also
+gives the start-up device's VGS and current. The transfer network takes Cint, Cref, the plate resistor and the
 switches' capacitances from the bench include, and the check adds the specification's
 `output_stray` on out, which the prediction counts. The ac bench takes the
 specification's load and bias from the bench include that `build` writes,
@@ -121,9 +122,11 @@ if any, and exits non-zero on a miss or on a simulation that fails.
 | gm of each device | within 1.25 times |
 | UGF | within 1.25 times |
 | DC gain | within 3 dB |
-| Phase margin of the transfer network | within 3 deg |
-| Crossover of the transfer network | within 1.25 times |
+| Phase margin of the transfer network and of the sample loop | within 3 deg |
+| Crossover of the transfer network and of the sample loop | within 1.25 times |
 | gm of a device that carries no current | below 1 nS |
+| VGS of the start-up device | within 30 mV |
+| Current of the start-up device | at most the predicted bound |
 
 With `--extracted NETLIST` the check runs the ac and transfer-network benches on an
 extracted netlist of the OTA, such as `build/signoff/chargeamp/netlists/chargeamp_ota.spice`,
@@ -133,6 +136,15 @@ This run is not part of `make test`.
 The fault `gmid_swap` of `signoff/chargeamp.toml` plants `tests/faults/gmid_swap.patch`,
 which draws the devices from gm x (gm/ID) in place of gm / (gm/ID), and the check
 must name its miss.
+
+The wide-swing bias has a second state, with vbn2 near 0 V and ibias at VDD, which
+`.op` never finds. The OTA therefore holds a start-up device, an nfet of one finger
+from vbp1 to vbn2 with its gate on ibias. It conducts while ibias stands above vbn2,
+and in operation its gate lies 0.3 V to 0.5 V below its source. The sizer bounds its
+current there by the table's current at a VGS 30 mV above its own, but not below 0 V,
+and at a VSB no higher than the table's top. It takes the first length whose bound,
+with the design margin, stays below 2.5 nA at every corner and crossing, as the
+hastesizer architecture, Section 4.3, step 8, asks.
 
 
 ## 6 Integrator block and its benches
@@ -156,8 +168,15 @@ as `name = number`. They are listed below.
 | `settle` | chargeamp | `t_settle_us` and `drift_uv_per_us` of a transfer stretched to 20 us, at dC of -100 fF and +100 fF |
 | `transfer` | chargeamp | `charge_error_pct` against the charge delivered into `sum`, and against the kit's nominal Cref |
 | `psrr` | chargeamp_ota | `psrr_1k_db` of the follower loaded by the integrator load |
+| `sample_loop` | chargeamp_ota | `pm_deg`, `ugf_mhz` of the auto-zero loop by Tian's probe at the OTA's inverting input, with the block's switch cells as kit devices around it |
+| `startup` | chargeamp_ota | `t_start_us`, the later of `t_supply_us` after a 10 us supply ramp and `t_reference_us` after the reference steps on 20 us later |
 
 Every bench that moves `out` prints `out_min_v` and `out_max_v` and ends with an
 ngspice error when `out` leaves the sized output range, so a clipped integrator never
-yields a figure. The report "The integrator block chargeamp on its schematic" gives
+yields a figure. The start-up bench is the exception, as its `out` rises from 0 V by
+design. It takes each node's band from the `.op` of the same deck, and a node that
+ends a run outside its band gives that run's whole length after its start, 101 us or
+80 us, so a bias held in its second state fails the row. It prints no error then,
+because signoff counts a run that ends in an error as no catch of the fault
+`startup_removed`. The report "The integrator block chargeamp on its schematic" gives
 the figures at the three corners with the run that made them.
