@@ -356,3 +356,67 @@ built yet.
      - Section 4.4 uses the limits file's names.
      - Covered. The prediction check reads the corner names from the limits file, and
        every report and table of the project uses them.
+
+6 Findings on start-up and the auto-zero loop
+=============================================
+
+The review of the changes that answer U1 to U8 raised V1 to V6. The findings on the
+start-up and the auto-zero loop are listed below in the same form. The runs that the
+table names are those of the report "chargeamp_ota, sized and laid out", Section 10,
+made at commit c66e590. U2, U3, U5 to U8, V2 and V6 are not followed in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The wide-swing bias has a second state, and the OTA stayed in it after a
+       supply ramp at every corner.
+     - serious
+     - A start-up device, the row ``start_up`` and a startup bench (Sections 2, 3
+       and 4.3, step 8).
+     - Covered. The signoff run measures 2.50 us to 2.71 us on the extracted OTA,
+       against the row's 50 us, and the fault ``startup_removed`` is caught.
+   * - U4
+     - No row held the auto-zero loop.
+     - serious
+     - The row ``phase_margin_sample``, a sample_loop bench and the sizer's
+       prediction (Sections 2, 3 and 4.3, step 10).
+     - Covered. The signoff run measures 103.5 deg to 110.6 deg on the extracted OTA,
+       and ``make check-sizer`` holds the prediction within 3 deg of the schematic.
+   * - V1
+     - The start-up bench's follower oscillates unloaded.
+     - serious
+     - startup and psrr load ``out`` with the integrator load (Section 3).
+     - Covered. Both benches instantiate ``integrator_load`` on ``out``.
+   * - V3
+     - A dead circuit measured against its own final value could pass, and a late
+       reference was never tried.
+     - serious
+     - The band is the ``.op`` value of the same deck, a second run steps the
+       reference on, a node outside its band at the end is no pass, and the fault
+       ``startup_removed`` (Sections 3 and 6).
+     - Covered, with one change. A node outside its band at the end gives the run's
+       whole length, 101 us or 80 us, in place of an ngspice error, since signoff
+       counts an error as no catch of the fault. ``test_stuck_bias_reads_the_whole_run``
+       runs the bench without the device at tt.
+   * - V4
+     - A start-up device that senses vbn2 against a rail weakens as VDD rises.
+     - serious
+     - An nfet from vbp1 to vbn2 gated by ibias, below 2.5 nA in operation
+       (Section 4.3, step 8).
+     - Covered. The sizer's bound is at most 0.25 pA over the corners and crossings,
+       and ``make check-sizer`` holds the simulated current below it and the device's
+       VGS within 30 mV.
+   * - V5
+     - The sample-loop prediction needed a lookup outside the tables.
+     - serious
+     - The switch's on-resistance at VCM from one ngspice run a corner, and the loop
+       modelled with it in series with sum (Sections 4.2 and 4.3, step 10).
+     - Covered. The passives run of each corner gives the on-resistance, 6.6, 13.3
+       and 3.6 kOhm at tt, ss_hot and ff_cold. The run is not cached under a key yet.

@@ -595,7 +595,125 @@ pa, pb     15.9 fF    40 fF
 inn        43.7 fF    on sum, beside the 64 fF that the prediction puts there
 =========  =========  =============================================
 
-10 Open items
+10 Start-up and the auto-zero loop
+==================================
+
+10.1 Start-up device
+--------------------
+
+The wide-swing bias holds a second state at power-up, with vbn2 near 0 V, ibias at
+VDD and vbp2 near 0 V, which ``.op`` never finds. The OTA therefore holds a start-up
+device, an nfet of one finger from vbp1 to vbn2 with its gate on ibias. In the second
+state its gate stands at VDD and it pulls vbp1 down and vbn2 up until the reference
+branch conducts. In operation ibias lies below vbn2, so the device is off. It sits in
+the NMOS ring's third row, beside the vbn2 diodes.
+
+The sizer takes the first length of 1, 2 and 4 um whose current in operation, with
+the design margin, stays below 2.5 nA at every corner and crossing. The table holds
+neither the device's negative VGS nor its VSB above 1 V, and the current grows with
+VGS and falls with VSB. The sizer therefore bounds it by the table's current at a VGS
+30 mV above its own, but not below 0 V, and at a VSB no higher than 1 V. Commit
+c66e590 sizes it at L = 1 um. Its operating point and bound at the corners are listed
+below, with the VGS and current of ``make check-sizer`` at that commit.
+
+=========  ============  ============  ============  =============
+Corner     VGS, sized    VGS, ngspice  Bound         Current, ngspice
+=========  ============  ============  ============  =============
+tt         -0.377 V      -0.390 V      0.11 fA       1.0e-22 A
+ss_hot     -0.471 V      -0.487 V      75 fA         1.9e-19 A
+ff_cold    -0.312 V      -0.325 V      7.8e-20 A     7.0e-24 A
+=========  ============  ============  ============  =============
+
+Over the crossings the bound is largest at ff_hot, 0.25 pA. The current in operation
+is therefore about four orders of magnitude below 2.5 nA.
+
+10.2 Start-up bench
+-------------------
+
+``benches/startup.sp`` runs the follower at VCM, loaded by the integrator load, with
+0.5 uA sourced into ibias from a pfet mirror of w = 4 um and l = 4 um. A first run
+ramps the supply from 0 V in 10 us with ``uic`` and the reference on. A second run
+steps the reference on 20 us after the supply is up. Each node's band is 1 % of its
+``.op`` value from the same deck. The figures of commit c66e590 are listed below. The
+schematic figures are from runs of the bench on ``build/spice/chargeamp_ota.spice``
+at each corner, and the extracted ones are from that commit's signoff run.
+
+===============================================  ========  ========  ========
+Figure                                           tt        ss_hot    ff_cold
+===============================================  ========  ========  ========
+t_supply_us, schematic                           0.92      0.94      0.90
+t_reference_us, schematic                        2.08      2.11      1.84
+t_supply_us, extracted                           0.93      0.94      0.92
+t_reference_us, extracted                        2.61      2.71      2.50
+===============================================  ========  ========  ========
+
+The row ``start_up`` holds at most 50 us, and the worst figure is 2.71 us at ss_hot.
+Without the start-up device, on the same schematic, both runs of every corner end with
+a node outside its band, so the bench reads 101 us. The fault ``startup_removed`` of
+``signoff/chargeamp.toml`` plants this and is caught by the row at tt and ff_cold. At
+ss_hot the extracted OTA without the device left its second state by itself after
+38.8 us in that run.
+
+The hastesizer architecture, Section 3, asks the bench to end with an ngspice error
+when a node ends a run outside its band. signoff counts a run that ends in an error as a crash and
+not as a catch, so the fault could not be caught that way. The bench instead gives
+such a run its whole length after its start, 101 us or 80 us, which fails the row.
+
+10.3 Mirrored currents
+----------------------
+
+The tail shares vbp1 with vbp1_diode but sits at a VSD of 0.71 V against 0.26 V at tt,
+and carried 2.058 uA in an ngspice ``.op`` of the sized schematic against the 2 uA
+drawn. The predictions took the drawn currents, which put the pair's gm 2.7 % low
+(a ratio of 0.973 at tt in the check before this change) and the transfer loop's
+phase margin 0.9 to 2.9 deg high.
+The predictions now take the tail's and the sinks' currents from their mirrors' gate
+voltages and their own VDS, and the pair, cascodes and top sources follow. The sizing
+choice is unchanged. In the check of commit c66e590 the pair's gm lies within 0.4 %
+and the transfer loop's phase margin within 0.9 deg at every corner.
+
+10.4 Auto-zero loop
+-------------------
+
+In the sample phase the OTA is a follower through the sample switch. The sizer
+predicts the loop from the OTA's response driving its own output capacitance and the
+comparator, with the switch's on-resistance in series with sum. On sum sit the gate
+of in_b, the switches' capacitances and Cref and the sensor through their plate
+resistors. The on-resistance at VCM and the switches' capacitances of the sample
+phase come from the passives run of each corner, 6.6, 13.3 and 3.6 kOhm at tt,
+ss_hot and ff_cold. ``benches/sample_loop.sp`` builds the same phase around the OTA
+cell with the block's switch cells as kit devices, Cint on a floating plate, and the
+plate resistors, and breaks the loop by Tian's probe at the inverting input's gate.
+
+The figures at commit c66e590 are listed below. The predicted ones are from
+``build/predictions.json``, the schematic ones from ``make check-sizer``, and the
+extracted ones from that commit's signoff run.
+
+===================================  ========  ========  ========  ===========
+Figure                               tt        ss_hot    ff_cold   Limit
+===================================  ========  ========  ========  ===========
+Phase margin, predicted (deg)        108.1     117.0     104.9     at least 60
+Phase margin, schematic (deg)        108.6     117.3     106.0
+Phase margin, extracted (deg)        105.6     110.6     103.5
+Crossover, predicted (MHz)           8.57      5.24      10.75
+Crossover, schematic (MHz)           8.44      5.14      10.56
+Crossover, extracted (MHz)           6.00      3.99      7.42
+===================================  ========  ========  ========  ===========
+
+Above the plates' corner near 2.5 MHz the plate resistors, not Cref and the sensor,
+load sum, and the loop crosses well above it. The second figure of the schematic, an open-loop ac run of the same
+network with a replica OTA's gate on sum, gave 108.67 deg at 8.434 MHz at tt against
+108.62 deg at 8.439 MHz by Tian's probe.
+
+The extracted crossovers of the sample loop lie 22 % to 30 % below the schematic's,
+and those of the transfer loop 19 % to 27 %. ``python -m hastesizer.check
+--extracted`` on that commit's extraction finds the sample loop's predicted phase
+margin within 3 deg of the extracted one at tt and ff_cold, and 6.3 deg above it at
+ss_hot. The prediction still holds no wiring on
+the OTA's inner nodes, as Section 9.3 states, and on sum that wiring weighs more in
+the sample loop than in the transfer loop.
+
+11 Open items
 =============
 
 This report does not cover the figures of the chargeamp block; the report "The
@@ -606,4 +724,4 @@ check of Section 6 is of the design of commit ef7553b and was not repeated for t
 designs of Sections 8 and 9, and the block report's figures are of the design of
 commit b86a62b, not of Section 9.2. The schematic UGF is not yet within 3 % of the
 extracted one, and the prediction holds no wiring on the OTA's inner nodes
-(Section 9.3). The items of the specification stand in ``signoff/pending``.
+(Sections 9.3 and 10.4). The items of the specification stand in ``signoff/pending``.

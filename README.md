@@ -96,7 +96,7 @@ The views of the default design lie under `build/`, as listed below.
 |---|---|
 | `spice/chargeamp_ota.spice` | Schematic netlist, one instance a finger, each with the ad, as, pd and ps of the diffusion that the layout draws for it |
 | `spice/chargeamp.spice` | Schematic of the integrator block, one subcircuit a cell |
-| `spice/chargeamp_bench.spice` | Bench include: sensor, load, bias, clock and MIM unit of the specification |
+| `spice/chargeamp_bench.spice` | Bench include: sensor, load, bias, clock and MIM unit of the specification, and the block's switch cells under names of their own |
 | `gds/chargeamp_ota.gds`, `lef/chargeamp_ota.lef` | Layout and its abstract |
 | `design/chargeamp_ota.toml` | Device list that `draw` reads |
 | `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, gain, UGF, the phase margins of the transfer and sample loops, slew, settling time, supply current, the sized output range and the bound on the start-up device's current, unrounded; at each crossing the range, the saturation figures and the start-up bound |
@@ -140,11 +140,12 @@ must name its miss.
 The wide-swing bias has a second state, with vbn2 near 0 V and ibias at VDD, which
 `.op` never finds. The OTA therefore holds a start-up device, an nfet of one finger
 from vbp1 to vbn2 with its gate on ibias. It conducts while ibias stands above vbn2,
-and in operation its gate lies 0.3 V to 0.5 V below its source. The sizer bounds its
+and in operation its gate lies below its source. The sizer bounds its
 current there by the table's current at a VGS 30 mV above its own, but not below 0 V,
 and at a VSB no higher than the table's top. It takes the first length whose bound,
 with the design margin, stays below 2.5 nA at every corner and crossing, as the
-hastesizer architecture, Section 4.3, step 8, asks.
+hastesizer architecture, Section 4.3, step 8, asks. The report "chargeamp_ota, sized
+and laid out", Section 10, gives its figures and those of the auto-zero loop.
 
 
 ## 6 Integrator block and its benches
