@@ -363,7 +363,8 @@ built yet.
 The review of the changes that answer U1 to U8 raised V1 to V6. The findings on the
 start-up and the auto-zero loop are listed below in the same form. The runs that the
 table names are those of the report "chargeamp_ota, sized and laid out", Section 10,
-made at commit c66e590. U2, U3, U5 to U8, V2 and V6 are not followed in this table.
+made at commit c66e590. U6 and U7 follow in Section 7. U2, U3, U5, U8, V2 and V6 are not
+followed in this table.
 
 .. list-table::
    :header-rows: 1
@@ -420,3 +421,39 @@ made at commit c66e590. U2, U3, U5 to U8, V2 and V6 are not followed in this tab
        modelled with it in series with sum (Sections 4.2 and 4.3, step 10).
      - Covered. The passives run of each corner gives the on-resistance, 6.6, 13.3
        and 3.6 kOhm at tt, ss_hot and ff_cold. The run is not cached under a key yet.
+
+7 Findings on options and stopped builds
+========================================
+
+The review's findings on what a new user meets are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U6
+     - Options accepted and ignored: an nfet input pair built a pfet pair, and a
+       1 MHz clock sized as at 200 kHz.
+     - serious
+     - The specification refuses what the tool cannot draw; the settling target
+       includes the phase (Section 4.1).
+     - Covered. ``test_spec_keys.py`` changes every key of the specification and
+       finds the sizing or the views moved, or a refusal with the file, key and
+       reason. ``test_fast_clock_refuses_the_default_design`` finds the default
+       design refused at 1 MHz with phases of 0.45 us, naming the clock.
+   * - U7
+     - Builds that stop badly: an interrupted table build went on starting tables,
+       and a failed write left views of two designs in one folder.
+     - serious
+     - Cancel on interrupt or failure and keep finished tables; write views by
+       rename after the last succeeds.
+     - Covered. ``test_failing_sweep_stops_the_build_and_keeps_finished_tables``,
+       ``test_stop_ends_the_runs_that_are_going`` and
+       ``test_interrupt_ends_the_runs_and_exits_130`` plant failing and held ngspice
+       runs and an interrupt. ``test_views.py`` writes into used folders with a
+       read-only LEF, a failing write and ``--no-layout``.

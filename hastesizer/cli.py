@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import errno
 import json
+import os
+import stat
 import sys
 from pathlib import Path
 
@@ -23,6 +26,14 @@ DEFAULT_SPEC = "specs/humidity_frontend.toml"
 # Views
 # ------------------------------------------------------------------------------
 
+class ViewError(OSError):
+    pass
+
+
+def _partial(path):
+    return path.with_name(f".{path.stem}.partial{path.suffix}")
+
+
 def write_views(design, source, out, layout=True, extra=None):
     out = Path(out)
     views = {out / "spice" / f"{design.cell}.spice": netlist_text(design)}
@@ -39,14 +50,32 @@ def write_views(design, source, out, layout=True, extra=None):
         views[out / "gds" / f"{design.cell}.gds"] = layout
         views[out / "lef" / f"{design.cell}.lef"] = lef_text(cell, design.ports, DIRECTIONS)
     views.update(extra or {})
+    stale = [] if layout else [out / "gds" / f"{design.cell}.gds", out / "lef" / f"{design.cell}.lef"]
 
-    for path, view in views.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if isinstance(view, str):
-            path.write_text(view)
-        else:
-            view.write(str(path))
+    # Write each view beside its place and rename them all once the last is written, so
+    # that a failed write leaves the folder's earlier views as they were.
+    written = {}
+    try:
+        for path, view in views.items():
+            if path.exists() and not path.stat().st_mode & stat.S_IWUSR:
+                raise ViewError(errno.EACCES, "read-only, so no view was replaced", str(path))
+            path.parent.mkdir(parents=True, exist_ok=True)
+            written[path] = _partial(path)
+            if isinstance(view, str):
+                written[path].write_text(view)
+            else:
+                view.write(str(written[path]))
+    except OSError as error:
+        for partial in written.values():
+            partial.unlink(missing_ok=True)
+        raise ViewError(f"{error.filename or path}: {error.strerror or error}") from None
+    for path, partial in written.items():
+        os.replace(partial, path)
         print(f"wrote {path}")
+    for path in stale:
+        if path.exists():
+            path.unlink()
+            print(f"removed {path}, which an earlier build drew")
 
 
 def build(arguments):
@@ -186,9 +215,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, SpecError, SizingError, TableError, ExtractionError) as error:
+    except (DesignError, SpecError, SizingError, TableError, ExtractionError, ViewError) as error:
         print(f"hastesizer: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("hastesizer: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

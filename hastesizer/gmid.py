@@ -11,6 +11,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import zipfile
 from pathlib import Path
@@ -249,7 +250,34 @@ def _plots(path, data):
 # One sweep
 # ------------------------------------------------------------------------------
 
-def run_sweep(device, process, temp, width, grid, library, folder, noise=True):
+class Runs:
+    """The ngspice runs of one table build, so that a stop can end them and start no more."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped:
+                raise TableError("the table build was stopped")
+            process = subprocess.Popen(command, **options)
+            self.running.add(process)
+        return process
+
+    def finish(self, process):
+        with self.lock:
+            self.running.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                process.terminate()
+
+
+def run_sweep(device, process, temp, width, grid, library, folder, noise=True, runs=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -259,13 +287,20 @@ def run_sweep(device, process, temp, width, grid, library, folder, noise=True):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if not shutil.which("ngspice", path=environment.get("PATH")):
         raise TableError(f"{folder}: ngspice is not on PATH")
+    runs = runs or Runs()
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+        # Each run gets a session of its own, so that a Ctrl-C reaches the tool alone and
+        # the tool ends its runs itself.
+        run = runs.start(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                         env=environment, start_new_session=True)
+        try:
+            returncode = run.wait()
+        finally:
+            runs.finish(run)
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode or errors or "sweep done" not in text:
-        detail = errors[0] if errors else f"exit {result.returncode}"
+    if returncode or errors or "sweep done" not in text:
+        detail = errors[0] if errors else f"exit {returncode}"
         raise TableError(f"{folder / 'ngspice.log'}: ngspice failed on {device} {process}: {detail}")
     arrays = _arrays(device, grid, folder, noise)
     for raw in folder.glob("*.raw"):
@@ -399,7 +434,7 @@ def table_path(folder, device, process, temp, width):
     return Path(folder) / f"{device}_{process}_{temp_tag(temp)}_{width_tag(width)}.npz"
 
 
-def build_table(device, corner, width, grid, library, folder, log=None):
+def build_table(device, corner, width, grid, library, folder, log=None, runs=None):
     log = log or progress
     path = table_path(folder, device, corner.process, corner.temp, width)
     deck = deck_text(device, corner.process, corner.temp, width, grid, library, corner.noise)
@@ -414,12 +449,16 @@ def build_table(device, corner, width, grid, library, folder, log=None):
     log(f"tables: {_label(device, corner, width)} started, {grid.points} points")
     start = time.monotonic()
     arrays = run_sweep(device, corner.process, corner.temp, width, grid, library,
-                       Path(folder) / "run" / path.stem, corner.noise)
+                       Path(folder) / "run" / path.stem, corner.noise, runs)
     path.parent.mkdir(parents=True, exist_ok=True)
-    numpy.savez_compressed(path, key=key, format=FORMAT, device=device, process=corner.process,
+
+    # Write beside the table and rename, so that a stopped build never leaves half a table.
+    partial = path.with_name(f"{path.stem}.partial.npz")
+    numpy.savez_compressed(partial, key=key, format=FORMAT, device=device, process=corner.process,
                            temp=corner.temp, noise=corner.noise, width=width,
                            lengths=numpy.array(grid.lengths), vgs=grid.vgs_values, vds=grid.vds_values,
                            vsb=numpy.array(grid.vsb), **arrays)
+    os.replace(partial, path)
     return path, time.monotonic() - start
 
 
@@ -429,14 +468,29 @@ def build_tables(library, work, folder="build/tables", grid=GRID, jobs=None, log
     log(f"tables: {len(work)} tables in {folder}, at most {jobs} ngspice runs at once")
     start = time.monotonic()
     paths = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(build_table, *item, grid, library, folder, log): item for item in work}
+    runs = Runs()
+    futures = {}
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+    try:
+        for item in work:
+            futures[pool.submit(build_table, *item, grid, library, folder, log, runs)] = item
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             device, corner, width = futures[future]
             path, seconds = future.result()
             paths.append(path)
             if seconds:
                 log(f"tables: {done} of {len(work)} done, {_label(device, corner, width)} in {seconds:.0f} s")
+    except BaseException:
+        # On a failure or an interrupt, start nothing more, end the running ngspice runs,
+        # and let the tables that were being written finish.
+        pool.shutdown(wait=False, cancel_futures=True)
+        runs.stop()
+        pool.shutdown(wait=True)
+        kept = sum(1 for future in futures if future.done() and not future.cancelled()
+                   and future.exception() is None)
+        log(f"tables: stopped, {kept} of {len(work)} kept")
+        raise
+    pool.shutdown(wait=True)
     log(f"tables: all {len(work)} ready in {time.monotonic() - start:.0f} s")
     return sorted(paths)
 

@@ -28,6 +28,7 @@ PAIR_UNIT         = 4         # fingers a side come in common-centroid units of 
 SETTLING_BAND     = 1e-3      # of the step, for the settling time
 SETTLING_TAU      = math.log(1 / SETTLING_BAND)
 TAIL_STEPS        = 50        # grid points a plate time constant
+SWITCH_EDGE       = 3e-9      # s, the slowest phase edge at a switch
 STARTUP_CURRENT   = 2.5e-9    # A, the start-up device's most in operation
 STARTUP_VGS       = 0.03      # V added to its VGS for the bound on its current
 FORMAT            = 1
@@ -539,7 +540,10 @@ def saturation(spec, points, tables, corner, unit):
         try:
             _, edge = operating_points(points, tables, corner, common_mode, out, names)
         except (SizingError, TableError) as error:
-            ratios[f"out at {label} edge"] = str(error)
+            ratios[f"out at {label} edge"] = (
+                f"{error}; the output range at {corner.name}, {low:.3f} V to {high:.3f} V, is wider than the "
+                f"output stacks hold, and more capacitors.integrator_units, a narrower sensor range "
+                f"(sensor.delta_min, sensor.delta_max) or a higher VDD at {corner.name} narrows it")
             continue
         for name in names:
             ratios[f"{name} at {label} edge"] = edge[name].early
@@ -854,6 +858,28 @@ def _side_knobs(side):
 SIDES = {"n": ("sink", "ncas"), "p": ("top", "pcas", "tail")}
 
 
+def _side_worst(ratios, side):
+    """One side's least ID/gds, its check and, for a stack that leaves the table and counts
+    as 0 V, the reason."""
+    found = [(0.0, check, ratio) if isinstance(ratio, str) else (ratio, check, None)
+             for check, ratio in ratios.items() if check.startswith(SIDES[side]) or check.startswith("out at")]
+    return min(found, key=lambda item: item[0])
+
+
+def _fingers_words(count):
+    return f"{count} finger" + ("" if count == 1 else "s")
+
+
+def _knob_words(knobs, side):
+    if side == "n":
+        return (f"nfet sources at L = {knobs.nmos_length:g} um and cascodes at L = {knobs.ncascode_length:g} um "
+                f"with {_fingers_words(knobs.ncascode_share)} a unit current")
+    sinks, diodes = knobs.vbp2_split
+    return (f"pfet sources at L = {knobs.pmos_length:g} um and cascodes at L = {knobs.pcascode_length:g} um "
+            f"with {_fingers_words(knobs.pcascode_share)} a unit current, vbp2 diode of "
+            f"{_fingers_words(diodes)} on {_fingers_words(sinks)} of sink")
+
+
 def _side_ratios(ratios, side):
     """ID/gds of one side's sources and cascodes; a stack that leaves the table counts as 0 V."""
     return [0.0 if isinstance(ratio, str) else ratio for check, ratio in ratios.items()
@@ -882,7 +908,8 @@ def _gm_id_misses(spec, tables, prediction):
 
 
 def _row_checks(spec):
-    """Each binding row the sizer predicts: its figure, scale, unit, limits and design target."""
+    """Each binding row the sizer predicts: its figure, scale, unit, limits, design target
+    and the words that name its limit."""
     margin = spec.margins.binding
     checks = (
         ("supply_current", lambda p: p.supply,       1e-6, "uA"),
@@ -898,27 +925,37 @@ def _row_checks(spec):
             target = minimum + spec.margins.gain_db if row == "dc_gain" else minimum * (1 + margin)
         else:
             target = maximum * (1 - margin)
-        yield row, figure, scale, unit, minimum, maximum, target
+        limit = minimum if minimum is not None else maximum
+        yield row, figure, scale, unit, minimum, maximum, target, f"the limit of {limit / scale:g} {unit}"
+
+    # The output must also settle inside the transfer phase, after the plates move and
+    # before the switch opens.
+    clock = spec.clock
+    budget = clock.phase - clock.plate_delay - 2 * SWITCH_EDGE
+    words = (f"the clock's {budget * 1e6:.4g} us, clock.phase of {clock.phase * 1e6:.4g} us less clock.plate_delay "
+             f"of {clock.plate_delay * 1e9:.4g} ns and two switch edges of {SWITCH_EDGE * 1e9:g} ns")
+    yield ("settling", lambda p: p.block_settling - clock.plate_delay, 1e-6, "us", None, budget,
+           budget * (1 - margin), words)
 
 
 def _row_misses(spec, predictions):
     """Misses of the specification's limits, and misses of the design targets inside them."""
     failures, notes = [], []
-    for row, figure, scale, unit, minimum, maximum, target in _row_checks(spec):
+    for row, figure, scale, unit, minimum, maximum, target, limit in _row_checks(spec):
         for prediction in predictions.values():
             value = figure(prediction)
             where = f"{row} at {prediction.corner.name}"
             if minimum is not None:
                 if value < minimum:
                     failures.append(f"{where}: predicted {value / scale:.3g} {unit}, "
-                                    f"{(minimum - value) / scale:.3g} {unit} below the limit of {minimum / scale:g} {unit}")
+                                    f"{(minimum - value) / scale:.3g} {unit} below {limit}")
                 elif value < target:
                     notes.append(f"{where}: predicted {value / scale:.3g} {unit}, "
                                  f"{(target - value) / scale:.3g} {unit} short of the design target of {target / scale:.3g} {unit}")
             if maximum is not None:
                 if value > maximum:
                     failures.append(f"{where}: predicted {value / scale:.3g} {unit}, "
-                                    f"{(value - maximum) / scale:.3g} {unit} above the limit of {maximum / scale:g} {unit}")
+                                    f"{(value - maximum) / scale:.3g} {unit} above {limit}")
                 elif value > target:
                     notes.append(f"{where}: predicted {value / scale:.3g} {unit}, "
                                  f"{(value - target) / scale:.3g} {unit} over the design target of {target / scale:.3g} {unit}")
@@ -928,7 +965,7 @@ def _row_misses(spec, predictions):
 def target_margin(spec, predictions):
     """The least share by which any corner's prediction clears its row's design target; negative on a miss."""
     shares = []
-    for _, figure, _, _, minimum, _, target in _row_checks(spec):
+    for _, figure, _, _, minimum, _, target, _ in _row_checks(spec):
         for prediction in predictions.values():
             value = figure(prediction)
             shares.append(value / target - 1 if minimum is not None else target / value - 1)
@@ -972,14 +1009,23 @@ def _choose(spec, tables, loads, fingers, density):
     """Source and cascode lengths and cascode shares, one side at a time, ranked by rank()."""
     knobs = START
     for side in ("n", "p"):
-        choices = []
+        choices, misses = [], []
         for option in _side_knobs(side):
             trial = dataclasses.replace(knobs, **option)
             points = design_points(spec, trial, fingers, density)
+            worst = None
+            for corner in spec.limits.corners:
+                try:
+                    found = (*_side_worst(saturation(spec, points, tables, corner, loads[corner.name].unit), side),
+                             corner.name)
+                except (SizingError, TableError) as error:
+                    found = (0.0, "bias at VCM", str(error), corner.name)
+                if worst is None or found[0] < worst[0]:
+                    worst = found
+            if worst[0] < SATURATION:
+                misses.append((worst, trial))
+                continue
             try:
-                if any(min(_side_ratios(saturation(spec, points, tables, corner, loads[corner.name].unit), side))
-                       < SATURATION for corner in spec.limits.corners):
-                    continue
                 crossings = {corner.name: min(_side_ratios(saturation(spec, points, tables, corner,
                                                                       loads[corner.name].unit), side))
                              for corner in spec.crossings}
@@ -990,9 +1036,16 @@ def _choose(spec, tables, loads, fingers, density):
             pole = min(prediction.fold_pole if side == "n" else prediction.mirror_pole
                        for prediction in predictions.values())
             choices.append(Choice(trial, target_margin(spec, predictions), pole, crossings))
+        if not choices and not misses:
+            raise SizingError(f"saturation: no choice of the {side}fet side's lengths and cascode shares "
+                              f"gives an operating point at every corner")
         if not choices:
+            (ratio, check, reason, corner), nearest = max(misses, key=lambda miss: miss[0][0])
+            miss = (f"{check}: ID/gds {ratio:.2f} V, {SATURATION - ratio:.2f} V short of {SATURATION:g} V"
+                    if reason is None else f"{check}: {reason}")
             raise SizingError(f"saturation: no source length, cascode length or cascode share holds the "
-                              f"{side}fet sources and cascodes saturated at every corner")
+                              f"{side}fet sources and cascodes saturated at every corner; the nearest choice, "
+                              f"{_knob_words(nearest, side)}, misses worst at {corner}: {miss}")
         knobs = rank(choices).knobs
     return knobs
 

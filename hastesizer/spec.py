@@ -17,7 +17,7 @@ from .design import check_name, named, read_toml
 PROCESSES   = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES    = ("high", "low", "nom")
 OTAS        = ("folded_cascode",)
-INPUT_PAIRS = ("pfet", "nfet")
+INPUT_PAIRS = ("pfet",)
 SWITCHES    = ("transmission_gate",)
 
 COMMON_MODE = (0.2, 0.8)
@@ -441,6 +441,8 @@ def _margins(path, section):
 
 def _topology(path, section):
     ota = _choice(path, "topology.ota", section["ota"], OTAS)
+    if section["input_pair"] == "nfet":
+        _fail(path, "topology.input_pair", "nfet: the tool sizes and draws a pfet input pair only")
     input_pair = _choice(path, "topology.input_pair", section["input_pair"], INPUT_PAIRS)
     switch = _choice(path, "topology.switch", section["switch"], SWITCHES)
     pitch = _parse(GRID, "m", shift=6)

@@ -6,8 +6,12 @@ import dataclasses
 import importlib.util
 import math
 import re
+import os
 import shutil
+import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -551,6 +555,90 @@ def test_build_tables_reuses_a_current_table(tmp_path):
     gmid.build_tables(library(), work, tmp_path, grid, jobs=2, log=lines.append)
     assert sorted(line for line in lines if "reused" in line) == [
         "tables: nfet_sf_27c_2um.npz reused", "tables: pfet_ss_m40c_2um.npz reused"]
+
+
+# ------------------------------------------------------------------------------
+# Stopped builds
+# ------------------------------------------------------------------------------
+# A stand-in for ngspice fails the sweep of pfet_ss_m40c_2um after 2 s, holds
+# the sweep of nfet_ss_m40c_2um for a minute, and runs the real ngspice for the
+# rest. Each run writes its process number into its folder.
+
+TINY     = Grid((1.0, 20.0), (0.0, 1.0, 0.5), ((0.3, 0.3, 0.1),), (0.0,))
+FAILING  = ("pfet", TableCorner("ss", -40), 2.0)
+HELD     = ("nfet", TableCorner("ss", -40), 2.0)
+GOOD     = [("nfet", TableCorner("sf", 27, noise=False), 2.0), ("nfet", TableCorner("ff", -40), 2.0),
+            ("pfet", TableCorner("ff", -40), 2.0)]
+
+
+def planted_ngspice(tmp_path, monkeypatch, hold_all=False):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    held = "*" if hold_all else "nfet_ss_m40c_2um"
+    program.write_text("\n".join([
+        "#!/bin/sh",
+        'echo $$ > "$PWD/pid"',
+        'case "$(basename "$PWD")" in',
+        '  pfet_ss_m40c_2um) sleep 2; echo "Error: planted failure"; exit 1;;',
+        f'  {held}) exec sleep 60;;',
+        "esac",
+        f'exec {shutil.which("ngspice")} "$@"', ""]))
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_failing_sweep_stops_the_build_and_keeps_finished_tables(tmp_path, monkeypatch):
+    planted_ngspice(tmp_path, monkeypatch)
+    work = [GOOD[0], FAILING, GOOD[1], GOOD[2]]
+    lines = []
+    with pytest.raises(TableError, match="planted failure"):
+        gmid.build_tables(library(), work, tmp_path / "tables", TINY, jobs=1, log=lines.append)
+    assert lines[-1] == "tables: stopped, 1 of 4 kept"
+    assert sorted(path.name for path in (tmp_path / "tables").glob("*.npz")) == ["nfet_sf_27c_2um.npz"]
+    Table.load(tmp_path / "tables" / "nfet_sf_27c_2um.npz")
+
+    # The worker may take the next table before the failure is seen, but never the last.
+    assert not any("pfet ff -40 C" in line for line in lines)
+
+
+def test_stop_ends_the_runs_that_are_going(tmp_path, monkeypatch):
+    planted_ngspice(tmp_path, monkeypatch)
+    lines = []
+    start = time.monotonic()
+    with pytest.raises(TableError, match="planted failure"):
+        gmid.build_tables(library(), [HELD, FAILING], tmp_path / "tables", TINY, jobs=2, log=lines.append)
+    assert time.monotonic() - start < 30
+    assert lines[-1] == "tables: stopped, 0 of 2 kept"
+    held = int((tmp_path / "tables" / "run" / "nfet_ss_m40c_2um" / "pid").read_text())
+    with pytest.raises(ProcessLookupError):
+        os.kill(held, 0)
+
+
+def test_interrupt_ends_the_runs_and_exits_130(tmp_path, monkeypatch):
+    planted_ngspice(tmp_path, monkeypatch, hold_all=True)
+    run = subprocess.Popen([sys.executable, "-m", "hastesizer", "tables", str(SPEC),
+                            "--out", str(tmp_path / "build"), "--jobs", "2"], cwd=ROOT, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    started = 0
+    for line in run.stdout:
+        started += " started, " in line
+        if started == 2:
+            break
+    folders = tmp_path / "build" / "tables" / "run"
+    for _ in range(100):
+        pids = list(folders.glob("*/pid"))
+        if len(pids) == 2 and all(path.read_text().strip() for path in pids):
+            break
+        time.sleep(0.1)
+    run.send_signal(signal.SIGINT)
+    rest, errors = run.communicate(timeout=30)
+    assert run.returncode == 130, errors
+    assert "tables: stopped, 0 of 20 kept" in rest
+    assert "hastesizer: interrupted" in errors
+    for path in folders.glob("*/pid"):
+        with pytest.raises(ProcessLookupError):
+            os.kill(int(path.read_text()), 0)
 
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import cmath
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -130,6 +131,12 @@ def test_supply_is_the_sum_of_the_branches(sizing, build_folder):
 # Rows and limits
 # ------------------------------------------------------------------------------
 
+def long_phases():
+    """The default specification at 100 kHz, whose phases leave the settling row binding."""
+    default = spec()
+    return dataclasses.replace(default, clock=dataclasses.replace(default.clock, frequency=100e3, phase=4.95e-6))
+
+
 def predicted(**changes):
     figures = dict(supply=5e-6, gain_db=85.0, ugf=3e6, phase_margin=80.0, block_phase_margin=80.0,
                    sample_phase_margin=80.0, block_settling=1e-6)
@@ -147,7 +154,7 @@ def predicted(**changes):
     ("sample_phase_margin", 59.9, "phase_margin_sample", "below the limit of 60 deg"),
 ])
 def test_just_past_a_limit(field, value, row, words):
-    failures, _ = sizer._row_misses(spec(), predicted(**{field: value}))
+    failures, _ = sizer._row_misses(long_phases(), predicted(**{field: value}))
     assert len(failures) == 1 and failures[0].startswith(f"{row} at tt: ") and words in failures[0]
 
 
@@ -161,14 +168,37 @@ def test_just_past_a_limit(field, value, row, words):
     ("sample_phase_margin", 71.9, "phase_margin_sample", "short of the design target of 72 deg"),
 ])
 def test_inside_a_limit_short_of_its_target(field, value, row, words):
-    failures, notes = sizer._row_misses(spec(), predicted(**{field: value}))
+    failures, notes = sizer._row_misses(long_phases(), predicted(**{field: value}))
     assert failures == [] and len(notes) == 1 and notes[0].startswith(f"{row} at tt: ") and words in notes[0]
 
 
 def test_targets_met():
-    assert sizer._row_misses(spec(), predicted(supply=7.99e-6, gain_db=76.01, ugf=2.41e6, phase_margin=72.1,
+    assert sizer._row_misses(long_phases(), predicted(supply=7.99e-6, gain_db=76.01, ugf=2.41e6, phase_margin=72.1,
                                                block_phase_margin=72.1, sample_phase_margin=72.1,
                                                block_settling=1.99e-6)) == ([], [])
+
+
+# At the default clock the output has 2.45 us less 100 ns and two 3 ns edges,
+# 2.344 us, to settle in after the plates move, and its design target is 1.8752 us.
+
+@pytest.mark.parametrize("settling, failed", [(2.3441e-6, True), (2.3439e-6, False)])
+def test_settling_just_past_the_clock(settling, failed):
+    failures, notes = sizer._row_misses(spec(), predicted(block_settling=settling + 100e-9))
+    if failed:
+        assert len(failures) == 1 and failures[0].startswith("settling at tt: ")
+        assert "above the clock's 2.344 us, clock.phase of 2.45 us" in failures[0]
+        assert "clock.plate_delay of 100 ns and two switch edges of 3 ns" in failures[0]
+    else:
+        assert failures == [] and "over the design target of 1.88 us" in notes[-1]
+
+
+def test_fast_clock_refuses_the_default_design(sizing):
+    """At 1 MHz with phases of 0.45 us the output has 0.344 us, and the design needs more."""
+    default = spec()
+    fast = dataclasses.replace(default, clock=dataclasses.replace(default.clock, frequency=1e6, phase=0.45e-6))
+    failures, _ = sizer._row_misses(fast, sizing.predictions)
+    assert failures and all("the clock's 0.344 us, clock.phase of 0.45 us" in line for line in failures)
+    assert {line.split(":")[0] for line in failures} == {"settling at tt", "settling at ss_hot", "settling at ff_cold"}
 
 
 @pytest.mark.parametrize("network, block", [(59.0, 61.0), (61.0, 59.0)])
@@ -186,6 +216,37 @@ def test_spec_that_cannot_be_met_writes_nothing(tables, tmp_path, capsys):
     assert "the specification can't be met" in error
     assert "supply_current at tt: predicted" in error and "above the limit of 3 uA" in error
     assert sorted(path.name for path in out.iterdir()) == ["sizer", "tables"]
+
+
+# ------------------------------------------------------------------------------
+# Refusals that name their cause
+# ------------------------------------------------------------------------------
+
+NEAREST = ("hastesizer: saturation: no source length, cascode length or cascode share holds the nfet sources "
+           "and cascodes saturated at every corner; the nearest choice, nfet sources at L = 4 um and cascodes at ")
+WIDER   = ("is wider than the output stacks hold, and more capacitors.integrator_units, a narrower sensor range "
+           "(sensor.delta_min, sensor.delta_max) or a higher VDD at ")
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("saturation_short", [NEAREST, "misses worst at ss_hot: ncas_b at low edge: ID/gds 2.26 V, 2.74 V short of 5 V"]),
+    ("range_unsettled",  [NEAREST, "misses worst at ss_hot: out at low edge: ss_hot: the bias point did not settle",
+                          "the output range at ss_hot, 0.406 V to 2.594 V, " + WIDER + "ss_hot narrows it"]),
+    ("range_off_table",  [NEAREST, "misses worst at tt: out at low edge: pfet at tt, 27 C: id: vds = 3.90032 lies "
+                          "outside the table", "the output range at tt, -0.900 V to 4.200 V, " + WIDER + "tt"]),
+    ("light_load_fast_clock", ["hastesizer: the specification can't be met:",
+                               "settling at ss_hot: predicted 1.8 us, 0.71 us above the clock's 1.094 us, "
+                               "clock.phase of 1.2 us less clock.plate_delay of 100 ns and two switch edges of 3 ns"]),
+])
+def test_refusal_names_its_cause(case, expected, tables, tmp_path, capsys):
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "tables").symlink_to(tables, target_is_directory=True)
+    assert main(["build", str(CASES / f"{case}.toml"), "--out", str(out), "--no-layout"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(expected[0]), error
+    for words in expected[1:]:
+        assert words in error, error
 
 
 # ------------------------------------------------------------------------------

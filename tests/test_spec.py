@@ -46,6 +46,7 @@ REFUSED = [
     ("spec_plate_late.toml",                "clock.plate_delay",           PLATE),
     ("spec_common_mode_high.toml",          "bias.common_mode",            OUTSIDE),
     ("spec_unknown_switch.toml",            "topology.switch",             "expected one of"),
+    ("spec_nfet_pair.toml",                 "topology.input_pair",         "a pfet input pair only"),
     ("spec_finger_narrow.toml",             "topology.switch_finger",      OUTSIDE),
     ("spec_finger_mismatch.toml",           "topology.device_finger",      GRID),
     ("spec_nokit.toml",                     "kit",                         "no kit nokit under $PDK_ROOT"),

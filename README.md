@@ -81,6 +81,18 @@ the sweep or the finger width change. Each takes one ngspice process on one thre
 and `make` runs as many at once as the machine has cores. The report "gm/ID tables of
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
 
+When a table's ngspice run fails, or the build is interrupted, the build starts no
+more tables, ends the ngspice runs that it started and lets the tables being written
+finish. It prints `tables: stopped, N of M kept` and exits with status 2, or 130 on an
+interrupt. Every finished table stays and is reused by the next build.
+
+`build` and `draw` write each view under a temporary name beside its place and rename
+them all once the last one is written, so a failed write leaves the folder's earlier
+views as they were. A view that the folder holds read-only is not replaced, and the
+build stops before any view is. Either exits with status 2 and a line
+`hastesizer: PATH: reason`. With `--no-layout` they remove the cell's earlier GDS and
+LEF from the folder, so that no view of another design stays beside the new netlist.
+
 ## 5 Sizer and its prediction check
 
 `build` sizes the OTA along the hastesizer architecture, Section 4.3, from the
@@ -89,6 +101,20 @@ corner, or a current source or cascode leaves saturation there, it names the row
 device, the corner and the shortfall, exits with status 2 and writes nothing. A
 prediction inside a limit but short of the design margin of the specification is
 printed as a note, and so is a saturation miss at a crossing of the specification.
+
+The settling row's limit is the lesser of the limits file's and the transfer phase
+less the plate delay and two phase edges of 3 ns, so that the output settles before
+the transfer switch opens. A prediction past the phase is refused with the clock's
+figures. When no choice of lengths and cascode shares holds a side's output stack
+saturated at every corner, the refusal names the nearest choice and its worst miss:
+the corner, the device and its ID/gds against 5 V. When the output range at a corner
+is wider than the output stacks hold, so that an edge of it leaves the tables or
+finds no bias point, the refusal says so and names the keys that narrow it.
+
+Every key of the specification changes the sizing or the views, as
+`tests/test_spec_keys.py` shows key by key. `topology.ota` and `topology.switch` take
+one value each, and `topology.input_pair` takes `pfet` only, since the tool draws no
+nfet pair yet. Any other value is refused with the file, the key and the reason.
 
 The views of the default design lie under `build/`, as listed below.
 
