@@ -10,7 +10,7 @@ SPEC   ?= specs/humidity_frontend.toml
 export OMP_NUM_THREADS = 1
 
 .DEFAULT_GOAL := all
-.PHONY: all tables lookups test pytest check-sizer signoff clean
+.PHONY: all tables lookups test pytest check-sizer signoff bench-sizer clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -56,6 +56,10 @@ signoff: all
 	signoff run -v signoff/chargeamp.toml; status=$$?; \
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
+
+# Outside CI: sizing time on one core with warm tables.
+bench-sizer: tables
+	taskset -c 0 $(PYTHON) -m hastesizer.timing $(SPEC)
 
 clean:
 	rm -rf build

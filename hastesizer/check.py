@@ -448,7 +448,7 @@ def run_check(spec_path, predictions_path, work, corners=None, show=print, extra
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hastesizer.check")
-    parser.add_argument("spec")
+    parser.add_argument("spec", help="specification file whose build is checked")
     parser.add_argument("--out", default="build", help="folder that holds predictions.json")
     parser.add_argument("--work", default="build/check", help="folder for the decks and ngspice logs")
     parser.add_argument("--extracted", help="run the benches on this extracted netlist of the OTA")

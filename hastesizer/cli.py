@@ -15,11 +15,15 @@ from .extraction import ExtractionError, wiring
 from .gmid import GRID, SizingError, TableError, build_tables, load_table, table_work
 from .block import BLOCK_CELL, block
 from .netlist import bench_text, block_text, netlist_text
+from .report import report_text
 from .sizer import predictions_record, size, summary_lines
 from .spec import SpecError, load_spec
 
 DIRECTIONS   = {"inp": "INPUT", "inn": "INPUT", "ibias": "INPUT", "out": "OUTPUT"}
-DEFAULT_SPEC = "specs/humidity_frontend.toml"
+DEFAULT_SPEC    = "specs/humidity_frontend.toml"
+DEFAULT_TABLES  = "build/tables"
+TABLES_VARIABLE = "HASTESIZER_TABLES"
+TABLES_HELP     = f"table cache folder; ${TABLES_VARIABLE} when left out, else {DEFAULT_TABLES}"
 
 
 # ------------------------------------------------------------------------------
@@ -78,11 +82,17 @@ def write_views(design, source, out, layout=True, extra=None):
             print(f"removed {path}, which an earlier build drew")
 
 
+def tables_folder(arguments):
+    """The one table cache: --tables, else $HASTESIZER_TABLES, else build/tables."""
+    return Path(arguments.tables or os.environ.get(TABLES_VARIABLE) or DEFAULT_TABLES)
+
+
 def build(arguments):
     spec = load_spec(arguments.spec)
     out = Path(arguments.out)
-    build_tables(spec.model_library, _work(spec), out / "tables", jobs=arguments.jobs)
-    sizing = size(spec, out)
+    cache = tables_folder(arguments)
+    build_tables(spec.model_library, _work(spec), cache, jobs=arguments.jobs)
+    sizing = size(spec, out, cache)
     for line in summary_lines(sizing):
         print(line)
     netlist = f"spice/{sizing.design.cell}.spice"
@@ -93,6 +103,7 @@ def build(arguments):
     extra = {out / "spice" / f"{BLOCK_CELL}.spice": block_text(integrator),
              out / "spice" / "chargeamp_bench.spice": bench_text(sizing),
              out / "predictions.json": record,
+             out / "sizing_report.md": report_text(sizing),
              out / "design" / f"{sizing.design.cell}.toml": design_text(sizing.design, spec.path)}
     write_views(sizing.design, spec.path, out, not arguments.no_layout, extra)
 
@@ -112,7 +123,7 @@ def _work(spec):
 
 def tables(arguments):
     spec = load_spec(arguments.spec)
-    build_tables(spec.model_library, _work(spec), Path(arguments.out) / "tables", jobs=arguments.jobs)
+    build_tables(spec.model_library, _work(spec), tables_folder(arguments), jobs=arguments.jobs)
 
 
 def _table(arguments):
@@ -130,7 +141,7 @@ def _table(arguments):
     if arguments.width not in widths:
         raise SizingError(f"{arguments.width:g} um: no table width at {corner.name}; its tables are at "
                           f"{', '.join(f'{width:g}' for width in widths)} um")
-    return load_table(Path(arguments.out) / "tables", arguments.device, widths[arguments.width],
+    return load_table(tables_folder(arguments), arguments.device, widths[arguments.width],
                       arguments.width, GRID, spec.model_library)
 
 
@@ -163,36 +174,39 @@ def stray(arguments):
 # ------------------------------------------------------------------------------
 
 def _device_options(parser):
-    parser.add_argument("device", choices=sorted(MODELS))
+    parser.add_argument("device", choices=sorted(MODELS), help="nfet or pfet")
     parser.add_argument("corner", help="corner name of the limits file or crossing name of the specification")
     parser.add_argument("--l", type=float, required=True, help="length in um")
     parser.add_argument("--vds", type=float, required=True, help="|VDS| in V")
     parser.add_argument("--vsb", type=float, required=True, help="|VSB| in V")
     parser.add_argument("--width", type=float, default=2.0, help="finger width in um")
-    parser.add_argument("--spec", default=DEFAULT_SPEC)
-    parser.add_argument("--out", default="build")
+    parser.add_argument("--spec", default=DEFAULT_SPEC, help=f"specification whose corners name the tables; "
+                                                             f"{DEFAULT_SPEC} when left out")
+    parser.add_argument("--tables", help=TABLES_HELP)
 
 
-def main(argv=None):
+def parser():
     parser = argparse.ArgumentParser(prog="hastesizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
     builder = commands.add_parser("build", help="size a specification's OTA and write its SPICE, GDS, LEF and predictions")
-    builder.add_argument("spec")
-    builder.add_argument("--out", default="build")
+    builder.add_argument("spec", help="specification file, such as specs/humidity_frontend.toml")
+    builder.add_argument("--out", default="build", help="folder for the views and predictions; build when left out")
+    builder.add_argument("--tables", help=TABLES_HELP)
     builder.add_argument("--no-layout", action="store_true", help="write the netlist and predictions only")
     builder.add_argument("--jobs", type=int, help="ngspice runs at once for the tables; the number of cores when left out")
     builder.set_defaults(run=build)
 
     drawer = commands.add_parser("draw", help="write the SPICE, GDS and LEF of a device list")
-    drawer.add_argument("design")
-    drawer.add_argument("--out", default="build")
+    drawer.add_argument("design", help="device list, such as build/design/chargeamp_ota.toml")
+    drawer.add_argument("--out", default="build", help="folder for the views; build when left out")
     drawer.add_argument("--no-layout", action="store_true", help="write the netlist only")
     drawer.set_defaults(run=draw)
 
     tabler = commands.add_parser("tables", help="build or reuse the gm/ID tables")
-    tabler.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
-    tabler.add_argument("--out", default="build")
+    tabler.add_argument("spec", nargs="?", default=DEFAULT_SPEC,
+                        help=f"specification whose corners and crossings name the tables; {DEFAULT_SPEC} when left out")
+    tabler.add_argument("--tables", help=TABLES_HELP)
     tabler.add_argument("--jobs", type=int, help="ngspice runs at once; the number of cores when left out")
     tabler.set_defaults(run=tables)
 
@@ -209,10 +223,14 @@ def main(argv=None):
 
     strayer = commands.add_parser("wiring", help="extracted wiring capacitance on one net, for output_stray")
     strayer.add_argument("netlist", help="extracted netlist, as signoff writes it")
-    strayer.add_argument("--net", default="out")
+    strayer.add_argument("--net", default="out", help="net to read; out when left out")
     strayer.set_defaults(run=stray)
 
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
     except (DesignError, SpecError, SizingError, TableError, ExtractionError, ViewError) as error:

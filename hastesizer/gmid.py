@@ -2,6 +2,7 @@
 # gmid.py    gm/ID tables from batch ngspice sweeps
 # ------------------------------------------------------------------------------
 
+import bisect
 import concurrent.futures
 import dataclasses
 import hashlib
@@ -64,6 +65,7 @@ LOGARITHM  = ("id", "gm", "gds", "sth", "sfl")
 
 FLOOR_FACTOR     = 100
 LEAKAGE_FLOOR    = 1e-12
+COLUMNS_KEPT     = 50000     # blended columns a table keeps, about 60 MB
 TINY             = numpy.finfo(float).tiny
 NOISE_FREQUENCY  = 1e6
 LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
@@ -479,7 +481,9 @@ def build_tables(library, work, folder="build/tables", grid=GRID, jobs=None, log
             path, seconds = future.result()
             paths.append(path)
             if seconds:
-                log(f"tables: {done} of {len(work)} done, {_label(device, corner, width)} in {seconds:.0f} s")
+                left = (time.monotonic() - start) / done * (len(work) - done)
+                log(f"tables: {done} of {len(work)} done, {_label(device, corner, width)} in {seconds:.0f} s, "
+                    f"about {left:.0f} s left")
     except BaseException:
         # On a failure or an interrupt, start nothing more, end the running ngspice runs,
         # and let the tables that were being written finish.
@@ -511,6 +515,12 @@ class Table:
         self.vgs = numpy.asarray(vgs, float)
         self.arrays = arrays
 
+        # The lookups of a sizing run ask for the same blends many times; the axes as
+        # lists and the blended columns kept by their arguments spare numpy's small-array cost.
+        self.points = {axis: [float(value) for value in values] for axis, values in self.axes.items()}
+        self.points["vgs"] = [float(value) for value in self.vgs]
+        self.columns = {}
+
     @classmethod
     def load(cls, path, key=None):
         path = Path(path)
@@ -538,20 +548,29 @@ class Table:
         where = self.process if self.temp is None else f"{self.process}, {self.temp:g} C"
         raise SizingError(f"{self.device} at {where}: {quantity}: {reason}")
 
-    def _bracket(self, quantity, axis, values, value):
+    def _bracket(self, quantity, axis, value):
+        values = self.points[axis]
         if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
             self._fail(quantity, f"{axis} = {value:g} lies outside the table, {values[0]:g} to {values[-1]:g}")
-        upper = int(numpy.clip(numpy.searchsorted(values, value), 1, len(values) - 1))
+        upper = min(max(bisect.bisect_left(values, value), 1), len(values) - 1)
         span = values[upper] - values[upper - 1]
         return upper - 1, min(max((value - values[upper - 1]) / span, 0.0), 1.0)
 
     def _column(self, name, l, vds, vsb):
         """The quantity blended to one L, VDS and VSB on the VGS grid, and whether in its logarithm."""
+        key = (name, l, vds, vsb)
+        if key not in self.columns:
+            if len(self.columns) >= COLUMNS_KEPT:
+                self.columns.clear()
+            self.columns[key] = self._blended(name, l, vds, vsb)
+        return self.columns[key]
+
+    def _blended(self, name, l, vds, vsb):
         if name in NOISE and not self.noise:
             self._fail(name, "the table holds no noise; it was built for operating points only")
         if name not in self.arrays:
             self._fail(name, f"not a quantity of the table; it holds {', '.join(self.arrays)}")
-        brackets = [self._bracket(name, axis, self.axes[axis], value)
+        brackets = [self._bracket(name, axis, value)
                     for axis, value in (("l", l), ("vsb", vsb), ("vds", vds))]
         block = self.arrays[name][brackets[0][0]:brackets[0][0] + 2,
                                   brackets[1][0]:brackets[1][0] + 2,
@@ -577,7 +596,7 @@ class Table:
         return self._blend(name, l, vds, vsb, self.vgs)
 
     def lookup(self, name, l, vgs, vds, vsb):
-        self._bracket(name, "vgs", self.vgs, vgs)
+        self._bracket(name, "vgs", vgs)
         value = float(self._blend(name, l, vds, vsb, numpy.array([vgs]))[0])
         if not math.isfinite(value):
             self._fail(name, f"the kit's model gives no value at L = {l:g} um, VGS = {vgs:g} V, "

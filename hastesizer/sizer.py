@@ -1069,25 +1069,31 @@ def _startup(spec, tables, knobs, fingers, density):
                       f"{STARTUP_CURRENT * 1e9:g} nA with the design margin; {'; '.join(misses)}")
 
 
-def size(spec, folder="build"):
+def size(spec, folder="build", tables_folder=None, log=print):
     folder = Path(folder)
-    tables = Tables(spec, folder / "tables")
+    tables = Tables(spec, folder / "tables" if tables_folder is None else tables_folder)
     corners = spec.limits.corners
     nominal = [corner for corner in corners if corner.cap == "nom"]
     if not nominal:
         raise SizingError(f"{spec.limits.path}: no corner of nominal capacitance to size the MIM unit at")
     side = unit_side(spec.model_library, nominal[0], spec.capacitors.mim_unit, folder / "sizer" / "mim")
+    log(f"sizer: MIM unit of {side:g} um a side at {nominal[0].name}")
     plate = plate_resistor(max(spec.capacitors.sensor_base + spec.sensor.delta_max, spec.capacitors.reference))
     loads = {corner.name: passives(spec.model_library, corner, side, spec.topology.switch_finger,
                                    spec.bias.common_mode, plate, folder / "sizer" / corner.name)
              for corner in (*corners, *spec.crossings)}
+    log(f"sizer: switches and plate resistor at {len(loads)} corners and crossings")
     ugf_target = _limit(spec, "ugf")[0]
 
     # current at the starting choice, then the choice, then the current again
     fingers, density, _, _ = _size_current(spec, START, tables, loads, ugf_target)
+    log(f"sizer: tail of {fingers} fingers at the starting lengths")
     knobs = _choose(spec, tables, loads, fingers, density)
+    log(f"sizer: lengths and cascode shares chosen, {_knob_words(knobs, 'n')}; {_knob_words(knobs, 'p')}")
     fingers, density, gm_id, worst = _size_current(spec, knobs, tables, loads, ugf_target)
+    log(f"sizer: tail of {fingers} fingers at the chosen lengths, sized at {worst}")
     knobs = _startup(spec, tables, knobs, fingers, density)
+    log(f"sizer: start-up device at L = {knobs.startup_length:g} um")
 
     # The gm/ID target holds at the sized point; the drawn pair, rounded up, may lie above it.
     exact = design_points(spec, knobs, fingers, density)
@@ -1098,6 +1104,7 @@ def size(spec, folder="build"):
     design = draw(spec, exact, tables, spec.limits.corner(worst))
     points = drawn_points(exact, design)
     predictions, crossings = _predict_all(spec, points, tables, loads)
+    log(f"sizer: drawn and predicted at {len(predictions)} corners and {len(crossings)} crossings")
 
     misses = [miss for prediction in predictions.values() for miss in _saturation_misses(prediction)]
     failures, notes = _row_misses(spec, predictions)

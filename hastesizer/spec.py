@@ -20,6 +20,18 @@ OTAS        = ("folded_cascode",)
 INPUT_PAIRS = ("pfet",)
 SWITCHES    = ("transmission_gate",)
 
+# Plausible ranges of the design's quantities; a value outside one is refused.
+RANGES = {
+    "capacitors.sensor_base":      ("10 fF", "100 pF", "F"),
+    "capacitors.mim_unit":         ("10 fF", "10 pF", "F"),
+    "capacitors.comparator":       ("1 fF", "10 pF", "F"),
+    "capacitors.output_stray":     ("0.1 fF", "10 pF", "F"),
+    "clock.frequency":             ("1 kHz", "10 MHz", "Hz"),
+    "clock.phase":                 ("10 ns", "500 us", "s"),
+    "clock.non_overlap":           ("1 ns", "100 us", "s"),
+    "clock.plate_delay":           ("1 ns", "100 us", "s"),
+}
+UNITS_MAX   = 64
 COMMON_MODE = (0.2, 0.8)
 REFERENCE   = ("10 nA", "100 uA")
 BINDING     = ("0 %", "100 %")
@@ -170,12 +182,13 @@ class Spec:
 # ------------------------------------------------------------------------------
 # Quantities
 # ------------------------------------------------------------------------------
-# A quantity is a number and a unit, optionally SI-prefixed: "500 fF", "2.45 us".
-# The number is joined to the prefix's exponent and read once by float(), so that
-# "2.45 us" gives the same double as 2.45e-6.
+# A quantity is a number and a unit, optionally SI-prefixed: "500 fF", "2.45 us",
+# "1.2e-12 F", "0.5 \u00b5A". The number is joined to the exponent of its prefix and
+# of its own e-part and read once by float(), so that "2.45 us" gives the same
+# double as 2.45e-6.
 
-QUANTITY   = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+))\s*([A-Za-z%]+)\s*")
-PREFIXES   = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "M": 6, "G": 9}
+QUANTITY   = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+))(?:[eE]([+-]?\d+))?\s*([A-Za-z%\u00b5\u03bc]+)\s*")
+PREFIXES   = {"f": -15, "p": -12, "n": -9, "u": -6, "\u00b5": -6, "\u03bc": -6, "m": -3, "k": 3, "M": 6, "G": 9}
 UNPREFIXED = {"%": -2, "dB": 0}
 
 
@@ -183,7 +196,7 @@ def _parse(text, unit, shift=0):
     match = QUANTITY.fullmatch(text)
     if not match:
         raise ValueError(f"cannot read {text!r} as a number and a unit")
-    number, written = match.groups()
+    number, power, written = match.groups()
     if unit in UNPREFIXED:
         if written != unit:
             raise ValueError(f"wrong unit in {text!r}, expected {unit}")
@@ -194,7 +207,7 @@ def _parse(text, unit, shift=0):
         exponent = PREFIXES[written[:-len(unit)]]
     else:
         raise ValueError(f"wrong unit in {text!r}, expected {unit} with an optional prefix")
-    value = float(f"{number}e{exponent + shift}")
+    value = float(f"{number}e{exponent + shift + int(power or 0)}")
     if not math.isfinite(value):
         raise ValueError(f"cannot read {text!r} as a number and a unit")
     return value
@@ -234,6 +247,9 @@ def _positive(path, key, value, unit):
         _fail(path, key, f"{value} is zero; it must be above zero")
     if number < 0:
         _fail(path, key, f"{value} is negative; it must be above zero")
+    if key in RANGES:
+        low, high, _ = RANGES[key]
+        _within(path, key, number, value, (low, high), unit)
     return number
 
 
@@ -388,7 +404,9 @@ def _capacitors(path, section):
     sensor_base = _positive(path, "capacitors.sensor_base", section["sensor_base"], "F")
     mim_unit = _positive(path, "capacitors.mim_unit", section["mim_unit"], "F")
     reference_units = _count(path, "capacitors.reference_units", section["reference_units"])
+    _within(path, "capacitors.reference_units", reference_units, str(reference_units), (1, UNITS_MAX))
     integrator_units = _count(path, "capacitors.integrator_units", section["integrator_units"])
+    _within(path, "capacitors.integrator_units", integrator_units, str(integrator_units), (1, UNITS_MAX))
     comparator = _positive(path, "capacitors.comparator", section["comparator"], "F")
     output_stray = _positive(path, "capacitors.output_stray", section["output_stray"], "F")
     return Capacitors(sensor_base, mim_unit, reference_units, integrator_units, comparator, output_stray)

@@ -2,6 +2,7 @@
 # test_gmid.py    gm/ID tables, lookups and their inversion
 # ------------------------------------------------------------------------------
 
+import argparse
 import dataclasses
 import importlib.util
 import math
@@ -17,7 +18,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from hastesizer import gmid
+from hastesizer import cli, gmid
 from hastesizer.cli import main
 from hastesizer.gmid import Grid, SizingError, Table, TableCorner, TableError
 from hastesizer.layout.mos import finger_diffusion
@@ -551,6 +552,9 @@ def test_build_tables_reuses_a_current_table(tmp_path):
     assert "tables: nfet sf 27 C 2 um without noise started, 6 points" in lines
     assert "tables: pfet ss -40 C 2 um started, 6 points" in lines
     assert [Table.load(path).noise for path in paths] == [False, True]
+    done = [line for line in lines if " done, " in line]
+    assert len(done) == 2 and done[-1].startswith("tables: 2 of 2 done, ") and done[-1].endswith(", about 0 s left")
+    assert re.fullmatch(r"tables: 1 of 2 done, .* in \d+ s, about \d+ s left", done[0])
     lines.clear()
     gmid.build_tables(library(), work, tmp_path, grid, jobs=2, log=lines.append)
     assert sorted(line for line in lines if "reused" in line) == [
@@ -618,7 +622,7 @@ def test_stop_ends_the_runs_that_are_going(tmp_path, monkeypatch):
 def test_interrupt_ends_the_runs_and_exits_130(tmp_path, monkeypatch):
     planted_ngspice(tmp_path, monkeypatch, hold_all=True)
     run = subprocess.Popen([sys.executable, "-m", "hastesizer", "tables", str(SPEC),
-                            "--out", str(tmp_path / "build"), "--jobs", "2"], cwd=ROOT, text=True,
+                            "--tables", str(tmp_path / "build" / "tables"), "--jobs", "2"], cwd=ROOT, text=True,
                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     started = 0
     for line in run.stdout:
@@ -662,7 +666,7 @@ def printed(capsys):
 def test_lookup_by_gm_id(tmp_path, monkeypatch, capsys):
     out = tables_folder(tmp_path, monkeypatch)
     assert main(["lookup", "nfet", "ss_hot", "--l", "2", "--gm-id", "10", "--vds", "0.3", "--vsb", "0",
-                 "--out", str(out)]) == 0
+                 "--tables", str(out / "tables")]) == 0
     values = printed(capsys)
     assert list(values) == ["vgs_v", "gm_id", "id_per_finger_a", "gds_s", "vth_v", "cgg_f"]
     assert float(values["gm_id"]) == pytest.approx(10, rel=0.01)
@@ -672,20 +676,21 @@ def test_lookup_by_gm_id(tmp_path, monkeypatch, capsys):
 def test_lookup_by_vgs(tmp_path, monkeypatch, capsys):
     out = tables_folder(tmp_path, monkeypatch)
     assert main(["lookup", "nfet", "ss_hot", "--l", "3", "--vgs", "0.8125", "--vds", "0.3", "--vsb", "0",
-                 "--out", str(out)]) == 0
+                 "--tables", str(out / "tables")]) == 0
     assert float(printed(capsys)["id_per_finger_a"]) == pytest.approx(small().lookup("id", 3, 0.8125, 0.3, 0))
 
 
 def test_ceiling_command(tmp_path, monkeypatch, capsys):
     out = tables_folder(tmp_path, monkeypatch)
-    assert main(["ceiling", "nfet", "ss_hot", "--l", "1", "--vds", "0.3", "--vsb", "0", "--out", str(out)]) == 0
+    assert main(["ceiling", "nfet", "ss_hot", "--l", "1", "--vds", "0.3", "--vsb", "0",
+                 "--tables", str(out / "tables")]) == 0
     assert float(printed(capsys)["gm_id_max"]) == pytest.approx(small().ceiling(1.0, 0.3, 0.0))
 
 
 def test_lookup_at_a_crossing(tmp_path, monkeypatch, capsys, quiet):
     out = tables_folder(tmp_path, monkeypatch, quiet)
     assert main(["lookup", "nfet", "ss_cold", "--l", "3", "--vgs", "0.8125", "--vds", "0.3", "--vsb", "0",
-                 "--out", str(out)]) == 0
+                 "--tables", str(out / "tables")]) == 0
     current = float(printed(capsys)["id_per_finger_a"])
     assert current == pytest.approx(Table.load(quiet).lookup("id", 3, 0.8125, 0.3, 0))
     assert current < small().lookup("id", 3, 0.8125, 0.3, 0) / 10
@@ -694,7 +699,8 @@ def test_lookup_at_a_crossing(tmp_path, monkeypatch, capsys, quiet):
 def test_crossing_at_a_corner_uses_the_corner_table(tmp_path, monkeypatch, capsys):
     out = tables_folder(tmp_path, monkeypatch)
     for name in ("ss_hot", "ss_cap_low"):
-        assert main(["ceiling", "nfet", name, "--l", "1", "--vds", "0.3", "--vsb", "0", "--out", str(out)]) == 0
+        assert main(["ceiling", "nfet", name, "--l", "1", "--vds", "0.3", "--vsb", "0",
+                     "--tables", str(out / "tables")]) == 0
     assert capsys.readouterr().out.splitlines() == [f"gm_id_max = {small().ceiling(1.0, 0.3, 0.0):.6g}"] * 2
 
 
@@ -712,9 +718,31 @@ NAMES = ("ss: no corner or crossing of that name; the limits file names tt, ss_h
 def test_lookup_refused(tmp_path, monkeypatch, capsys, device, corner, options, reason):
     out = tables_folder(tmp_path, monkeypatch)
     command = ["lookup", device, corner, "--l", "2", "--vgs", "1.0", "--vds", "0.3", "--vsb", "0",
-               "--out", str(out), *options]
+               "--tables", str(out / "tables"), *options]
     assert main(command) == 2
     assert reason in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option, variable, expected", [
+    (None, None, "build/tables"),
+    (None, "/cache/tables", "/cache/tables"),
+    ("mine", "/cache/tables", "mine"),
+])
+def test_one_table_cache(monkeypatch, option, variable, expected):
+    if variable is None:
+        monkeypatch.delenv("HASTESIZER_TABLES", raising=False)
+    else:
+        monkeypatch.setenv("HASTESIZER_TABLES", variable)
+    assert cli.tables_folder(argparse.Namespace(tables=option)) == Path(expected)
+
+
+def test_every_option_has_help():
+    parser = cli.parser()
+    commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
+    for name, command in commands.choices.items():
+        for action in command._actions:
+            if not isinstance(action, argparse._HelpAction):
+                assert action.help, f"{name} {action.dest}"
 
 
 def test_build_of_a_bad_spec_writes_nothing(tmp_path, capsys):

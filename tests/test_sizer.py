@@ -260,6 +260,7 @@ def test_build_writes_netlist_design_and_predictions(tables, tmp_path, sizing):
     assert main(["build", str(SPEC), "--out", str(out), "--no-layout"]) == 0
     record = json.loads((out / "predictions.json").read_text())
     assert record["netlist"] == "spice/chargeamp_ota.spice" and (out / record["netlist"]).is_file()
+    assert (out / "sizing_report.md").read_text().startswith("<!-- sizing_report.md, written by hastesizer build")
     assert sorted(record["corners"]) == ["ff_cold", "ss_hot", "tt"]
     assert record["corners"]["tt"]["range_v"] == list(sizing.predictions["tt"].range)
     assert {name: entry["fingers"] for name, entry in record["devices"].items()} == {
@@ -612,3 +613,37 @@ def test_predicted_gm_follows_the_drawn_count(build_folder, tmp_path):
         assert predicted[fingers] == pytest.approx(simulated[fingers], rel=0.03)
     assert predicted[8] > 1.1 * predicted[4]
     assert predicted[8] / predicted[4] == pytest.approx(simulated[8] / simulated[4], rel=0.03)
+
+
+# ------------------------------------------------------------------------------
+# Predictions held still
+# ------------------------------------------------------------------------------
+# tests/cases/predictions_5ec97b4.json holds the predictions that the code of
+# commit 5ec97b4 wrote for the default specification; faster lookups must not
+# move any of its numbers by more than 1e-9 relative.
+
+def _differences(held, found, path=""):
+    if isinstance(held, dict):
+        assert set(held) == set(found), path
+        return [miss for key in held for miss in _differences(held[key], found[key], f"{path}.{key}")]
+    if isinstance(held, list):
+        assert len(held) == len(found), path
+        return [miss for index, pair in enumerate(zip(held, found))
+                for miss in _differences(*pair, f"{path}[{index}]")]
+    if isinstance(held, (int, float)) and not isinstance(held, bool):
+        if not math.isclose(held, found, rel_tol=1e-9, abs_tol=0.0):
+            return [f"{path}: {held!r} held, {found!r} now"]
+        return []
+    return [] if path in (".spec",) or held == found else [f"{path}: {held!r} held, {found!r} now"]
+
+
+def test_predictions_held_to_the_committed_copy(sizing):
+    held = json.loads((ROOT / "tests" / "cases" / "predictions_5ec97b4.json").read_text())["predictions"]
+    found = json.loads(json.dumps(sizer.predictions_record(sizing, "spice/chargeamp_ota.spice")))
+    assert _differences(held, found) == []
+
+
+def test_differences_see_a_moved_number():
+    assert _differences({"a": [1.0, 2.0]}, {"a": [1.0, 2.0 * (1 + 2e-9)]}) == [
+        f".a[1]: 2.0 held, {2.0 * (1 + 2e-9)!r} now"]
+    assert _differences({"a": 1.0}, {"a": 1.0 * (1 + 0.5e-9)}) == []

@@ -73,7 +73,7 @@ EDGES = [
     ("non_overlap",     '"50 ns"',    '"51 ns"',     "clock.phase",                PERIOD),
     ("frequency",       '"200 kHz"',  '"201 kHz"',   "clock.phase",                PERIOD),
     ("plate_delay",     '"2.44 us"',  '"2.45 us"',   "clock.plate_delay",          PLATE),
-    ("non_overlap",     '"1 ps"',     '"0 ns"',      "clock.non_overlap",          ZERO),
+    ("non_overlap",     '"1 ns"',     '"0 ns"',      "clock.non_overlap",          ZERO),
     ("delta_max",       '"499 fF"',   '"500 fF"',    "sensor.delta_max",           BASE),
     ("delta_min",       '"-499 fF"',  '"-500 fF"',   "sensor.delta_min",           BASE),
     ("delta_min",       '"99 fF"',    '"100 fF"',    "sensor.delta_min",           ORDER),
@@ -91,6 +91,30 @@ EDGES = [
     ("switch_finger",   '"0.425 um"', '"0.421 um"',  "topology.switch_finger",     GRID),
     ("reference_units", "1",          "0",           "capacitors.reference_units", BELOW),
     ("comparator",      '"1 fF"',     '"0 fF"',      "capacitors.comparator",      ZERO),
+
+    # plausible ranges
+    ("sensor_base",     '"100 pF"',   '"100.1 pF"',  "capacitors.sensor_base",     OUTSIDE),
+    ("sensor_base",     '"1.2 uF"',   None,          "capacitors.sensor_base",     OUTSIDE),
+    ("mim_unit",        '"10 fF"',    '"9.9 fF"',    "capacitors.mim_unit",        OUTSIDE),
+    ("mim_unit",        '"10 pF"',    '"10.1 pF"',   "capacitors.mim_unit",        OUTSIDE),
+    ("comparator",      '"10 pF"',    '"10.1 pF"',   "capacitors.comparator",      OUTSIDE),
+    ("comparator",      '"1 fF"',     '"0.99 fF"',   "capacitors.comparator",      OUTSIDE),
+    ("output_stray",    '"0.1 fF"',   '"0.099 fF"',  "capacitors.output_stray",    OUTSIDE),
+    ("output_stray",    '"10 pF"',    '"10.1 pF"',   "capacitors.output_stray",    OUTSIDE),
+    ("reference_units", "64",         "65",          "capacitors.reference_units", OUTSIDE),
+    ("integrator_units", "64",        "65",          "capacitors.integrator_units", OUTSIDE),
+    ("non_overlap",     '"1 ns"',     '"0.99 ns"',   "clock.non_overlap",          OUTSIDE),
+    ("plate_delay",     '"1 ns"',     '"0.99 ns"',   "clock.plate_delay",          OUTSIDE),
+]
+
+# Upper ends that the clock's own checks would refuse first, each with a period to match.
+CLOCK_EDGES = [
+    ("frequency", '"10 MHz"', '"10.1 MHz"', {"phase": '"45 ns"', "non_overlap": '"4 ns"', "plate_delay": '"10 ns"'}),
+    ("frequency", '"1 kHz"',  '"0.99 kHz"', {"phase": '"490 us"', "non_overlap": '"5 us"'}),
+    ("phase",     '"490 us"', '"501 us"',   {"frequency": '"1 kHz"', "non_overlap": '"5 us"'}),
+    ("phase",     '"10 ns"',  '"9.9 ns"',   {"plate_delay": '"5 ns"'}),
+    ("non_overlap", '"100 us"', '"101 us"', {"frequency": '"2 kHz"'}),
+    ("plate_delay", '"100 us"', '"101 us"', {"frequency": '"2 kHz"', "phase": '"200 us"'}),
 ]
 
 LIMITS_REFUSED = [
@@ -207,6 +231,10 @@ def test_spec_is_frozen():
     ("frequency", '"0.2 MHz"', ("clock", "frequency"),     200e3),
     ("mim_unit",  '"0.25pF"',  ("capacitors", "mim_unit"), 250e-15),
     ("delta_max", '"+.1 pF"',  ("sensor", "delta_max"),    100e-15),
+    ("sensor_base", '"1.2e-12 F"', ("capacitors", "sensor_base"), 1.2e-12),
+    ("reference", '"0.5 \u00b5A"', ("bias", "reference"),     0.5e-6),
+    ("reference", '"0.5 \u03bcA"', ("bias", "reference"),     0.5e-6),
+    ("frequency", '"2E5 Hz"',  ("clock", "frequency"),     200e3),
 ])
 def test_quantity_spellings(tmp_path, field, value, attribute, expected):
     section, name = attribute
@@ -239,11 +267,29 @@ def test_every_spec_case_is_used():
 
 @pytest.mark.parametrize("field, inside, past, key, reason", EDGES)
 def test_edges(tmp_path, field, inside, past, key, reason):
+    if past is None:
+        inside, past = '"500 fF"', inside
     load_spec(edited(tmp_path, field, inside))
     spec = edited(tmp_path, field, past)
     message = refusal(spec)
     assert message.startswith(f"{spec}: {key}: ")
     assert reason in message
+
+
+def _clock(tmp_path, others, field, value):
+    text = DEFAULT.read_text()
+    for name, setting in {**others, field: value}.items():
+        text, count = re.subn(rf"^{name}( *)= .*$", rf"{name}\g<1>= {setting}", text, flags=re.M)
+        assert count == 1
+    return copied(tmp_path, text)
+
+
+@pytest.mark.parametrize("field, inside, past, others", CLOCK_EDGES)
+def test_clock_ranges(tmp_path, field, inside, past, others):
+    load_spec(_clock(tmp_path, others, field, inside))
+    spec = _clock(tmp_path, others, field, past)
+    message = refusal(spec)
+    assert message.startswith(f"{spec}: clock.{field}: ") and OUTSIDE in message
 
 
 def test_missing_file(tmp_path):

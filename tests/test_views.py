@@ -63,9 +63,9 @@ def test_netlist_only_removes_the_earlier_layout(used, capsys):
         assert f"removed {folder / view}, which an earlier build drew" in printed
 
 
-def test_build_with_a_read_only_view_leaves_the_folder_as_it_was(used, tables, capsys):
+def test_build_with_a_read_only_view_leaves_the_folder_as_it_was(used, tables, capsys, monkeypatch):
     folder, before = used
-    (folder / "tables").symlink_to(tables, target_is_directory=True)
+    monkeypatch.setenv("HASTESIZER_TABLES", str(tables))
     (folder / "predictions.json").write_text("{}\n")
     (folder / VIEWS[2]).chmod(0o444)
     spec = Path(__file__).resolve().parents[1] / "specs" / "humidity_frontend.toml"
@@ -75,3 +75,4 @@ def test_build_with_a_read_only_view_leaves_the_folder_as_it_was(used, tables, c
     assert all((folder / view).read_bytes() == before[view] for view in VIEWS)
     assert (folder / "predictions.json").read_text() == "{}\n"
     assert not (folder / "spice" / "chargeamp.spice").exists()
+    assert not (folder / "tables").exists()
