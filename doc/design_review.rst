@@ -340,8 +340,10 @@ built yet.
      - serious
      - Uncompressed memory-mapped tables, a reuse check from the stored key, passive
        runs cached under a key and a stated tolerance on predictions (Section 4.3).
-     - Not built yet. Sizing the default specification takes about 36 s with warm
-       tables. The issue on what a new user waits for will cover it.
+     - Not covered. The lookups find their grid points without numpy and keep their
+       blended columns, and ``make bench-sizer`` times the sizing, which the README
+       gives with its run. It is still far above 3 s. The tables are still stored
+       compressed and loaded whole, and the passives runs are not cached.
    * - T4
      - The CI budget did not add up and left parts out.
      - serious

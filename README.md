@@ -12,7 +12,7 @@ of them makes the Python environment of Section 2 in `.venv/`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds or reuses the gm/ID tables, sizes the default design and writes its SPICE, GDS, LEF and predictions under `build/` |
+| `make` | Builds or reuses the gm/ID tables, sizes the default design and writes its SPICE, GDS, LEF, predictions and sizing report under `build/` |
 | `make test` | Runs the unit tests, builds every view, prints the table lookups of Section 4, runs the prediction check of Section 5, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
 
 The default design is `specs/humidity_frontend.toml`.
@@ -76,10 +76,20 @@ process and temperature with a corner of the limits file. An unknown corner name
 with status 2 and lists the names. A request outside a table exits with status 2 and
 names the device, process, temperature and quantity.
 
-The tables lie in `build/tables/`. A table is rebuilt only when the kit's model files,
+The tables lie in one cache, `build/tables/` under the folder the tool runs in, unless
+`--tables DIR` or `$HASTESIZER_TABLES` names another. A table is rebuilt only when the kit's model files,
 the sweep or the finger width change. Each takes one ngspice process on one thread,
 and `make` runs as many at once as the machine has cores. The report "gm/ID tables of
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
+
+`make bench-sizer`, outside CI, sizes the default specification on one core with warm
+tables and times one ngspice `.op` of the sized OTA in the same run. At commit
+7aa765c it printed 20.45 s for the sizing and 0.90 s for the `.op`, a ratio of 22.8.
+The hastesizer architecture, Section 4.3, asks for 3 s or less, which is not reached
+yet. Lookups now find their grid points without numpy and keep the columns that they
+blend. On one core, `build --no-layout` of the default specification took 67 s with
+the lookups of commit 5ec97b4 and 30 s with these, and the predictions stayed equal
+to those of commit 5ec97b4, which `tests/cases/predictions_5ec97b4.json` holds.
 
 When a table's ngspice run fails, or the build is interrupted, the build starts no
 more tables, ends the ngspice runs that it started and lets the tables being written
@@ -207,3 +217,52 @@ ends a run outside its band gives that run's whole length after its start, 101 u
 because signoff counts a run that ends in an error as no catch of the fault
 `startup_removed`. The report "The integrator block chargeamp on its schematic" gives
 the figures at the three corners with the run that made them.
+
+
+## 7 Specification of a new sensor
+
+A new sensor starts from a copy of `specs/humidity_frontend.toml` and of
+`signoff/chargeamp.limits.toml`, with the copy's `limits` key naming the copied limits
+file. The limits file holds the corners and rows, and the specification holds the
+design's choices. Every key of the specification is listed below. A quantity is a
+number and its unit, with an SI prefix or none, such as `"500 fF"`, `"1.2e-12 F"` or
+`"0.5 µA"`, and a value outside its range is refused with the file, the key and the
+reason.
+
+| Key | Meaning | Unit | Range |
+|---|---|---|---|
+| `kit` | Process kit under `$PDK_ROOT` | name | `sky130A` |
+| `limits` | Limits file, relative to the specification | path | an existing file |
+| `crossing` | Crossings checked for range and saturation, each a name, process, vdd, temp, res and cap | table | vdd 3.0 V to 3.6 V, temp -40 C to 125 C, res equal to cap |
+| `capacitors.sensor_base` | Sensor at dC = 0, C0 | F | 10 fF to 100 pF |
+| `capacitors.mim_unit` | One MIM unit of Cref and Cint at nominal capacitance | F | 10 fF to 10 pF |
+| `capacitors.reference_units` | MIM units of Cref | count | 1 to 64 |
+| `capacitors.integrator_units` | MIM units of Cint | count | 1 to 64 |
+| `capacitors.comparator` | Load of the comparator on out | F | 1 fF to 10 pF |
+| `capacitors.output_stray` | Wiring on out, which the schematic leaves out | F | 0.1 fF to 10 pF |
+| `sensor.delta_min`, `sensor.delta_max` | Range of dC | F | below C0 in size, delta_min below delta_max |
+| `clock.frequency` | Clock | Hz | 1 kHz to 10 MHz |
+| `clock.phase` | Each of the sample and transfer phases | s | 10 ns to 500 us, two phases and two non-overlaps within the period |
+| `clock.non_overlap` | Gap between the phases | s | 1 ns to 100 us |
+| `clock.plate_delay` | Delay of `phi_p` after a phase rises | s | 1 ns to 100 us, shorter than the phase |
+| `bias.common_mode` | VCM as a fraction of VDD | number | 0.2 to 0.8 |
+| `bias.reference` | Reference current into ibias | A | 10 nA to 100 uA |
+| `margins.binding` | Design margin on each binding row | % | 0 % to 100 % |
+| `margins.gain` | Design margin on the DC gain | dB | 0 dB to 40 dB |
+| `topology.ota` | OTA | name | `folded_cascode` |
+| `topology.input_pair` | Input pair | name | `pfet` |
+| `topology.switch` | Sample and transfer switches | name | `transmission_gate` |
+| `topology.device_finger` | Finger width of the OTA's devices | m | 0.42 um to 100 um on the 0.005 um grid; the layout draws 2 um |
+| `topology.switch_finger` | Finger width of the switches | m | 0.42 um to 100 um on the 0.005 um grid |
+
+A specification of another sensor is built and checked into a folder of its own as
+below. The tables stay in the one cache, `build/tables`, unless `--tables DIR` or
+`$HASTESIZER_TABLES` names another, so a second folder builds no tables of its own.
+
+    .venv/bin/python -m hastesizer build specs/mine.toml --out build/mine
+    .venv/bin/python -m hastesizer.check specs/mine.toml --out build/mine --work build/mine/check
+
+While it builds, the tool prints each table as it finishes with the count and the
+time left, and one line a sizing stage. Beside the views it writes `sizing_report.md`,
+generated and marked so: each binding row with its worst corner and its margin to the
+design target, and every device's current, gm/ID, VDS and ID/gds at each corner.
