@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import ngspice
 from .check import Device, op_deck
-from .gmid import GRID, SizingError, TableError, load_table, table_work
+from .gmid import SizingError, TableError
 from .netlist import netlist_text
 from .sizer import size
 from .spec import SpecError, load_spec
@@ -19,9 +19,6 @@ from .spec import SpecError, load_spec
 def timed(spec_path, tables):
     """Seconds to size a specification with warm tables, and for one .op of its OTA."""
     spec = load_spec(spec_path)
-    for device, corner, width in table_work(spec.limits.corners, spec.crossings, spec.topology.device_finger,
-                                            spec.topology.switch_finger):
-        load_table(tables, device, corner, width, GRID, spec.model_library)
     with tempfile.TemporaryDirectory() as folder:
         start = time.monotonic()
         sizing = size(spec, Path(folder), tables, log=lambda line: None)
