@@ -10,11 +10,19 @@ SPEC   ?= specs/humidity_frontend.toml
 export OMP_NUM_THREADS = 1
 
 .DEFAULT_GOAL := all
-.PHONY: all tables lookups test pytest check-sizer signoff bench-sizer clean
+.PHONY: all install tables lookups test pytest check-sizer signoff bench-sizer clean
+
+# A recipe run by timed prints one line with the seconds that it took.
+define timed
+	@begin=$$(date +%s); $(2); status=$$?; \
+	echo "time: $(1) took $$(( $$(date +%s) - begin )) s"; exit $$status
+endef
 
 # ------------------------------------------------------------------------------
 # Python environment
 # ------------------------------------------------------------------------------
+
+install: $(STAMP)
 
 $(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
@@ -30,7 +38,7 @@ all: $(STAMP)
 	$(PYTHON) -m hastesizer build $(SPEC)
 
 tables: $(STAMP)
-	$(PYTHON) -m hastesizer tables $(SPEC)
+	$(call timed,tables,$(PYTHON) -m hastesizer tables $(SPEC))
 
 lookups: tables
 	@for corner in tt ss_hot ff_cold; do \
@@ -46,14 +54,16 @@ lookups: tables
 
 test: pytest all lookups check-sizer signoff
 
+# Each test keeps its runs in a folder of its own, so the tests run on every core.
 pytest: $(STAMP)
-	$(PYTHON) -m pytest -q -rxXP
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n auto -rxXP)
 
 check-sizer: all
-	$(PYTHON) -m hastesizer.check $(SPEC)
+	$(call timed,check,$(PYTHON) -m hastesizer.check $(SPEC))
 
 signoff: all
-	signoff run -v signoff/chargeamp.toml; status=$$?; \
+	begin=$$(date +%s); signoff run -v signoff/chargeamp.toml; status=$$?; \
+	echo "time: signoff took $$(( $$(date +%s) - begin )) s"; \
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 

@@ -40,8 +40,8 @@ def setting(name):
 # Sized output range
 # ------------------------------------------------------------------------------
 
-def sized_range(corner, path=PREDICTIONS):
-    """The sizer's output range at a corner or crossing, unrounded, as build/predictions.json holds it."""
+def _entry(corner, path):
+    """A corner's or crossing's record in the predictions, and where it lies."""
     try:
         record = json.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -51,11 +51,30 @@ def sized_range(corner, path=PREDICTIONS):
     for group in ("corners", "crossings"):
         entry = record.get(group, {}).get(corner)
         if entry is not None:
-            low, high = entry["range_v"]
-            if not low < high:
-                raise BenchError(f"{path}: {group}.{corner}.range_v: {low} V to {high} V is empty")
-            return float(low), float(high)
+            return entry, f"{path}: {group}.{corner}"
     raise BenchError(f"{path}: no corner or crossing {corner}")
+
+
+def sized_range(corner, path=PREDICTIONS):
+    """The sizer's output range at a corner or crossing, unrounded, as build/predictions.json holds it."""
+    entry, where = _entry(corner, path)
+    low, high = entry["range_v"]
+    if not low < high:
+        raise BenchError(f"{where}.range_v: {low} V to {high} V is empty")
+    return float(low), float(high)
+
+
+def end_points(corner, path=PREDICTIONS):
+    """The benches' end points at a corner or crossing, inside the sized range by its allowance."""
+    low, high = sized_range(corner, path)
+    entry, where = _entry(corner, path)
+    if "ends_v" not in entry:
+        raise BenchError(f"{where}.ends_v: missing")
+    end_low, end_high = (float(value) for value in entry["ends_v"])
+    if not low < end_low < end_high < high:
+        raise BenchError(f"{where}.ends_v: {end_low} V to {end_high} V does not lie inside the sized range "
+                         f"of {low} V to {high} V")
+    return end_low, end_high
 
 
 # ------------------------------------------------------------------------------

@@ -8,16 +8,27 @@
 * ------------------------------------------------------------------------------
 * Supply and common mode
 * ------------------------------------------------------------------------------
-* Each source holds its DC value for .op and ramps from 0 V in the transient.
+* Each source holds its DC value for .op and ramps from 0 V in the transient,
+* or from its full value when supply_from is 1.
 .param ramp         = 10u
 .param stop         = 110u
 .param reference_on = 0
+.param supply_from  = 0
+.param forced       = 0
 .csparam ramp         = {ramp}
 .csparam stop         = {stop}
 
-Vdd    vdd  0  dc {vdd} pwl(0 0 {ramp} {vdd})
+Vdd    vdd  0  dc {vdd} pwl(0 {supply_from * vdd} {ramp} {vdd})
 Vss    vss  0  0
-Vcm    inp  0  dc {common_mode * vdd} pwl(0 0 {ramp} {common_mode * vdd})
+Vcm    inp  0  dc {common_mode * vdd} pwl(0 {supply_from * common_mode * vdd} {ramp} {common_mode * vdd})
+
+* ------------------------------------------------------------------------------
+* Zero-current state
+* ------------------------------------------------------------------------------
+* With forced at 1 the third run starts in the bias's second state, vbn2 and
+* vbp2 at 0 V and ibias and vbp1 at VDD. With forced at 0 every value is 0 V,
+* which the ramped runs' uic gives all nodes anyway.
+.ic v(xota.vbn2) = 0  v(xota.vbp2) = 0  v(ibias) = {forced * vdd}  v(xota.vbp1) = {forced * vdd}
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -50,8 +61,8 @@ print op_vbn2 op_vbp1 op_vbp2 op_out
 
 * reference on from the start, supply ramped
 * A node that ends outside its band gives the whole run after the start, 101 us
-* here and 80 us after the reference step, so a bias that stays in its second
-* state fails the row and never reads as started.
+* here, 80 us after the reference step and 110 us from the forced state, so a
+* bias that stays in its second state fails the row and never reads as started.
 tran 10n $&stop 0 50n uic
 let start = 0.9 * ramp
 let outside = (abs(v(xota.vbn2) - op1.op_vbn2) gt 0.01 * op1.op_vbn2)
@@ -75,7 +86,26 @@ let last = vecmax(time * (outside gt 0) * (time ge start))
 let t_reference_us = (last gt start) * (last - start) * 1e6
 print t_reference_us
 
-let t_start_us = (tran1.t_supply_us + t_reference_us + abs(tran1.t_supply_us - t_reference_us)) / 2
+* supply and reference up, bias forced into its zero-current state
+* Without uic the initial point is solved with the four nodes held at their .ic
+* values, then released at t = 0.
+alterparam reference_on = 0
+alterparam supply_from = 1
+alterparam forced = 1
+reset
+tran 10n $&stop 0 50n
+let start = 0
+let outside = (abs(v(xota.vbn2) - op1.op_vbn2) gt 0.01 * op1.op_vbn2)
+let outside = outside + (abs(v(xota.vbp1) - op1.op_vbp1) gt 0.01 * op1.op_vbp1)
+let outside = outside + (abs(v(xota.vbp2) - op1.op_vbp2) gt 0.01 * op1.op_vbp2)
+let outside = outside + (abs(v(out) - op1.op_out) gt 0.01 * op1.op_out)
+let forced_vbn2 = v(xota.vbn2)[0]
+let last = vecmax(time * (outside gt 0))
+let t_forced_us = last * 1e6
+print forced_vbn2 t_forced_us
+
+let longer = (tran1.t_supply_us + tran2.t_reference_us + abs(tran1.t_supply_us - tran2.t_reference_us)) / 2
+let t_start_us = (longer + t_forced_us + abs(longer - t_forced_us)) / 2
 print t_start_us
 .endc
 

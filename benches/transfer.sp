@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------------------
 * benches/transfer.py runs this body once for each sign of dC, with sense = -1
 * or +1, the corner's sized range as range_low and range_high, and 0 V sources
-* vref_meas and vint_meas in the plate lines of Cref and Cint.
+* vref_meas and vint_meas between each plate net and every capacitor that joins
+* it to sum.
 
 .include $ROOT/build/spice/chargeamp_bench.spice
 
@@ -58,7 +59,9 @@ Vrst   rst    0  0
 
 .control
 set num_threads=1
-tran 2n $&stop
+* A step of 1 ns holds the reference charge to the kit MIM model within 0.1 fC at tt,
+* where 2 ns left it 0.26 fC short.
+tran 1n $&stop
 
 * range guard
 * The guard ends where phi_t falls. From then on out is cut off from Cint, and
@@ -75,6 +78,11 @@ end
 * charge delivered into sum during the transfer, and moved onto Cint in the cycle
 meas tran sensor_c integ i(vsen_meas) from=$&start_at to=$&moved_at
 meas tran reference_c integ i(v.xdut.vref_meas) from=$&start_at to=$&moved_at
+
+* voltage across Cref at both ends of the same window
+let reference_v = v(xdut.cref_top) - v(sum)
+meas tran reference_start_v find reference_v at=$&start_at
+meas tran reference_end_v find reference_v at=$&moved_at
 meas tran integrator_c integ i(v.xdut.vint_meas) from=$&start_at to=$&held_at
 meas tran end_v find v(out) at=$&moved_at
 .endc

@@ -40,6 +40,7 @@ LOOP_BENCH = ROOT / "benches" / "loop_network.sp"
 SAMPLE_BENCH = ROOT / "benches" / "sample_loop.sp"
 STARTUP    = "startup"
 INCLUDE  = Path("spice") / "chargeamp_bench.spice"
+GAINS    = ("vcm", "low", "high")
 INSTANCE = re.compile(r"xm([a-z][a-z0-9_]*)_(\d+)", re.IGNORECASE)
 
 
@@ -111,12 +112,16 @@ def _corner(path, corner, entry, devices):
     gm = _field(path, entry, "gm_s", where)
     table = {device.name: _number(path, f"{where}.gm_s.{device.name}", _field(path, gm, device.name, f"{where}.gm_s"))
              for device in devices}
-    figures = ("gain_db", "ugf_hz", "block_phase_margin_deg", "block_loop_ugf_hz", "sample_phase_margin_deg",
+    figures = ("gain_vcm_db", "gain_low_db", "gain_high_db", "ugf_hz", "block_phase_margin_deg", "block_loop_ugf_hz", "sample_phase_margin_deg",
                "sample_loop_ugf_hz")
     startup = _field(path, entry, "startup", where)
     bound = {key: _number(path, f"{where}.startup.{key}", _field(path, startup, key, f"{where}.startup"))
              for key in ("vgs_v", "current_bound_a")}
-    return ({"gm_s": table, "startup": bound}
+    ends = _field(path, entry, "ends_v", where)
+    if not isinstance(ends, list) or len(ends) != 2:
+        raise CheckError(f"{path}: {where}.ends_v: expected two end points, got {ends!r}")
+    ends = tuple(_number(path, f"{where}.ends_v", value) for value in ends)
+    return ({"gm_s": table, "startup": bound, "ends_v": ends}
             | {key: _number(path, f"{where}.{key}", _field(path, entry, key, where)) for key in figures})
 
 
@@ -218,10 +223,10 @@ def bench_text(bench, out):
     return bench.replace("$ROOT/build/", f"{Path(out).resolve()}/").replace("$ROOT", str(ROOT))
 
 
-def ac_deck(bench, spec, corner, netlist):
+def ac_deck(bench, spec, corner, netlist, parameters=()):
     title, *rest = bench.splitlines()
     return "\n".join([title, *corner_lines(spec.model_library, corner), f".include {Path(netlist).resolve()}",
-                      *rest, ""])
+                      *[f".param {key} = {value!r}" for key, value in parameters], *rest, ""])
 
 
 # ------------------------------------------------------------------------------
@@ -261,9 +266,9 @@ def compare_ratio(corner, device, quantity, predicted, simulated, factor, shown)
     return Comparison(corner, device, quantity, shown(predicted), shown(simulated), f"{ratio:.4f}", inside, miss)
 
 
-def compare_gain(corner, predicted, simulated):
+def compare_gain(corner, predicted, simulated, quantity="gain"):
     difference = predicted - simulated
-    return Comparison(corner, "-", "gain", f"{predicted:.2f} dB", f"{simulated:.2f} dB", f"{difference:+.3f} dB",
+    return Comparison(corner, "-", quantity, f"{predicted:.2f} dB", f"{simulated:.2f} dB", f"{difference:+.3f} dB",
                       abs(difference) <= GAIN_DB, abs(difference) / GAIN_DB)
 
 
@@ -289,8 +294,9 @@ def compare_devices(corner, devices, predicted, gm):
     return comparisons
 
 
-def compare_bench(corner, predicted, gain_db, ugf_hz):
-    return [compare_gain(corner, predicted["gain_db"], gain_db),
+def compare_bench(corner, predicted, gains, ugf_hz):
+    """Each of the three gains with its own prediction, and the UGF."""
+    return [*(compare_gain(corner, predicted[f"gain_{label}_db"], gains[label], f"gain_{label}") for label in GAINS),
             compare_ratio(corner, "-", "ugf", predicted["ugf_hz"], ugf_hz, UGF_FACTOR, _hertz)]
 
 
@@ -351,10 +357,13 @@ def simulate_op(spec, corner, predictions, folder):
 
 
 def simulate_ac(spec, corner, predictions, folder, bench):
-    """DC gain in dB and UGF in Hz of the ac bench."""
-    ac = ngspice.run(ac_deck(bench, spec, corner, predictions.netlist), folder, "ac")
-    values = ngspice.read_values(ac, ("gain_db", "ugf_mhz"), folder / "ac.log")
-    return values["gain_db"], values["ugf_mhz"] * 1e6
+    """DC gains in dB at VCM and at both end points, and UGF in Hz, of the ac bench."""
+    low, high = predictions.corners[corner.name]["ends_v"]
+    deck = ac_deck(bench, spec, corner, predictions.netlist, (("end_low", low), ("end_high", high)))
+    ac = ngspice.run(deck, folder, "ac")
+    names = tuple(f"gain_{label}_db" for label in GAINS)
+    values = ngspice.read_values(ac, (*names, "ugf_mhz"), folder / "ac.log")
+    return {label: values[f"gain_{label}_db"] for label in GAINS}, values["ugf_mhz"] * 1e6
 
 
 def loop_deck(bench, spec, corner, netlist, wiring=True):
@@ -422,8 +431,8 @@ def run_check(spec_path, predictions_path, work, corners=None, show=print, extra
             folder.mkdir(parents=True, exist_ok=True)
             found = []
         try:
-            gain_db, ugf_hz = simulate_ac(spec, corner, predictions, folder, benches["ac"])
-            found += compare_bench(corner.name, predicted, gain_db, ugf_hz)
+            gains, ugf_hz = simulate_ac(spec, corner, predictions, folder, benches["ac"])
+            found += compare_bench(corner.name, predicted, gains, ugf_hz)
         except (CheckError, NgspiceError) as error:
             failures.append(f"check-sizer: not compared: {corner.name} gain and ugf: {error}")
         try:

@@ -54,14 +54,14 @@ GRID = Grid(lengths = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 20.0),
             vsb     = (0.0, 0.25, 0.5, 0.75, 1.0))
 
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds",
-              "cjd", "cjs", "cjd_end", "cjs_end")
+              "cjd", "cjs", "cjd_end", "cjs_end", "gsub")
 SAVED      = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds",
-              "cgso", "cgdo", "cgbo", "capbd", "capbs")
+              "cgso", "cgdo", "cgbo", "capbd", "capbs", "isub")
 JUNCTIONS  = ("capbd", "capbs")
 NOISE      = ("sth", "sfl")
-UNSIGNED   = ("id", "vth", "vdsat")
+UNSIGNED   = ("id", "vth", "vdsat", "isub")
 OPPOSITE   = ("cgs", "cgd", "cdg")
-LOGARITHM  = ("id", "gm", "gds", "sth", "sfl")
+LOGARITHM  = ("id", "gm", "gds", "gsub", "sth", "sfl")
 
 FLOOR_FACTOR     = 100
 LEAKAGE_FLOOR    = 1e-12
@@ -70,7 +70,7 @@ TINY             = numpy.finfo(float).tiny
 NOISE_FREQUENCY  = 1e6
 LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 INCLUDE          = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
-FORMAT           = 3
+FORMAT           = 4
 
 
 class TableError(RuntimeError):
@@ -334,6 +334,7 @@ def _arrays(device, grid, folder, noise=True):
     vgs, vds = grid.vgs_values, grid.vds_values
     shape = (len(grid.lengths), len(grid.vsb), len(vds), len(vgs))
     arrays = {name: numpy.empty(shape) for name in QUANTITIES + (NOISE if noise else ())}
+    substrate = numpy.empty(shape)
 
     # operating points
     plots = read_raw(folder / "operating.raw")
@@ -366,8 +367,17 @@ def _arrays(device, grid, folder, noise=True):
             found = {name: vector(index + 1, name) for name in SAVED}
             for name, values in _terminal(found).items():
                 arrays[name][index, slot, first:first + len(drains)] = values
+            substrate[index, slot, first:first + len(drains)] = found["isub"]
             arrays["cjd_end"][index, slot, first:first + len(drains)] = end_drain
             arrays["cjs_end"][index, slot, first:first + len(drains)] = end_source
+
+    # BSIM's gds leaves out the impact-ionisation current, which flows from drain to
+    # body and, near the top of the output range, lowers a cascode's output resistance
+    # more than gds does. Its slope against VDS is kept as gsub, held above zero so that
+    # its logarithm stays defined.
+    if len(vds) < 2:
+        raise TableError(f"{folder}: the substrate current's slope needs at least two VDS points")
+    arrays["gsub"] = numpy.maximum(numpy.gradient(substrate, vds, axis=2), TINY)
 
     for name in QUANTITIES:
         if not numpy.all(numpy.isfinite(arrays[name])):

@@ -57,6 +57,12 @@ STARTUP_LENGTHS       = (1.0, 2.0, 4.0)
 # which gives the PMOS cascode more of the headroom above the output range.
 VBP2_SPLITS           = ((2, 1), (3, 2), (4, 3))
 
+# The vbn2 chain as (source fingers, fingers of each series element): its current in
+# unit currents, spread over the fingers of each element. Less current a finger
+# lowers vbn2, which leaves the NMOS cascode more of the headroom below the output
+# range and the sinks less of it.
+VBN2_SPLITS           = ((1, 1), (1, 2), (2, 3), (1, 3))
+
 BISECTIONS = 40
 SWEEPS     = 200
 TOLERANCE  = 1e-7
@@ -68,7 +74,7 @@ UNITS = {"uA": 1e-6, "MHz": 1e6, "us": 1e-6, "dB": 1.0, "deg": 1.0}
 # Topology
 # ------------------------------------------------------------------------------
 # The folded cascode with a low-voltage cascode mirror, its wide-swing bias and
-# the input dummies. vbn2 comes from three series fingers with one gate; at these
+# the input dummies. vbn2 comes from three series elements with one gate; at these
 # currents a plain wide-swing diode cannot lift the sinks' drains to 0.3 V.
 # The bias loop also holds still with vbn2 near 0 V and ibias at VDD; the
 # start-up device then pulls vbp1 into vbn2 until ibias falls below vbn2.
@@ -103,13 +109,16 @@ TOPOLOGY = (
 NETS  = {name: (drain, gate, source, body) for name, _, drain, gate, source, body in TOPOLOGY}
 TYPES = {name: kind for name, kind, *_ in TOPOLOGY}
 
-# Devices of one finger by topology; the rest are drawn from their operating points.
-SINGLE  = ("vbn2_diode_top", "vbn2_diode_middle", "vbn2_diode_bottom")
+# The vbn2 chain's elements take the fingers of their knob; the rest are drawn from
+# their operating points.
 CHAIN   = ("vbn2_diode_bottom", "vbn2_diode_middle", "vbn2_diode_top")
 SOURCES = ("sink_a", "sink_b", "top_a", "top_b", "tail")
 PAIR    = ("in_a", "in_b")
 FINGER  = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds", "cjd", "cjs", "cjd_end",
-           "cjs_end")
+           "cjs_end", "gsub")
+
+# Devices whose conductances set the DC gain.
+GAIN_DEVICES = ("in_b", "sink_b", "ncas_b", "pcas_b", "top_b")
 
 # Nodes between the pair and out: the folding node of the direct path, and the
 # mirror path through fa, the mirror's gate node, pa and pb.
@@ -130,6 +139,7 @@ class Knobs:
     pcascode_share: int
     vbp2_split: tuple
     startup_length: float = STARTUP_LENGTHS[0]
+    vbn2_split: tuple = VBN2_SPLITS[0]
 
 
 START = Knobs(NMOS_SOURCE_LENGTHS[0], PMOS_SOURCE_LENGTHS[0], NMOS_CASCODE_LENGTHS[0], PMOS_CASCODE_LENGTHS[0],
@@ -166,6 +176,7 @@ class Operating:
     css: float
     cdg: float
     cds: float
+    gsub: float = 0.0
 
     @property
     def gm_id(self):
@@ -176,7 +187,7 @@ class Operating:
         return self.current / self.gds if self.gds else math.inf
 
 
-OFF = Operating(*[0.0] * 14)
+OFF = Operating(*[0.0] * 15)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -192,7 +203,8 @@ class Prediction:
     output: float
     beta: float
     load: float
-    gain_db: float
+    ends: tuple
+    gains: dict
     ugf: float
     phase_margin: float
     crossover: float
@@ -208,6 +220,11 @@ class Prediction:
     sample_crossover: float
     startup: object
     passive: object
+
+    @property
+    def gain_db(self):
+        """The least DC gain of out at VCM and at the two end points."""
+        return min(self.gains.values())
 
     @property
     def gm(self):
@@ -327,7 +344,7 @@ def _operating(table, point, vds, vsb):
     source = scale * values["css"] + source_ends * (values["cjs_end"] - values["cjs"])
     return Operating(point.current, vgs, vds, vsb, scale * values["gm"], scale * values["gds"],
                      scale * values["gmbs"], scale * values["cgg"], scale * values["cgs"], scale * values["cgd"],
-                     drain, source, scale * values["cdg"], scale * values["cds"])
+                     drain, source, scale * values["cdg"], scale * values["cds"], scale * values["gsub"])
 
 
 def _vgs(table, point, vds, vsb):
@@ -335,7 +352,7 @@ def _vgs(table, point, vds, vsb):
 
 
 def _chain(table, points, top_limit):
-    """Voltages of the three series fingers with one gate that make vbn2."""
+    """Voltages of the three series elements with one gate that make vbn2."""
     current = points[CHAIN[0]].density
     length = points[CHAIN[0]].length
 
@@ -469,6 +486,7 @@ def design_points(spec, knobs, tail_fingers, pair_density):
     unit = spec.bias.reference / REFERENCE_FINGERS
     side = tail_fingers * unit / 2
     sinks, diodes = knobs.vbp2_split
+    chain, elements = knobs.vbn2_split
     lengths = dict(LENGTHS, ncascode=knobs.ncascode_length, pcascode=knobs.pcascode_length)
     sources = {"nfet": knobs.nmos_length, "pfet": knobs.pmos_length}
     rows = {
@@ -490,10 +508,10 @@ def design_points(spec, knobs, tail_fingers, pair_density):
         "vbp1_sink_cascode":  ("ncascode", 2 * unit,         unit),
         "vbp1_diode_cascode": ("pcascode", 2 * unit,         unit),
         "vbp1_diode":         ("source",   2 * unit,         unit),
-        "vbn2_source":        ("source",   unit,             unit),
-        "vbn2_diode_top":     ("diode",    unit,             unit),
-        "vbn2_diode_middle":  ("diode",    unit,             unit),
-        "vbn2_diode_bottom":  ("diode",    unit,             unit),
+        "vbn2_source":        ("source",   chain * unit,     unit),
+        "vbn2_diode_top":     ("diode",    chain * unit,     chain * unit / elements),
+        "vbn2_diode_middle":  ("diode",    chain * unit,     chain * unit / elements),
+        "vbn2_diode_bottom":  ("diode",    chain * unit,     chain * unit / elements),
         "vbp2_sink":          ("source",   sinks * unit,     unit),
         "vbp2_diode":         ("diode",    sinks * unit,     sinks * unit / diodes),
         "startup":            ("startup",  0.0,              0.0),
@@ -528,6 +546,39 @@ def _cascoded(cascode, below):
     """Resistance looking into a cascode's drain with `below` at its source."""
     own = 1 / cascode.gds
     return own + below + (cascode.gm + cascode.gmbs) * own * below
+
+
+def output_gain(devices):
+    """DC gain in dB of the pair into the cascoded output's resistance.
+
+    Each device's substrate current leaves its drain for its body, an AC ground, so
+    its conductance lies beside the device's own."""
+    sink, pair, top = (devices[name] for name in ("sink_b", "in_b", "top_b"))
+    down = _cascoded(devices["ncas_b"], 1 / (sink.gds + sink.gsub + pair.gds + pair.gsub))
+    up = _cascoded(devices["pcas_b"], 1 / (top.gds + top.gsub))
+    conductance = 1 / down + 1 / up + devices["ncas_b"].gsub + devices["pcas_b"].gsub
+    return 20 * math.log10(pair.gm / conductance)
+
+
+def end_points(low, high):
+    """The benches' end points, inside the sized range by its allowance."""
+    return low + ALLOWANCE, high - ALLOWANCE
+
+
+def gains(points, tables, corner, common_mode, ends):
+    """DC gain with out at VCM and at each end point, the output stack solved at each.
+
+    An end point where the output stack finds no operating point in the tables has
+    no gain to speak of, and counts as 0 dB."""
+    found = {}
+    for label, out in (("low", ends[0]), ("vcm", common_mode * corner.vdd), ("high", ends[1])):
+        try:
+            _, devices = operating_points(points, tables, corner, common_mode, out, GAIN_DEVICES)
+        except (SizingError, TableError):
+            found[label] = 0.0
+            continue
+        found[label] = output_gain(devices)
+    return found
 
 
 def saturation(spec, points, tables, corner, unit):
@@ -724,11 +775,10 @@ def predict(spec, points, tables, corner, passive):
     beta = integrator / (integrator + spec.capacitors.sensor_base + reference + summing)
     load = integrator * (1 - beta) + spec.capacitors.comparator + output
 
-    # gain and bandwidth
+    # gain over the output range and bandwidth
     gm1 = devices["in_b"].gm
-    down = _cascoded(devices["ncas_b"], 1 / (devices["sink_b"].gds + devices["in_b"].gds))
-    up = _cascoded(devices["pcas_b"], 1 / devices["top_b"].gds)
-    gain = gm1 * _parallel(down, up)
+    ends = end_points(low, high)
+    gain = gains(points, tables, corner, common_mode, ends)
     ugf = gm1 / (2 * math.pi * load)
 
     # phase margin in the transfer loop
@@ -767,7 +817,7 @@ def predict(spec, points, tables, corner, passive):
     supply = spec.bias.reference + sum(points[name].current for name in
                                        ("vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"))
     return Prediction(corner, nodes, devices, ratios, (low, high), reference, integrator,
-                      summing, output, beta, load, 20 * math.log10(gain), ugf, phase, crossover, poles, delays,
+                      summing, output, beta, load, ends, gain, ugf, phase, crossover, poles, delays,
                       slew, settling, supply, block_phase, block_crossover, block_settling, sample_phase,
                       sample_crossover, startup, passive)
 
@@ -855,15 +905,8 @@ def _side_knobs(side):
                                                                    CASCODE_SHARES, VBP2_SPLITS)]
 
 
-SIDES = {"n": ("sink", "ncas"), "p": ("top", "pcas", "tail")}
-
-
-def _side_worst(ratios, side):
-    """One side's least ID/gds, its check and, for a stack that leaves the table and counts
-    as 0 V, the reason."""
-    found = [(0.0, check, ratio) if isinstance(ratio, str) else (ratio, check, None)
-             for check, ratio in ratios.items() if check.startswith(SIDES[side]) or check.startswith("out at")]
-    return min(found, key=lambda item: item[0])
+# The end point at which each side's output stack has the least headroom.
+EDGES = {"n": "low", "p": "high"}
 
 
 def _fingers_words(count):
@@ -880,21 +923,17 @@ def _knob_words(knobs, side):
             f"{_fingers_words(diodes)} on {_fingers_words(sinks)} of sink")
 
 
-def _side_ratios(ratios, side):
-    """ID/gds of one side's sources and cascodes; a stack that leaves the table counts as 0 V."""
-    return [0.0 if isinstance(ratio, str) else ratio for check, ratio in ratios.items()
-            if check.startswith(SIDES[side]) or check.startswith("out at")]
-
-
 def _saturation_misses(prediction):
-    misses = []
+    """Edges that find no operating point, which refuse a design, and sources below
+    SATURATION of ID/gds, which are notes since the gain at the end points is judged."""
+    failures, notes = [], []
     for check, ratio in prediction.saturation.items():
         if isinstance(ratio, str):
-            misses.append(f"{prediction.corner.name}: {check}: {ratio}")
+            failures.append(f"{prediction.corner.name}: {check}: {ratio}")
         elif ratio < SATURATION:
-            misses.append(f"{prediction.corner.name}: {check}: ID/gds {ratio:.2f} V, "
-                          f"{SATURATION - ratio:.2f} V below {SATURATION:g} V")
-    return misses
+            notes.append(f"{prediction.corner.name}: {check}: ID/gds {ratio:.2f} V, "
+                         f"{SATURATION - ratio:.2f} V below {SATURATION:g} V")
+    return failures, notes
 
 
 def _gm_id_misses(spec, tables, prediction):
@@ -985,69 +1024,138 @@ class Choice:
     knobs: Knobs
     margin: float          # target_margin of its corner predictions
     pole: float            # lowest pole of its side over the corners, Hz
-    crossings: dict        # least ID/gds of its side at each crossing, V
+    crossings: dict        # its side's gain at each crossing less the dc_gain limit, dB
 
 
 def rank(choices):
-    """The choice to take among those that hold every corner saturated.
+    """The choice to take among those whose gain meets its design target at every corner.
 
-    A crossing that some choice holds rules out the choices that miss it; one that no
-    choice holds does not steer. Of the rest, a choice that meets every design target
-    at the corners beats one that does not, one that misses by less beats one that
-    misses by more, and the highest pole breaks a tie: the folding pole for the NMOS
-    side, and for the PMOS side, which leaves the folding pole alone, the lowest pole
-    of the mirror path."""
+    A crossing that some choice holds at the dc_gain limit rules out the choices that
+    miss it; one that no choice holds does not steer. Of the rest, a choice that meets
+    every design target at the corners beats one that does not, one that misses by
+    less beats one that misses by more, and the highest pole breaks a tie: the folding
+    pole for the NMOS side, and for the PMOS side, which leaves the folding pole alone,
+    the lowest pole of the mirror path."""
     if not choices:
         raise ValueError("no choice to rank")
-    held = {name for choice in choices for name, ratio in choice.crossings.items() if ratio >= SATURATION}
-    kept = [choice for choice in choices
-            if all(choice.crossings[name] >= SATURATION for name in held)]
+    held = {name for choice in choices for name, margin in choice.crossings.items() if margin >= 0}
+    kept = [choice for choice in choices if all(choice.crossings[name] >= 0 for name in held)]
     return max(kept, key=lambda choice: (min(choice.margin, 0.0), choice.pole))
 
 
+def _gain_target(spec):
+    """The dc_gain limit and its design target, in dB."""
+    limit = _limit(spec, "dc_gain")[0]
+    return limit, limit + spec.margins.gain_db
+
+
+def _edge_reason(prediction, edge):
+    """Why the output stack finds no operating point at the edge, or None when it does."""
+    reason = prediction.saturation.get(f"out at {edge} edge")
+    return reason if isinstance(reason, str) else None
+
+
+def _crossing_gains(spec, points, tables, loads):
+    """Gains at VCM and at both end points at each crossing, or the reason that a crossing has none."""
+    found = {}
+    for corner in spec.crossings:
+        try:
+            mirror = mirrored(points, tables, corner, spec.bias.common_mode)
+            low, high, _ = output_range(spec, corner, loads[corner.name].unit)
+            found[corner.name] = gains(mirror, tables, corner, spec.bias.common_mode, end_points(low, high))
+        except (SizingError, TableError) as error:
+            found[corner.name] = str(error)
+    return found
+
+
 def _choose(spec, tables, loads, fingers, density):
-    """Source and cascode lengths and cascode shares, one side at a time, ranked by rank()."""
+    """Source and cascode lengths and cascode shares, one side at a time, ranked by rank().
+
+    A side is judged by the DC gain at VCM and at the end point where its output stack
+    has the least headroom, against the design target at the corners and against the
+    dc_gain limit at the crossings."""
+    limit, target = _gain_target(spec)
     knobs = START
     for side in ("n", "p"):
+        edge = EDGES[side]
         choices, misses = [], []
         for option in _side_knobs(side):
             trial = dataclasses.replace(knobs, **option)
             points = design_points(spec, trial, fingers, density)
-            worst = None
-            for corner in spec.limits.corners:
-                try:
-                    found = (*_side_worst(saturation(spec, points, tables, corner, loads[corner.name].unit), side),
-                             corner.name)
-                except (SizingError, TableError) as error:
-                    found = (0.0, "bias at VCM", str(error), corner.name)
-                if worst is None or found[0] < worst[0]:
-                    worst = found
-            if worst[0] < SATURATION:
-                misses.append((worst, trial))
-                continue
             try:
-                crossings = {corner.name: min(_side_ratios(saturation(spec, points, tables, corner,
-                                                                      loads[corner.name].unit), side))
-                             for corner in spec.crossings}
                 predictions = {corner.name: predict(spec, points, tables, corner, loads[corner.name])
                                for corner in spec.limits.corners}
-            except (SizingError, TableError):
+            except (SizingError, TableError) as error:
+                misses.append(((-math.inf, None, str(error)), trial))
+                continue
+            worst = min((min(prediction.gains[edge], prediction.gains["vcm"]), name,
+                         _edge_reason(prediction, edge)) for name, prediction in predictions.items())
+            if worst[0] < target:
+                misses.append((worst, trial))
                 continue
             pole = min(prediction.fold_pole if side == "n" else prediction.mirror_pole
                        for prediction in predictions.values())
-            choices.append(Choice(trial, target_margin(spec, predictions), pole, crossings))
-        if not choices and not misses:
-            raise SizingError(f"saturation: no choice of the {side}fet side's lengths and cascode shares "
-                              f"gives an operating point at every corner")
+            choices.append(Choice(trial, target_margin(spec, predictions), pole, {}))
         if not choices:
-            (ratio, check, reason, corner), nearest = max(misses, key=lambda miss: miss[0][0])
-            miss = (f"{check}: ID/gds {ratio:.2f} V, {SATURATION - ratio:.2f} V short of {SATURATION:g} V"
-                    if reason is None else f"{check}: {reason}")
-            raise SizingError(f"saturation: no source length, cascode length or cascode share holds the "
-                              f"{side}fet sources and cascodes saturated at every corner; the nearest choice, "
-                              f"{_knob_words(nearest, side)}, misses worst at {corner}: {miss}")
-        knobs = rank(choices).knobs
-    return knobs
+            (gain, corner, reason), nearest = max(misses, key=lambda miss: miss[0][0])
+            if corner is None:
+                miss = f"its bias point: {reason}"
+            elif reason:
+                miss = f"{corner}: out at {edge} edge: {reason}"
+            else:
+                miss = (f"{corner}: gain {gain:.2f} dB, {target - gain:.2f} dB short of the design target of "
+                        f"{target:g} dB")
+            raise SizingError(f"dc_gain: no source length, cascode length or cascode share of the {side}fet side "
+                              f"holds the gain at VCM and at the {edge} end point at every corner; the nearest "
+                              f"choice, {_knob_words(nearest, side)}, misses worst at {miss}")
+        knobs = _ranked(spec, tables, loads, fingers, density, choices, edge).knobs
+    return _chain_choice(spec, tables, loads, knobs, fingers, density)
+
+
+def _ranked(spec, tables, loads, fingers, density, choices, edge):
+    """rank() of the choices, with their crossings' gains at the edge.
+
+    The crossings' gains cost most of the search, so they are taken for the leading
+    choice first; when it holds every crossing, no other choice can rule it out."""
+    limit = _gain_target(spec)[0]
+
+    def crossed(choice):
+        points = design_points(spec, choice.knobs, fingers, density)
+        found = _crossing_gains(spec, points, tables, loads)
+        return dataclasses.replace(choice, crossings={
+            name: min(gain[edge], gain["vcm"]) - limit if isinstance(gain, dict) else -math.inf
+            for name, gain in found.items()})
+
+    ordered = sorted(choices, key=lambda choice: (min(choice.margin, 0.0), choice.pole), reverse=True)
+    leader = crossed(ordered[0])
+    if all(margin >= 0 for margin in leader.crossings.values()):
+        return leader
+    return rank([leader, *(crossed(choice) for choice in ordered[1:])])
+
+
+def _chain_choice(spec, tables, loads, knobs, fingers, density):
+    """The knobs with the vbn2 chain whose least gain margin over the corners and crossings
+    is highest, among the chains that meet every design target at the corners."""
+    limit, target = _gain_target(spec)
+    best = None
+    for split in VBN2_SPLITS:
+        trial = dataclasses.replace(knobs, vbn2_split=split)
+        points = design_points(spec, trial, fingers, density)
+        try:
+            predictions = {corner.name: predict(spec, points, tables, corner, loads[corner.name])
+                           for corner in spec.limits.corners}
+        except (SizingError, TableError):
+            continue
+        if target_margin(spec, predictions) < 0 and split != knobs.vbn2_split:
+            continue
+        margins = [prediction.gain_db - target for prediction in predictions.values()]
+        margins += [min(found.values()) - limit if isinstance(found, dict) else -math.inf
+                    for found in _crossing_gains(spec, points, tables, loads).values()]
+        if best is None or min(margins) > best[0]:
+            best = (min(margins), trial)
+    if best is None:
+        raise SizingError("vbn2: no chain finds a bias point at every corner")
+    return best[1]
 
 
 def _startup(spec, tables, knobs, fingers, density):
@@ -1089,7 +1197,8 @@ def size(spec, folder="build", tables_folder=None, log=print):
     fingers, density, _, _ = _size_current(spec, START, tables, loads, ugf_target)
     log(f"sizer: tail of {fingers} fingers at the starting lengths")
     knobs = _choose(spec, tables, loads, fingers, density)
-    log(f"sizer: lengths and cascode shares chosen, {_knob_words(knobs, 'n')}; {_knob_words(knobs, 'p')}")
+    log(f"sizer: lengths and cascode shares chosen, {_knob_words(knobs, 'n')}; {_knob_words(knobs, 'p')}; "
+        f"vbn2 chain of {_fingers_words(knobs.vbn2_split[1])} an element on {knobs.vbn2_split[0]} unit currents")
     fingers, density, gm_id, worst = _size_current(spec, knobs, tables, loads, ugf_target)
     log(f"sizer: tail of {fingers} fingers at the chosen lengths, sized at {worst}")
     knobs = _startup(spec, tables, knobs, fingers, density)
@@ -1106,13 +1215,20 @@ def size(spec, folder="build", tables_folder=None, log=print):
     predictions, crossings = _predict_all(spec, points, tables, loads)
     log(f"sizer: drawn and predicted at {len(predictions)} corners and {len(crossings)} crossings")
 
-    misses = [miss for prediction in predictions.values() for miss in _saturation_misses(prediction)]
+    misses = [miss for prediction in predictions.values() for miss in _saturation_misses(prediction)[0]]
     failures, notes = _row_misses(spec, predictions)
     if targets or misses or failures:
         raise SizingError("the specification can't be met:\n  " + "\n  ".join(targets + misses + failures))
     drawn = [f"{miss} when drawn at {design.device('in_b').fingers} fingers a side"
              for prediction in predictions.values() for miss in _gm_id_misses(spec, tables, prediction)]
-    notes = [f"crossing {miss}" for prediction in crossings.values() for miss in _saturation_misses(prediction)] + drawn + notes
+    saturated = [miss for prediction in predictions.values() for miss in _saturation_misses(prediction)[1]]
+    crossed = [f"crossing {miss}" for prediction in crossings.values() for group in _saturation_misses(prediction)
+               for miss in group]
+    limit = _gain_target(spec)[0]
+    crossed += [f"crossing {name}: dc_gain: predicted {prediction.gain_db:.3g} dB, "
+                f"{limit - prediction.gain_db:.3g} dB below the limit of {limit:g} dB"
+                for name, prediction in crossings.items() if prediction.gain_db < limit]
+    notes = crossed + saturated + drawn + notes
     return Sizing(spec, knobs, points, design, predictions, crossings, worst, side, plate, gm_id, tuple(notes))
 
 
@@ -1153,7 +1269,7 @@ def draw(spec, points, tables, corner):
                                   spec.bias.common_mode * corner.vdd)
     fingers = {}
     for name, point in points.items():
-        if name in SINGLE or not point.current:
+        if name in CHAIN or not point.current:
             continue
         device = devices[name]
         table = tables.get(point.type, corner)
@@ -1161,8 +1277,9 @@ def draw(spec, points, tables, corner):
         gm = table.lookup("gm", point.length, vgs, device.vds, device.vsb)
         per_finger = gm / device.gm_id
         fingers[name] = _fingers(name, point.current / per_finger)
-    for name in (*SINGLE, "startup"):
-        fingers[name] = 1
+    for name in CHAIN:
+        fingers[name] = round(points[name].fingers)
+    fingers["startup"] = 1
 
     # Two dummy fingers end each row of the pair, which lies in one row at four fingers a side.
     fingers["in_dummy"] = 2 if fingers["in_a"] == PAIR_UNIT else 4
@@ -1184,6 +1301,11 @@ def _corner_record(prediction):
     return {
         "process": corner.process, "vdd_v": corner.vdd, "temp_c": corner.temp, "res": corner.res, "cap": corner.cap,
         "range_v": list(prediction.range),
+        "ends_v": list(prediction.ends),
+        "gain_db": prediction.gain_db,
+        "gain_vcm_db": prediction.gains["vcm"],
+        "gain_low_db": prediction.gains["low"],
+        "gain_high_db": prediction.gains["high"],
         "mim_unit_f": prediction.unit,
         "saturation_v": {check: ratio for check, ratio in prediction.saturation.items()},
         "nodes_v": prediction.nodes,
@@ -1209,7 +1331,6 @@ def predictions_record(sizing, netlist):
     for name, prediction in sizing.predictions.items():
         corners[name] = _corner_record(prediction) | {
             "gm_s": prediction.gm,
-            "gain_db": prediction.gain_db,
             "ugf_hz": prediction.ugf,
             "phase_margin_deg": prediction.phase_margin,
             "loop_ugf_hz": prediction.crossover,
@@ -1254,10 +1375,14 @@ def summary_lines(sizing):
              f"sources at L = {knobs.nmos_length:g} um (n) and {knobs.pmos_length:g} um (p), cascodes at "
              f"L = {knobs.ncascode_length:g} um and {knobs.pcascode_length:g} um with "
              f"{knobs.ncascode_share} and {knobs.pcascode_share} fingers a unit current, vbp2 diode of "
-             f"{knobs.vbp2_split[1]} fingers on {knobs.vbp2_split[0]} sink fingers"]
+             f"{knobs.vbp2_split[1]} fingers on {knobs.vbp2_split[0]} sink fingers, vbn2 chain of "
+             f"{knobs.vbn2_split[0]} unit currents on {knobs.vbn2_split[1]} fingers an element"]
     for name, prediction in sizing.predictions.items():
         low, high = prediction.range
-        lines.append(f"sizer: {name:8s} gain {prediction.gain_db:6.2f} dB  UGF {prediction.ugf / 1e6:5.2f} MHz  "
+        gain = prediction.gains
+        lines.append(f"sizer: {name:8s} gain {gain['low']:6.2f} dB at {prediction.ends[0]:.3f} V, {gain['vcm']:6.2f} dB at "
+                     f"VCM, {gain['high']:6.2f} dB at {prediction.ends[1]:.3f} V")
+        lines.append(f"sizer: {name:8s} UGF {prediction.ugf / 1e6:5.2f} MHz  "
                      f"PM {prediction.phase_margin:5.1f} deg  settling {prediction.settling * 1e6:5.2f} us  "
                      f"supply {prediction.supply * 1e6:5.2f} uA  range {low:.3f} V to {high:.3f} V")
         lines.append(f"sizer: {name:8s} block loop PM {prediction.block_phase_margin:5.1f} deg at "

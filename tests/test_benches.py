@@ -24,6 +24,7 @@ BUILD   = ROOT / "build"
 
 sys.path.insert(0, str(BENCHES))
 
+import ac  # noqa: E402
 import loop_probe  # noqa: E402
 import runner  # noqa: E402
 import settle  # noqa: E402
@@ -190,6 +191,15 @@ def test_metered_refuses_a_block_without_its_plate():
         transfer.metered(BLOCK.replace("cref_top", "elsewhere"))
 
 
+def test_metered_takes_every_capacitor_between_sum_and_a_plate():
+    # finding Z5: the capacitance between the plates' metals lies beside the device
+    extracted = BLOCK.replace(".ends chargeamp", "C1 cref_top sum 1.6f\nC2 sum cint_top 1.6f\nC3 sum fb 2f\n"
+                                                   "C4 cref_top 0 3f\n.ends chargeamp")
+    text = transfer.metered(extracted)
+    assert "C1 cref_top_meas sum 1.6f" in text and "C2 sum cint_top_meas 1.6f" in text
+    assert "C3 sum fb 2f" in text and "C4 cref_top 0 3f" in text
+
+
 def test_probe_moves_only_the_gates_on_sum():
     text, moved = loop_probe.probed(BLOCK)
     assert moved == 1
@@ -202,22 +212,79 @@ def test_probe_moves_only_the_gates_on_sum():
 # ------------------------------------------------------------------------------
 # Charge error
 # ------------------------------------------------------------------------------
+# dC = +100 fF at tt against a Cref of 498 fF that moved 3.3 V: 336.6 fC ideal,
+# 336.6 fC delivered and 337.6 fC moved onto Cint.
+
+FOUND = {"sensor_c": 1.98e-12, "reference_c": -1.6434e-12, "reference_start_v": 1.65, "reference_end_v": -1.65,
+         "integrator_c": -3.376e-13}
+
 
 def test_charge_error_by_hand():
-    # dC = +100 fF at tt: 330 fC delivered, 331 fC moved onto Cint
-    found = {"sensor_c": 1.98e-12, "reference_c": -1.65e-12, "integrator_c": -3.31e-13}
-    against_delivered, against_nominal, delivered = transfer.errors(found, 3.3, 500e-15, 100e-15, 500e-15)
-    assert delivered == pytest.approx(330e-15)
-    assert against_delivered == pytest.approx(100 * 1 / 330)
-    assert against_nominal == pytest.approx(100 * 1 / 330)
-    short = dict(found, integrator_c=-3.29e-13)
-    assert transfer.errors(short, 3.3, 500e-15, 100e-15, 500e-15)[0] == pytest.approx(-100 / 330)
+    figures = transfer.errors(FOUND, 3.3, 600e-15, 500e-15)
+    assert figures["cref_ff"] == pytest.approx(498.0)
+    assert figures["ideal_fc"] == pytest.approx(336.6)
+    assert figures["delivered_fc"] == pytest.approx(336.6)
+    assert figures["charge_error_pct"] == pytest.approx(100 * 1.0 / 336.6)
+    assert figures["charge_error_nominal_pct"] == pytest.approx(100 * (337.6 - 330.0) / 330.0)
+    short = dict(FOUND, integrator_c=-3.356e-13)
+    assert transfer.errors(short, 3.3, 600e-15, 500e-15)["charge_error_pct"] == pytest.approx(-100 / 336.6)
 
 
-def test_charge_error_with_nothing_delivered_fails():
-    found = {"sensor_c": 1.65e-12, "reference_c": -1.65e-12, "integrator_c": 0.0}
-    with pytest.raises(runner.BenchError, match="no charge"):
-        transfer.errors(found, 3.3, 500e-15, 0.0, 500e-15)
+def test_plate_that_stops_short_shows_as_error():
+    # finding X1: the sensor's plate moves 3.0 V of 3.3 V and delivers a tenth less of
+    # its charge, which the figure against the delivered charge hides
+    found = dict(FOUND, sensor_c=1.8e-12, integrator_c=-(1.8e-12 - 1.6434e-12))
+    figures = transfer.errors(found, 3.3, 600e-15, 500e-15)
+    assert abs(figures["charge_error_delivered_pct"]) < 1e-9
+    assert figures["charge_error_pct"] == pytest.approx(100 * (156.6 - 336.6) / 336.6)
+
+
+def test_charge_error_that_cannot_be_taken_fails():
+    with pytest.raises(runner.BenchError, match="voltage across Cref"):
+        transfer.errors(dict(FOUND, reference_end_v=1.6495), 3.3, 600e-15, 500e-15)
+    balanced = dict(FOUND, sensor_c=1.6434e-12, integrator_c=0.0)
+    with pytest.raises(runner.BenchError, match="equal"):
+        transfer.errors(balanced, 3.3, 498e-15, 500e-15)
+
+
+# ------------------------------------------------------------------------------
+# Gain over the output range
+# ------------------------------------------------------------------------------
+
+PLACED = {"gain_vcm_db": 89.7, "gain_low_db": 84.3, "gain_high_db": 89.4, "out_low_v": 0.8801, "out_high_v": 2.4199}
+
+
+@pytest.mark.parametrize("low, high, least", [(84.3, 89.4, 84.3), (89.4, 84.3, 84.3), (90.1, 91.0, 89.7)])
+def test_gain_is_the_least_of_the_three(low, high, least):
+    figures = ac.gains(dict(PLACED, gain_low_db=low, gain_high_db=high), (0.88, 2.42))
+    assert figures["gain_db"] == least
+
+
+@pytest.mark.parametrize("label, placed, stands", [("low", 0.8819, True), ("low", 0.8821, False),
+                                                   ("high", 2.4181, True), ("high", 2.4179, False)])
+def test_out_held_to_its_end_point(label, placed, stands):
+    found = dict(PLACED, **{f"out_{label}_v": placed})
+    if stands:
+        ac.gains(found, (0.88, 2.42))
+    else:
+        with pytest.raises(runner.BenchError, match=f"not at the {label} end point"):
+            ac.gains(found, (0.88, 2.42))
+
+
+def test_end_points_of_a_corner(tmp_path):
+    path = _predictions(tmp_path, {"tt": {"range_v": [0.86, 2.44], "ends_v": [0.88, 2.42]}})
+    assert runner.end_points("tt", path) == (0.88, 2.42)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"range_v": [0.86, 2.44]}, "ends_v: missing"),
+    ({"range_v": [0.86, 2.44], "ends_v": [0.85, 2.42]}, "does not lie inside"),
+    ({"range_v": [0.86, 2.44], "ends_v": [0.88, 2.45]}, "does not lie inside"),
+    ({"range_v": [0.86, 2.44], "ends_v": [2.42, 0.88]}, "does not lie inside"),
+])
+def test_end_points_refused(tmp_path, entry, message):
+    with pytest.raises(runner.BenchError, match=message):
+        runner.end_points("tt", _predictions(tmp_path, {"tt": entry}))
 
 
 # ------------------------------------------------------------------------------
@@ -251,8 +318,9 @@ def test_tian_formula_against_a_known_loop(tmp_path):
 # Range guard on the block
 # ------------------------------------------------------------------------------
 
-def _bench_copy(tmp_path, scale):
-    """A copy of the benches and the built views, with the sensor's range scaled."""
+def _bench_copy(tmp_path, scale=1.0, corner="tt", change=None):
+    """A copy of the benches and the built views, with the sensor's range scaled and the
+    block's netlist changed by `change`."""
     if not (BUILD / "spice" / "chargeamp.spice").is_file():
         pytest.fail("build/spice/chargeamp.spice is missing; run make first")
     copy = tmp_path / "project"
@@ -264,15 +332,17 @@ def _bench_copy(tmp_path, scale):
         value = float(re.search(rf"^\.param {name}\s*=\s*(\S+)", include, re.MULTILINE).group(1))
         include = re.sub(rf"^(\.param {name}\s*=\s*)\S+", rf"\g<1>{value * scale:.12g}", include, flags=re.MULTILINE)
     (copy / "build" / "spice" / "chargeamp_bench.spice").write_text(include)
+    netlist = copy / "build" / "spice" / "chargeamp.spice"
+    text = (BUILD / "spice" / "chargeamp.spice").read_text()
+    netlist.write_text(change(text) if change else text)
     spec = load_spec(SPEC)
-    corner = spec.limits.corner("tt")
+    conditions = spec.limits.corner(corner)
     header = tmp_path / "header.spice"
-    header.write_text("\n".join(corner_lines(spec.model_library, corner)) + "\n")
+    header.write_text("\n".join(corner_lines(spec.model_library, conditions)) + "\n")
     folder = tmp_path / "run"
     folder.mkdir()
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_CORNER="tt", SIGNOFF_VDD=str(corner.vdd),
-                       SIGNOFF_NETLIST=str(BUILD / "spice" / "chargeamp.spice"), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_DIR=str(folder))
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(conditions.vdd),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder))
     return copy, environment
 
 
@@ -288,6 +358,61 @@ def test_settle_bench_stops_when_out_leaves_the_range(tmp_path, tables, scale, s
     else:
         assert done.returncode == 0, done.stdout + done.stderr
         assert re.search(r"^t_settle_us = \S+", done.stdout, re.MULTILINE)
+
+
+# ------------------------------------------------------------------------------
+# Charge transfer on the block
+# ------------------------------------------------------------------------------
+
+def _transfer(tmp_path, corner="tt", change=None):
+    """Each printed figure of the transfer bench, as a list of its values in order."""
+    copy, environment = _bench_copy(tmp_path, corner=corner, change=change)
+    done = subprocess.run([sys.executable, str(copy / "benches" / "transfer.py")], capture_output=True, text=True,
+                          env=environment, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE):
+        figures.setdefault(name, []).append(float(value))
+    assert len(figures.get("charge_error_pct", [])) == 2, done.stdout
+    return figures
+
+
+def _slowed_plates(text):
+    # finding X1: the plate resistors eight times longer, 140 um
+    return re.sub(r"^(xr(?:sensor|ref)\s.*\sl=)\S+", r"\g<1>140", text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def _plate_metal_beside(text):
+    # finding Z5: 1.6 fF beside a Cref unit and beside a Cint unit, as the plates' metals
+    return text.replace(".ends chargeamp\n", "Cmetal_ref sum cref_top 1.6f\nCmetal_int sum cint_top 1.6f\n"
+                                             ".ends chargeamp\n")
+
+
+def test_slowed_plates_fail_the_row(tmp_path, tables):
+    changed = _slowed_plates((BUILD / "spice" / "chargeamp.spice").read_text())
+    assert changed.count("l=140") == 2
+    figures = _transfer(tmp_path, "ss_hot", _slowed_plates)
+    print("slowed plates at ss_hot:", figures)
+    assert min(figures["charge_error_pct"]) < -0.5
+
+
+def test_default_block_inside_and_plate_metal_leaves_it_unchanged(tmp_path, tables):
+    own = _transfer(tmp_path / "own")
+    beside = _transfer(tmp_path / "beside", change=_plate_metal_beside)
+    print("own:", own, "beside:", beside, sep="\n")
+    assert all(-0.5 < value < 0.5 for value in own["charge_error_pct"])
+    for ours, theirs in zip(own["charge_error_pct"], beside["charge_error_pct"]):
+        assert theirs == pytest.approx(ours, abs=0.02)
+    assert [value - 1.6 for value in beside["cref_ff_minus"]] == pytest.approx(own["cref_ff_minus"], abs=0.01)
+
+    # Cref by hand from the kit's MIM model at tt, sw_cap_mim_ca of 2 fF/um2 on the
+    # drawn side plus sw_cap_mim_dw of 0.15 um, against the bench's reference charge
+    # at dC = +100 fF
+    record = json.loads((BUILD / "predictions.json").read_text())["bench"]
+    side = record["mim_side_um"] + 0.15
+    unit = 2.0 * side * side
+    ideal = (record["c0_f"] * 1e15 + record["delta_max_f"] * 1e15 - record["reference_units"] * unit) * 3.3
+    assert own["ideal_fc_plus"][0] == pytest.approx(ideal, abs=0.2)
 
 
 # ------------------------------------------------------------------------------

@@ -30,12 +30,14 @@ CONDITIONS = {"ss_hot":  {"process": "ss", "vdd_v": 3.0, "temp_c": 125.0, "res":
 
 
 def compared(gm_ratio=1.0, gain_difference=0.0, ugf_ratio=1.0, dummy_gm=0.0, corner="tt", pm_difference=0.0,
-             loop_ratio=1.0):
+             loop_ratio=1.0, gain_label="vcm"):
     predicted = {"gm_s": {"in_a": 10e-6 * gm_ratio, "in_dummy": 0.0},
-                 "gain_db": 80.0 + gain_difference, "ugf_hz": 3e6 * ugf_ratio,
+                 "gain_vcm_db": 80.0, "gain_low_db": 76.0, "gain_high_db": 78.0, "ugf_hz": 3e6 * ugf_ratio,
                  "block_phase_margin_deg": 110.0 + pm_difference, "block_loop_ugf_hz": 5e6 * loop_ratio}
+    predicted[f"gain_{gain_label}_db"] += gain_difference
+    simulated = {"vcm": 80.0, "low": 76.0, "high": 78.0}
     found = (compare_devices(corner, (PAIR, DUMMY), predicted, {"in_a": 10e-6, "in_dummy": dummy_gm})
-             + compare_bench(corner, predicted, 80.0, 3e6) + compare_loop(corner, predicted, 110.0, 5e6))
+             + compare_bench(corner, predicted, simulated, 3e6) + compare_loop(corner, predicted, 110.0, 5e6))
     return {(comparison.device, comparison.quantity): comparison for comparison in found}
 
 
@@ -82,8 +84,18 @@ def test_ratio_factor(ratio, inside, quantity):
 
 
 @pytest.mark.parametrize("difference, inside", [(2.999, True), (3.001, False), (-2.999, True), (-3.001, False)])
-def test_gain_difference(difference, inside):
-    assert compared(gain_difference=difference)["-", "gain"].inside is inside
+@pytest.mark.parametrize("label", ["vcm", "low", "high"])
+def test_gain_difference(difference, inside, label):
+    comparisons = compared(gain_difference=difference, gain_label=label)
+    assert comparisons["-", f"gain_{label}"].inside is inside
+    assert all(comparisons["-", f"gain_{other}"].inside for other in ("vcm", "low", "high") if other != label)
+
+
+def test_each_gain_against_its_own_prediction():
+    # an end point's gain is never compared with the gain at VCM
+    comparisons = compare_bench("tt", {"gain_vcm_db": 89.7, "gain_low_db": 77.3, "gain_high_db": 84.1,
+                                       "ugf_hz": 3e6}, {"vcm": 89.7, "low": 84.1, "high": 77.3}, 3e6)
+    assert [comparison.inside for comparison in comparisons] == [True, False, False, True]
 
 
 @pytest.mark.parametrize("difference, inside", [(2.999, True), (3.001, False), (-2.999, True), (-3.001, False)])
@@ -147,7 +159,7 @@ def test_zero_simulated_gm_is_outside():
 
 def test_all_inside():
     comparisons = list(compared(gm_ratio=1.1, gain_difference=-2.0, ugf_ratio=0.9).values())
-    assert summary(comparisons) == ("check-sizer: all 6 comparisons inside the stated factors", 0)
+    assert summary(comparisons) == ("check-sizer: all 8 comparisons inside the stated factors", 0)
 
 
 # ------------------------------------------------------------------------------
@@ -158,11 +170,11 @@ def test_all_inside():
 # phase margin by 1.33, 3.3 deg by 1.1 and 3.6 dB by 1.2.
 
 @pytest.mark.parametrize("first, second, named", [
-    (dict(gm_ratio=1.5), dict(gain_difference=6.0, corner="ss_hot"), "ss_hot - gain"),
+    (dict(gm_ratio=1.5), dict(gain_difference=6.0, corner="ss_hot", gain_label="low"), "ss_hot - gain_low"),
     (dict(dummy_gm=3e-9), dict(gm_ratio=0.5, corner="ff_cold"), "ff_cold in_a gm"),
     (dict(ugf_ratio=1.3, gain_difference=-3.5), dict(dummy_gm=1.1e-9, corner="ss_hot"), "tt - ugf"),
     (dict(pm_difference=-4.0), dict(gain_difference=3.5, corner="ff_cold"), "tt - pm"),
-    (dict(pm_difference=3.3), dict(gain_difference=-3.6, corner="ss_hot"), "ss_hot - gain"),
+    (dict(pm_difference=3.3), dict(gain_difference=-3.6, corner="ss_hot"), "ss_hot - gain_vcm"),
 ])
 def test_worst_miss_in_both_orders(first, second, named):
     comparisons = list(compared(**first).values()) + list(compared(**second).values())
@@ -332,8 +344,9 @@ def test_decks(tmp_path):
 # ------------------------------------------------------------------------------
 # tests/cases/check_predictions.json holds gm of every device from one ngspice-45
 # run at tt of op_deck on tests/cases/check_ota.spice, with each finger's id
-# printed beside its gm for current_a, gain_db and ugf_hz from one run of
-# ac_deck at tt on the same netlist, and the phase margins and crossovers from one
+# printed beside its gm for current_a, the three gains and ugf_hz from one run of
+# ac_deck at tt on the same netlist with its end points at 0.88 V and 2.42 V (those
+# of the default design at tt), and the phase margins and crossovers from one
 # run of loop_deck at tt on it with the loop bench and one with the sample bench,
 # all rounded to four digits. The start-up device's VGS is that run's, and its
 # bound is ten times the current that the run gives it.
@@ -341,7 +354,7 @@ def test_decks(tmp_path):
 def test_start_design_inside_at_tt(tmp_path):
     lines = []
     assert check.run_check(SPEC, PREDICTIONS, tmp_path, corners=("tt",), show=lines.append) == 0
-    assert lines[-1] == "check-sizer: all 33 comparisons inside the stated factors"
+    assert lines[-1] == "check-sizer: all 35 comparisons inside the stated factors"
 
 
 def test_halved_gm_misses_at_tt(tmp_path):
@@ -372,7 +385,7 @@ def test_failed_ac_run_keeps_the_op_comparisons(tmp_path, monkeypatch):
     assert check.run_check(SPEC, halved, tmp_path / "work", corners=("tt",), show=lines.append) == 2
     assert any(line.startswith("check-sizer: worst miss: tt ncas_b gm") for line in lines)
     assert lines[-1].startswith("check-sizer: not compared: tt gain and ugf: ")
-    assert not any(" gain " in line or " ugf " in line for line in lines if not line.startswith("check-sizer"))
+    assert not any(" gain_" in line or " ugf " in line for line in lines if not line.startswith("check-sizer"))
 
 
 # ------------------------------------------------------------------------------
@@ -448,5 +461,5 @@ def test_failed_loop_run_keeps_the_other_comparisons(tmp_path, monkeypatch):
     status = check.run_check(SPEC, tmp_path / "predictions.json", tmp_path / "work", corners=("tt",),
                              show=lines.append)
     assert status == 2
-    assert lines[-2] == "check-sizer: all 31 comparisons inside the stated factors"
+    assert lines[-2] == "check-sizer: all 33 comparisons inside the stated factors"
     assert lines[-1].startswith("check-sizer: not compared: tt phase margin: ")

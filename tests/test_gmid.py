@@ -88,13 +88,48 @@ def operating_point(tmp_path, l, vgs, vds, vsb):
 
 
 # ------------------------------------------------------------------------------
+# Substrate current's conductance against two direct points
+# ------------------------------------------------------------------------------
+# An nfet finger at ff, -40 C, where impact ionisation lowers a cascode's output
+# resistance at the top of the output range: the table's gsub at VDS = 2.5 V
+# against the slope of BSIM's isub between 2.45 V and 2.55 V.
+
+def test_substrate_conductance_against_direct_points(tmp_path, tables):
+    table = Table.load(gmid.table_path(tables, "nfet", "ff", -40, 2.0))
+    deck = tmp_path / "substrate.sp"
+    deck.write_text("\n".join([
+        "* substrate current of one nfet finger at ff, -40 C",
+        f".lib {library()} ff", ".temp -40",
+        "Vg g 0 0.9", "Vd d 0 2.45", "Vb b 0 -0.25",
+        f"X1 d g 0 b {MODEL} w=2 l=2  {MIDDLE}",
+        ".control", "set num_threads=1", "op", f"let first = @m.x1.m{MODEL}[isub]",
+        "alter Vd dc = 2.55", "op", f"let slope = (@m.x1.m{MODEL}[isub] - op1.first) / 0.1",
+        "print slope", ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            env={"OMP_NUM_THREADS": "1", "PATH": shutil.os.environ["PATH"]})
+    found = re.search(r"^slope = (\S+)", result.stdout, re.MULTILINE)
+    assert found, result.stdout[-2000:]
+    slope = float(found.group(1))
+    looked = table.lookup("gsub", 2.0, 0.9, 2.5, 0.25)
+    print(f"gsub {looked:.4g} S from the table, {slope:.4g} S from two points")
+    assert slope > 0
+    assert looked == pytest.approx(slope, rel=0.1)
+
+
+def test_substrate_conductance_needs_two_drain_points(tmp_path):
+    grid = Grid(lengths=(4.0,), vgs=(1.0, 1.4, 0.2), vds=((1.5, 1.5, 0.1),), vsb=(0.0,))
+    with pytest.raises(TableError, match="two VDS points"):
+        gmid.run_sweep("nfet", "tt", 27, 2.0, grid, library(), tmp_path / "sweep", noise=False)
+
+
+# ------------------------------------------------------------------------------
 # Terminal capacitances against an ac run
 # ------------------------------------------------------------------------------
 # One finger of the table's geometry at tt, driven at its drain at 1 MHz: the
 # gate's current gives Cgd and the drain's current the drain capacitance.
 
 AC_POINT = dict(l=4.0, vgs=1.2, vds=1.5, vsb=0.0)
-AC_GRID  = Grid(lengths=(4.0,), vgs=(1.0, 1.4, 0.2), vds=((1.5, 1.5, 0.1),), vsb=(0.0,))
+AC_GRID  = Grid(lengths=(4.0,), vgs=(1.0, 1.4, 0.2), vds=((1.5, 1.6, 0.1),), vsb=(0.0,))
 
 
 def ac_capacitances(tmp_path):
@@ -397,7 +432,7 @@ def test_table_of_an_older_format(tmp_path):
     arrays = stored_small()
     arrays["format"] = 2
     numpy.savez(tmp_path / "nfet_ss_125c_2um.npz", **arrays)
-    with pytest.raises(TableError, match="table format 2, expected 3"):
+    with pytest.raises(TableError, match=f"table format 2, expected {gmid.FORMAT}"):
         Table.load(tmp_path / "nfet_ss_125c_2um.npz")
 
 
@@ -544,13 +579,13 @@ def test_crossing_listed_twice_is_built_once():
 
 
 def test_build_tables_reuses_a_current_table(tmp_path):
-    grid = Grid((1.0, 20.0), (0.0, 1.0, 0.5), ((0.3, 0.3, 0.1),), (0.0,))
+    grid = Grid((1.0, 20.0), (0.0, 1.0, 0.5), ((0.3, 0.4, 0.1),), (0.0,))
     work = [("nfet", TableCorner("sf", 27, noise=False), 2.0), ("pfet", TableCorner("ss", -40), 2.0)]
     lines = []
     paths = gmid.build_tables(library(), work, tmp_path, grid, jobs=2, log=lines.append)
     assert [path.name for path in paths] == ["nfet_sf_27c_2um.npz", "pfet_ss_m40c_2um.npz"]
-    assert "tables: nfet sf 27 C 2 um without noise started, 6 points" in lines
-    assert "tables: pfet ss -40 C 2 um started, 6 points" in lines
+    assert "tables: nfet sf 27 C 2 um without noise started, 12 points" in lines
+    assert "tables: pfet ss -40 C 2 um started, 12 points" in lines
     assert [Table.load(path).noise for path in paths] == [False, True]
     done = [line for line in lines if " done, " in line]
     assert len(done) == 2 and done[-1].startswith("tables: 2 of 2 done, ") and done[-1].endswith(", about 0 s left")
@@ -568,7 +603,7 @@ def test_build_tables_reuses_a_current_table(tmp_path):
 # the sweep of nfet_ss_m40c_2um for a minute, and runs the real ngspice for the
 # rest. Each run writes its process number into its folder.
 
-TINY     = Grid((1.0, 20.0), (0.0, 1.0, 0.5), ((0.3, 0.3, 0.1),), (0.0,))
+TINY     = Grid((1.0, 20.0), (0.0, 1.0, 0.5), ((0.3, 0.4, 0.1),), (0.0,))
 FAILING  = ("pfet", TableCorner("ss", -40), 2.0)
 HELD     = ("nfet", TableCorner("ss", -40), 2.0)
 GOOD     = [("nfet", TableCorner("sf", 27, noise=False), 2.0), ("nfet", TableCorner("ff", -40), 2.0),

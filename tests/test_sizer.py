@@ -52,10 +52,41 @@ def test_output_range_by_hand(sizing):
     assert hot.range == pytest.approx((0.685491, 2.314509), abs=2e-6)
 
 
-def test_every_source_saturated_at_the_corners(sizing):
-    for prediction in sizing.predictions.values():
+def test_gain_over_the_range_meets_its_target_and_saturation_is_noted(sizing):
+    # findings X3 and Z3: the output stacks are judged by their gain at the end points,
+    # and ID/gds below 5 V is a note
+    for name, prediction in sizing.predictions.items():
+        assert set(prediction.gains) == {"low", "vcm", "high"}
+        assert prediction.gain_db == min(prediction.gains.values()) >= 76.0, name
         for check, ratio in prediction.saturation.items():
-            assert not isinstance(ratio, str) and ratio >= sizer.SATURATION, (prediction.corner.name, check)
+            assert not isinstance(ratio, str), (name, check)
+            noted = any(note.startswith(f"{name}: {check}: ID/gds") for note in sizing.notes)
+            assert noted == (ratio < sizer.SATURATION), (name, check)
+
+
+def test_gain_at_an_end_point_by_hand():
+    # gm1 = 10 uS; down: ncas gm 8 uS, gds 2 nS over a sink and pair of 50 nS, 80.52 GOhm,
+    # beside 0.2 nS of its substrate current; up: pcas gm 9 uS, gds 1 nS over a top of
+    # 40 nS, 226.0 GOhm; 10 uS / (12.42 pS + 4.42 pS + 200 pS) is 93.3 dB, and 115.5 dB
+    # without the substrate current
+    def device(gm=0.0, gds=0.0, gsub=0.0):
+        return sizer.Operating(1e-6, 1.0, 1.0, 0.0, gm, gds, 0.0, *[0.0] * 7, gsub)
+    devices = {"in_b": device(10e-6, 10e-9), "sink_b": device(gds=40e-9), "ncas_b": device(8e-6, 2e-9, 0.2e-9),
+               "pcas_b": device(9e-6, 1e-9), "top_b": device(gds=40e-9)}
+    down = 1 / 2e-9 + 1 / 50e-9 + 8e-6 / 2e-9 / 50e-9
+    up = 1 / 1e-9 + 1 / 40e-9 + 9e-6 / 1e-9 / 40e-9
+    expected = 20 * math.log10(10e-6 / (1 / down + 1 / up + 0.2e-9))
+    assert sizer.output_gain(devices) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(93.28, abs=0.01)
+    without = dict(devices, ncas_b=device(8e-6, 2e-9))
+    assert sizer.output_gain(without) == pytest.approx(115.47, abs=0.01)
+
+
+def test_end_point_without_an_operating_point_counts_as_no_gain(sizing, build_folder):
+    prediction = sizing.predictions["tt"]
+    tables = sizer.Tables(spec(), build_folder / "tables")
+    found = sizer.gains(sizing.points, tables, prediction.corner, 0.5, (-0.5, 5.0))
+    assert found["low"] == 0.0 and found["high"] == 0.0 and found["vcm"] > 80
 
 
 def test_crossings_are_sized_and_their_misses_noted(sizing):
@@ -222,20 +253,21 @@ def test_spec_that_cannot_be_met_writes_nothing(tables, tmp_path, capsys):
 # Refusals that name their cause
 # ------------------------------------------------------------------------------
 
-NEAREST = ("hastesizer: saturation: no source length, cascode length or cascode share holds the nfet sources "
-           "and cascodes saturated at every corner; the nearest choice, nfet sources at L = 4 um and cascodes at ")
+NEAREST = ("hastesizer: dc_gain: no source length, cascode length or cascode share of the nfet side holds the "
+           "gain at VCM and at the low end point at every corner; the nearest choice, nfet sources at L = ")
 WIDER   = ("is wider than the output stacks hold, and more capacitors.integrator_units, a narrower sensor range "
            "(sensor.delta_min, sensor.delta_max) or a higher VDD at ")
 
 
 @pytest.mark.parametrize("case, expected", [
-    ("saturation_short", [NEAREST, "misses worst at ss_hot: ncas_b at low edge: ID/gds 2.26 V, 2.74 V short of 5 V"]),
-    ("range_unsettled",  [NEAREST, "misses worst at ss_hot: out at low edge: ss_hot: the bias point did not settle",
-                          "the output range at ss_hot, 0.406 V to 2.594 V, " + WIDER + "ss_hot narrows it"]),
-    ("range_off_table",  [NEAREST, "misses worst at tt: out at low edge: pfet at tt, 27 C: id: vds = 3.90032 lies "
-                          "outside the table", "the output range at tt, -0.900 V to 4.200 V, " + WIDER + "tt"]),
+    ("saturation_short", [NEAREST, "misses worst at ss_hot: gain 66.73 dB, 9.27 dB short of the design target of "
+                          "76 dB"]),
+    ("range_unsettled",  [NEAREST, "misses worst at ss_hot: gain 45.77 dB, 30.23 dB short of the design target"]),
+    ("range_off_table",  [NEAREST, "misses worst at ff_cold: out at low edge: pfet at ff, -40 C: id: vds = 5.10371 "
+                          "lies outside the table", "the output range at ff_cold, -1.804 V to 5.404 V, " + WIDER +
+                          "ff_cold narrows it"]),
     ("light_load_fast_clock", ["hastesizer: the specification can't be met:",
-                               "settling at ss_hot: predicted 1.8 us, 0.71 us above the clock's 1.094 us, "
+                               "settling at ss_hot: predicted 1.8 us, 0.705 us above the clock's 1.094 us, "
                                "clock.phase of 1.2 us less clock.plate_delay of 100 ns and two switch edges of 3 ns"]),
 ])
 def test_refusal_names_its_cause(case, expected, tables, tmp_path, capsys):
@@ -457,12 +489,12 @@ def test_mirrored_currents_keep_the_fingers_and_the_branches(sizing, build_folde
 
 
 def test_mirrored_tail_against_the_op_at_tt(sizing, build_folder):
-    """The tail at tt carried 2.058 uA in one ngspice op of the sized schematic as a
-    follower at VCM (8 fingers of 257.2 nA), against 2 uA drawn."""
+    """The tail at tt carried 2.044 uA in one ngspice op of the sized schematic as a
+    follower at VCM (8 fingers of 255.6 nA), against 2 uA drawn."""
     specification = spec()
     tables = sizer.Tables(specification, build_folder / "tables")
     found = sizer.mirrored(sizing.points, tables, specification.limits.corner("tt"), 0.5)
-    assert found["tail"].current == pytest.approx(2.058e-6, rel=0.005)
+    assert found["tail"].current == pytest.approx(2.044e-6, rel=0.005)
 
 
 # ------------------------------------------------------------------------------
@@ -564,11 +596,12 @@ def test_rank_takes_the_nearer_miss(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_rank_lets_only_a_held_crossing_steer(order):
-    # ss_cap_low is held by no choice, so it does not steer; ss_cold is held by one.
-    holds = choice("holds", 0.1, 19e6, ss_cap_low=3.0, ss_cold=5.2)
-    misses = choice("misses", 0.1, 66e6, ss_cap_low=4.0, ss_cold=4.9)
+    # Crossings are the gain less the dc_gain limit in dB. ss_cap_low is held by no
+    # choice, so it does not steer; ss_cold is held by one.
+    holds = choice("holds", 0.1, 19e6, ss_cap_low=-3.0, ss_cold=0.2)
+    misses = choice("misses", 0.1, 66e6, ss_cap_low=-1.0, ss_cold=-0.1)
     assert sizer.rank([holds, misses][::order]).knobs == "holds"
-    unheld = [choice("first", 0.1, 19e6, ss_cap_low=4.9), choice("second", 0.1, 66e6, ss_cap_low=1.0)]
+    unheld = [choice("first", 0.1, 19e6, ss_cap_low=-0.1), choice("second", 0.1, 66e6, ss_cap_low=-4.0)]
     assert sizer.rank(unheld[::order]).knobs == "second"
 
 
@@ -618,9 +651,9 @@ def test_predicted_gm_follows_the_drawn_count(build_folder, tmp_path):
 # ------------------------------------------------------------------------------
 # Predictions held still
 # ------------------------------------------------------------------------------
-# tests/cases/predictions_5ec97b4.json holds the predictions that the code of
-# commit 5ec97b4 wrote for the default specification; faster lookups must not
-# move any of its numbers by more than 1e-9 relative.
+# tests/cases/predictions_held.json holds the predictions that
+# tests/cases/held_predictions.py wrote for the default specification; faster
+# lookups must not move any of its numbers by more than 1e-9 relative.
 
 def _differences(held, found, path=""):
     if isinstance(held, dict):
@@ -638,7 +671,7 @@ def _differences(held, found, path=""):
 
 
 def test_predictions_held_to_the_committed_copy(sizing):
-    held = json.loads((ROOT / "tests" / "cases" / "predictions_5ec97b4.json").read_text())["predictions"]
+    held = json.loads((ROOT / "tests" / "cases" / "predictions_held.json").read_text())["predictions"]
     found = json.loads(json.dumps(sizer.predictions_record(sizing, "spice/chargeamp_ota.spice")))
     assert _differences(held, found) == []
 

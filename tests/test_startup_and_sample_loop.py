@@ -2,7 +2,11 @@
 # test_startup_and_sample_loop.py    Start-up and auto-zero loop benches
 # ------------------------------------------------------------------------------
 
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,7 +18,9 @@ BENCHES = ROOT / "benches"
 SPEC    = ROOT / "specs" / "humidity_frontend.toml"
 BUILD   = ROOT / "build"
 NETLIST = BUILD / "spice" / "chargeamp_ota.spice"
+FAULTS  = ROOT / "tests" / "faults"
 LIMIT   = 50.0      # us, the start_up row
+CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def _figures(tmp_path, bench, corner, names, netlist=NETLIST, wiring=True):
@@ -36,28 +42,55 @@ def _figures(tmp_path, bench, corner, names, netlist=NETLIST, wiring=True):
 def test_startup_time_with_a_finer_step(tmp_path, tables):
     """The second figure of t_start_us: the same bench at a 20 ns step in place of 50 ns."""
     bench = (BENCHES / "startup.sp").read_text()
-    assert bench.count(" 0 50n uic") == 2
-    names = ("t_start_us", "t_supply_us", "t_reference_us")
+    assert bench.count("tran 10n $&stop 0 50n") == 3
+    names = ("t_start_us", "t_supply_us", "t_reference_us", "t_forced_us")
     coarse = _figures(tmp_path / "coarse", bench, "tt", names, wiring=False)
-    fine = _figures(tmp_path / "fine", bench.replace(" 0 50n uic", " 0 20n uic"), "tt", names, wiring=False)
+    fine = _figures(tmp_path / "fine", bench.replace("tran 10n $&stop 0 50n", "tran 10n $&stop 0 20n"), "tt", names,
+                    wiring=False)
     print(f"t_start {coarse['t_start_us']:.3f} us at 50 ns, {fine['t_start_us']:.3f} us at 20 ns")
     assert 0 < fine["t_start_us"] < LIMIT
     for name in names:
         assert coarse[name] == pytest.approx(fine[name], rel=0.05, abs=0.1)
 
 
-def test_stuck_bias_reads_the_whole_run(tmp_path, tables):
-    """Without the start-up device the bias stays in its second state at tt, and each run
-    reads its whole length after its start, past the row's limit."""
-    text = NETLIST.read_text()
-    stuck = tmp_path / "stuck.spice"
-    stuck.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XMstartup_")) + "\n")
-    assert stuck.read_text().count("XM") == text.count("XM") - text.count("XMstartup_")
-    figures = _figures(tmp_path, (BENCHES / "startup.sp").read_text(), "tt",
-                       ("t_supply_us", "t_reference_us", "t_start_us"), stuck, wiring=False)
-    assert figures["t_supply_us"] == pytest.approx(101.0, abs=0.05)
-    assert figures["t_reference_us"] == pytest.approx(80.0, abs=0.05)
-    assert figures["t_start_us"] > LIMIT
+@pytest.fixture(scope="module")
+def startup_removed(tables, tmp_path_factory):
+    """The OTA's schematic as the sizer draws it with tests/faults/startup_removed.patch."""
+    copy = tmp_path_factory.mktemp("startup_removed") / "project"
+    for name in ("hastesizer", "specs", "signoff"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "build").mkdir()
+    (copy / "build" / "tables").symlink_to(tables, target_is_directory=True)
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "startup_removed.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(copy))
+    built = subprocess.run([sys.executable, "-m", "hastesizer", "build", "specs/humidity_frontend.toml", "--no-layout"],
+                           cwd=copy, capture_output=True, text=True, env=environment)
+    assert built.returncode == 0, built.stderr
+    netlist = copy / "build" / "spice" / "chargeamp_ota.spice"
+    assert "XMstartup" not in netlist.read_text()
+    return netlist
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_stuck_bias_reads_the_whole_run(tmp_path, startup_removed, corner):
+    """Without the start-up device the forced run holds the bias in its second state at
+    every corner, and reads its whole length, 110 us, past the row's limit (finding X2)."""
+    figures = _figures(tmp_path, (BENCHES / "startup.sp").read_text(), corner,
+                       ("t_supply_us", "t_reference_us", "t_forced_us", "t_start_us"), startup_removed, wiring=False)
+    print(f"{corner}: " + ", ".join(f"{name} {value:.2f}" for name, value in figures.items()))
+    assert figures["t_forced_us"] == pytest.approx(110.0, abs=0.05)
+    assert figures["t_start_us"] == pytest.approx(110.0, abs=0.05)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_startup_device_leaves_the_forced_state(tmp_path, tables, corner):
+    figures = _figures(tmp_path, (BENCHES / "startup.sp").read_text(), corner,
+                       ("forced_vbn2", "t_forced_us", "t_start_us"), wiring=False)
+    print(f"{corner}: " + ", ".join(f"{name} {value:.3g}" for name, value in figures.items()))
+    assert abs(figures["forced_vbn2"]) < 0.01
+    assert 0 < figures["t_forced_us"] <= figures["t_start_us"] < LIMIT
 
 
 # ------------------------------------------------------------------------------

@@ -4,9 +4,13 @@
 * ------------------------------------------------------------------------------
 * Run from the repository's root after make:
 *   OMP_NUM_THREADS=1 ngspice -b doc/ota_report/ss_cap_low_gain.sp
-* The output is held at an edge of the sized range of ss_cap_low (ss, 3.0 V,
-* 125 C, cap low), 0.6084 V and 2.3916 V in build/predictions.json, by a source in
-* the DC feedback path, while the input stays at VCM, as in the integrator.
+* The output is held by a source in the DC feedback path, while the input stays
+* at VCM, as in the integrator: at the end points of ss_cap_low (ss, 3.0 V, 125 C,
+* cap low), 0.6284 V and 2.3716 V, 20 mV inside its sized range of 0.6084 V to
+* 2.3916 V, then at those range edges, then at the low end point of ss_hot,
+* 0.7055 V, which shares the process, supply and temperature, all from
+* build/predictions.json. The deck takes the kit's nominal capacitors, which at
+* 0.1 Hz move the gain by nothing that shows.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 125
@@ -29,7 +33,7 @@ Xload  out    integrator_load
 
 .control
 set num_threads=1
-foreach edge -0.8916 0.8916
+foreach edge -0.8716 0.8716 -0.8916 0.8916 -0.7945
   alterparam shift = $edge
   reset
   ac dec 10 0.1 10

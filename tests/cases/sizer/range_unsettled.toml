@@ -2,7 +2,8 @@
 # range_unsettled.toml    Output range wider than the output stacks hold
 # ------------------------------------------------------------------------------
 # The sensor's range of -/+150 fF on four Cint units puts the range's low edge
-# where the nfet output stack finds no bias point at ss_hot.
+# where the nfet output stack finds no bias point at ss_hot, and leaves its gain
+# at the low end point, 20 mV inside, far below the design target.
 
 kit    = "sky130A"
 limits = "../../../signoff/chargeamp.limits.toml"

@@ -2,7 +2,8 @@
 # saturation_short.toml    Output range wider than the output stacks hold
 # ------------------------------------------------------------------------------
 # The sensor's range of -/+180 fF on six Cint units leaves the nfet output
-# stack short of ID/gds >= 5 V at the range's low edge at ss_hot for every choice.
+# stack short of the gain's design target at the low end point at ss_hot for
+# every choice.
 
 kit    = "sky130A"
 limits = "../../../signoff/chargeamp.limits.toml"

@@ -13,7 +13,7 @@ of them makes the Python environment of Section 2 in `.venv/`.
 | Command | What it does |
 |---|---|
 | `make` | Builds or reuses the gm/ID tables, sizes the default design and writes its SPICE, GDS, LEF, predictions and sizing report under `build/` |
-| `make test` | Runs the unit tests, builds every view, prints the table lookups of Section 4, runs the prediction check of Section 5, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
+| `make test` | Runs the unit tests on every core, prints the table lookups of Section 4, runs the prediction check of Section 5, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
 
 The default design is `specs/humidity_frontend.toml`.
 
@@ -89,7 +89,10 @@ The hastesizer architecture, Section 4.3, asks for 3 s or less, which is not rea
 yet. Lookups now find their grid points without numpy and keep the columns that they
 blend. On one core, `build --no-layout` of the default specification took 67 s with
 the lookups of commit 5ec97b4 and 30 s with these, and the predictions stayed equal
-to those of commit 5ec97b4, which `tests/cases/predictions_5ec97b4.json` holds.
+to those of commit 5ec97b4. The gain is now predicted at the end points with the
+substrate current's conductance, so `tests/cases/held_predictions.py` wrote a new copy,
+`tests/cases/predictions_held.json`, to which a test holds the predictions within
+1e-9.
 
 When a table's ngspice run fails, or the build is interrupted, the build starts no
 more tables, ends the ngspice runs that it started and lets the tables being written
@@ -107,19 +110,31 @@ LEF from the folder, so that no view of another design stays beside the new netl
 
 `build` sizes the OTA along the hastesizer architecture, Section 4.3, from the
 specification and the tables. When a binding row of the limits file can't be met at a
-corner, or a current source or cascode leaves saturation there, it names the row or
-device, the corner and the shortfall, exits with status 2 and writes nothing. A
-prediction inside a limit but short of the design margin of the specification is
-printed as a note, and so is a saturation miss at a crossing of the specification.
+corner, it names the row, the corner and the shortfall, exits with status 2 and writes
+nothing. A prediction inside a limit but short of the design margin of the
+specification is printed as a note, and so are a current source or cascode below
+ID/gds of 5 V and a crossing of the specification whose gain falls below the dc_gain
+limit.
 
 The settling row's limit is the lesser of the limits file's and the transfer phase
 less the plate delay and two phase edges of 3 ns, so that the output settles before
 the transfer switch opens. A prediction past the phase is refused with the clock's
-figures. When no choice of lengths and cascode shares holds a side's output stack
-saturated at every corner, the refusal names the nearest choice and its worst miss:
-the corner, the device and its ID/gds against 5 V. When the output range at a corner
-is wider than the output stacks hold, so that an edge of it leaves the tables or
-finds no bias point, the refusal says so and names the keys that narrow it.
+figures.
+
+The DC gain is predicted with `out` at VCM and at each bench end point, 20 mV inside
+the corner's sized output range, with the output stack solved at each. The gain counts
+the conductance of each output device's substrate current, which BSIM's gds leaves out
+and which lowers the gain by up to 6 dB at the top of the range at ff_cold; the tables
+keep it as `gsub`, the slope of `isub` against VDS. The least of the three gains is the
+dc_gain prediction. Each side's output stack is chosen by the gain at VCM and at the end
+point where it has the least headroom, against the design target at the corners and
+against the limit at the crossings. Then the vbn2 chain, its current and the fingers of
+each of its three series elements, is chosen for the highest least margin of the gain
+over the corners and crossings. When no choice of lengths and cascode shares holds a
+side's gain at every corner, the refusal names the nearest choice and its worst miss,
+the corner and the gain against the design target. When the output range at a corner
+is wider than the output stacks hold, so that an end of it leaves the tables, the
+refusal says so and names the keys that narrow it.
 
 Every key of the specification changes the sizing or the views, as
 `tests/test_spec_keys.py` shows key by key. `topology.ota` and `topology.switch` take
@@ -135,7 +150,7 @@ The views of the default design lie under `build/`, as listed below.
 | `spice/chargeamp_bench.spice` | Bench include: sensor, load, bias, clock and MIM unit of the specification, and the block's switch cells under names of their own |
 | `gds/chargeamp_ota.gds`, `lef/chargeamp_ota.lef` | Layout and its abstract |
 | `design/chargeamp_ota.toml` | Device list that `draw` reads |
-| `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, gain, UGF, the phase margins of the transfer and sample loops, slew, settling time, supply current, the sized output range and the bound on the start-up device's current, unrounded; at each crossing the range, the saturation figures and the start-up bound |
+| `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, the bench end points, the gains at VCM and at both end points, UGF, the phase margins of the transfer and sample loops, slew, settling time, supply current, the sized output range and the bound on the start-up device's current, unrounded; at each crossing the range, the end points, the three gains, the saturation figures and the start-up bound |
 
 `make check-sizer` simulates the emitted netlist with ngspice at every corner of the
 limits file, as a follower at VCM for the gm of each device, in the ac bench for
@@ -157,7 +172,7 @@ if any, and exits non-zero on a miss or on a simulation that fails.
 |---|---|
 | gm of each device | within 1.25 times |
 | UGF | within 1.25 times |
-| DC gain | within 3 dB |
+| DC gain at VCM and at each end point, each against its own prediction | within 3 dB |
 | Phase margin of the transfer network and of the sample loop | within 3 deg |
 | Crossover of the transfer network and of the sample loop | within 1.25 times |
 | gm of a device that carries no current | below 1 nS |
@@ -193,30 +208,38 @@ Cref and Cint as kit MIM units. Its pins are those of the hastesizer architectur
 Section 1.2. The block has no layout yet, so `signoff` holds its rows on the schematic
 and keeps them open in `signoff/pending`.
 
-The benches of the block are command benches, because each needs the corner's sized
-output range from `build/predictions.json` or a netlist changed at named nets. Each
-runs its deck body from `benches/` through `benches/runner.py` and prints its figures
-as `name = number`. They are listed below.
+The benches of the block, and the ac bench of the OTA, are command benches, because
+each needs the corner's sized output range from `build/predictions.json` or a netlist
+changed at named nets. Each runs its deck body from `benches/` through
+`benches/runner.py` and prints its figures as `name = number`. They and the OTA's
+plain decks that the block's rows use are listed below.
 
 | Bench | Cell | Figures |
 |---|---|---|
+| `ac` | chargeamp_ota | `gain_vcm_db`, `gain_low_db` and `gain_high_db` with `out` held at VCM and at each bench end point by a source in series with the DC-closing inductor, inp at VCM; `gain_db`, the least of the three; `ugf_mhz` at VCM |
 | `loop` | chargeamp | `pm_deg`, `loop_ugf_mhz` by Tian's probe at the OTA's input gates on `sum`, transfer phase held |
 | `loop_network` | chargeamp_ota | `network_pm_deg`, the second figure of the transfer loop in a bench-built network |
 | `settle` | chargeamp | `t_settle_us` and `drift_uv_per_us` of a transfer stretched to 20 us, at dC of -100 fF and +100 fF |
-| `transfer` | chargeamp | `charge_error_pct` against the charge delivered into `sum`, and against the kit's nominal Cref |
+| `transfer` | chargeamp | `charge_error_pct` against (Csen - Cref) x VDD, with Cref the run's own, the charge that it delivers into `sum` over the voltage moved across it; `charge_error_delivered_pct` against the charge delivered into `sum`, and `charge_error_nominal_pct` against the kit's nominal Cref |
 | `psrr` | chargeamp_ota | `psrr_1k_db` of the follower loaded by the integrator load |
 | `sample_loop` | chargeamp_ota | `pm_deg`, `ugf_mhz` of the auto-zero loop by Tian's probe at the OTA's inverting input, with the block's switch cells as kit devices around it |
-| `startup` | chargeamp_ota | `t_start_us`, the later of `t_supply_us` after a 10 us supply ramp and `t_reference_us` after the reference steps on 20 us later |
+| `startup` | chargeamp_ota | `t_start_us`, the latest of `t_supply_us` after a 10 us supply ramp, `t_reference_us` after the reference steps on 20 us later, and `t_forced_us` after a start from the bias's zero-current state forced by initial conditions |
 
 Every bench that moves `out` prints `out_min_v` and `out_max_v` and ends with an
 ngspice error when `out` leaves the sized output range, so a clipped integrator never
 yields a figure. The start-up bench is the exception, as its `out` rises from 0 V by
 design. It takes each node's band from the `.op` of the same deck, and a node that
-ends a run outside its band gives that run's whole length after its start, 101 us or
-80 us, so a bias held in its second state fails the row. It prints no error then,
+ends a run outside its band gives that run's whole length after its start, 101 us,
+80 us or 110 us, so a bias held in its second state fails the row. It prints no error then,
 because signoff counts a run that ends in an error as no catch of the fault
 `startup_removed`. The report "The integrator block chargeamp on its schematic" gives
 the figures at the three corners with the run that made them.
+
+The transfer bench meters every capacitor that joins `sum` to `cref_top` or to
+`cint_top`, so that on an extracted block the capacitance between the plates' metals,
+which lies beside the MIM device, counts in Cref and in the charge moved onto Cint. A
+plate that does not finish its swing lowers the charge that it delivers but not the
+reference, so it shows in `charge_error_pct`.
 
 
 ## 7 Specification of a new sensor
