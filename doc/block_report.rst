@@ -16,8 +16,8 @@ on the block's schematic with the extracted ``chargeamp_ota`` inside it, so ever
 of the block stays open in the pending list until the layout exists.
 
 Unless a section says otherwise, the figures were measured by
-``signoff run signoff/chargeamp.toml`` at commit b86a62b on an 8-core machine, in
-3 min 7 s.
+``signoff run -v signoff/chargeamp.toml`` at commit 3aafba8 on an 8-core machine, in
+3 min 7 s, after ``make``. Later commits of the same change touched only documents.
 
 2 Cells
 =======
@@ -90,14 +90,21 @@ settle            Two sample phases, then a transfer stretched to 20 us, with
                   ``cint_top`` preset to VCM -/+ VDD/6; settled line fitted from
                   10 us to 20 us; dC of -100 fF and +100 fF
 transfer          One sample phase, one transfer and the next sample phase, with the
-                  same preset; 0 V sources in the plate lines of the sensor, Cref and
-                  Cint; dC of -100 fF and +100 fF
+                  same preset; 0 V sources between ``sum`` and the sensor, and
+                  between each plate net and every capacitor that joins it to
+                  ``sum``; dC of -100 fF and +100 fF
 psrr              The OTA as a follower loaded by the integrator load, AC on vdd
 ================  =================================================================
 
 The transfer bench takes the charge that the sensor and Cref deliver into ``sum``
 from the end of the sample phase to the end of the transfer, and the charge moved
-onto Cint from the end of the first sample phase to the end of the next. The second
+onto Cint from the end of the first sample phase to the end of the next. Its row
+figure compares the charge moved onto Cint with (Csen - Cref) x VDD, where Cref is the
+run's own: the charge that Cref delivered over the voltage moved across it in the same
+window. A mismatch sample's own Cref then counts in the reference, while a plate that
+does not finish its swing lowers the delivered charge and not the reference, and shows
+as error. The bench runs at a maximum step of 1 ns, at which its Cref at tt lies within
+0.02 fF of the kit's model. The second
 window holds the transfer switch's charge when it opens on the held plate. Its range
 guard ends where ``phi_t`` falls, because from then on ``out`` is cut off from Cint
 and the switch's charge on ``out``'s own capacitance, 25 mV at tt, is no output of the
@@ -110,31 +117,40 @@ The figures of the block's rows and of the stretch row psrr at the three corners
 listed below. Where a bench runs at dC = -100 fF and +100 fF, the worse figure is
 given.
 
-===============================  ========  ========  ========  ==============
-Figure                           tt        ss_hot    ff_cold   Limit
-===============================  ========  ========  ========  ==============
-Transfer-loop PM (deg)           106.6     109.5     105.2     >= 60
-Transfer-loop crossover (MHz)    4.72      3.28      5.72
-Settling time (us)               1.20      1.51      1.03      <= 2.5
-Output drift (uV/us)             0.0004    4.86      0.0004    <= 30
-Charge error, delivered (%)      -0.135    -0.342    -0.246    -0.5 to 0.5
-Charge error, nominal Cref (%)   -0.102    -0.281    -0.146
-PSRR at 1 kHz (dB)               90.1      88.0      90.7      >= 60
-===============================  ========  ========  ========  ==============
+===================================  ========  ========  ========  ==============
+Figure                               tt        ss_hot    ff_cold   Limit
+===================================  ========  ========  ========  ==============
+Transfer-loop PM (deg)               111.1     114.6     109.5     >= 60
+Transfer-loop crossover (MHz)        5.43      3.67      6.60
+Settling time (us)                   1.20      1.50      1.02      <= 2.5
+Output drift (uV/us)                 0.0006    7.11      0.0005    <= 30
+Charge error, the row (%)            -0.151    -0.298    -0.129    -0.5 to 0.5
+Charge error, delivered (%)          -0.140    -0.210    -0.167
+Charge error, nominal Cref (%)       -0.134    -0.189    -0.156
+Cref of the run (fF)                 499.95    566.94    437.43
+PSRR at 1 kHz (dB)                   91.1      88.9      91.5      >= 60
+===================================  ========  ========  ========  ==============
 
 Settling is measured from the rising edge of ``phi_t``, and the worst figure leaves
-0.94 us of the 2.45 us transfer phase. The drift at ss_hot is the switches' junction
+0.95 us of the 2.45 us transfer phase. The drift at ss_hot is the switches' junction
 leakage at 125 C charging ``sum`` through the loop.
 
-On 30 mismatch samples at tt, the phase margin lies between 96.3 deg and 111.1 deg,
-and the charge error against the delivered charge between -0.156 % and -0.063 %.
+The row's charge error at ss_hot, -0.298 % at dC = +100 fF, is 0.30 fC of the 99.17 fC
+that (Csen - Cref) x VDD gives. Of it, 0.09 fC is charge that the plates did not
+deliver in the transfer phase and 0.21 fC is charge that the switches left on the
+held plates. The same bench at a maximum step of 0.5 ns read -0.24 %, so the figure
+carries about 0.06 % of step error.
+
+On 30 mismatch samples at tt, the phase margin lies between 99.9 deg and 116.4 deg,
+and the row's charge error between -0.163 % and 0.017 %.
 
 5 Faults
 ========
 
 The fault entries tail_quarter_ugf and tail_quarter_settling plant a sizer that draws
-the tail at a quarter of its fingers. The same run caught both. The ugf row fell to
-0.81 MHz at ss_hot, and the settling row rose to 3.56 us at ss_hot on the schematic.
+the tail at a quarter of its fingers. The same run caught both; the settling row rose
+to 3.49 us at ss_hot on the schematic. The fault startup_removed was caught at all
+three corners, each reading the forced run's whole length of 110 us.
 
 6 Second figures and hand checks
 ================================
@@ -145,81 +161,95 @@ the tail at a quarter of its fingers. The same run caught both. The ugf row fell
 The loop_network bench gives the second figure of the transfer loop, from the
 extracted OTA cell in a network built in the bench. It was run by
 ``signoff sim signoff/chargeamp.toml loop_network --corner CORNER --samples 0`` at
-commit b86a62b. The two figures are compared below.
+commit 3aafba8. The two figures are compared below.
 
 =====================  ========  ========  ========
 Phase margin (deg)     tt        ss_hot    ff_cold
 =====================  ========  ========  ========
-loop, block            106.6     109.5     105.2
-loop_network           107.8     111.5     106.0
+loop, block            111.1     114.6     109.5
+loop_network           112.7     116.4     110.6
 =====================  ========  ========  ========
 
 They agree within 5 deg at tt, as the hastesizer architecture, Section 3.2, asks. The
 block's loop holds the transfer switch, which the network leaves out; the plan puts
-its cost near 1 deg.
-The test ``test_loop_bench_agrees_with_the_network_at_tt`` repeats the comparison at tt
-in every CI run.
+its cost near 1 deg. The test ``test_loop_bench_agrees_with_the_network_at_tt``
+repeats the comparison at tt in every CI run.
 
 6.2 Settling
 ------------
 
-The settle bench's band at tt is 0.1 % of a step of 219.9 mV. By hand the step is
+The settle bench's band at tt is 0.1 % of a step of 220.0 mV. By hand the step is
 (C0 + dC - Cref) x VDD / Cint = 100 fF x 3.3 V / 1.5 pF = 220.0 mV, with the kit's
-250.0 fF unit at tt. A second simulation of the same deck at tt, with the block's
-schematic OTA, a 0.5 ns maximum step and reltol = 1e-5, read 1.176 us at
-dC = +100 fF against the bench's 1.174 us on the same netlist, at commit fa2be8f,
-whose OTA was the earlier sizing of the report "chargeamp_ota, sized and laid out".
+250.0 fF unit at tt. The bench printed steps of 219.9 mV and -220.0 mV. The second
+simulation of the settle deck recorded at commit fa2be8f, at a 0.5 ns maximum step
+and reltol = 1e-5, was not repeated for this design.
 
 6.3 Charge
 ----------
 
-The charge that the transfer bench finds delivered into ``sum`` is compared below with
-(C0 + dC - Cref(corner)) x VDD from the kit's MIM unit at each corner (249.98 fF,
-283.49 fF and 218.72 fF), as the sizer's passives run gives it.
-
-==========  ==========  ===========  ===========
-Corner      dC (fF)     Bench (fC)   Hand (fC)
-==========  ==========  ===========  ===========
-tt          -100        -329.95      -329.87
-tt          +100        330.21       330.13
-ss_hot      -100        -500.91      -500.94
-ss_hot      +100        99.12        99.06
-ff_cold     -100        -134.93      -134.78
-ff_cold     +100        585.35       585.22
-==========  ==========  ===========  ===========
-
-They agree within 0.2 fC. The remainder is the charge of ``sum``'s own capacitance
-between the two ends of the window.
+The reference charge (Csen - Cref) x VDD of the transfer bench at tt and
+dC = +100 fF is 330.16 fC. By hand, the kit's MIM model at tt gives a unit of
+2 fF/um2 on the drawn side of 11.03 um plus 0.15 um, 249.985 fF, so
+(600 fF - 2 x 249.985 fF) x 3.3 V = 330.10 fC. They agree within 0.06 fC, and the test
+``test_default_block_inside_and_plate_metal_leaves_it_unchanged`` holds them within
+0.2 fC in every CI run. The same test adds 1.6 fF beside a Cref unit and beside a Cint
+unit, as the plates' metals lie on an extracted block, and finds the row's figure
+unchanged within 0.02 %. ``test_slowed_plates_fail_the_row`` lengthens both plate
+resistors to 140 um at ss_hot and finds the row's figure past -0.5 %.
 
 7 Predictions against the benches
 =================================
 
+7.1 Transfer loop and settling
+------------------------------
+
 The sizer predicts the block's transfer loop with the plate resistors in the feedback
 network, and its settling as the plate delay, the plates' exponential tails and the
-OTA's own slewing and linear settling. The predictions of the same commit are compared
-with the benches below.
+OTA's own slewing and linear settling. The predictions of commit 3aafba8 are compared
+with the benches of the same run below.
 
 ===================================  ========  ========  ========
 Figure                               tt        ss_hot    ff_cold
 ===================================  ========  ========  ========
-Block loop crossover, predicted      5.55      3.61      6.72
-Block loop crossover, bench (MHz)    4.72      3.28      5.72
-Block loop PM, predicted (deg)       127.9     129.0     126.2
-OTA network PM, predicted (deg)      85.4      85.9      84.9
-Block loop PM, bench (deg)           106.6     109.5     105.2
-Block settling, predicted (us)       1.49      1.81      1.35
-Block settling, bench (us)           1.20      1.51      1.03
+Block loop PM, predicted (deg)       118.5     124.7     115.9
+Block loop PM, bench (deg)           111.1     114.6     109.5
+Block loop crossover, predicted      7.40      4.46      9.13
+Block loop crossover, bench (MHz)    5.43      3.67      6.60
+Block settling, predicted (us)       1.47      1.78      1.33
+Block settling, bench (us)           1.20      1.50      1.02
 ===================================  ========  ========  ========
 
-The crossover is predicted within 18 %. The block's phase margin is predicted 20 deg to
-21 deg too high. At a crossover of 3 MHz to 6 MHz the poles that the prediction leaves
-out, those of the PMOS cascodes' sources and the overlap and junction capacitance of
-the folding nodes, cost that much; the issue on device capacitances as drawn adds
-them. Until then the sizer holds the row phase_margin with the lesser of the block's
-prediction and the OTA's prediction in a network without plate resistors, which lies
-below the bench at every corner. The settling prediction is 20 % to 31 % above the
-bench, because it adds the plates' tails to the OTA's settling, while in the block the
-two overlap.
+The bench runs the extracted OTA inside the block's schematic, and the prediction
+holds no wiring on the OTA's inner nodes, so it lies 6 deg to 10 deg above the bench
+and its crossover 21 % to 38 % above. The prediction check holds it within 3 deg of
+the schematic OTA in the same network. The settling prediction is 19 % to 30 % above
+the bench, because it adds the plates' tails to the OTA's settling, while in the block
+the two overlap.
+
+7.2 What the plate resistors cost
+---------------------------------
+
+The study ``doc/block_report/plate_study.py`` ran the block's benches on its
+schematic, with the schematic OTA, at commit 3aafba8. The transfer loop with each plate
+resistor replaced by 1 Ohm is compared below with the loop as drawn.
+
+====================================  ========  ========  ========
+Transfer loop, schematic OTA          tt        ss_hot    ff_cold
+====================================  ========  ========  ========
+PM, plate resistors shorted (deg)     83.1      84.0      82.3
+Crossover, shorted (MHz)              2.59      1.95      3.27
+PM, as drawn (deg)                    112.5     122.0     110.7
+Crossover, as drawn (MHz)             9.61      5.79      11.67
+====================================  ========  ========  ========
+
+Above about 2.5 MHz the resistors lift the plates off AC ground, so the loop crosses
+three to four times higher and with 28 deg to 38 deg more margin. That margin does not
+speed the output. With the plates held still and the charge of dC = +100 fF at tt,
+330 fC, brought into ``sum`` by an ideal capacitor over 100 ns, the settle bench reads
+1.11 us with the resistors and 0.70 us with them shorted. The resistors therefore cost
+about 0.41 us of settling, which the settling row's 2.5 us and the phase's 2.45 us
+still hold. A kick of 1 ns lifted ``out`` to 3.32 V through Cint, past the sized
+range, with the resistors in place.
 
 8 Open items
 ============
@@ -229,4 +259,9 @@ The items below are not done.
 - The block is not laid out, so no row of the block is signed off.
 - The phase buffers' edges and skew are measured by no bench yet.
 - The crossings are not run on the block.
-- The phase-margin prediction of the block misses by 20 deg to 21 deg (Section 7).
+- With 1 pF from the sensor's driven plate to ground, the case of finding X6 in the
+  design review record, the settle and transfer benches stop at ss_hot at
+  dC = -100 fF: ``out`` rises to 2.354 V, past the sized range's end of 2.315 V, as
+  the loaded sensor plate lags Cref's plate. The study of Section 7.2 ran it at commit
+  3aafba8. No row holds this case, and the block does not meet it.
+- The block-loop prediction lies 6 deg to 10 deg above the bench (Section 7.1).

@@ -65,12 +65,12 @@ chargeamp on its schematic", Section 4.
      - serious
      - Saturation is taken from the tables (ID/gds >= 5 V), current sources are at
        L = 4 um, and the gain target is 76 dB (Section 4.3).
-     - Covered. The sizer's test ``test_every_source_saturated_at_the_corners`` holds
-       every source and output stack at ID/gds >= 5 V at the three corners, and
-       ``test_targets_at_the_worst_corner`` holds the predicted gain at ss_hot at
-       76 dB or more. The sized OTA predicts 90.4 dB at ss_hot, ``make check-sizer``
-       finds the schematic's ac bench within 0.5 dB of every predicted gain, and the
-       ac bench gives 90.3 dB at ss_hot after extraction.
+     - Covered. Since the repair of findings X3 and Z3 (Section 8) the output stacks
+       are judged by the gain at VCM and at both end points, and ID/gds below 5 V is
+       a note. ``test_gain_over_the_range_meets_its_target_and_saturation_is_noted``
+       holds the three gains at every corner at 76 dB or more. ``make check-sizer``
+       finds the schematic's ac bench within 0.37 dB of each predicted gain, and the
+       least gain after extraction is 76.4 dB, at ss_hot's low end point.
    * - R4
      - The VDS grid of the gm/ID tables skipped the bias points, so a sink's gds was
        overstated 3.3 times and the gain prediction fell 8 dB low.
@@ -202,10 +202,9 @@ stands in the part's row of the pending list.
      - The sizer computes the range and the saturation of both output stacks at six
        crossings. At ss with cap low at 125 C no choice that the sizer tries brings
        them to ID/gds >= 5 V. The chosen design reaches 3.04 V on the NMOS cascode and
-       2.60 V on the PMOS cascode, and the miss stands in the sizer's row of the
-       pending list. The hand-sized
-       OTA held 72.1 dB at those edges (``doc/ota_report/swing.sp``); the sized OTA
-       has not been run there.
+       2.60 V on the PMOS cascode. Since the repair of finding X3 (Section 8) the
+       gain is judged there: the design of commit 3aafba8 reads 71.87 dB and
+       73.01 dB at the crossing's end points, and the pending row is dropped.
 
 4 Findings of the switch study and its review
 =============================================
@@ -459,3 +458,115 @@ The review's findings on what a new user meets are listed below in the same form
        ``test_interrupt_ends_the_runs_and_exits_130`` plant failing and held ngspice
        runs and an interrupt. ``test_views.py`` writes into used folders with a
        read-only LEF, a failing write and ``--no-layout``.
+
+8 Findings of the audit of the block on its schematic
+=====================================================
+
+The audit of the block on its schematic raised X1 to X7, and the review after it Z1 to
+Z6. The findings that the repair of the block's benches answers are listed below in
+the same form. The runs that the table names are those of the report "The integrator
+block chargeamp on its schematic", Section 1, and of the report "chargeamp_ota, sized
+and laid out", Section 11. Z4 and Z6 belong to the repair for re-sizing and are not
+followed in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The charge figure could not see plates that do not finish their swing, since
+       its reference was the charge that the plates delivered.
+     - serious
+     - The reference is (Csen - Cref) x VDD with Cref the run's own, its delivered
+       charge over the voltage moved across it (Section 3.3).
+     - Covered. ``test_slowed_plates_fail_the_row`` runs the transfer bench at ss_hot
+       with both plate resistors eight times longer and finds the row's figure past
+       -0.5 %. ``test_plate_that_stops_short_shows_as_error`` holds the formula to a
+       plate that moves 3.0 V of 3.3 V. ``test_default_block_inside_and_plate_metal_leaves_it_unchanged``
+       finds the reference charge within 0.2 fC of the kit's MIM model by hand at tt.
+   * - X2
+     - The start-up bench did not force the zero-current state, so the fault
+       ``startup_removed`` escaped at ss_hot.
+     - serious
+     - A third run starts from vbn2 and vbp2 at 0 V and ibias and vbp1 at VDD, held
+       by initial conditions (Section 3).
+     - Covered. ``test_stuck_bias_reads_the_whole_run`` builds the OTA with
+       ``tests/faults/startup_removed.patch`` and finds 110 us at tt, ss_hot and
+       ff_cold; ``test_startup_device_leaves_the_forced_state`` finds the design
+       leave it within the row at all three. The signoff run catches the fault at
+       every corner.
+   * - X3
+     - The ss_cap_low row recorded as out of reach rested on the ID/gds rule, not on
+       the gain.
+     - serious
+     - The output stacks are judged by the predicted gain at the end points, the
+       rule is a note, and the vbn2 chain is searched (Section 4.3).
+     - Covered. The sizer predicts 72.25 dB at the low end point of ss_cap_low, and
+       the report's gain deck reads 71.87 dB there. The pending row is dropped.
+   * - X4
+     - The dc_gain row was measured with ``out`` at VCM only.
+     - serious
+     - The ac bench prints the gains at VCM and at both end points, and the row reads
+       the least (Section 3).
+     - Covered. The signoff run's ac bench prints three gains a corner and a sample;
+       ``test_gain_is_the_least_of_the_three`` holds the least in both orders.
+   * - X5
+     - The transfer loop's margin with the plate resistors reads as settling margin
+       that it does not give.
+     - minor
+     - The block report states the loop both ways and quotes settling.
+     - Covered by the block report, Section 7, from ``doc/block_report/plate_study.py``.
+   * - X6
+     - Nothing bounds the sensor's own plate parasitic.
+     - minor
+     - A bench case with 1 pF on the sensor's driven plate, run once at ss_hot.
+     - Run once by ``doc/block_report/plate_study.py``. The settle and transfer
+       benches stop at ss_hot, because ``out`` leaves the sized range; the block
+       report lists this as an open item.
+   * - X7
+     - The block report gave the figures of an earlier commit.
+     - minor
+     - Reports regenerated from the run that they name.
+     - Covered. The block report's figures are those of one signoff run, named in
+       its Section 1.
+   * - Z1
+     - Holding ``out`` at a range edge by an offset on inp starved the input pair.
+     - serious
+     - inp stays at VCM, and a source in series with the DC-closing inductor sets
+       ``out`` (Section 3).
+     - Covered. The ac bench prints where ``out`` stood and stops when it lies more
+       than 2 mV from an end point; ``test_out_held_to_its_end_point`` tries 1.9 mV
+       and 2.1 mV on each side. Under mismatch the bench takes the OTA's own offset
+       off the set points.
+   * - Z2
+     - An edge gain no longer matched the gain that the check compares with it.
+     - serious
+     - The sizer predicts the gain at VCM and at both end points, and the check
+       compares each with its own (Section 4.3).
+     - Covered. ``make check-sizer`` makes nine gain comparisons, all within 0.5 dB;
+       ``test_each_gain_against_its_own_prediction`` swaps two end points and finds
+       both outside.
+   * - Z3
+     - The vbn2 search stayed bound by the ID/gds rule at the corners.
+     - serious
+     - Output stacks are judged by the predicted gain at the end points, the rule is
+       a note everywhere (Section 4.3).
+     - Covered. ``test_gain_over_the_range_meets_its_target_and_saturation_is_noted``
+       finds every corner's three gains at or above 76 dB and each ID/gds below 5 V
+       printed as a note.
+   * - Z5
+     - On the extracted block the capacitance between the plates' metals bypassed the
+       meters.
+     - serious
+     - Every capacitor between ``sum`` and ``cref_top`` or ``cint_top`` is metered
+       (Section 3.3).
+     - Covered on the schematic. ``test_metered_takes_every_capacitor_between_sum_and_a_plate``
+       moves such capacitors in either terminal order, and
+       ``test_default_block_inside_and_plate_metal_leaves_it_unchanged`` adds 1.6 fF
+       beside a Cref unit and a Cint unit and finds the figure unchanged within
+       0.02 %. The block has no layout yet, so no extraction has been metered.

@@ -713,7 +713,115 @@ ss_hot. The prediction still holds no wiring on
 the OTA's inner nodes, as Section 9.3 states, and on sum that wiring weighs more in
 the sample loop than in the transfer loop.
 
-11 Open items
+11 Gain over the output range
+=============================
+
+The dc_gain row is now read with ``out`` at VCM and at both bench end points, 20 mV
+inside each corner's sized output range, as the repair of findings X4, Z1 and Z2 in
+the design review record asks. This section gives the method, the design that the
+new judgement of the output stacks chose, and its figures. The predictions come from
+``make`` and the schematic figures from ``make check-sizer`` at commit 3aafba8, and the
+extracted figures from ``signoff run -v signoff/chargeamp.toml`` at the same commit.
+
+11.1 Method
+-----------
+
+The ac bench holds inp at VCM and sets ``out`` by a source in series with the
+inductor that closes the DC loop, so the pair keeps its balance at every set point.
+The source first runs at 0 V, and the set points take off the offset that ``out``
+then shows, so that under mismatch too ``out`` lands within 2 mV of each end point;
+the bench stops when it does not. It prints the three gains, and ``gain_db`` is the
+least.
+
+The sizer solves the output stack at each end point and predicts the gain there. A
+first prediction missed the simulated gain at ff_cold's high end point by 5.9 dB,
+90.41 dB against 84.49 dB. There the NMOS cascode holds 2.6 V of VDS at -40 C, and its
+impact-ionisation current, 17 pA a finger, flows from ``out`` to the substrate with a
+slope near 0.15 nS a finger, which BSIM's gds leaves out. The tables now keep that
+slope as ``gsub``, from ``isub`` across the VDS grid, and the gain counts it beside
+each output device. ``test_substrate_conductance_against_direct_points`` holds the
+table's gsub within 10 % of the slope of two direct ngspice points.
+
+The search of each side's lengths and cascode shares now keeps the choices whose gain
+at VCM and at the side's end point, low for the NMOS side and high for the PMOS side,
+meets the design target of 76 dB at every corner; ID/gds below 5 V is a note. The
+crossings rank the kept choices by the same gain against the limit of 70 dB. Then the
+vbn2 chain is searched: its current in unit currents and the fingers of each of its
+three series elements.
+
+11.2 Design
+-----------
+
+The new judgement changed three choices. The NMOS cascodes now carry one unit current
+a finger (4 fingers each, was 8), the vbp2 diode is one finger on two sink fingers
+(was two on three), and the vbn2 chain keeps one unit current on one finger an
+element. The other devices are those of Section 9.2. The predicted supply is 5.75 uA,
+against 6.0 uA, and the extracted layout of ``chargeamp_ota`` measures 7,283 um2.
+
+The four chains were predicted as below, each as the least gain over the three
+corners and at ss_cap_low, with the other choices as sized.
+
+=================================  ================  ================
+vbn2 chain                         Corners (dB)      ss_cap_low (dB)
+=================================  ================  ================
+1 unit current, 1 finger           76.6, ss_hot      72.3
+1 unit current, 2 fingers          73.6, ss_hot      71.4
+2 unit currents, 3 fingers         75.8, ss_hot      73.0
+1 unit current, 3 fingers          69.0, ss_hot      67.1
+=================================  ================  ================
+
+Only the first chain meets the design target at every corner. A chain at a lower
+current a finger lowers vbn2 and helps the NMOS stack at the low end, but it takes
+the headroom from the sinks and costs more at ss_hot than it gains at ss_cap_low.
+
+11.3 Figures at the corners
+---------------------------
+
+The three gains at each corner are listed below.
+
+===============================  ========  ========  ========  ===========
+Gain (dB)                        tt        ss_hot    ff_cold   Limit
+===============================  ========  ========  ========  ===========
+At VCM, predicted                89.53     87.10     90.74
+At VCM, schematic                89.63     87.11     91.05
+At VCM, extracted                89.63     87.11     91.06
+At the low end, predicted        83.46     76.62     81.10
+At the low end, schematic        83.57     76.44     81.40
+At the low end, extracted        83.57     76.44     81.43     >= 70
+At the high end, predicted       89.73     82.53     84.26
+At the high end, schematic       89.90     82.18     84.62
+At the high end, extracted       89.90     82.18     84.66
+===============================  ========  ========  ========  ===========
+
+The end points are 0.880 V and 2.420 V at tt, 0.705 V and 2.295 V at ss_hot, and
+0.754 V and 2.846 V at ff_cold. All nine comparisons of ``make check-sizer`` lie within
+0.37 dB. On 30 mismatch samples at tt the least gain lies between 81.12 dB and
+85.07 dB. The second simulation, ``doc/ota_report/ss_cap_low_gain.sp``, a deck of its
+own with the kit's nominal capacitors, reads 76.45 dB at ss_hot's low end point,
+against 76.44 dB from the ac bench.
+
+11.4 ss_cap_low
+---------------
+
+The same deck gives the gain at ss_cap_low below, against the sizer's prediction.
+
+=================================  ==========  ==========
+ss_cap_low                         Deck (dB)   Predicted (dB)
+=================================  ==========  ==========
+Low end point, 0.628 V             71.87       72.25
+High end point, 2.372 V            73.01       74.47
+Low range edge, 0.608 V            70.21
+High range edge, 2.392 V           69.51
+=================================  ==========  ==========
+
+The row dc_gain holds at both end points of ss_cap_low, where the ac bench reads it,
+so the pending row ``hastesizer:sizer:ss_cap_low_saturation`` is dropped. The 69.57 dB
+of Section 8.3 was read at the range edge, 20 mV beyond the end point, on the design
+of commit b86a62b. At the range edges of this design the high edge reads 69.51 dB, and
+no bench drives ``out`` there. The NMOS stack still misses ID/gds of 5 V at ss_cap_low,
+3.65 V for ncas_b at the low edge, and the build prints it as a note.
+
+12 Open items
 =============
 
 This report does not cover the figures of the chargeamp block; the report "The
@@ -721,7 +829,8 @@ integrator block chargeamp on its schematic" gives those of its loop, settle,
 transfer and psrr benches. The offset and noise benches are not built. The block is
 not laid out, so DRC, LVS, extraction and LEF judge ``chargeamp_ota`` alone. The hand
 check of Section 6 is of the design of commit ef7553b and was not repeated for the
-designs of Sections 8 and 9, and the block report's figures are of the design of
-commit b86a62b, not of Section 9.2. The schematic UGF is not yet within 3 % of the
+designs of Sections 8, 9 and 11. Sections 9 and 10 give the figures of the design of
+Section 9.2, not of Section 11.2, whose figures other than the gains lie in the block
+report and the sign-off run of commit 3aafba8. The schematic UGF is not yet within 3 % of the
 extracted one, and the prediction holds no wiring on the OTA's inner nodes
 (Sections 9.3 and 10.4). The items of the specification stand in ``signoff/pending``.
