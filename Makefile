@@ -2,10 +2,12 @@
 # Makefile    Build, test and sign-off targets
 # ------------------------------------------------------------------------------
 
-VENV   ?= .venv
-PYTHON := $(VENV)/bin/python
-STAMP  := $(VENV)/installed
-SPEC   ?= specs/humidity_frontend.toml
+VENV         ?= .venv
+PYTHON       := $(VENV)/bin/python
+STAMP        := $(VENV)/installed
+SPEC         ?= specs/humidity_frontend.toml
+CORE         ?= 0
+PYTEST_FLAGS ?=
 
 export OMP_NUM_THREADS = 1
 
@@ -55,8 +57,9 @@ lookups: tables
 test: pytest all lookups check-sizer signoff
 
 # Each test keeps its runs in a folder of its own, so the tests run on every core.
+# PYTEST_FLAGS=-rP prints the output of the tests that passed too.
 pytest: $(STAMP)
-	$(call timed,pytest,$(PYTHON) -m pytest -q -n auto -rxXP)
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n auto -rxX $(PYTEST_FLAGS))
 
 check-sizer: all
 	$(call timed,check,$(PYTHON) -m hastesizer.check $(SPEC))
@@ -67,9 +70,9 @@ signoff: all
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-# Outside CI: sizing time on one core with warm tables.
+# Outside CI: sizing time on one core, CORE, with warm tables.
 bench-sizer: tables
-	taskset -c 0 $(PYTHON) -m hastesizer.timing $(SPEC)
+	taskset -c $(CORE) $(PYTHON) -m hastesizer.timing $(SPEC)
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# transfer.py    Charge error of one transfer against the delivered charge
+# transfer.py    Charge error of one transfer against its ideal
 # ------------------------------------------------------------------------------
 
 import json
@@ -10,10 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import runner  # noqa: E402
 
-DECK     = Path(__file__).resolve().parent / "transfer.sp"
+DECK      = Path(__file__).resolve().parent / "transfer.sp"
 CAPACITOR = "cap_mim"
-SUMMING  = "sum"
-PLATES   = (("cref_top", "vref_meas"), ("cint_top", "vint_meas"))
+SUMMING   = "sum"
+PLATES    = (("cref_top", "vref_meas"), ("cint_top", "vint_meas"))
 
 
 def _capacitor(words, model):

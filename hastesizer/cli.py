@@ -6,8 +6,10 @@ import argparse
 import errno
 import json
 import os
+import signal
 import stat
 import sys
+import threading
 from pathlib import Path
 
 from .design import MODELS, DesignError, design_text, load_design
@@ -229,8 +231,21 @@ def parser():
     return parser
 
 
+class Terminated(BaseException):
+    pass
+
+
+def _terminate(number, frame):
+    raise Terminated()
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
+
+    # SIGTERM unwinds the tool as Ctrl-C does, so that a table build ends its ngspice runs.
+    # Only the main thread may set a handler; a caller's other thread keeps its own.
+    main_thread = threading.current_thread() is threading.main_thread()
+    previous = signal.signal(signal.SIGTERM, _terminate) if main_thread else None
     try:
         arguments.run(arguments)
     except (DesignError, SpecError, SizingError, TableError, ExtractionError, ViewError) as error:
@@ -239,6 +254,12 @@ def main(argv=None):
     except KeyboardInterrupt:
         print("hastesizer: interrupted", file=sys.stderr)
         return 130
+    except Terminated:
+        print("hastesizer: terminated", file=sys.stderr)
+        return 143
+    finally:
+        if main_thread:
+            signal.signal(signal.SIGTERM, previous)
     return 0
 
 

@@ -93,6 +93,8 @@ def read_toml(path, error):
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise error(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise error(f"{path}: a folder, not a file") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as fault:
         raise error(f"{path}: not valid TOML: {fault}") from None
 

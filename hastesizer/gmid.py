@@ -259,6 +259,14 @@ class Runs:
         self.lock = threading.Lock()
         self.running = set()
         self.stopped = False
+        self.told = False
+
+    def tell_once(self, log, line):
+        """Log the line for the first table that a build has to make, and not again."""
+        with self.lock:
+            told, self.told = self.told, True
+        if not told:
+            log(line)
 
     def start(self, command, **options):
         with self.lock:
@@ -293,12 +301,22 @@ def run_sweep(device, process, temp, width, grid, library, folder, noise=True, r
     with open(folder / "ngspice.log", "w") as log:
         # Each run gets a session of its own, so that a Ctrl-C reaches the tool alone and
         # the tool ends its runs itself.
-        run = runs.start(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                         env=environment, start_new_session=True)
+        try:
+            run = runs.start(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                             env=environment, start_new_session=True)
+        except TableError:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise
         try:
             returncode = run.wait()
         finally:
             runs.finish(run)
+
+    # A run that the build ended leaves nothing behind, since its raw files may hold
+    # hundreds of megabytes; a run that failed by itself keeps its log.
+    if returncode and runs.stopped:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise TableError(f"{folder}: stopped with the build")
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
     if returncode or errors or "sweep done" not in text:
@@ -458,6 +476,9 @@ def build_table(device, corner, width, grid, library, folder, log=None, runs=Non
             return path, 0.0
         except TableError:
             pass
+    runs = runs or Runs()
+    runs.tell_once(log, f"tables: building into {Path(folder).resolve()}; a folder of tables built before is "
+                        f"named by --tables DIR or $HASTESIZER_TABLES")
     log(f"tables: {_label(device, corner, width)} started, {grid.points} points")
     start = time.monotonic()
     arrays = run_sweep(device, corner.process, corner.temp, width, grid, library,

@@ -2,7 +2,7 @@
 # report.py    Sizing report of a build, in Markdown
 # ------------------------------------------------------------------------------
 
-from .sizer import _row_checks
+from .sizer import CEILING_SHARE, STARTUP_CURRENT, _gain_target, _knob_words, _limit, _row_checks
 
 
 def worst(values, minimum):
@@ -28,6 +28,75 @@ def row_lines(spec, predictions):
     return lines
 
 
+def _fingers(sizing, name):
+    return sizing.design.device(name).fingers
+
+
+def size_lines(sizing):
+    """Each part of the OTA with its size and the row or rule that sets it."""
+    spec, knobs = sizing.spec, sizing.knobs
+    worst_corner = sizing.predictions[sizing.sizing_corner]
+    ugf_target = _limit(spec, "ugf")[0] * (1 + spec.margins.binding)
+    _, gain_target = _gain_target(spec)
+    lines = ["| Part | Size | Set by |", "|---|---|---|"]
+    lines.append(f"| Pair and tail | {_fingers(sizing, 'in_a')} fingers a side, tail of {_fingers(sizing, 'tail')} "
+                 f"fingers | ugf at {sizing.sizing_corner}, the corner that asks for the most current: "
+                 f"{worst_corner.ugf / 1e6:.4g} MHz predicted against the design target of {ugf_target / 1e6:.4g} MHz, "
+                 f"with the pair at gm/ID {sizing.pair_gm_id:.2f}, {CEILING_SHARE:.0%} of its ceiling there |")
+    lines.append(f"| Sinks | {_fingers(sizing, 'sink_a')} fingers each | the tail: each sink carries the whole "
+                 f"tail, so that it never starves while slewing |")
+    for side, edge, pole in (("n", "low", "folding pole"), ("p", "high", "pole of the mirror path")):
+        name, prediction = min(sizing.predictions.items(), key=lambda item: item[1].gains[edge])
+        lines.append(f"| {'NMOS' if side == 'n' else 'PMOS'} output stack | {_knob_words(knobs, side)} | dc_gain at "
+                     f"the {edge} end point: {prediction.gains[edge]:.2f} dB at {name} against the design target "
+                     f"of {gain_target:g} dB; among the choices that hold it, the highest {pole} |")
+    chain, elements = knobs.vbn2_split
+    lines.append(f"| vbn2 chain | {chain} unit current{'s' if chain > 1 else ''} on {elements} "
+                 f"finger{'s' if elements > 1 else ''} an element | the highest least margin of the gain over the "
+                 f"corners and crossings, among the chains that meet every design target |")
+    bound = max(prediction.startup.bound for prediction in (*sizing.predictions.values(), *sizing.crossings.values()))
+    lines.append(f"| Start-up device | one finger, L = {knobs.startup_length:g} um | the first length whose current "
+                 f"in operation stays below {STARTUP_CURRENT * 1e9:g} nA with the design margin at every corner and "
+                 f"crossing; its bound is {bound * 1e12:.3g} pA |")
+    return lines
+
+
+def settling_words(spec):
+    """Which of the two settling limits binds, the limits file's or the clock's."""
+    limits = {words.startswith("the limit of"): maximum
+              for row, _, _, _, _, maximum, _, words in _row_checks(spec) if row == "settling"}
+    own, clock = limits[True], limits[False]
+    binding = "the clock's phase, less the plate delay and two switch edges," if clock < own else "the limits file's row"
+    return (f"Of the two limits on settling, {binding} binds, at {min(own, clock) * 1e6:.4g} us against "
+            f"{max(own, clock) * 1e6:.4g} us.")
+
+
+def crossing_lines(sizing):
+    lines = ["| Crossing | Process, VDD, temperature, passives | Output range (V) | Gain low / VCM / high (dB) |",
+             "|---|---|---|---|"]
+    for name, prediction in sizing.crossings.items():
+        corner = prediction.corner
+        gains = " / ".join(f"{prediction.gains[label]:.2f}" for label in ("low", "vcm", "high"))
+        lines.append(f"| {name} | {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, res {corner.res}, "
+                     f"cap {corner.cap} | {prediction.range[0]:.3f} to {prediction.range[1]:.3f} | {gains} |")
+    return lines
+
+
+def unpredicted_lines(spec):
+    """The binding rows that the sizer does not predict, or predicts without mismatch only."""
+    predicted = {row for row, *_ in _row_checks(spec)}
+    figures = {row.figure for row in spec.limits.rows if row.name in predicted}
+    lines = []
+    for row in spec.limits.rows:
+        if row.stretch or row.name in predicted:
+            continue
+        if row.samples and row.figure in figures:
+            lines.append(f"- {row.name} ({row.figure}, {row.samples} samples): predicted without mismatch only")
+        else:
+            lines.append(f"- {row.name} ({row.figure}): not checked by the sizer")
+    return lines
+
+
 def device_lines(design, prediction):
     lines = ["| Device | Fingers | L (um) | Current (uA) | gm/ID (1/V) | VDS (V) | ID/gds (V) |",
              "|---|---|---|---|---|---|---|"]
@@ -49,9 +118,23 @@ def report_text(sizing):
              "Each binding row that the sizer predicts is listed below with its worst corner and the share by "
              "which the prediction there clears the design target.", "",
              *row_lines(spec, sizing.predictions), "",
-             "## 2 Devices", ""]
+             settling_words(spec), "",
+             "The binding rows that the sizer does not predict, or predicts without mismatch only, are listed "
+             "below; signoff judges them.", "",
+             *unpredicted_lines(spec), "",
+             "## 2 What sets each size", "",
+             "Each part of the OTA is listed below with the row or rule that sets its size.", "",
+             *size_lines(sizing), "",
+             "## 3 Notes", "",
+             "The notes that the build printed are listed below.", "",
+             *([f"- {note}" for note in sizing.notes] or ["- none"]), "",
+             "## 4 Crossings", "",
+             "The crossings of the specification are listed below with their predicted range and gains. The "
+             "sizer judges them against the limits, not the design targets, and a miss is a note.", "",
+             *crossing_lines(sizing), "",
+             "## 5 Devices", ""]
     for number, (name, prediction) in enumerate(sizing.predictions.items(), 1):
-        lines += [f"### 2.{number} {name}", "",
+        lines += [f"### 5.{number} {name}", "",
                   f"The operating point of every device at {name}, with the currents that the mirrors give, "
                   f"is listed below.", "",
                   *device_lines(sizing.design, prediction), ""]

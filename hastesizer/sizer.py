@@ -1031,7 +1031,8 @@ def rank(choices):
     """The choice to take among those whose gain meets its design target at every corner.
 
     A crossing that some choice holds at the dc_gain limit rules out the choices that
-    miss it; one that no choice holds does not steer. Of the rest, a choice that meets
+    miss it, and when none holds them all, the choices that hold the most are kept;
+    one that no choice holds does not steer. Of the rest, a choice that meets
     every design target at the corners beats one that does not, one that misses by
     less beats one that misses by more, and the highest pole breaks a tie: the folding
     pole for the NMOS side, and for the PMOS side, which leaves the folding pole alone,
@@ -1039,7 +1040,12 @@ def rank(choices):
     if not choices:
         raise ValueError("no choice to rank")
     held = {name for choice in choices for name, margin in choice.crossings.items() if margin >= 0}
-    kept = [choice for choice in choices if all(choice.crossings[name] >= 0 for name in held)]
+
+    def holds(choice):
+        return sum(choice.crossings[name] >= 0 for name in held)
+
+    most = max(holds(choice) for choice in choices)
+    kept = [choice for choice in choices if holds(choice) == most]
     return max(kept, key=lambda choice: (min(choice.margin, 0.0), choice.pole))
 
 

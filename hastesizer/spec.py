@@ -206,7 +206,9 @@ def _parse(text, unit, shift=0):
     elif written.endswith(unit) and written[:-len(unit)] in PREFIXES:
         exponent = PREFIXES[written[:-len(unit)]]
     else:
-        raise ValueError(f"wrong unit in {text!r}, expected {unit} with an optional prefix")
+        prefixes = _listed((prefix for prefix in PREFIXES if prefix != "\u03bc"), "or")
+        raise ValueError(f"wrong unit in {text!r}, expected {unit} with an optional prefix, one of {prefixes}, "
+                         f"in this case")
     value = float(f"{number}e{exponent + shift + int(power or 0)}")
     if not math.isfinite(value):
         raise ValueError(f"cannot read {text!r} as a number and a unit")
@@ -381,11 +383,16 @@ def load_limits(path):
 
 def _sections(path, table):
     if unknown := [key for key in table if key not in TOP + OPTIONAL]:
-        _fail(path, unknown[0], "unknown key")
+        _fail(path, unknown[0], f"unknown key; the file's keys are {_listed(TOP + OPTIONAL)}")
     for key in TOP:
         if key not in table:
             _fail(path, key, "missing")
     return {name: _keyed(path, name, table[name], fields) for name, fields in SECTIONS.items()}
+
+
+def _listed(words, last="and"):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} {last} {words[-1]}"
 
 
 def _keyed(path, key, entry, fields):
@@ -393,7 +400,7 @@ def _keyed(path, key, entry, fields):
     if not isinstance(entry, dict):
         _fail(path, key, "expected a table")
     if unknown := [field for field in entry if field not in fields]:
-        _fail(path, f"{key}.{unknown[0]}", "unknown key")
+        _fail(path, f"{key}.{unknown[0]}", f"unknown key; the keys of {key} are {_listed(fields)}")
     for field in fields:
         if field not in entry:
             _fail(path, f"{key}.{field}", "missing")

@@ -2,6 +2,7 @@
 # conftest.py    Sized default design shared by the tests
 # ------------------------------------------------------------------------------
 
+import fcntl
 from pathlib import Path
 
 import pytest
@@ -20,8 +21,14 @@ def tables():
     """The default specification's tables in build/tables, built there when missing or stale."""
     spec = load_spec(SPEC)
     folder = ROOT / "build" / "tables"
-    build_tables(spec.model_library, table_work(spec.limits.corners, spec.crossings, spec.topology.device_finger,
-                                                spec.topology.switch_finger), folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Every pytest worker asks for the tables; the lock lets one build them while the
+    # others wait, since two builds of one table would share its run folder.
+    with open(folder / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        build_tables(spec.model_library, table_work(spec.limits.corners, spec.crossings,
+                                                    spec.topology.device_finger, spec.topology.switch_finger), folder)
     return folder
 
 

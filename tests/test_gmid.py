@@ -586,6 +586,9 @@ def test_build_tables_reuses_a_current_table(tmp_path):
     assert [path.name for path in paths] == ["nfet_sf_27c_2um.npz", "pfet_ss_m40c_2um.npz"]
     assert "tables: nfet sf 27 C 2 um without noise started, 12 points" in lines
     assert "tables: pfet ss -40 C 2 um started, 12 points" in lines
+    told = [line for line in lines if line.startswith("tables: building into ")]
+    assert told == [f"tables: building into {tmp_path.resolve()}; a folder of tables built before is named by "
+                    f"--tables DIR or $HASTESIZER_TABLES"]
     assert [Table.load(path).noise for path in paths] == [False, True]
     done = [line for line in lines if " done, " in line]
     assert len(done) == 2 and done[-1].startswith("tables: 2 of 2 done, ") and done[-1].endswith(", about 0 s left")
@@ -594,6 +597,7 @@ def test_build_tables_reuses_a_current_table(tmp_path):
     gmid.build_tables(library(), work, tmp_path, grid, jobs=2, log=lines.append)
     assert sorted(line for line in lines if "reused" in line) == [
         "tables: nfet_sf_27c_2um.npz reused", "tables: pfet_ss_m40c_2um.npz reused"]
+    assert not any(line.startswith("tables: building into ") for line in lines)
 
 
 # ------------------------------------------------------------------------------
@@ -601,7 +605,8 @@ def test_build_tables_reuses_a_current_table(tmp_path):
 # ------------------------------------------------------------------------------
 # A stand-in for ngspice fails the sweep of pfet_ss_m40c_2um after 2 s, holds
 # the sweep of nfet_ss_m40c_2um for a minute, and runs the real ngspice for the
-# rest. Each run writes its process number into its folder.
+# rest. Each run writes its process number into its folder and, with its folder's
+# name, into the file pids beside the stand-in.
 
 TINY     = Grid((1.0, 20.0), (0.0, 1.0, 0.5), ((0.3, 0.4, 0.1),), (0.0,))
 FAILING  = ("pfet", TableCorner("ss", -40), 2.0)
@@ -618,6 +623,7 @@ def planted_ngspice(tmp_path, monkeypatch, hold_all=False):
     program.write_text("\n".join([
         "#!/bin/sh",
         'echo $$ > "$PWD/pid"',
+        f'echo "$(basename "$PWD") $$" >> {folder / "pids"}',
         'case "$(basename "$PWD")" in',
         '  pfet_ss_m40c_2um) sleep 2; echo "Error: planted failure"; exit 1;;',
         f'  {held}) exec sleep 60;;',
@@ -649,35 +655,48 @@ def test_stop_ends_the_runs_that_are_going(tmp_path, monkeypatch):
         gmid.build_tables(library(), [HELD, FAILING], tmp_path / "tables", TINY, jobs=2, log=lines.append)
     assert time.monotonic() - start < 30
     assert lines[-1] == "tables: stopped, 0 of 2 kept"
-    held = int((tmp_path / "tables" / "run" / "nfet_ss_m40c_2um" / "pid").read_text())
+    held = [int(pid) for name, pid in started(tmp_path) if name == "nfet_ss_m40c_2um"]
+    assert len(held) == 1
     with pytest.raises(ProcessLookupError):
-        os.kill(held, 0)
+        os.kill(held[0], 0)
+
+    # The ended run leaves no folder, and the failed one keeps its log.
+    assert not (tmp_path / "tables" / "run" / "nfet_ss_m40c_2um").exists()
+    assert (tmp_path / "tables" / "run" / "pfet_ss_m40c_2um" / "ngspice.log").is_file()
 
 
-def test_interrupt_ends_the_runs_and_exits_130(tmp_path, monkeypatch):
+def started(tmp_path):
+    """(folder, process number) of every run of the stand-in."""
+    path = tmp_path / "bin" / "pids"
+    return [line.split() for line in path.read_text().splitlines()] if path.exists() else []
+
+
+@pytest.mark.parametrize("stop, status, words", [(signal.SIGINT, 130, "hastesizer: interrupted"),
+                                                 (signal.SIGTERM, 143, "hastesizer: terminated")])
+def test_stop_ends_the_runs_and_leaves_no_run_files(tmp_path, monkeypatch, stop, status, words):
     planted_ngspice(tmp_path, monkeypatch, hold_all=True)
     run = subprocess.Popen([sys.executable, "-m", "hastesizer", "tables", str(SPEC),
                             "--tables", str(tmp_path / "build" / "tables"), "--jobs", "2"], cwd=ROOT, text=True,
                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    started = 0
+    count = 0
     for line in run.stdout:
-        started += " started, " in line
-        if started == 2:
+        count += " started, " in line
+        if count == 2:
             break
-    folders = tmp_path / "build" / "tables" / "run"
     for _ in range(100):
-        pids = list(folders.glob("*/pid"))
-        if len(pids) == 2 and all(path.read_text().strip() for path in pids):
+        if len(started(tmp_path)) == 2:
             break
         time.sleep(0.1)
-    run.send_signal(signal.SIGINT)
+    assert len(started(tmp_path)) == 2
+    run.send_signal(stop)
     rest, errors = run.communicate(timeout=30)
-    assert run.returncode == 130, errors
+    assert run.returncode == status, errors
     assert "tables: stopped, 0 of 20 kept" in rest
-    assert "hastesizer: interrupted" in errors
-    for path in folders.glob("*/pid"):
+    assert words in errors
+    for _, pid in started(tmp_path):
         with pytest.raises(ProcessLookupError):
-            os.kill(int(path.read_text()), 0)
+            os.kill(int(pid), 0)
+    assert list((tmp_path / "build" / "tables" / "run").iterdir()) == []
 
 
 # ------------------------------------------------------------------------------

@@ -2,10 +2,12 @@
 # test_report.py    Sizing report of a build
 # ------------------------------------------------------------------------------
 
+import dataclasses
+
 import pytest
 
 from hastesizer import sizer
-from hastesizer.report import report_text, worst
+from hastesizer.report import report_text, settling_words, unpredicted_lines, worst
 
 
 @pytest.mark.parametrize("values", [{"tt": 1.0, "ss_hot": 2.0}, {"ss_hot": 2.0, "tt": 1.0}])
@@ -36,3 +38,36 @@ def test_report_of_the_default_design(sizing):
         assert f"The operating point of every device at {name}," in text
     for device in sizing.design.devices:
         assert text.count(f"\n| {device.name} | {device.fingers} | ") == len(sizing.predictions)
+
+
+def test_report_says_why(sizing):
+    text = report_text(sizing)
+    for part in ("Pair and tail", "Sinks", "NMOS output stack", "PMOS output stack", "vbn2 chain", "Start-up device"):
+        assert text.count(f"\n| {part} | ") == 1, part
+    assert f"| Pair and tail | {sizing.design.device('in_a').fingers} fingers a side" in text
+    assert f"ugf at {sizing.sizing_corner}, the corner that asks for the most current" in text
+    for note in sizing.notes:
+        assert f"\n- {note}\n" in text
+    for name in sizing.crossings:
+        assert text.count(f"\n| {name} | ") == 1
+    assert "\n- offset (offset.c_offset_ff): not checked by the sizer\n" in text
+    assert "\n- start_up (startup.t_start_us): not checked by the sizer\n" in text
+
+
+def test_rows_without_a_prediction(sizing):
+    lines = unpredicted_lines(sizing.spec)
+    assert "- charge_transfer (transfer.charge_error_pct): not checked by the sizer" in lines
+    assert "- charge_transfer_mc (transfer.charge_error_pct): not checked by the sizer" in lines
+    assert "- dc_gain_mc (ac.gain_db, 30 samples): predicted without mismatch only" in lines
+    assert not any(line.startswith(("- dc_gain ", "- ugf ", "- psrr", "- area", "- noise")) for line in lines)
+
+
+@pytest.mark.parametrize("frequency, phase, binding", [
+    (200e3, 2.45e-6, "the clock's phase, less the plate delay and two switch edges, binds, at 2.344 us against "
+                     "2.5 us"),
+    (100e3, 4.95e-6, "the limits file's row binds, at 2.5 us against 4.844 us"),
+])
+def test_settling_names_the_limit_that_binds(sizing, frequency, phase, binding):
+    spec = sizing.spec
+    spec = dataclasses.replace(spec, clock=dataclasses.replace(spec.clock, frequency=frequency, phase=phase))
+    assert settling_words(spec) == f"Of the two limits on settling, {binding}."

@@ -605,6 +605,16 @@ def test_rank_lets_only_a_held_crossing_steer(order):
     assert sizer.rank(unheld[::order]).knobs == "second"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_rank_when_no_choice_holds_every_held_crossing(order):
+    # ss_cold is held by the first, ff_hot by the second and both by none; the third holds
+    # neither and has the highest pole
+    first = choice("first", 0.1, 19e6, ss_cold=0.5, ff_hot=-0.5)
+    second = choice("second", 0.1, 30e6, ss_cold=-0.5, ff_hot=0.5)
+    third = choice("third", 0.1, 66e6, ss_cold=-0.1, ff_hot=-0.1)
+    assert sizer.rank([first, second, third][::order]).knobs == "second"
+
+
 def test_rank_of_nothing_fails():
     with pytest.raises(ValueError):
         sizer.rank([])

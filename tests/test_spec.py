@@ -296,6 +296,27 @@ def test_missing_file(tmp_path):
     assert refusal(tmp_path / "none.toml") == f"{tmp_path / 'none.toml'}: no such file"
 
 
+def test_folder_as_specification(tmp_path):
+    assert refusal(tmp_path) == f"{tmp_path}: a folder, not a file"
+
+
+def test_unknown_key_lists_the_keys_of_its_table(tmp_path):
+    spec = copied(tmp_path, DEFAULT.read_text().replace("common_mode = ", "commonmode = "))
+    assert refusal(spec) == f"{spec}: bias.commonmode: unknown key; the keys of bias are common_mode and reference"
+    spec = copied(tmp_path, "seed = 1\n" + DEFAULT.read_text())
+    message = refusal(spec)
+    assert message.startswith(f"{spec}: seed: unknown key; the file's keys are kit, limits, ")
+    assert message.endswith(" and crossing")
+
+
+@pytest.mark.parametrize("written", ['"500 FF"', '"0.5 Pf"', '"500 fff"'])
+def test_unit_in_another_case_names_the_prefixes(tmp_path, written):
+    message = refusal(edited(tmp_path, "sensor_base", written))
+    assert "capacitors.sensor_base: wrong unit" in message
+    assert message.endswith("expected F with an optional prefix, one of f, p, n, u, \u00b5, m, k, M or G, "
+                            "in this case")
+
+
 def test_device_finger_range_before_grid(tmp_path):
     spec = edited(tmp_path, "device_finger", '"0.413 um"')
     assert refusal(spec).startswith(f"{spec}: topology.device_finger: 0.413 um {OUTSIDE}")

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_timing.py    Sizing time against one operating point
+# test_timing.py    Sizing time and the make variables around it
 # ------------------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -29,3 +30,24 @@ def test_times_the_default_design(tables, capsys):
     assert sizing > 0 and op > 0
     assert lines[2].startswith("bench-sizer: ratio ")
     assert float(lines[2].split()[-1]) == pytest.approx(sizing / op, rel=0.02, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Make variables
+# ------------------------------------------------------------------------------
+
+def _planned(*arguments):
+    done = subprocess.run(["make", "-n", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_bench_sizer_takes_its_core_from_a_variable():
+    assert "taskset -c 0 " in _planned("bench-sizer")
+    assert "taskset -c 5 " in _planned("bench-sizer", "CORE=5")
+
+
+def test_pytest_prints_passed_output_only_when_asked():
+    plain = _planned("pytest")
+    assert " -rxX " in plain and "-rxXP" not in plain and "-rP" not in plain
+    assert " -rxX -rP;" in _planned("pytest", "PYTEST_FLAGS=-rP")

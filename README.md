@@ -13,9 +13,10 @@ of them makes the Python environment of Section 2 in `.venv/`.
 | Command | What it does |
 |---|---|
 | `make` | Builds or reuses the gm/ID tables, sizes the default design and writes its SPICE, GDS, LEF, predictions and sizing report under `build/` |
-| `make test` | Runs the unit tests on every core, prints the table lookups of Section 4, runs the prediction check of Section 5, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
+| `make test` | Runs the unit tests on every core, builds every view, prints the table lookups of Section 4, runs the prediction check of Section 5, runs `signoff run signoff/chargeamp.toml` whole and prints `signoff/pending` |
 
-The default design is `specs/humidity_frontend.toml`.
+The default design is `specs/humidity_frontend.toml`. `make pytest PYTEST_FLAGS=-rP`
+prints the output of the tests that passed too.
 
 ## 2 Tools
 
@@ -27,16 +28,18 @@ The project needs the tools below on PATH, and the SKY130 kit (`sky130A`) under
 | `signoff` | The project's sign-off: the kit's DRC, LVS, extraction, the benches over corners and mismatch, and the planted faults |
 | `ngspice` | Benches and device operating points |
 | `magic`, `netgen` | Extraction and LVS, called by `signoff` |
-| Python 3.11 | The package, in a virtual environment with numpy, klayout and pytest from PyPI |
+| Python 3.11 | The package, in a virtual environment with numpy, klayout, pytest and pytest-xdist from PyPI |
 
 `signoff`'s last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that every failing item is listed in `signoff/pending`, which holds each
 row, cell and fault of the specification that is not met or not built yet.
 
 `.ci/run` checks that the tools are on PATH, installs `make` and `patch` when they are
-missing and runs the two commands of Section 1 in order. It fails when `make` leaves
-the SPICE, GDS, LEF or predictions of `chargeamp_ota`, the schematic of `chargeamp` or
-the bench include missing.
+missing and runs the two commands of Section 1 in order, with `make install` and
+`make tables` run and timed first. It fails when `make` leaves the SPICE, GDS, LEF or
+predictions of `chargeamp_ota`, the schematic of `chargeamp` or the bench include
+missing. It ends with one time line a part: install, tables, views, pytest, check
+and signoff.
 
 ## 3 Layout of the repository
 
@@ -82,9 +85,15 @@ the sweep or the finger width change. Each takes one ngspice process on one thre
 and `make` runs as many at once as the machine has cores. The report "gm/ID tables of
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
 
+The first `make` on a machine builds the twenty tables of the default specification.
+In the CI rehearsal of commit daac192 on 2 cores they took 938 s and 1.1 GB of
+`build/tables`. A build that must make a table first prints the cache's whole path
+and names `--tables DIR` and `$HASTESIZER_TABLES`, which point the tool at tables built
+before.
+
 `make bench-sizer`, outside CI, sizes the default specification on one core with warm
-tables and times one ngspice `.op` of the sized OTA in the same run. At commit
-7aa765c it printed 20.45 s for the sizing and 0.90 s for the `.op`, a ratio of 22.8.
+tables and times one ngspice `.op` of the sized OTA in the same run, on core 0 or on
+the core that `CORE=N` names. At commit 7aa765c it printed 20.45 s for the sizing and 0.90 s for the `.op`, a ratio of 22.8.
 The hastesizer architecture, Section 4.3, asks for 3 s or less, which is not reached
 yet. Lookups now find their grid points without numpy and keep the columns that they
 blend. On one core, `build --no-layout` of the default specification took 67 s with
@@ -94,10 +103,12 @@ substrate current's conductance, so `tests/cases/held_predictions.py` wrote a ne
 `tests/cases/predictions_held.json`, to which a test holds the predictions within
 1e-9.
 
-When a table's ngspice run fails, or the build is interrupted, the build starts no
-more tables, ends the ngspice runs that it started and lets the tables being written
-finish. It prints `tables: stopped, N of M kept` and exits with status 2, or 130 on an
-interrupt. Every finished table stays and is reused by the next build.
+When a table's ngspice run fails, or the build is interrupted by Ctrl-C or SIGTERM,
+the build starts no more tables, ends the ngspice runs that it started and lets the
+tables being written finish. It prints `tables: stopped, N of M kept` and exits with
+status 2, or 130 on an interrupt and 143 on SIGTERM. Every finished table stays and is
+reused by the next build. The run folders of the ended runs are removed, and a run
+that failed by itself keeps its log.
 
 `build` and `draw` write each view under a temporary name beside its place and rename
 them all once the last one is written, so a failed write leaves the folder's earlier
@@ -250,7 +261,8 @@ file. The limits file holds the corners and rows, and the specification holds th
 design's choices. Every key of the specification is listed below. A quantity is a
 number and its unit, with an SI prefix or none, such as `"500 fF"`, `"1.2e-12 F"` or
 `"0.5 µA"`, and a value outside its range is refused with the file, the key and the
-reason.
+reason. A folder given as the specification is refused with its path, an unknown key
+with the keys of its table, and a unit in another case with the prefixes.
 
 | Key | Meaning | Unit | Range |
 |---|---|---|---|
@@ -287,5 +299,9 @@ below. The tables stay in the one cache, `build/tables`, unless `--tables DIR` o
 
 While it builds, the tool prints each table as it finishes with the count and the
 time left, and one line a sizing stage. Beside the views it writes `sizing_report.md`,
-generated and marked so: each binding row with its worst corner and its margin to the
-design target, and every device's current, gm/ID, VDS and ID/gds at each corner.
+generated and marked so. It gives each binding row that the sizer predicts with its
+worst corner and its margin to the design target, which of the two settling limits
+binds, the binding rows that the sizer does not predict or predicts without mismatch
+only, the row or rule that sets each part's size, every note that the build printed,
+the crossings with their range and gains, and every device's current, gm/ID, VDS and
+ID/gds at each corner.
