@@ -26,7 +26,7 @@ def gains(found, ends):
 def main():
     corner = runner.setting("CORNER")
     ends = runner.end_points(corner)
-    log = runner.simulate("ac", Path(runner.setting("NETLIST")).read_text(), runner.body(DECK),
+    log = runner.simulate("ac", runner.netlist(), runner.body(DECK),
                           (("end_low", ends[0]), ("end_high", ends[1])))
     found = runner.values(log)
     runner.need(found, "gain_vcm_db", "gain_low_db", "gain_high_db", "ugf_mhz", "out_vcm_v", "out_low_v",

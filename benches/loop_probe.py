@@ -32,7 +32,7 @@ def probed(text, top="chargeamp"):
 
 
 def main():
-    netlist, moved = probed(Path(runner.setting("NETLIST")).read_text())
+    netlist, moved = probed(runner.netlist())
     log = runner.simulate("loop", netlist, runner.body(DECK))
     found = runner.values(log)
     margin, ugf, low = runner.need(found, "pm_deg", "loop_ugf_mhz", "low_gain_db")

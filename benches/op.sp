@@ -3,18 +3,20 @@
 * op.sp    Supply current of the OTA as a follower
 * ------------------------------------------------------------------------------
 
+.include $ROOT/build/spice/chargeamp_bench.spice
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
 * The reference is drawn from the same source, so i(Vdd) holds it.
 Vdd    vdd  0  {vdd}
 Vss    vss  0  0
-Ibias  vdd  ibias  0.5u
+Ibias  vdd  ibias  {ibias}
 
 * ------------------------------------------------------------------------------
 * Unity-gain follower at VCM
 * ------------------------------------------------------------------------------
-Vcm    inp  0  {vdd/2}
+Vcm    inp  0  {common_mode * vdd}
 Xota   vdd  vss  inp  out  out  ibias  chargeamp_ota
 
 .control

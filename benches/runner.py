@@ -4,6 +4,7 @@
 # The block's benches are command benches, because a plain deck knows neither
 # its corner's sized output range nor how to change the netlist at named nets.
 
+import collections
 import json
 import os
 import re
@@ -12,7 +13,6 @@ import sys
 from pathlib import Path
 
 ROOT        = Path(__file__).resolve().parents[1]
-PREDICTIONS = ROOT / "build" / "predictions.json"
 TIMEOUT     = 1800
 ERROR       = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                          r"interrupted due to error|Timestep too small|no such command|Undefined parameter|"
@@ -36,36 +36,63 @@ def setting(name):
     return value
 
 
+def build_folder(argv=None):
+    """The build folder that the bench's command names after --out, relative to the
+    project's root, or build/ when it names none."""
+    argv = sys.argv[1:] if argv is None else argv
+    if "--out" not in argv:
+        return ROOT / "build"
+    index = argv.index("--out")
+    if index + 1 >= len(argv):
+        raise BenchError("--out names no folder")
+    folder = Path(argv[index + 1])
+    folder = folder if folder.is_absolute() else ROOT / folder
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no build folder")
+    return folder
+
+
+def predictions_path():
+    return build_folder() / "predictions.json"
+
+
 # ------------------------------------------------------------------------------
 # Sized output range
 # ------------------------------------------------------------------------------
 
-def _entry(corner, path):
-    """A corner's or crossing's record in the predictions, and where it lies."""
+def record(path=None):
+    """The build's whole predictions file."""
+    path = path or predictions_path()
     try:
-        record = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except FileNotFoundError:
         raise BenchError(f"{path}: missing; run make first") from None
     except json.JSONDecodeError as error:
         raise BenchError(f"{path}: not valid JSON: {error}") from None
+
+
+def _entry(corner, path):
+    """A corner's or crossing's record in the predictions, and where it lies."""
+    found = record(path)
     for group in ("corners", "crossings"):
-        entry = record.get(group, {}).get(corner)
+        entry = found.get(group, {}).get(corner)
         if entry is not None:
             return entry, f"{path}: {group}.{corner}"
     raise BenchError(f"{path}: no corner or crossing {corner}")
 
 
-def sized_range(corner, path=PREDICTIONS):
-    """The sizer's output range at a corner or crossing, unrounded, as build/predictions.json holds it."""
-    entry, where = _entry(corner, path)
+def sized_range(corner, path=None):
+    """The sizer's output range at a corner or crossing, unrounded, as the build's predictions hold it."""
+    entry, where = _entry(corner, path or predictions_path())
     low, high = entry["range_v"]
     if not low < high:
         raise BenchError(f"{where}.range_v: {low} V to {high} V is empty")
     return float(low), float(high)
 
 
-def end_points(corner, path=PREDICTIONS):
+def end_points(corner, path=None):
     """The benches' end points at a corner or crossing, inside the sized range by its allowance."""
+    path = path or predictions_path()
     low, high = sized_range(corner, path)
     entry, where = _entry(corner, path)
     if "ends_v" not in entry:
@@ -80,6 +107,51 @@ def end_points(corner, path=PREDICTIONS):
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
+
+def fingers(text, cell):
+    """Count of the MOS fingers of a subcircuit by device type, width and length."""
+    defined = subcircuits(cards(text))
+    if cell not in defined:
+        raise BenchError(f"the netlist under test defines no subcircuit {cell}")
+    found = collections.Counter()
+    for line in defined[cell][1]:
+        words = line.split()
+        _, model = terminals(words)
+        kind = next((kind for kind in ("nfet", "pfet") if kind in model.lower()), None)
+        if kind is None:
+            continue
+        parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        try:
+            found[kind, round(float(parameters["w"]), 3), round(float(parameters["l"]), 3)] += 1
+        except (KeyError, ValueError):
+            raise BenchError(f"{words[0]}: no readable w and l") from None
+    return found
+
+
+def check_design(text, predictions):
+    """Stop when the predictions belong to another design than the netlist under test."""
+    cell = predictions.get("cell")
+    devices = predictions.get("devices")
+    if not cell or not isinstance(devices, dict):
+        raise BenchError("the predictions name no cell or devices")
+    expected = collections.Counter()
+    for device in devices.values():
+        expected[device["type"], round(device["width_um"], 3), round(device["length_um"], 3)] += device["fingers"]
+    found = fingers(text, cell.lower())
+    if found != expected:
+        differing = sorted(set(found) | set(expected), key=str)
+        first = next(key for key in differing if found[key] != expected[key])
+        raise BenchError(f"the predictions belong to another design than the netlist under test: {first[0]} of "
+                         f"w = {first[1]:g} um, l = {first[2]:g} um has {found[first]} fingers in the netlist and "
+                         f"{expected[first]} in the predictions")
+
+
+def netlist():
+    """The netlist under test, once the build's predictions are found to be its own."""
+    text = Path(setting("NETLIST")).read_text()
+    check_design(text, record())
+    return text
+
 
 def cards(text):
     """The netlist's lines with continuations joined and comments dropped."""
@@ -171,10 +243,10 @@ def subcircuit_text(name, ports, lines):
 # ------------------------------------------------------------------------------
 
 def body(path):
-    """A bench body with its title line dropped and $ROOT in place."""
+    """A bench body with its title line dropped, and $ROOT/build/ and $ROOT in place."""
     text = Path(path).read_text()
     lines = text.splitlines()[1:]
-    return "\n".join(lines).replace("$ROOT", str(ROOT))
+    return "\n".join(lines).replace("$ROOT/build/", f"{build_folder()}/").replace("$ROOT", str(ROOT))
 
 
 def simulate(name, netlist, text, parameters=()):

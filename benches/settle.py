@@ -83,7 +83,7 @@ def check_drift(drift):
 def main():
     corner = runner.setting("CORNER")
     low, high = runner.sized_range(corner)
-    netlist = Path(runner.setting("NETLIST")).read_text()
+    netlist = runner.netlist()
     folder = Path(runner.setting("DIR"))
     worst = None
     for name, sense in (("minus", -1), ("plus", 1)):

@@ -2,7 +2,6 @@
 # transfer.py    Charge error of one transfer against its ideal
 # ------------------------------------------------------------------------------
 
-import json
 import sys
 from pathlib import Path
 
@@ -75,11 +74,11 @@ def main():
     corner = runner.setting("CORNER")
     vdd = float(runner.setting("VDD"))
     low, high = runner.sized_range(corner)
-    record = json.loads(runner.PREDICTIONS.read_text())
+    record = runner.record()
     entry = record.get("corners", {}).get(corner) or record.get("crossings", {}).get(corner)
     reference = record["bench"]["reference_units"] * entry["mim_unit_f"]
     c0 = record["bench"]["c0_f"]
-    netlist = metered(Path(runner.setting("NETLIST")).read_text())
+    netlist = metered(runner.netlist())
     for name, sense, delta in (("minus", -1, record["bench"]["delta_min_f"]), ("plus", 1, record["bench"]["delta_max_f"])):
         log = runner.simulate(f"transfer_{name}", netlist, runner.body(DECK),
                               (("sense", sense), ("range_low", low), ("range_high", high)))

@@ -570,3 +570,85 @@ followed in this table.
        ``test_default_block_inside_and_plate_metal_leaves_it_unchanged`` adds 1.6 fF
        beside a Cref unit and a Cint unit and finds the figure unchanged within
        0.02 %. The block has no layout yet, so no extraction has been metered.
+
+9 Findings of the audit of the tool after the block landed
+==========================================================
+
+The new user's audit raised Y1 to Y6, and the review after it Z4 and Z6. They are
+listed below in the same form. Y1, Y2 and Z6 are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - No common mode but 0.5 built, and a refusal showed an internal lookup.
+     - serious
+     - The stated range is the range that builds for the default sensor; a value
+       outside it is refused naming ``bias.common_mode`` (Section 4.1).
+     - Not covered. Since the gain is judged at the end points, 0.55 builds, but
+       ``make check-sizer`` finds its sample-loop phase margin 3.04 deg and 3.60 deg
+       from the prediction at tt and ff_cold, against 3 deg. 0.45 misses the gain's
+       design target at ss_hot by 4.13 dB. The key's range is still 0.2 to 0.8, and a
+       refusal at an end point that leaves the tables still quotes the lookup.
+   * - Y2
+     - The sizer does not spend less current when asked to.
+     - serious
+     - The bias branches and the cascode share are searched for the least supply
+       (Section 4.3).
+     - Not covered. The supply of the default design fell from 6.02 uA to 5.75 uA
+       when the gain came to be judged at the end points, but no search for the
+       least supply exists.
+   * - Y3
+     - A re-sized design could not be signed off.
+     - serious
+     - ``build`` writes a signoff configuration beside its views (Section 6).
+     - Covered. ``test_signoff_runs_the_configuration_of_a_resized_design`` builds
+       heavy_load and runs the ac bench of its configuration under ``signoff sim``.
+   * - Y4
+     - The sizing report read all green while the design had open items.
+     - serious
+     - The report names the row that sets each size, every note, the crossings and
+       the rows that the sizer does not predict (Section 4.3).
+     - Covered. ``test_report_says_why``, ``test_rows_without_a_prediction`` and
+       ``test_settling_names_the_limit_that_binds``.
+   * - Y5
+     - The first ``make`` took about 20 minutes and 1 GB with no word of it.
+     - minor
+     - The README states the time and disk, and a build that starts tables names the
+       cache.
+     - Covered. The README gives 938 s and 1.1 GB from the rehearsal of commit
+       daac192; ``test_build_tables_reuses_a_current_table`` finds the cache's line on
+       the first build and not on the second.
+   * - Y6
+     - Smaller faults: SIGTERM, run files, a folder as the specification, the keys of
+       an unknown key, a unit's case, ``make bench-sizer``'s core, pytest's output.
+     - minor
+     - Each a refusal or a clean stop, with a test.
+     - Covered. ``test_stop_ends_the_runs_and_leaves_no_run_files`` (SIGINT and
+       SIGTERM), ``test_folder_as_specification``,
+       ``test_unknown_key_lists_the_keys_of_its_table``,
+       ``test_unit_in_another_case_names_the_prefixes``,
+       ``test_bench_sizer_takes_its_core_from_a_variable`` and
+       ``test_pytest_prints_passed_output_only_when_asked``.
+   * - Z4
+     - A configuration for another specification could not pass its lock, and its
+       benches read the default design.
+     - serious
+     - The configuration is named after its specification, and the benches take
+       their folder from it and stop on another design's predictions (Section 6).
+     - Covered. ``test_configuration_may_not_take_the_locked_name`` and
+       ``test_bench_stops_on_the_predictions_of_another_design``; a configuration
+       named heavy_load that includes the locked limits passed ``signoff run --only
+       lock``.
+   * - Z6
+     - A stated range that refuses its own middle values with a proper message still
+       let Y1's case pass.
+     - minor
+     - A stated range is narrowed until its ends and middle size (Section 4.1).
+     - Not covered; see Y1.

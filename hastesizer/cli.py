@@ -16,6 +16,7 @@ from .design import MODELS, DesignError, design_text, load_design
 from .extraction import ExtractionError, wiring
 from .gmid import GRID, SizingError, TableError, build_tables, load_table, table_work
 from .block import BLOCK_CELL, block
+from .configuration import ConfigurationError, configuration_files
 from .netlist import bench_text, block_text, netlist_text
 from .report import report_text
 from .sizer import predictions_record, size, summary_lines
@@ -107,6 +108,7 @@ def build(arguments):
              out / "predictions.json": record,
              out / "sizing_report.md": report_text(sizing),
              out / "design" / f"{sizing.design.cell}.toml": design_text(sizing.design, spec.path)}
+    extra.update(configuration_files(Path(spec.path).stem, spec, out))
     write_views(sizing.design, spec.path, out, not arguments.no_layout, extra)
 
 
@@ -248,7 +250,8 @@ def main(argv=None):
     previous = signal.signal(signal.SIGTERM, _terminate) if main_thread else None
     try:
         arguments.run(arguments)
-    except (DesignError, SpecError, SizingError, TableError, ExtractionError, ViewError) as error:
+    except (DesignError, SpecError, SizingError, TableError, ExtractionError, ViewError,
+            ConfigurationError) as error:
         print(f"hastesizer: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

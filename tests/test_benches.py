@@ -459,3 +459,56 @@ def test_signoff_reads_the_bench_include(tmp_path, tables, included):
     else:
         assert "chargeamp_bench.spice" in done.stdout + done.stderr
         assert not re.search(r"\bugf_mhz=[\d.]+", done.stdout)
+
+
+# ------------------------------------------------------------------------------
+# Build folder and design of the netlist under test
+# ------------------------------------------------------------------------------
+
+def test_build_folder_from_the_command(tmp_path):
+    assert runner.build_folder([]) == ROOT / "build"
+    assert runner.build_folder(["--out", str(tmp_path)]) == tmp_path
+    with pytest.raises(runner.BenchError, match="names no folder"):
+        runner.build_folder(["--out"])
+    with pytest.raises(runner.BenchError, match="no build folder"):
+        runner.build_folder(["--out", str(tmp_path / "none")])
+
+
+OTA = """
+.subckt chargeamp_ota vdd vss inp inn out ibias
+XM1 a b c d sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.28
+XM2 a b c d sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5
+XM3 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=2 l=3
+C1 a 0 1f
+.ends chargeamp_ota
+"""
+
+OWN = {"cell": "chargeamp_ota", "devices": {
+    "in_a": {"type": "pfet", "fingers": 2, "width_um": 2.0, "length_um": 1.5},
+    "sink_a": {"type": "nfet", "fingers": 1, "width_um": 2.0, "length_um": 3.0}}}
+
+
+def test_predictions_of_the_netlist_under_test():
+    runner.check_design(OTA, OWN)
+    extracted = OTA.replace("XM1", "X0").replace("XM2", "X7").replace(" ad=0.28", "")
+    runner.check_design(extracted, OWN)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("XM2 a b c d sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5\n", ""),
+     "pfet of w = 2 um, l = 1.5 um has 1 fingers in the netlist and 2 in the predictions"),
+    (lambda text: text.replace("w=2 l=3", "w=2 l=4"), "nfet of w = 2 um, l = 3 um has 0 fingers"),
+    (lambda text: text.replace("chargeamp_ota", "other"), "defines no subcircuit chargeamp_ota"),
+    (lambda text: text.replace("w=2 l=3", "w=wide l=3"), "XM3: no readable w and l"),
+])
+def test_predictions_of_another_design_stop_the_bench(change, words):
+    with pytest.raises(runner.BenchError, match=re.escape(words)):
+        runner.check_design(change(OTA), OWN)
+
+
+def test_default_predictions_belong_to_the_default_netlists(tables):
+    if not (BUILD / "predictions.json").is_file():
+        pytest.fail("build/predictions.json is missing; run make first")
+    own = runner.record(BUILD / "predictions.json")
+    for cell in ("chargeamp_ota", "chargeamp"):
+        runner.check_design((BUILD / "spice" / f"{cell}.spice").read_text(), own)

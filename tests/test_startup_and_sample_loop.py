@@ -57,7 +57,7 @@ def test_startup_time_with_a_finer_step(tmp_path, tables):
 def startup_removed(tables, tmp_path_factory):
     """The OTA's schematic as the sizer draws it with tests/faults/startup_removed.patch."""
     copy = tmp_path_factory.mktemp("startup_removed") / "project"
-    for name in ("hastesizer", "specs", "signoff"):
+    for name in ("hastesizer", "specs", "signoff", "benches"):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "build").mkdir()
     (copy / "build" / "tables").symlink_to(tables, target_is_directory=True)

@@ -3,6 +3,13 @@
 # ------------------------------------------------------------------------------
 # The design's choices from hastesizer architecture, Section 4.1. Corners and
 # limits are read from the locked limits file. Paths are relative to this file.
+#
+# signoff run build/heavy_load/heavy_load.toml, run once on the configuration
+# that hastesizer build wrote when it first wrote one, ended SIGNOFF FAIL. The
+# settle bench stopped at ff_cold with dC = +100 fF: within 5 ns after the plates
+# move, out swings from -0.76 V to 4.29 V, past the sized range. The offset row has no
+# bench, and the block's rows are held on the schematic. Every other row was met;
+# the least dc_gain was 76.4 dB, at ss_hot.
 
 kit    = "sky130A"
 limits = "../../../signoff/chargeamp.limits.toml"

@@ -220,7 +220,7 @@ Section 1.2. The block has no layout yet, so `signoff` holds its rows on the sch
 and keeps them open in `signoff/pending`.
 
 The benches of the block, and the ac bench of the OTA, are command benches, because
-each needs the corner's sized output range from `build/predictions.json` or a netlist
+each needs the corner's sized output range from the build's `predictions.json` or a netlist
 changed at named nets. Each runs its deck body from `benches/` through
 `benches/runner.py` and prints its figures as `name = number`. They and the OTA's
 plain decks that the block's rows use are listed below.
@@ -296,6 +296,17 @@ below. The tables stay in the one cache, `build/tables`, unless `--tables DIR` o
 
     .venv/bin/python -m hastesizer build specs/mine.toml --out build/mine
     .venv/bin/python -m hastesizer.check specs/mine.toml --out build/mine --work build/mine/check
+    signoff run build/mine/mine.toml
+
+`build` writes beside the views a signoff configuration named after the specification,
+`mine.toml` here, which includes the specification's own limits file. Its command
+benches take the build folder after `--out`, and its plain decks are copies in
+`build/mine/benches/` whose bench include is that folder's. Every command bench stops
+with an error when the predictions of its folder belong to another design than the
+netlist under test, judged by the OTA's fingers of each type, width and length. The
+configuration holds no faults, and signoff keys its open items by its name, so the
+project's `signoff/pending` does not cover it; run it from the project's root. A
+specification may not be named `chargeamp`, which is the project's own configuration.
 
 While it builds, the tool prints each table as it finishes with the count and the
 time left, and one line a sizing stage. Beside the views it writes `sizing_report.md`,
