@@ -575,7 +575,7 @@ followed in this table.
 ==========================================================
 
 The new user's audit raised Y1 to Y6, and the review after it Z4 and Z6. They are
-listed below in the same form. Y1, Y2 and Z6 are not covered yet.
+listed below in the same form. Y2 is covered in part.
 
 .. list-table::
    :header-rows: 1
@@ -591,19 +591,23 @@ listed below in the same form. Y1, Y2 and Z6 are not covered yet.
      - serious
      - The stated range is the range that builds for the default sensor; a value
        outside it is refused naming ``bias.common_mode`` (Section 4.1).
-     - Not covered. Since the gain is judged at the end points, 0.55 builds, but
-       ``make check-sizer`` finds its sample-loop phase margin 3.04 deg and 3.60 deg
-       from the prediction at tt and ff_cold, against 3 deg. 0.45 misses the gain's
-       design target at ss_hot by 4.13 dB. The key's range is still 0.2 to 0.8, and a
-       refusal at an end point that leaves the tables still quotes the lookup.
+     - Covered. ``doc/ota_report/common_mode.py`` sized eleven values from 0.35 to
+       0.65; 0.5, 0.5125 and 0.525 size with their checks inside, and the key's range
+       is 0.5 to 0.525. ``test_common_mode_range_sizes_and_checks`` sizes and checks
+       the middle and top, the default being the bottom; ``test_edges`` of the
+       specification refuses 0.499 and 0.526 naming the key, the rows and the
+       corners, as ``test_common_mode_refusal_names_the_rows_and_corners`` finds.
+       ``test_refusal_names_its_cause`` finds no table lookup in any
+       refusal.
    * - Y2
      - The sizer does not spend less current when asked to.
      - serious
      - The bias branches and the cascode share are searched for the least supply
        (Section 4.3).
-     - Not covered. The supply of the default design fell from 6.02 uA to 5.75 uA
-       when the gain came to be judged at the end points, but no search for the
-       least supply exists.
+     - Covered in part. ``test_supply_cases`` sizes the default design against a
+       6 uA row with a note, refuses it against a 5 uA row naming the branches of its
+       5.75 uA, and sizes a reference of 0.25 uA at 4.38 uA. The bias branches are
+       not searched for the least supply.
    * - Y3
      - A re-sized design could not be signed off.
      - serious
@@ -651,4 +655,4 @@ listed below in the same form. Y1, Y2 and Z6 are not covered yet.
        let Y1's case pass.
      - minor
      - A stated range is narrowed until its ends and middle size (Section 4.1).
-     - Not covered; see Y1.
+     - Covered; see Y1.

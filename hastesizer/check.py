@@ -397,7 +397,11 @@ def simulate_sample(spec, corner, predictions, folder, bench, wiring=True):
 def run_check(spec_path, predictions_path, work, corners=None, show=print, extracted=None):
     """Compare the predictions with ngspice; with `extracted`, the benches run on that netlist
     of the OTA instead, and gm is not compared, as an extraction names no finger."""
-    spec = load_spec(spec_path)
+    return check_spec(load_spec(spec_path), predictions_path, work, corners, show, extracted)
+
+
+def check_spec(spec, predictions_path, work, corners=None, show=print, extracted=None):
+    """run_check() of a specification already loaded."""
     chosen = [corner for corner in spec.limits.corners if corners is None or corner.name in corners]
     if corners is not None and (unknown := sorted(set(corners) - {corner.name for corner in chosen})):
         raise CheckError(f"{spec.limits.path}: no corner {', '.join(unknown)}")

@@ -63,9 +63,10 @@ VBP2_SPLITS           = ((2, 1), (3, 2), (4, 3))
 # range and the sinks less of it.
 VBN2_SPLITS           = ((1, 1), (1, 2), (2, 3), (1, 3))
 
-BISECTIONS = 40
-SWEEPS     = 200
-TOLERANCE  = 1e-7
+BISECTIONS  = 40
+PHASE_STEPS = 100
+SWEEPS      = 200
+TOLERANCE   = 1e-7
 VDS_MIN    = GRID.vds[0][0]
 
 UNITS = {"uA": 1e-6, "MHz": 1e6, "us": 1e-6, "dB": 1.0, "deg": 1.0}
@@ -116,6 +117,12 @@ SOURCES = ("sink_a", "sink_b", "top_a", "top_b", "tail")
 PAIR    = ("in_a", "in_b")
 FINGER  = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds", "cjd", "cjs", "cjd_end",
            "cjs_end", "gsub")
+
+# The output stack that has the least headroom at each edge of the range.
+STACKS = {"low": "nfet", "high": "pfet"}
+
+# Branches that draw from vdd besides the reference.
+SUPPLY_BRANCHES = ("vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b")
 
 # Devices whose conductances set the DC gain.
 GAIN_DEVICES = ("in_b", "sink_b", "ncas_b", "pcas_b", "top_b")
@@ -590,9 +597,10 @@ def saturation(spec, points, tables, corner, unit):
     for label, out, names in (("low", low, ("sink_b", "ncas_b")), ("high", high, ("top_b", "pcas_b"))):
         try:
             _, edge = operating_points(points, tables, corner, common_mode, out, names)
-        except (SizingError, TableError) as error:
+        except (SizingError, TableError):
             ratios[f"out at {label} edge"] = (
-                f"{error}; the output range at {corner.name}, {low:.3f} V to {high:.3f} V, is wider than the "
+                f"the {STACKS[label]} output stack finds no operating point in the tables there; the output "
+                f"range at {corner.name}, {low:.3f} V to {high:.3f} V, is wider than the "
                 f"output stacks hold, and more capacitors.integrator_units, a narrower sensor range "
                 f"(sensor.delta_min, sensor.delta_max) or a higher VDD at {corner.name} narrows it")
             continue
@@ -693,6 +701,18 @@ def crossing(gain, low=1e3, high=1e10):
     return math.sqrt(low * high)
 
 
+def phase_margin(gain, crossover, low=1e3, steps=PHASE_STEPS):
+    """180 deg plus the loop's phase at the crossover, followed up from `low`, where the
+    loop is an integrator, so that a phase beyond -180 deg is not read as wrapped."""
+    previous = cmath.phase(gain(low))
+    total = previous
+    for index in range(1, steps + 1):
+        present = cmath.phase(gain(low * (crossover / low) ** (index / steps)))
+        total += (present - previous + math.pi) % (2 * math.pi) - math.pi
+        previous = present
+    return 180 + math.degrees(total)
+
+
 def block_loop(gm, integrator, summing, output, plates, resistance, poles):
     """Crossover and phase margin of the transfer loop with the plates' resistors.
 
@@ -707,7 +727,7 @@ def block_loop(gm, integrator, summing, output, plates, resistance, poles):
         return gm * feedback / (s * output + series) * poles(s)
 
     crossover = crossing(gain)
-    return crossover, 180 + math.degrees(cmath.phase(gain(crossover)))
+    return crossover, phase_margin(gain, crossover)
 
 
 def sample_loop(gm, summing, output, plates, plate_resistance, switch, poles):
@@ -723,7 +743,7 @@ def sample_loop(gm, summing, output, plates, plate_resistance, switch, poles):
         return gm / (s * output + branch) / (1 + switch * summed) * poles(s)
 
     crossover = crossing(gain)
-    return crossover, 180 + math.degrees(cmath.phase(gain(crossover)))
+    return crossover, phase_margin(gain, crossover)
 
 
 def startup_operating(point, table, nodes):
@@ -789,7 +809,7 @@ def predict(spec, points, tables, corner, passive):
         return beta * gm1 / (2j * math.pi * frequency * load) * response(2j * math.pi * frequency)
 
     crossover = crossing(loop)
-    phase = 180 + math.degrees(cmath.phase(loop(crossover)))
+    phase = phase_margin(loop, crossover)
 
     # transfer loop of the block, with the plates' resistors
     block_crossover, block_phase = block_loop(gm1, integrator, summing, output + spec.capacitors.comparator,
@@ -814,8 +834,7 @@ def predict(spec, points, tables, corner, passive):
                if delta]
     tail = plate_tail(sensors, reference, passive.plate, corner.vdd, SETTLING_BAND)
     block_settling = spec.clock.plate_delay + tail + settling
-    supply = spec.bias.reference + sum(points[name].current for name in
-                                       ("vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"))
+    supply = spec.bias.reference + sum(points[name].current for name in SUPPLY_BRANCHES)
     return Prediction(corner, nodes, devices, ratios, (low, high), reference, integrator,
                       summing, output, beta, load, ends, gain, ugf, phase, crossover, poles, delays,
                       slew, settling, supply, block_phase, block_crossover, block_settling, sample_phase,
@@ -1091,8 +1110,8 @@ def _choose(spec, tables, loads, fingers, density):
             try:
                 predictions = {corner.name: predict(spec, points, tables, corner, loads[corner.name])
                                for corner in spec.limits.corners}
-            except (SizingError, TableError) as error:
-                misses.append(((-math.inf, None, str(error)), trial))
+            except (SizingError, TableError):
+                misses.append(((-math.inf, None, "the bias finds no operating point in the tables"), trial))
                 continue
             worst = min((min(prediction.gains[edge], prediction.gains["vcm"]), name,
                          _edge_reason(prediction, edge)) for name, prediction in predictions.items())
@@ -1183,6 +1202,17 @@ def _startup(spec, tables, knobs, fingers, density):
                       f"{STARTUP_CURRENT * 1e9:g} nA with the design margin; {'; '.join(misses)}")
 
 
+def _supply_words(spec, points, worst):
+    """The branches that make up the supply, and what sets the largest of them."""
+    current = {name: points[name].current for name in SUPPLY_BRANCHES}
+    bias = current["vbp1_diode"] + current["vbn2_source"] + current["vbp2_diode"]
+    return (f"supply_current: the supply is the reference of {spec.bias.reference * 1e6:.3g} uA, "
+            f"the tail of {current['tail'] * 1e6:.3g} uA that ugf at {worst} sets, the top sources of "
+            f"{(current['top_a'] + current['top_b']) * 1e6:.3g} uA that carry the pair's current, and the bias "
+            f"branches of {bias * 1e6:.3g} uA; every branch is made of units of half of bias.reference, so a "
+            f"lower bias.reference lowers them all")
+
+
 def size(spec, folder="build", tables_folder=None, log=print):
     folder = Path(folder)
     tables = Tables(spec, folder / "tables" if tables_folder is None else tables_folder)
@@ -1223,6 +1253,8 @@ def size(spec, folder="build", tables_folder=None, log=print):
 
     misses = [miss for prediction in predictions.values() for miss in _saturation_misses(prediction)[0]]
     failures, notes = _row_misses(spec, predictions)
+    if any(failure.startswith("supply_current ") for failure in failures):
+        failures.append(_supply_words(spec, points, worst))
     if targets or misses or failures:
         raise SizingError("the specification can't be met:\n  " + "\n  ".join(targets + misses + failures))
     drawn = [f"{miss} when drawn at {design.device('in_b').fingers} fingers a side"

@@ -32,8 +32,14 @@ RANGES = {
     "clock.plate_delay":           ("1 ns", "100 us", "s"),
 }
 UNITS_MAX   = 64
-COMMON_MODE = (0.2, 0.8)
+COMMON_MODE = (0.5, 0.525)
 REFERENCE   = ("10 nA", "100 uA")
+
+# The range in which the default sensor's design sizes and its prediction check
+# holds, measured at 0.475, 0.5, 0.5125, 0.525, 0.54 and 0.55.
+COMMON_MODE_WHY = ("the range in which the default sensor's design sizes with its prediction check holding; "
+                   "below it the row dc_gain misses its design target at ss_hot, and above it the prediction of "
+                   "the row phase_margin_sample lies more than 3 deg from ngspice at ff_cold")
 BINDING     = ("0 %", "100 %")
 GAIN        = ("0 dB", "40 dB")
 FINGER      = ("0.42 um", "100 um")
@@ -450,7 +456,9 @@ def _clock(path, section):
 
 def _bias(path, section):
     common_mode = _number(path, "bias.common_mode", section["common_mode"])
-    _within(path, "bias.common_mode", common_mode, f"{common_mode:g}", COMMON_MODE)
+    if not COMMON_MODE[0] <= common_mode <= COMMON_MODE[1]:
+        _fail(path, "bias.common_mode", f"{common_mode:g} lies outside {COMMON_MODE[0]:g} to {COMMON_MODE[1]:g}, "
+                                        f"{COMMON_MODE_WHY}")
     reference = _quantity(path, "bias.reference", section["reference"], "A")
     _within(path, "bias.reference", reference, section["reference"], REFERENCE, "A")
     return Bias(common_mode, reference)

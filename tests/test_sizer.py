@@ -11,7 +11,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from hastesizer import ngspice, sizer
+from hastesizer import check, ngspice, sizer
 from hastesizer.cli import main
 from hastesizer.gmid import SizingError, TableError
 from hastesizer.spec import load_spec
@@ -263,14 +263,15 @@ WIDER   = ("is wider than the output stacks hold, and more capacitors.integrator
     ("saturation_short", [NEAREST, "misses worst at ss_hot: gain 66.73 dB, 9.27 dB short of the design target of "
                           "76 dB"]),
     ("range_unsettled",  [NEAREST, "misses worst at ss_hot: gain 45.77 dB, 30.23 dB short of the design target"]),
-    ("range_off_table",  [NEAREST, "misses worst at ff_cold: out at low edge: pfet at ff, -40 C: id: vds = 5.10371 "
-                          "lies outside the table", "the output range at ff_cold, -1.804 V to 5.404 V, " + WIDER +
-                          "ff_cold narrows it"]),
+    ("range_off_table",  [NEAREST, "misses worst at ff_cold: out at low edge: the nfet output stack finds no "
+                          "operating point in the tables there", "the output range at ff_cold, -1.804 V to 5.404 V, "
+                          + WIDER + "ff_cold narrows it"]),
     ("light_load_fast_clock", ["hastesizer: the specification can't be met:",
                                "settling at ss_hot: predicted 1.8 us, 0.705 us above the clock's 1.094 us, "
                                "clock.phase of 1.2 us less clock.plate_delay of 100 ns and two switch edges of 3 ns"]),
 ])
 def test_refusal_names_its_cause(case, expected, tables, tmp_path, capsys):
+    # finding Y1: a lookup outside a table is never the message that a user sees
     out = tmp_path / "build"
     out.mkdir()
     (out / "tables").symlink_to(tables, target_is_directory=True)
@@ -279,6 +280,49 @@ def test_refusal_names_its_cause(case, expected, tables, tmp_path, capsys):
     assert error.startswith(expected[0]), error
     for words in expected[1:]:
         assert words in error, error
+    assert "outside the table" not in error and " vds = " not in error and " vsb = " not in error
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+# finding Y2: the default design drew 6.02 uA when it was refused against a 6 uA
+# row; it now draws 5.75 uA, and a reference of half the default's builds at 4.38 uA.
+
+@pytest.mark.parametrize("case, status, words", [
+    ("supply_6ua", 0, ["sizer: note: supply_current at ss_hot: predicted 5.75 uA, 0.951 uA over the design target "
+                       "of 4.8 uA"]),
+    ("supply_5ua", 2, ["supply_current at ss_hot: predicted 5.75 uA, 0.751 uA above the limit of 5 uA",
+                       "supply_current: the supply is the reference of 0.5 uA, the tail of 2 uA that ugf at ss_hot "
+                       "sets, the top sources of 2 uA that carry the pair's current, and the bias branches of "
+                       "1.25 uA; every branch is made of units of half of bias.reference"]),
+    ("reference_0p25ua", 0, ["sizer: ss_hot   UGF  2.72 MHz", "supply  4.38 uA"]),
+])
+def test_supply_cases(case, status, words, tables, tmp_path, capsys):
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "tables").symlink_to(tables, target_is_directory=True)
+    assert main(["build", str(CASES / f"{case}.toml"), "--out", str(out), "--no-layout"]) == status
+    printed = capsys.readouterr()
+    for line in words:
+        assert line in printed.out + printed.err, printed.out + printed.err
+
+
+# ------------------------------------------------------------------------------
+# Common mode
+# ------------------------------------------------------------------------------
+# The middle and top of the stated range of bias.common_mode size, and their
+# predictions hold against ngspice; the bottom is the default specification.
+
+@pytest.mark.parametrize("case", ["common_mode_0p5125", "common_mode_0p525"])
+def test_common_mode_range_sizes_and_checks(case, tables, tmp_path):
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "tables").symlink_to(tables, target_is_directory=True)
+    assert main(["build", str(CASES / f"{case}.toml"), "--out", str(out), "--no-layout"]) == 0
+    lines = []
+    status = check.run_check(CASES / f"{case}.toml", out / "predictions.json", tmp_path / "work", show=lines.append)
+    assert status == 0, lines[-1]
 
 
 # ------------------------------------------------------------------------------
@@ -366,6 +410,20 @@ def test_block_loop_with_plate_resistance_crosses_higher():
     plain, _ = sizer.block_loop(*arguments, 1e-3, _flat)
     resistive, _ = sizer.block_loop(*arguments, 129e3, _flat)
     assert resistive > 1.5 * plain
+
+
+@pytest.mark.parametrize("crossover, margin", [(0.5e6, 180 - 90 - 2 * math.degrees(math.atan(0.5))),
+                                               (1.428e6, 180 - 90 - 2 * math.degrees(math.atan(1.428)))])
+def test_phase_margin_follows_the_phase_past_minus_180(crossover, margin):
+    # an integrator with two poles at 1 MHz; at 1.428 MHz the phase is -200 deg, a margin
+    # of -20 deg, which the phase of the gain alone reads as +160 deg and 340 deg
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        shape = 1 / (s * (1 + s / (2 * math.pi * 1e6)) ** 2)
+        return shape / abs(1 / (2j * math.pi * crossover * (1 + 1j * crossover / 1e6) ** 2))
+    found = sizer.crossing(gain)
+    assert found == pytest.approx(crossover, rel=1e-6)
+    assert sizer.phase_margin(gain, found) == pytest.approx(margin, abs=1e-3)
 
 
 def test_block_loop_without_crossover_fails():

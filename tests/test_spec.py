@@ -77,8 +77,8 @@ EDGES = [
     ("delta_max",       '"499 fF"',   '"500 fF"',    "sensor.delta_max",           BASE),
     ("delta_min",       '"-499 fF"',  '"-500 fF"',   "sensor.delta_min",           BASE),
     ("delta_min",       '"99 fF"',    '"100 fF"',    "sensor.delta_min",           ORDER),
-    ("common_mode",     "0.8",        "0.81",        "bias.common_mode",           OUTSIDE),
-    ("common_mode",     "0.2",        "0.19",        "bias.common_mode",           OUTSIDE),
+    ("common_mode",     "0.525",      "0.526",       "bias.common_mode",           OUTSIDE),
+    ("common_mode",     "0.5",        "0.499",       "bias.common_mode",           OUTSIDE),
     ("reference",       '"10 nA"',    '"9.9 nA"',    "bias.reference",             OUTSIDE),
     ("reference",       '"100 uA"',   '"101 uA"',    "bias.reference",             OUTSIDE),
     ("binding",         '"0 %"',      '"-1 %"',      "margins.binding",            OUTSIDE),
@@ -294,6 +294,16 @@ def test_clock_ranges(tmp_path, field, inside, past, others):
 
 def test_missing_file(tmp_path):
     assert refusal(tmp_path / "none.toml") == f"{tmp_path / 'none.toml'}: no such file"
+
+
+@pytest.mark.parametrize("value", ["0.499", "0.526"])
+def test_common_mode_refusal_names_the_rows_and_corners(tmp_path, value):
+    # findings Y1 and Z6: the range is the one that sizes for the default sensor
+    spec = edited(tmp_path, "common_mode", value)
+    message = refusal(spec)
+    assert message.startswith(f"{spec}: bias.common_mode: {value} lies outside 0.5 to 0.525, the range in which ")
+    assert "the row dc_gain misses its design target at ss_hot" in message
+    assert "the row phase_margin_sample lies more than 3 deg from ngspice at ff_cold" in message
 
 
 def test_folder_as_specification(tmp_path):

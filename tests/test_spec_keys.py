@@ -86,7 +86,7 @@ EFFECTS = {
     "clock.phase":                 ('"2.2 us"',        _targets),
     "clock.non_overlap":           ('"40 ns"',         _include),
     "clock.plate_delay":           ('"150 ns"',        _predicted),
-    "bias.common_mode":            ("0.45",            _predicted),
+    "bias.common_mode":            ("0.52",            _predicted),
     "bias.reference":              ('"0.6 uA"',        _currents),
     "margins.binding":             ('"25 %"',          _targets),
     "margins.gain":                ('"8 dB"',          _targets),

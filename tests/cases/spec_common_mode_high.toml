@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spec_common_mode_high.toml    Common mode above 0.8 of VDD
+# spec_common_mode_high.toml    Common mode far above its range
 # ------------------------------------------------------------------------------
 
 kit    = "sky130A"

@@ -280,7 +280,7 @@ with the keys of its table, and a unit in another case with the prefixes.
 | `clock.phase` | Each of the sample and transfer phases | s | 10 ns to 500 us, two phases and two non-overlaps within the period |
 | `clock.non_overlap` | Gap between the phases | s | 1 ns to 100 us |
 | `clock.plate_delay` | Delay of `phi_p` after a phase rises | s | 1 ns to 100 us, shorter than the phase |
-| `bias.common_mode` | VCM as a fraction of VDD | number | 0.2 to 0.8 |
+| `bias.common_mode` | VCM as a fraction of VDD | number | 0.5 to 0.525 |
 | `bias.reference` | Reference current into ibias | A | 10 nA to 100 uA |
 | `margins.binding` | Design margin on each binding row | % | 0 % to 100 % |
 | `margins.gain` | Design margin on the DC gain | dB | 0 dB to 40 dB |
@@ -289,6 +289,26 @@ with the keys of its table, and a unit in another case with the prefixes.
 | `topology.switch` | Sample and transfer switches | name | `transmission_gate` |
 | `topology.device_finger` | Finger width of the OTA's devices | m | 0.42 um to 100 um on the 0.005 um grid; the layout draws 2 um |
 | `topology.switch_finger` | Finger width of the switches | m | 0.42 um to 100 um on the 0.005 um grid |
+
+The range of `bias.common_mode` is the range in which the default sensor's design sizes
+and its prediction check holds. `doc/ota_report/common_mode.py` sized the default
+specification at eleven values of the common mode and checked each design that sized,
+at commit 93e3cae with the phase-margin change that follows it. 0.5, 0.5125 and 0.525
+size with all 105 comparisons inside. 0.54 and 0.55 size, but the sample loop's phase
+margin lies 7.93 deg and 3.60 deg from ngspice at ff_cold, against 3 deg. 0.475 and
+0.45 miss the gain's design target at ss_hot's low end point by 2.05 dB and 10.46 dB,
+and 0.35, 0.4, 0.6 and 0.65 find no operating point for an output stack at an end
+point. The range's bottom, 0.5, is the default specification, and its middle and top
+are the cases `tests/cases/sizer/common_mode_0p5125.toml` and
+`tests/cases/sizer/common_mode_0p525.toml`, sized and checked in CI.
+
+The supply of the default design is 5.75 uA at every corner, against 6.02 uA before
+the gain came to be judged at the end points. Against a copy of the limits with the
+supply row at 6 uA it sizes with a note, and at 5 uA it is refused with the branches
+that make up its supply. With `bias.reference` at 0.25 uA it sizes at 4.38 uA. The
+cases lie in `tests/cases/sizer/` as `supply_6ua.toml`, `supply_5ua.toml` and
+`reference_0p25ua.toml`. The sizer does not yet search the bias branches for the least
+supply.
 
 A specification of another sensor is built and checked into a folder of its own as
 below. The tables stay in the one cache, `build/tables`, unless `--tables DIR` or
