@@ -145,7 +145,9 @@ over the corners and crossings. When no choice of lengths and cascode shares hol
 side's gain at every corner, the refusal names the nearest choice and its worst miss,
 the corner and the gain against the design target. When the output range at a corner
 is wider than the output stacks hold, so that an end of it leaves the tables, the
-refusal says so and names the keys that narrow it.
+refusal says so and names the keys that narrow it. The predicted phase margins follow each loop's phase
+up from 1 kHz to its crossover, so that a phase beyond -180 deg is read as a negative
+margin and never as a wrapped positive one.
 
 Every key of the specification changes the sizing or the views, as
 `tests/test_spec_keys.py` shows key by key. `topology.ota` and `topology.switch` take
@@ -293,7 +295,7 @@ with the keys of its table, and a unit in another case with the prefixes.
 The range of `bias.common_mode` is the range in which the default sensor's design sizes
 and its prediction check holds. `doc/ota_report/common_mode.py` sized the default
 specification at eleven values of the common mode and checked each design that sized,
-at commit 93e3cae with the phase-margin change that follows it. 0.5, 0.5125 and 0.525
+on the code of commit a0bd0c9. 0.5, 0.5125 and 0.525
 size with all 105 comparisons inside. 0.54 and 0.55 size, but the sample loop's phase
 margin lies 7.93 deg and 3.60 deg from ngspice at ff_cold, against 3 deg. 0.475 and
 0.45 miss the gain's design target at ss_hot's low end point by 2.05 dB and 10.46 dB,
