@@ -545,10 +545,6 @@ def output_range(spec, corner, unit):
     return middle - reach, middle + reach, step
 
 
-def _parallel(first, second):
-    return first * second / (first + second)
-
-
 def _cascoded(cascode, below):
     """Resistance looking into a cascode's drain with `below` at its source."""
     own = 1 / cascode.gds
