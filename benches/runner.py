@@ -71,33 +71,35 @@ def record(path=None):
         raise BenchError(f"{path}: not valid JSON: {error}") from None
 
 
-def _entry(corner, path):
+def entry(corner, path=None):
     """A corner's or crossing's record in the predictions, and where it lies."""
+    path = path or predictions_path()
     found = record(path)
     for group in ("corners", "crossings"):
-        entry = found.get(group, {}).get(corner)
-        if entry is not None:
+        if (entry := found.get(group, {}).get(corner)) is not None:
             return entry, f"{path}: {group}.{corner}"
     raise BenchError(f"{path}: no corner or crossing {corner}")
 
 
-def sized_range(corner, path=None):
-    """The sizer's output range at a corner or crossing, unrounded, as the build's predictions hold it."""
-    entry, where = _entry(corner, path or predictions_path())
+def _range(entry, where):
     low, high = entry["range_v"]
     if not low < high:
         raise BenchError(f"{where}.range_v: {low} V to {high} V is empty")
     return float(low), float(high)
 
 
+def sized_range(corner, path=None):
+    """The sizer's output range at a corner or crossing, unrounded, as the build's predictions hold it."""
+    return _range(*entry(corner, path))
+
+
 def end_points(corner, path=None):
     """The benches' end points at a corner or crossing, inside the sized range by its allowance."""
-    path = path or predictions_path()
-    low, high = sized_range(corner, path)
-    entry, where = _entry(corner, path)
-    if "ends_v" not in entry:
+    found, where = entry(corner, path)
+    low, high = _range(found, where)
+    if "ends_v" not in found:
         raise BenchError(f"{where}.ends_v: missing")
-    end_low, end_high = (float(value) for value in entry["ends_v"])
+    end_low, end_high = (float(value) for value in found["ends_v"])
     if not low < end_low < end_high < high:
         raise BenchError(f"{where}.ends_v: {end_low} V to {end_high} V does not lie inside the sized range "
                          f"of {low} V to {high} V")

@@ -75,7 +75,7 @@ def main():
     vdd = float(runner.setting("VDD"))
     low, high = runner.sized_range(corner)
     record = runner.record()
-    entry = record.get("corners", {}).get(corner) or record.get("crossings", {}).get(corner)
+    entry, _ = runner.entry(corner)
     reference = record["bench"]["reference_units"] * entry["mim_unit_f"]
     c0 = record["bench"]["c0_f"]
     netlist = metered(runner.netlist())

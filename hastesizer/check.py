@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from . import ngspice
+from .configuration import BUILD_PREFIX
 from .corners import CornerError, corner_lines
 from .design import MODELS, OTA_CELL
 from .ngspice import NgspiceError
@@ -220,7 +221,7 @@ def bench_text(bench, out):
     include = Path(out) / INCLUDE
     if not include.is_file():
         raise CheckError(f"{include}: no bench include; run hastesizer build")
-    return bench.replace("$ROOT/build/", f"{Path(out).resolve()}/").replace("$ROOT", str(ROOT))
+    return bench.replace(BUILD_PREFIX, f"{Path(out).resolve()}/").replace("$ROOT", str(ROOT))
 
 
 def ac_deck(bench, spec, corner, netlist, parameters=()):

@@ -7,9 +7,9 @@ from pathlib import Path
 from .block import BLOCK_CELL, BLOCK_PORTS
 from .design import OTA_CELL, OTA_PORTS
 
-ROOT    = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-INCLUDE = "$ROOT/build/"
+ROOT         = Path(__file__).resolve().parents[1]
+BENCHES      = ROOT / "benches"
+BUILD_PREFIX = "$ROOT/build/"       # where a bench's include names the default build
 
 # Benches as the project's own configuration runs them: command benches take the
 # build folder, and plain decks are copied into it with their include pointed there.
@@ -50,7 +50,7 @@ def deck_copy(name, out):
     place = f"$ROOT/{folder}/" if not Path(folder).is_absolute() else f"{folder}/"
     title, rest = text.split("\n", 1)
     note = f"* Copied by hastesizer build from benches/{name}.sp, its bench include taken from {folder}."
-    return "\n".join([title, note, rest.replace(INCLUDE, place)])
+    return "\n".join([title, note, rest.replace(BUILD_PREFIX, place)])
 
 
 def configuration_text(name, spec, out):
