@@ -575,7 +575,7 @@ followed in this table.
 ==========================================================
 
 The new user's audit raised Y1 to Y6, and the review after it Z4 and Z6. They are
-listed below in the same form. Y2 is covered in part.
+listed below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -604,10 +604,12 @@ listed below in the same form. Y2 is covered in part.
      - serious
      - The bias branches and the cascode share are searched for the least supply
        (Section 4.3).
-     - Covered in part. ``test_supply_cases`` sizes the default design against a
-       6 uA row with a note, refuses it against a 5 uA row naming the branches of its
-       5.75 uA, and sizes a reference of 0.25 uA at 4.38 uA. The bias branches are
-       not searched for the least supply.
+     - Covered. The vbp1, vbp2 and vbn2 branches and the folding cascodes' current
+       share are searched for the least supply, which brings the default design
+       from 5.75 uA to 5.50 uA. ``test_supply_cases`` sizes it against a 6 uA row with
+       a note, refuses it against a 5 uA row naming its least supply and the row that
+       holds the vbp2 branch up, and sizes a reference of 0.25 uA at 4.25 uA. The
+       ``test_least_supply`` cases hold the search's choice and its reasons.
    * - Y3
      - A re-sized design could not be signed off.
      - serious

@@ -821,7 +821,48 @@ of commit b86a62b. At the range edges of this design the high edge reads 69.51 d
 no bench drives ``out`` there. The NMOS stack still misses ID/gds of 5 V at ss_cap_low,
 3.65 V for ncas_b at the low edge, and the build prints it as a note.
 
-12 Open items
+12 Least supply
+===============
+
+12.1 Method
+-----------
+
+After the lengths, the cascode shares and the vbn2 chain are chosen and the tail is
+sized, the sizer searches the branches that make up the supply besides the tail. The
+vbp1 branch takes one or two unit currents of 0.25 uA, the vbp2 branch one to four and
+the vbn2 branch one or two, and the folding cascodes carry one, 1.5 or two times the
+pair's side current, where the result is whole unit currents. The settings are tried
+in order of supply. The first whose predictions meet every row but the supply with its
+design margin at the three corners, and keep every crossing that the chosen design
+holds at the dc_gain limit, is taken. For each branch above its least setting, the
+sizer keeps the row that the next lower setting misses, and the sizing report and a
+refusal on the supply name it.
+
+12.2 Design
+-----------
+
+The search changed one choice. The vbp1 branch now carries one unit current, so
+vbp1_sink, vbp1_sink_cascode, vbp1_diode_cascode and vbp1_diode have one finger each
+(were two), and the tail mirrors vbp1_diode eight to one. The vbp2 branch stays at two
+unit currents, since one misses dc_gain at ss_hot, 75.36 dB against
+the design target of 76 dB. The vbn2 branch and the folding cascodes are at their
+least settings. The gains of Section 11.3 are unchanged.
+
+The predicted supply fell from 5.75 uA to 5.50 uA at every corner. The figures of
+``signoff run -v signoff/chargeamp.toml`` on the commit that brought the search are
+listed below.
+
+==============================  ==============  ===========
+Supply current                  Measured (uA)   Limit (uA)
+==============================  ==============  ===========
+op bench, three corners         5.535 to 5.563  at most 10
+op bench, 30 samples at tt      5.18 to 6.19    at most 10
+==============================  ==============  ===========
+
+The same run measured the extracted ``chargeamp_ota`` at 7,259 um2, caught the four
+faults and read start-up at 2.31 us at ss_hot, its slowest corner.
+
+13 Open items
 =============
 
 This report does not cover the figures of the chargeamp block; the report "The

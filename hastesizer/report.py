@@ -2,7 +2,8 @@
 # report.py    Sizing report of a build, in Markdown
 # ------------------------------------------------------------------------------
 
-from .sizer import CEILING_SHARE, STARTUP_CURRENT, _gain_target, _knob_words, _limit, _row_checks
+from .sizer import (CEILING_SHARE, STARTUP_CURRENT, _gain_target, _knob_words, _limit, _row_checks,
+                    _units_words, folding_words)
 
 
 def worst(values, minimum):
@@ -43,8 +44,16 @@ def size_lines(sizing):
                  f"fingers | ugf at {sizing.sizing_corner}, the corner that asks for the most current: "
                  f"{worst_corner.ugf / 1e6:.4g} MHz predicted against the design target of {ugf_target / 1e6:.4g} MHz, "
                  f"with the pair at gm/ID {sizing.pair_gm_id:.2f}, {CEILING_SHARE:.0%} of its ceiling there |")
-    lines.append(f"| Sinks | {_fingers(sizing, 'sink_a')} fingers each | the tail: each sink carries the whole "
-                 f"tail, so that it never starves while slewing |")
+    share = knobs.cascode_current_share
+    lines.append(f"| Sinks | {_fingers(sizing, 'sink_a')} fingers each | the tail and the folding share: each sink "
+                 f"carries the pair's side current and its cascode's, so that it never starves while slewing |")
+    lines.append(f"| Folding cascodes and top sources | {folding_words(share)}, "
+                 f"{_fingers(sizing, 'top_a')} fingers a top source | {_supply_reason(sizing, 'cascode_current_share')} |")
+    branches = (("vbp1", _units_words(knobs.vbp1_units), "vbp1_units"),
+                ("vbp2", _units_words(knobs.vbp2_split[0]), "vbp2_split"),
+                ("vbn2", _units_words(knobs.vbn2_split[0]), "vbn2_split"))
+    for name, size, key in branches:
+        lines.append(f"| {name} bias branch | {size} | {_supply_reason(sizing, key)} |")
     for side, edge, pole in (("n", "low", "folding pole"), ("p", "high", "pole of the mirror path")):
         name, prediction = min(sizing.predictions.items(), key=lambda item: item[1].gains[edge])
         lines.append(f"| {'NMOS' if side == 'n' else 'PMOS'} output stack | {_knob_words(knobs, side)} | dc_gain at "
@@ -59,6 +68,13 @@ def size_lines(sizing):
                  f"in operation stays below {STARTUP_CURRENT * 1e9:g} nA with the design margin at every corner and "
                  f"crossing; its bound is {bound * 1e12:.3g} pA |")
     return lines
+
+
+def _supply_reason(sizing, key):
+    reason = sizing.supply_reasons.get(key)
+    if reason is None:
+        return "the least supply, at the least setting that the search allows"
+    return f"the least supply, since one step lower misses {reason}"
 
 
 def settling_words(spec):

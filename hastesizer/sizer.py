@@ -63,6 +63,16 @@ VBP2_SPLITS           = ((2, 1), (3, 2), (4, 3))
 # range and the sinks less of it.
 VBN2_SPLITS           = ((1, 1), (1, 2), (2, 3), (1, 3))
 
+# The least supply is searched over the bias branches and the folding branches: the
+# vbp1 branch in unit currents, the vbp2 and vbn2 branches as above, and each folding
+# cascode's current over the pair's side current. That share stays at one or more,
+# so that a sink carries at least the whole tail while slewing.
+# The vbp2 branch of one unit current is searched for the supply alone; its diode
+# sits at the top sources' current a finger and leaves them little headroom.
+VBP1_UNITS             = (1, 2)
+SUPPLY_VBP2_SPLITS     = ((1, 1), *VBP2_SPLITS)
+CASCODE_CURRENT_SHARES = (1.0, 1.5, 2.0)
+
 BISECTIONS  = 40
 PHASE_STEPS = 100
 SWEEPS      = 200
@@ -147,6 +157,8 @@ class Knobs:
     vbp2_split: tuple
     startup_length: float = STARTUP_LENGTHS[0]
     vbn2_split: tuple = VBN2_SPLITS[0]
+    vbp1_units: int = VBP1_UNITS[-1]
+    cascode_current_share: float = CASCODE_CURRENT_SHARES[0]
 
 
 START = Knobs(NMOS_SOURCE_LENGTHS[0], PMOS_SOURCE_LENGTHS[0], NMOS_CASCODE_LENGTHS[0], PMOS_CASCODE_LENGTHS[0],
@@ -276,6 +288,7 @@ class Sizing:
     plate: tuple
     pair_gm_id: float
     notes: tuple
+    supply_reasons: dict   # searched branch: the row its next lower setting misses
 
 
 # ------------------------------------------------------------------------------
@@ -492,6 +505,8 @@ def mirrored(points, tables, corner, common_mode):
 def design_points(spec, knobs, tail_fingers, pair_density):
     unit = spec.bias.reference / REFERENCE_FINGERS
     side = tail_fingers * unit / 2
+    cascode = knobs.cascode_current_share * side
+    vbp1 = knobs.vbp1_units * unit
     sinks, diodes = knobs.vbp2_split
     chain, elements = knobs.vbn2_split
     lengths = dict(LENGTHS, ncascode=knobs.ncascode_length, pcascode=knobs.pcascode_length)
@@ -501,20 +516,20 @@ def design_points(spec, knobs, tail_fingers, pair_density):
         "in_b":               ("pair",     side,             pair_density),
         "in_dummy":           ("pair",     0.0,              0.0),
         "tail":               ("source",   2 * side,         unit),
-        "sink_a":             ("source",   2 * side,         unit),
-        "sink_b":             ("source",   2 * side,         unit),
-        "ncas_a":             ("ncascode", side,             unit / knobs.ncascode_share),
-        "ncas_b":             ("ncascode", side,             unit / knobs.ncascode_share),
-        "pcas_a":             ("pcascode", side,             unit / knobs.pcascode_share),
-        "pcas_b":             ("pcascode", side,             unit / knobs.pcascode_share),
-        "top_a":              ("source",   side,             unit),
-        "top_b":              ("source",   side,             unit),
+        "sink_a":             ("source",   side + cascode,   unit),
+        "sink_b":             ("source",   side + cascode,   unit),
+        "ncas_a":             ("ncascode", cascode,          unit / knobs.ncascode_share),
+        "ncas_b":             ("ncascode", cascode,          unit / knobs.ncascode_share),
+        "pcas_a":             ("pcascode", cascode,          unit / knobs.pcascode_share),
+        "pcas_b":             ("pcascode", cascode,          unit / knobs.pcascode_share),
+        "top_a":              ("source",   cascode,          unit),
+        "top_b":              ("source",   cascode,          unit),
         "ref":                ("source",   REFERENCE_FINGERS * unit, unit),
         "ref_cascode":        ("ncascode", REFERENCE_FINGERS * unit, unit),
-        "vbp1_sink":          ("source",   2 * unit,         unit),
-        "vbp1_sink_cascode":  ("ncascode", 2 * unit,         unit),
-        "vbp1_diode_cascode": ("pcascode", 2 * unit,         unit),
-        "vbp1_diode":         ("source",   2 * unit,         unit),
+        "vbp1_sink":          ("source",   vbp1,             unit),
+        "vbp1_sink_cascode":  ("ncascode", vbp1,             unit),
+        "vbp1_diode_cascode": ("pcascode", vbp1,             unit),
+        "vbp1_diode":         ("source",   vbp1,             unit),
         "vbn2_source":        ("source",   chain * unit,     unit),
         "vbn2_diode_top":     ("diode",    chain * unit,     chain * unit / elements),
         "vbn2_diode_middle":  ("diode",    chain * unit,     chain * unit / elements),
@@ -1179,6 +1194,113 @@ def _chain_choice(spec, tables, loads, knobs, fingers, density):
     return best[1]
 
 
+# ------------------------------------------------------------------------------
+# Least supply
+# ------------------------------------------------------------------------------
+
+# Each searched branch of the supply, with the words that name it and its setting.
+SUPPLY_KNOBS = {
+    "vbp1_units":            ("the vbp1 branch",     lambda knobs: knobs.vbp1_units),
+    "vbp2_split":            ("the vbp2 branch",     lambda knobs: knobs.vbp2_split[0]),
+    "vbn2_split":            ("the vbn2 branch",     lambda knobs: knobs.vbn2_split[0]),
+    "cascode_current_share": ("the folding branches", lambda knobs: knobs.cascode_current_share),
+}
+
+
+def branch_supply(spec, points):
+    """The supply of a design point as drawn from the reference and the branches' set currents."""
+    return spec.bias.reference + sum(points[name].current for name in SUPPLY_BRANCHES)
+
+
+def _supply_options(knobs, side_units):
+    """Every setting of the supply's branches whose folding current is whole unit currents."""
+    for vbp1, vbp2, vbn2, share in itertools.product(VBP1_UNITS, SUPPLY_VBP2_SPLITS, VBN2_SPLITS,
+                                                       CASCODE_CURRENT_SHARES):
+        cascode = share * side_units
+        if abs(cascode - round(cascode)) > 1e-9:
+            continue
+        yield dataclasses.replace(knobs, vbp1_units=vbp1, vbp2_split=vbp2, vbn2_split=vbn2,
+                                  cascode_current_share=share)
+
+
+def _first_miss(spec, tables, loads, points, held):
+    """The first row that a design point misses with its margin, other than the supply,
+    or None when it holds them all and every crossing in held."""
+    try:
+        predictions = {corner.name: predict(spec, points, tables, corner, loads[corner.name])
+                       for corner in spec.limits.corners}
+    except (SizingError, TableError):
+        return "the bias finds no operating point in the tables"
+    for prediction in predictions.values():
+        failures, _ = _saturation_misses(prediction)
+        if failures:
+            return failures[0]
+    for row, figure, scale, unit, minimum, _, target, _ in _row_checks(spec):
+        if row == "supply_current":
+            continue
+        for name, prediction in predictions.items():
+            value = figure(prediction)
+            if (value < target) if minimum is not None else (value > target):
+                return (f"{row} at {name}, predicted {value / scale:.4g} {unit} against the design target of "
+                        f"{target / scale:.4g} {unit}")
+    if held:
+        limit = _gain_target(spec)[0]
+        for name, found in _crossing_gains(spec, points, tables, loads).items():
+            if name not in held:
+                continue
+            if not isinstance(found, dict):
+                return f"dc_gain at crossing {name}, which finds no bias point"
+            if min(found.values()) < limit:
+                return (f"dc_gain at crossing {name}, predicted {min(found.values()):.4g} dB against the limit "
+                        f"of {limit:g} dB")
+    return None
+
+
+def _held_crossings(spec, tables, loads, points):
+    limit = _gain_target(spec)[0]
+    return {name for name, found in _crossing_gains(spec, points, tables, loads).items()
+            if isinstance(found, dict) and min(found.values()) >= limit}
+
+
+def _least_supply(spec, tables, loads, knobs, fingers, density):
+    """The knobs whose branches draw the least supply while every other row holds with its
+    margin and every crossing that the chosen knobs hold stays held, and for each searched
+    branch above its least setting, the row that the next lower setting misses.
+
+    Settings are tried in order of supply, those nearest the chosen knobs first at equal
+    supply; when none holds, the chosen knobs stay and the rows are judged as they are."""
+    chosen = design_points(spec, knobs, fingers, density)
+    held = _held_crossings(spec, tables, loads, chosen)
+    options = list(_supply_options(knobs, fingers / 2))
+
+    def distance(option):
+        return sum(getattr(option, key) != getattr(knobs, key) for key in SUPPLY_KNOBS)
+
+    options.sort(key=lambda option: (branch_supply(spec, design_points(spec, option, fingers, density)),
+                                     distance(option)))
+    misses = {}
+    for option in options:
+        misses[option] = _first_miss(spec, tables, loads, design_points(spec, option, fingers, density), held)
+        if misses[option] is None:
+            break
+    else:
+        return knobs, {}
+
+    reasons = {}
+    for key, (words, getter) in SUPPLY_KNOBS.items():
+        lower = [other for other in options
+                 if getter(other) < getter(option)
+                 and all(other_getter(other) == other_getter(option)
+                         for other_key, (_, other_getter) in SUPPLY_KNOBS.items() if other_key != key)]
+        if not lower:
+            continue
+        below = max(lower, key=getter)
+        if below not in misses:
+            misses[below] = _first_miss(spec, tables, loads, design_points(spec, below, fingers, density), held)
+        reasons[key] = misses[below]
+    return option, reasons
+
+
 def _startup(spec, tables, knobs, fingers, density):
     """The knobs with the first start-up length whose bound holds at every corner and crossing."""
     margin = 1 + spec.margins.binding
@@ -1198,15 +1320,42 @@ def _startup(spec, tables, knobs, fingers, density):
                       f"{STARTUP_CURRENT * 1e9:g} nA with the design margin; {'; '.join(misses)}")
 
 
-def _supply_words(spec, points, worst):
-    """The branches that make up the supply, and what sets the largest of them."""
+def folding_words(share):
+    return "the pair's side current" if share == 1 else f"{share:g} times the pair's side current"
+
+
+def _supply_knob_words(knobs):
+    folding = folding_words(knobs.cascode_current_share)
+    return (f"the vbp1 branch at {_units_words(knobs.vbp1_units)}, the vbp2 branch at "
+            f"{_units_words(knobs.vbp2_split[0])}, the vbn2 branch at {_units_words(knobs.vbn2_split[0])} and "
+            f"the folding cascodes at {folding}")
+
+
+def _listed(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def _units_words(count):
+    return f"{count} unit current" + ("" if count == 1 else "s")
+
+
+def _supply_words(spec, points, worst, knobs, reasons):
+    """The branches that make up the least supply, and what keeps each above its least."""
     current = {name: points[name].current for name in SUPPLY_BRANCHES}
     bias = current["vbp1_diode"] + current["vbn2_source"] + current["vbp2_diode"]
-    return (f"supply_current: the supply is the reference of {spec.bias.reference * 1e6:.3g} uA, "
-            f"the tail of {current['tail'] * 1e6:.3g} uA that ugf at {worst} sets, the top sources of "
-            f"{(current['top_a'] + current['top_b']) * 1e6:.3g} uA that carry the pair's current, and the bias "
-            f"branches of {bias * 1e6:.3g} uA; every branch is made of units of half of bias.reference, so a "
-            f"lower bias.reference lowers them all")
+    words = (f"supply_current: the least supply that holds every other row is the reference of "
+             f"{spec.bias.reference * 1e6:.3g} uA, the tail of {current['tail'] * 1e6:.3g} uA that ugf at {worst} "
+             f"sets, the top sources of {(current['top_a'] + current['top_b']) * 1e6:.3g} uA that carry the "
+             f"folding branches, and the bias branches of {bias * 1e6:.3g} uA, with {_supply_knob_words(knobs)}")
+    raised = [f"{SUPPLY_KNOBS[key][0]} can't go lower, since one step lower misses {reason}"
+              for key, reason in reasons.items()]
+    least = [SUPPLY_KNOBS[key][0] for key in SUPPLY_KNOBS if key not in reasons]
+    if raised:
+        words += "; " + "; ".join(raised)
+    if least:
+        words += f"; {_listed(least)} {'is' if len(least) == 1 else 'are'} at the least the search allows"
+    return words + ("; every branch is made of units of half of bias.reference, so a lower bias.reference "
+                    "lowers them all")
 
 
 def size(spec, folder="build", tables_folder=None, log=print):
@@ -1233,6 +1382,11 @@ def size(spec, folder="build", tables_folder=None, log=print):
         f"vbn2 chain of {_fingers_words(knobs.vbn2_split[1])} an element on {knobs.vbn2_split[0]} unit currents")
     fingers, density, gm_id, worst = _size_current(spec, knobs, tables, loads, ugf_target)
     log(f"sizer: tail of {fingers} fingers at the chosen lengths, sized at {worst}")
+    least, reasons = _least_supply(spec, tables, loads, knobs, fingers, density)
+    if least != knobs:
+        knobs = least
+        fingers, density, gm_id, worst = _size_current(spec, knobs, tables, loads, ugf_target)
+    log(f"sizer: least supply with {_supply_knob_words(knobs)}, tail of {fingers} fingers")
     knobs = _startup(spec, tables, knobs, fingers, density)
     log(f"sizer: start-up device at L = {knobs.startup_length:g} um")
 
@@ -1250,7 +1404,7 @@ def size(spec, folder="build", tables_folder=None, log=print):
     misses = [miss for prediction in predictions.values() for miss in _saturation_misses(prediction)[0]]
     failures, notes = _row_misses(spec, predictions)
     if any(failure.startswith("supply_current ") for failure in failures):
-        failures.append(_supply_words(spec, points, worst))
+        failures.append(_supply_words(spec, points, worst, knobs, reasons))
     if targets or misses or failures:
         raise SizingError("the specification can't be met:\n  " + "\n  ".join(targets + misses + failures))
     drawn = [f"{miss} when drawn at {design.device('in_b').fingers} fingers a side"
@@ -1263,7 +1417,8 @@ def size(spec, folder="build", tables_folder=None, log=print):
                 f"{limit - prediction.gain_db:.3g} dB below the limit of {limit:g} dB"
                 for name, prediction in crossings.items() if prediction.gain_db < limit]
     notes = crossed + saturated + drawn + notes
-    return Sizing(spec, knobs, points, design, predictions, crossings, worst, side, plate, gm_id, tuple(notes))
+    return Sizing(spec, knobs, points, design, predictions, crossings, worst, side, plate, gm_id, tuple(notes),
+                  reasons)
 
 
 # ------------------------------------------------------------------------------

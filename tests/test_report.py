@@ -42,7 +42,8 @@ def test_report_of_the_default_design(sizing):
 
 def test_report_says_why(sizing):
     text = report_text(sizing)
-    for part in ("Pair and tail", "Sinks", "NMOS output stack", "PMOS output stack", "vbn2 chain", "Start-up device"):
+    for part in ("Pair and tail", "Sinks", "Folding cascodes and top sources", "vbp1 bias branch", "vbp2 bias branch",
+                 "vbn2 bias branch", "NMOS output stack", "PMOS output stack", "vbn2 chain", "Start-up device"):
         assert text.count(f"\n| {part} | ") == 1, part
     assert f"| Pair and tail | {sizing.design.device('in_a').fingers} fingers a side" in text
     assert f"ugf at {sizing.sizing_corner}, the corner that asks for the most current" in text
@@ -50,6 +51,8 @@ def test_report_says_why(sizing):
         assert f"\n- {note}\n" in text
     for name in sizing.crossings:
         assert text.count(f"\n| {name} | ") == 1
+    for key, reason in sizing.supply_reasons.items():
+        assert f"the least supply, since one step lower misses {reason} |" in text, key
     assert "\n- offset (offset.c_offset_ff): not checked by the sizer\n" in text
     assert "\n- start_up (startup.t_start_us): not checked by the sizer\n" in text
 

@@ -151,11 +151,14 @@ def test_supply_is_the_sum_of_the_branches(sizing, build_folder):
     branches = ["vbp1_diode", "vbn2_source", "vbp2_diode", "tail", "top_a", "top_b"]
     expected = specification.bias.reference + sum(mirrored[name].current for name in branches)
     assert sizing.predictions["tt"].supply == pytest.approx(expected)
-    sinks, _ = sizing.knobs.vbp2_split
-    assert points["vbp2_diode"].current == pytest.approx(sinks * 0.25e-6)
+    knobs = sizing.knobs
+    assert points["vbp2_diode"].current == pytest.approx(knobs.vbp2_split[0] * 0.25e-6)
+    assert points["vbp1_diode"].current == pytest.approx(knobs.vbp1_units * 0.25e-6)
+    assert points["vbn2_source"].current == pytest.approx(knobs.vbn2_split[0] * 0.25e-6)
     drawn = specification.bias.reference + sum(points[name].current for name in branches)
-    assert drawn == pytest.approx(0.5e-6 + 0.5e-6 + 0.25e-6 + points["vbp2_diode"].current
-                                  + points["tail"].current * 2)
+    assert drawn == pytest.approx(0.5e-6 + points["vbp1_diode"].current + points["vbn2_source"].current
+                                  + points["vbp2_diode"].current
+                                  + points["tail"].current * (1 + knobs.cascode_current_share))
 
 
 # ------------------------------------------------------------------------------
@@ -287,16 +290,21 @@ def test_refusal_names_its_cause(case, expected, tables, tmp_path, capsys):
 # Supply
 # ------------------------------------------------------------------------------
 # finding Y2: the default design drew 6.02 uA when it was refused against a 6 uA
-# row; it now draws 5.75 uA, and a reference of half the default's builds at 4.38 uA.
+# row. The search of the bias and folding branches brings it to 5.50 uA, the floor of
+# the default limits: at 5 uA the refusal names the vbp2 branch, whose one-unit setting
+# misses dc_gain, and a reference of half the default's builds at 4.25 uA.
 
 @pytest.mark.parametrize("case, status, words", [
-    ("supply_6ua", 0, ["sizer: note: supply_current at ss_hot: predicted 5.75 uA, 0.951 uA over the design target "
+    ("supply_6ua", 0, ["sizer: note: supply_current at ss_hot: predicted 5.5 uA, 0.701 uA over the design target "
                        "of 4.8 uA"]),
-    ("supply_5ua", 2, ["supply_current at ss_hot: predicted 5.75 uA, 0.751 uA above the limit of 5 uA",
-                       "supply_current: the supply is the reference of 0.5 uA, the tail of 2 uA that ugf at ss_hot "
-                       "sets, the top sources of 2 uA that carry the pair's current, and the bias branches of "
-                       "1.25 uA; every branch is made of units of half of bias.reference"]),
-    ("reference_0p25ua", 0, ["sizer: ss_hot   UGF  2.72 MHz", "supply  4.38 uA"]),
+    ("supply_5ua", 2, ["supply_current at ss_hot: predicted 5.5 uA, 0.501 uA above the limit of 5 uA",
+                       "supply_current: the least supply that holds every other row is the reference of 0.5 uA, "
+                       "the tail of 2 uA that ugf at ss_hot sets, the top sources of 2 uA that carry the folding "
+                       "branches, and the bias branches of 1 uA",
+                       "the vbp2 branch can't go lower, since one step lower misses dc_gain at ss_hot",
+                       "the vbp1 branch, the vbn2 branch and the folding branches are at the least the search "
+                       "allows"]),
+    ("reference_0p25ua", 0, ["sizer: ss_hot   UGF  2.72 MHz", "supply  4.25 uA"]),
 ])
 def test_supply_cases(case, status, words, tables, tmp_path, capsys):
     out = tmp_path / "build"
@@ -306,6 +314,64 @@ def test_supply_cases(case, status, words, tables, tmp_path, capsys):
     printed = capsys.readouterr()
     for line in words:
         assert line in printed.out + printed.err, printed.out + printed.err
+
+
+def _supply_search(monkeypatch, misses, vbp1_order=1, vbp2_order=1):
+    """_least_supply over a stand-in for the rows: misses maps a branch setting, as
+    (vbp1 units, vbp2 units, vbn2 units, cascode share), to the row it misses."""
+    unit = 0.25e-6
+    monkeypatch.setattr(sizer, "VBP1_UNITS", sizer.VBP1_UNITS[::vbp1_order])
+    monkeypatch.setattr(sizer, "SUPPLY_VBP2_SPLITS", sizer.SUPPLY_VBP2_SPLITS[::vbp2_order])
+    monkeypatch.setattr(sizer, "_held_crossings", lambda *arguments: set())
+
+    def first_miss(spec, tables, loads, points, held):
+        side = points["in_a"].current
+        setting = (round(points["vbp1_diode"].current / unit), round(points["vbp2_diode"].current / unit),
+                   round(points["vbn2_source"].current / unit), round(points["ncas_a"].current / side, 3))
+        return misses(setting)
+
+    monkeypatch.setattr(sizer, "_first_miss", first_miss)
+    specification = SimpleNamespace(bias=SimpleNamespace(reference=2 * unit))
+    chosen = dataclasses.replace(sizer.START, vbp1_units=2, vbp2_split=(3, 2), vbn2_split=(1, 2))
+    return chosen, sizer._least_supply(specification, None, None, chosen, 8, unit)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_supply_takes_the_least_setting_that_holds(monkeypatch, order):
+    chosen, (knobs, reasons) = _supply_search(monkeypatch, lambda setting: None, order, order)
+    assert (knobs.vbp1_units, knobs.vbp2_split, knobs.cascode_current_share) == (1, (1, 1), 1.0)
+    assert knobs.vbn2_split == chosen.vbn2_split
+    assert reasons == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_supply_names_the_row_that_holds_a_branch_up(monkeypatch, order):
+    def misses(setting):
+        vbp1, vbp2, _, _ = setting
+        if vbp1 == 1:
+            return "phase_margin at tt"
+        return "dc_gain at ss_hot" if vbp2 == 1 else None
+
+    _, (knobs, reasons) = _supply_search(monkeypatch, misses, order, -order)
+    assert (knobs.vbp1_units, knobs.vbp2_split[0]) == (2, 2)
+    assert reasons == {"vbp1_units": "phase_margin at tt", "vbp2_split": "dc_gain at ss_hot"}
+
+
+def test_least_supply_raises_the_folding_share_when_the_least_misses(monkeypatch):
+    _, (knobs, reasons) = _supply_search(monkeypatch, lambda setting: "ugf at ss_hot" if setting[3] < 1.5 else None)
+    assert knobs.cascode_current_share == 1.5
+    assert reasons["cascode_current_share"] == "ugf at ss_hot"
+
+
+def test_least_supply_keeps_the_chosen_knobs_when_none_holds(monkeypatch):
+    chosen, (knobs, reasons) = _supply_search(monkeypatch, lambda setting: "dc_gain at ss_hot")
+    assert (knobs, reasons) == (chosen, {})
+
+
+@pytest.mark.parametrize("side, shares", [(4, [1.0, 1.5, 2.0]), (3, [1.0, 2.0])])
+def test_folding_share_takes_whole_unit_currents(side, shares):
+    found = sorted({option.cascode_current_share for option in sizer._supply_options(sizer.START, side)})
+    assert found == shares
 
 
 # ------------------------------------------------------------------------------

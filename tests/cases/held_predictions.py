@@ -16,8 +16,8 @@ from hastesizer.spec import load_spec  # noqa: E402
 SPEC = ROOT / "specs" / "humidity_frontend.toml"
 HELD = Path(__file__).resolve().parent / "predictions_held.json"
 NOTE = ("by tests/cases/held_predictions.py, which sizes specs/humidity_frontend.toml with the tables of "
-        "build/tables; written when the gain came to be predicted at the end points with the substrate "
-        "current's conductance, and the test holds later changes of speed to it")
+        "build/tables; written when the sizer came to search the bias and folding branches for the least "
+        "supply, and the test holds later changes of speed to it")
 
 
 def write(path):

@@ -304,13 +304,22 @@ point. The range's bottom, 0.5, is the default specification, and its middle and
 are the cases `tests/cases/sizer/common_mode_0p5125.toml` and
 `tests/cases/sizer/common_mode_0p525.toml`, sized and checked in CI.
 
-The supply of the default design is 5.75 uA at every corner, against 6.02 uA before
-the gain came to be judged at the end points. Against a copy of the limits with the
-supply row at 6 uA it sizes with a note, and at 5 uA it is refused with the branches
-that make up its supply. With `bias.reference` at 0.25 uA it sizes at 4.38 uA. The
-cases lie in `tests/cases/sizer/` as `supply_6ua.toml`, `supply_5ua.toml` and
-`reference_0p25ua.toml`. The sizer does not yet search the bias branches for the least
-supply.
+The sizer searches the bias branches and the folding branches for the least supply.
+The vbp1, vbp2 and vbn2 branches are counted in unit currents of half of
+`bias.reference`, and the folding cascodes' current as a share of the pair's side
+current, never below one. It takes the setting of least supply at which every other
+row holds with its design margin and every crossing that the chosen lengths hold stays
+held, and the sizing report names, for each branch above its least setting, the row
+that the next lower setting misses. The default design's predicted supply fell from
+5.75 uA to 5.50 uA at every corner, as the vbp1 branch went from two unit currents to
+one. The vbp2 branch stays at two, since one unit current misses dc_gain at ss_hot,
+75.36 dB against the design target of 76 dB. The `signoff run` of the commit that
+brought the search read 5.5354 uA to 5.5626 uA over the three corners. Against a copy
+of the limits with the supply row at 6 uA the default sizes with a note, and at 5 uA it
+is refused, naming the least supply of 5.50 uA and what sets each of its branches.
+With `bias.reference` at 0.25 uA it sizes at 4.25 uA. The cases lie in
+`tests/cases/sizer/` as `supply_6ua.toml`, `supply_5ua.toml` and
+`reference_0p25ua.toml`.
 
 A specification of another sensor is built and checked into a folder of its own as
 below. The tables stay in the one cache, `build/tables`, unless `--tables DIR` or
