@@ -849,8 +849,8 @@ the design target of 76 dB. The vbn2 branch and the folding cascodes are at thei
 least settings. The gains of Section 11.3 are unchanged.
 
 The predicted supply fell from 5.75 uA to 5.50 uA at every corner. The figures of
-``signoff run -v signoff/chargeamp.toml`` on the commit that brought the search are
-listed below.
+``signoff run -v signoff/chargeamp.toml`` on commit 9c789b5, which brought the search,
+are listed below.
 
 ==============================  ==============  ===========
 Supply current                  Measured (uA)   Limit (uA)

@@ -313,8 +313,8 @@ held, and the sizing report names, for each branch above its least setting, the 
 that the next lower setting misses. The default design's predicted supply fell from
 5.75 uA to 5.50 uA at every corner, as the vbp1 branch went from two unit currents to
 one. The vbp2 branch stays at two, since one unit current misses dc_gain at ss_hot,
-75.36 dB against the design target of 76 dB. The `signoff run` of the commit that
-brought the search read 5.5354 uA to 5.5626 uA over the three corners. Against a copy
+75.36 dB against the design target of 76 dB. The `signoff run` of commit 9c789b5,
+which brought the search, read 5.5354 uA to 5.5626 uA over the three corners. Against a copy
 of the limits with the supply row at 6 uA the default sizes with a note, and at 5 uA it
 is refused, naming the least supply of 5.50 uA and what sets each of its branches.
 With `bias.reference` at 0.25 uA it sizes at 4.25 uA. The cases lie in
