@@ -129,10 +129,13 @@ temperature in degrees Celsius followed by ``c``, with a minus sign written ``m`
 WIDTH is the finger width in micrometres followed by ``um``, with the decimal point
 written ``p``. Examples are ``nfet_ss_125c_2um.npz`` and ``pfet_ff_m40c_0p42um.npz``.
 
-A table's key is a hash of the sweep deck, which holds the grid, the process, the
-temperature, the finger width and the noise runs, and of every model file that the
-kit's library section includes. ``hastesizer tables`` reuses a table whose key matches
-and rebuilds every other one. ``hastesizer lookup`` and ``hastesizer ceiling`` refuse
+A table is an uncompressed ``.npz`` of table format 5. Its arrays are mapped from the
+file when it is opened, so a sizing run reads only the pages that its lookups touch,
+and a table of an older format, or one whose arrays are compressed, is refused and
+rebuilt. A table's key is a hash of the sweep deck, which holds the grid, the process,
+the temperature, the finger width and the noise runs, and of every model file that
+the kit's library section includes. ``hastesizer tables`` reads the stored key and
+format alone, reuses a table whose key matches and rebuilds every other one. ``hastesizer lookup`` and ``hastesizer ceiling`` refuse
 a table whose key does not match, so a lookup never reads a table of other models or
 another grid.
 

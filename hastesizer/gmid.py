@@ -10,6 +10,7 @@ import math
 import os
 import re
 import shutil
+import struct
 import subprocess
 import sys
 import threading
@@ -66,11 +67,12 @@ LOGARITHM  = ("id", "gm", "gds", "gsub", "sth", "sfl")
 FLOOR_FACTOR     = 100
 LEAKAGE_FLOOR    = 1e-12
 COLUMNS_KEPT     = 50000     # blended columns a table keeps, about 60 MB
+VALUES_KEPT      = 1000000   # looked-up values and roots a table keeps, about 200 MB
 TINY             = numpy.finfo(float).tiny
 NOISE_FREQUENCY  = 1e6
 LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 INCLUDE          = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
-FORMAT           = 4
+FORMAT           = 5
 
 
 class TableError(RuntimeError):
@@ -120,18 +122,38 @@ def model_files(library, section):
 def _included(path):
     if not path.is_file():
         raise TableError(f"{path}: included by the model library but missing")
-    files = [path]
-    for line in path.read_text(errors="replace").splitlines():
-        if match := INCLUDE.match(line):
-            files.extend(_included(path.parent / match.group(1)))
-    return files
+    status = path.stat()
+    key = (str(path), status.st_size, status.st_mtime_ns)
+    if key not in INCLUDED:
+        files = [path]
+        for line in path.read_text(errors="replace").splitlines():
+            if match := INCLUDE.match(line):
+                files.extend(_included(path.parent / match.group(1)))
+        INCLUDED[key] = files
+    return list(INCLUDED[key])
+
+
+INCLUDED = {}
 
 
 def table_key(deck, files):
     digest = hashlib.sha256(deck.encode())
     for path in files:
-        digest.update(path.read_bytes())
+        digest.update(_file_digest(path))
     return digest.hexdigest()[:16]
+
+
+def _file_digest(path):
+    # A sizing run keys some twenty tables on the same hundred model files, so each
+    # file's digest is kept while its size and time stay as they were.
+    status = path.stat()
+    key = (str(path), status.st_size, status.st_mtime_ns)
+    if key not in FILE_DIGESTS:
+        FILE_DIGESTS[key] = hashlib.sha256(path.read_bytes()).digest()
+    return FILE_DIGESTS[key]
+
+
+FILE_DIGESTS = {}
 
 
 # ------------------------------------------------------------------------------
@@ -471,11 +493,12 @@ def build_table(device, corner, width, grid, library, folder, log=None, runs=Non
     key = table_key(deck, model_files(library, corner.process))
     if path.exists():
         try:
-            Table.load(path, key)
+            stored = stored_key(path)
+        except TableError:
+            stored = None
+        if stored == key:
             log(f"tables: {path.name} reused")
             return path, 0.0
-        except TableError:
-            pass
     runs = runs or Runs()
     runs.tell_once(log, f"tables: building into {Path(folder).resolve()}; a folder of tables built before is "
                         f"named by --tables DIR or $HASTESIZER_TABLES")
@@ -487,7 +510,7 @@ def build_table(device, corner, width, grid, library, folder, log=None, runs=Non
 
     # Write beside the table and rename, so that a stopped build never leaves half a table.
     partial = path.with_name(f"{path.stem}.partial.npz")
-    numpy.savez_compressed(partial, key=key, format=FORMAT, device=device, process=corner.process,
+    numpy.savez(partial, key=key, format=FORMAT, device=device, process=corner.process,
                            temp=corner.temp, noise=corner.noise, width=width,
                            lengths=numpy.array(grid.lengths), vgs=grid.vgs_values, vds=grid.vds_values,
                            vsb=numpy.array(grid.vsb), **arrays)
@@ -551,25 +574,24 @@ class Table:
         self.points = {axis: [float(value) for value in values] for axis, values in self.axes.items()}
         self.points["vgs"] = [float(value) for value in self.vgs]
         self.columns = {}
+        self.values = {}
+        self.roots = {}
+        self.cells = {}
+        self.bracketed = {}
 
     @classmethod
     def load(cls, path, key=None):
         path = Path(path)
-        if not path.exists():
-            raise TableError(f"{path}: no table; run hastesizer tables")
+        stored = _members(path)
         try:
-            with numpy.load(path) as stored:
-                if int(stored["format"]) != FORMAT:
-                    raise TableError(f"{path}: table format {int(stored['format'])}, expected {FORMAT}")
-                if key is not None and str(stored["key"]) != key:
-                    raise TableError(f"{path}: built from other model files or another grid; run hastesizer tables")
-                noise = bool(stored["noise"])
-                arrays = {name: stored[name] for name in QUANTITIES + (NOISE if noise else ())}
-                table = cls(str(stored["device"]), str(stored["process"]), float(stored["width"]),
-                            stored["lengths"], stored["vgs"], stored["vds"], stored["vsb"], arrays,
-                            float(stored["temp"]), noise)
-        except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
-            raise TableError(f"{path}: not a readable table: {error}") from None
+            _check_stored(path, stored, key)
+            noise = bool(stored["noise"])
+            arrays = {name: stored[name] for name in QUANTITIES + (NOISE if noise else ())}
+            table = cls(str(stored["device"]), str(stored["process"]), float(stored["width"]),
+                        stored["lengths"], stored["vgs"], stored["vds"], stored["vsb"], arrays,
+                        float(stored["temp"]), noise)
+        except (ValueError, KeyError) as error:
+            raise TableError(f"{path}: not a readable table: {error!r}") from None
         shape = (len(table.axes["l"]), len(table.axes["vsb"]), len(table.axes["vds"]), len(table.vgs))
         if any(values.shape != shape for values in arrays.values()):
             raise TableError(f"{path}: arrays do not match the grid {shape}")
@@ -583,9 +605,28 @@ class Table:
         values = self.points[axis]
         if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
             self._fail(quantity, f"{axis} = {value:g} lies outside the table, {values[0]:g} to {values[-1]:g}")
-        upper = min(max(bisect.bisect_left(values, value), 1), len(values) - 1)
-        span = values[upper] - values[upper - 1]
-        return upper - 1, min(max((value - values[upper - 1]) / span, 0.0), 1.0)
+        upper = bisect.bisect_left(values, value)
+        if upper < 1:
+            upper = 1
+        elif upper >= len(values):
+            upper = len(values) - 1
+        low = values[upper - 1]
+        weight = (value - low) / (values[upper] - low)
+        if weight < 0.0:
+            weight = 0.0
+        elif weight > 1.0:
+            weight = 1.0
+        return upper - 1, weight
+
+    def _brackets(self, quantity, l, vds, vsb):
+        """The brackets along L, VSB and VDS, kept by their point; one outside the table is not kept."""
+        key = (l, vds, vsb)
+        if key not in self.bracketed:
+            if len(self.bracketed) >= VALUES_KEPT:
+                self.bracketed.clear()
+            self.bracketed[key] = tuple(self._bracket(quantity, axis, value)
+                                        for axis, value in (("l", l), ("vsb", vsb), ("vds", vds)))
+        return self.bracketed[key]
 
     def _column(self, name, l, vds, vsb):
         """The quantity blended to one L, VDS and VSB on the VGS grid, and whether in its logarithm."""
@@ -596,16 +637,22 @@ class Table:
             self.columns[key] = self._blended(name, l, vds, vsb)
         return self.columns[key]
 
-    def _blended(self, name, l, vds, vsb):
+    def _cell(self, name, l, vds, vsb):
+        """The grid cell around L, VDS and VSB as (block, logarithm, rows, weights): the
+        quantity's block of eight corners over the VGS grid, whether it is in its logarithm,
+        the block as nested lists, and the blend weights along L, VSB and VDS."""
+        brackets = self._brackets(name, l, vds, vsb)
+        index = (name, brackets[0][0], brackets[1][0], brackets[2][0])
+        if index not in self.cells:
+            self.cells[index] = self._block(*index)
+        return (*self.cells[index], [weight for _, weight in brackets])
+
+    def _block(self, name, length, body, drain):
         if name in NOISE and not self.noise:
             self._fail(name, "the table holds no noise; it was built for operating points only")
         if name not in self.arrays:
             self._fail(name, f"not a quantity of the table; it holds {', '.join(self.arrays)}")
-        brackets = [self._bracket(name, axis, value)
-                    for axis, value in (("l", l), ("vsb", vsb), ("vds", vds))]
-        block = self.arrays[name][brackets[0][0]:brackets[0][0] + 2,
-                                  brackets[1][0]:brackets[1][0] + 2,
-                                  brackets[2][0]:brackets[2][0] + 2]
+        block = numpy.array(self.arrays[name][length:length + 2, body:body + 2, drain:drain + 2])
 
         # Positive quantities are blended in their logarithm. gds falls tenfold across the
         # first 0.3 V of VDS, and id and gm grow exponentially with VGS in weak inversion, so a
@@ -613,9 +660,22 @@ class Table:
         logarithm = name in LOGARITHM and bool(numpy.all(block > 0))
         if logarithm:
             block = numpy.log(block)
-        for _, weight in brackets:
+        return block, logarithm, block.tolist()
+
+    def _blended(self, name, l, vds, vsb):
+        block, logarithm, _, weights = self._cell(name, l, vds, vsb)
+        for weight in weights:
             block = block[0] * (1 - weight) + block[1] * weight
         return block, logarithm
+
+    @staticmethod
+    def _corner_blend(rows, index, weights):
+        """One VGS point of a cell's block blended as _blended blends the whole column."""
+        length, body, drain = weights
+        plane = [[rows[0][b][c][index] * (1 - length) + rows[1][b][c][index] * length for c in (0, 1)]
+                 for b in (0, 1)]
+        line = [plane[0][c] * (1 - body) + plane[1][c] * body for c in (0, 1)]
+        return line[0] * (1 - drain) + line[1] * drain
 
     def _blend(self, name, l, vds, vsb, gates):
         column, logarithm = self._column(name, l, vds, vsb)
@@ -627,11 +687,40 @@ class Table:
         return self._blend(name, l, vds, vsb, self.vgs)
 
     def lookup(self, name, l, vgs, vds, vsb):
+        key = (name, l, vgs, vds, vsb)
+        if key not in self.values:
+            if len(self.values) >= VALUES_KEPT:
+                self.values.clear()
+            self.values[key] = self._lookup(name, l, vgs, vds, vsb)
+        return self.values[key]
+
+    def _lookup(self, name, l, vgs, vds, vsb):
         self._bracket(name, "vgs", vgs)
-        value = float(self._blend(name, l, vds, vsb, numpy.array([vgs]))[0])
+        _, logarithm, rows, weights = self._cell(name, l, vds, vsb)
+        value = self._interpolated(rows, weights, vgs)
+        if logarithm:
+            value = math.exp(value)
         if not math.isfinite(value):
             self._fail(name, f"the kit's model gives no value at L = {l:g} um, VGS = {vgs:g} V, "
                              f"VDS = {vds:g} V, VSB = {vsb:g} V")
+        return value
+
+    def _interpolated(self, rows, weights, vgs):
+        # numpy.interp at one point, step for step, on the two grid columns around it
+        gates = self.points["vgs"]
+        upper = bisect.bisect_right(gates, vgs)
+        if upper == 0:
+            return self._corner_blend(rows, 0, weights)
+        if upper >= len(gates) or gates[upper - 1] == vgs:
+            return self._corner_blend(rows, upper - 1, weights)
+        lower = upper - 1
+        low, high = self._corner_blend(rows, lower, weights), self._corner_blend(rows, upper, weights)
+        slope = (high - low) / (gates[upper] - gates[lower])
+        value = slope * (vgs - gates[lower]) + low
+        if math.isnan(value):
+            value = slope * (vgs - gates[upper]) + high
+            if math.isnan(value) and low == high:
+                value = low
         return value
 
     def gm_id(self, l, vgs, vds, vsb):
@@ -643,7 +732,7 @@ class Table:
         # subthreshold there reaches gm/ID of 30 and more at currents that no design uses. The
         # floor is therefore never taken below LEAKAGE_FLOOR, 1 pA a finger, the low end of the
         # few picoamperes a finger that the hastesizer architecture, Section 4.2, gives at 125 C.
-        return max(float(numpy.min(current)), LEAKAGE_FLOOR)
+        return max(float(current.min()), LEAKAGE_FLOOR)
 
     def _branch(self, l, vds, vsb):
         """VGS and gm/ID from the peak towards strong inversion, above the leakage floor."""
@@ -679,27 +768,101 @@ class Table:
 
     def vgs_at_current(self, current, l, vds, vsb):
         """VGS at which one finger carries the current, on the rising branch above the leakage floor."""
+        key = (current, l, vds, vsb)
+        if key not in self.roots:
+            if len(self.roots) >= VALUES_KEPT:
+                self.roots.clear()
+            self.roots[key] = self._vgs_at_current(current, l, vds, vsb)
+        return self.roots[key]
+
+    def _vgs_at_current(self, current, l, vds, vsb):
         column, logarithm = self._column("id", l, vds, vsb)
         currents = numpy.exp(column) if logarithm else column
         lowest = FLOOR_FACTOR * self._floor(currents)
-        top = int(numpy.argmax(currents))
-        bias = f"at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        top = int(currents.argmax())
         if current < lowest:
             self._fail("id", f"{current:g} A lies below {FLOOR_FACTOR} times the leakage floor, "
-                             f"{lowest:.4g} A, {bias}")
+                             f"{lowest:.4g} A, at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
         if current > currents[top]:
             self._fail("id", f"{current:g} A lies above the table's largest current of "
-                             f"{currents[top]:.4g} A {bias}")
+                             f"{currents[top]:.4g} A at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
 
         # Take the root nearest the largest current. Leakage below the floor need not fall
         # monotonically with VGS, and a root there would be a second, unusable one.
-        below = numpy.nonzero(currents[:top + 1] < current)[0]
+        below = (currents[:top + 1] < current).nonzero()[0]
         if not below.size:
             return float(self.vgs[0])
         lower = int(below[-1])
         target = math.log(current) if logarithm else current
         weight = (target - column[lower]) / (column[lower + 1] - column[lower])
         return float(self.vgs[lower] + weight * (self.vgs[lower + 1] - self.vgs[lower]))
+
+
+# ------------------------------------------------------------------------------
+# Stored tables
+# ------------------------------------------------------------------------------
+# A table is an uncompressed .npz. Its large arrays are mapped from the file, so a
+# sizing run reads only the pages that its lookups touch.
+
+LOCAL_HEADER = struct.Struct("<IHHHHHIIIHH")
+LOCAL_MAGIC  = 0x04034B50
+MAPPED_BYTES = 4096      # arrays above this size are mapped, the rest read
+
+
+def _members(path, names=None):
+    """The arrays of a stored table, or those named, the large ones mapped read-only."""
+    if not path.exists():
+        raise TableError(f"{path}: no table; run hastesizer tables")
+    arrays = {}
+    try:
+        with zipfile.ZipFile(path) as archive, open(path, "rb") as stream:
+            for info in archive.infolist():
+                name = info.filename.removesuffix(".npy")
+                if names is not None and name not in names:
+                    continue
+                if info.compress_type != zipfile.ZIP_STORED:
+                    raise TableError(f"{path}: {name} is compressed, as tables before format {FORMAT} were; "
+                                     f"run hastesizer tables")
+                stream.seek(info.header_offset)
+                header = LOCAL_HEADER.unpack(stream.read(LOCAL_HEADER.size))
+                if header[0] != LOCAL_MAGIC:
+                    raise TableError(f"{path}: {name}: no local header at offset {info.header_offset}")
+                stream.seek(info.header_offset + LOCAL_HEADER.size + header[9] + header[10])
+                version = numpy.lib.format.read_magic(stream)
+                if version == (1, 0):
+                    shape, fortran, dtype = numpy.lib.format.read_array_header_1_0(stream)
+                else:
+                    shape, fortran, dtype = numpy.lib.format.read_array_header_2_0(stream)
+                if dtype.hasobject:
+                    raise TableError(f"{path}: {name} holds Python objects")
+                order = "F" if fortran else "C"
+                if info.file_size > MAPPED_BYTES:
+                    arrays[name] = numpy.memmap(path, dtype=dtype, mode="r", offset=stream.tell(), shape=shape,
+                                                order=order)
+                else:
+                    count = math.prod(shape)
+                    data = stream.read(count * dtype.itemsize)
+                    arrays[name] = numpy.frombuffer(data, dtype=dtype, count=count).reshape(shape, order=order)
+    except (OSError, ValueError, EOFError, struct.error, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: not a readable table: {error}") from None
+    return arrays
+
+
+def _check_stored(path, stored, key):
+    for name in ("format", "key"):
+        if name not in stored:
+            raise TableError(f"{path}: not a readable table: no {name}")
+    if int(stored["format"]) != FORMAT:
+        raise TableError(f"{path}: table format {int(stored['format'])}, expected {FORMAT}")
+    if key is not None and str(stored["key"]) != key:
+        raise TableError(f"{path}: built from other model files or another grid; run hastesizer tables")
+
+
+def stored_key(path):
+    """The key of a stored table of this format, read without its arrays."""
+    stored = _members(Path(path), ("format", "key"))
+    _check_stored(path, stored, None)
+    return str(stored["key"])
 
 
 def load_table(folder, device, corner, width, grid, library):

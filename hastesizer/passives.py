@@ -3,15 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import hashlib
+import json
 import math
+import os
 import shutil
 from pathlib import Path
 
 from . import ngspice
-from .corners import corner_lines
+from .corners import INCLUDE, corner_lines
 from .design import MODELS
 from .block import MIM, RESET, SWITCH, Resistor
-from .gmid import SizingError
+from .gmid import SizingError, TableError, _file_digest, _included
 from .layout.mos import finger_diffusion
 from .layout.tech import GRID
 from .ngspice import NgspiceError
@@ -97,16 +100,50 @@ def switch_lines(width, phase="transfer"):
 # Decks
 # ------------------------------------------------------------------------------
 
-def _run(deck, folder, names):
+def deck_key(deck):
+    """The key of a deck: its text and every model file that it includes."""
+    digest = hashlib.sha256(deck.encode())
+    try:
+        for line in deck.splitlines():
+            if match := INCLUDE.match(line):
+                for path in _included(Path(match.group(2))):
+                    digest.update(_file_digest(path))
+    except TableError as error:
+        raise SizingError(str(error)) from None
+    return digest.hexdigest()[:16]
+
+
+def _cached(path, names):
+    try:
+        values = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(values, dict) or any(not isinstance(values.get(name), float) for name in names):
+        return None
+    return values
+
+
+def _run(deck, folder, names, cache=None):
+    """The values that the deck prints, from the cache when a run of the same deck and
+    model files is kept there; a cache entry that can't be read is run again."""
+    stored = None if cache is None else Path(cache) / f"{deck_key(deck)}.json"
+    if stored is not None and (values := _cached(stored, names)) is not None:
+        return {name: values[name] for name in names}
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     try:
-        return ngspice.read_values(ngspice.run(deck, folder, "passives", TIMEOUT), names,
-                                   folder / "passives.log")
+        values = ngspice.read_values(ngspice.run(deck, folder, "passives", TIMEOUT), names,
+                                     folder / "passives.log")
     except NgspiceError as error:
         raise SizingError(str(error)) from None
+    if stored is not None:
+        stored.parent.mkdir(parents=True, exist_ok=True)
+        partial = stored.with_name(f"{stored.stem}.{os.getpid()}.partial")
+        partial.write_text(json.dumps(values))
+        os.replace(partial, stored)
+    return values
 
 
 def _header(title, library, corner):
@@ -115,7 +152,7 @@ def _header(title, library, corner):
             *corner_lines(library, corner), ""]
 
 
-def unit_side(library, corner, unit, folder):
+def unit_side(library, corner, unit, folder, cache=None):
     """Side in um of the square MIM unit that gives `unit` farads at a corner of nominal capacitance."""
     if corner.cap != "nom":
         raise SizingError(f"{corner.name}: the MIM unit is sized at nominal capacitance, not cap {corner.cap}")
@@ -126,7 +163,8 @@ def unit_side(library, corner, unit, folder):
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"print @c.x{index}.c1[capacitance]" for index in range(len(PROBE_SIDES))]
     lines += [".endc", ".end", ""]
-    values = _run("\n".join(lines), folder, [f"@c.x{index}.c1[capacitance]" for index in range(len(PROBE_SIDES))])
+    values = _run("\n".join(lines), folder, [f"@c.x{index}.c1[capacitance]" for index in range(len(PROBE_SIDES))],
+                  cache)
 
     # The kit's MIM is ca (w + dw) (l + dw), so the root of a square's capacitance is linear in its side.
     roots = [math.sqrt(values[f"@c.x{index}.c1[capacitance]"]) for index in range(len(PROBE_SIDES))]
@@ -135,7 +173,7 @@ def unit_side(library, corner, unit, folder):
     return round(round(side / GRID) * GRID, 3)
 
 
-def passives(library, corner, side, switch_width, common_mode, plate, folder):
+def passives(library, corner, side, switch_width, common_mode, plate, folder, cache=None):
     lines = _header(f"* MIM unit and switch capacitances at {corner.name}", library, corner)
     lines += [f"Xunit  unit 0  {MIM}  w={side:g} l={side:g}", "Vunit  unit 0  0", "",
               f"Xplate  plate 0 0  {Resistor('xplate', 'plate', '0', *plate).model}  l={plate[1]:g}",
@@ -160,6 +198,6 @@ def passives(library, corner, side, switch_width, common_mode, plate, folder):
               f"let sample_output = abs(imag(i(Vout_s))) / (2 * pi * {frequency})", "print sample_output",
               ".endc", ".end", ""]
     values = _run("\n".join(lines), folder, ["@c.xunit.c1[capacitance]", "summing", "output", "plate",
-                                              "sample_summing", "sample_output", "switch"])
+                                              "sample_summing", "sample_output", "switch"], cache)
     return Passives(corner.name, values["@c.xunit.c1[capacitance]"], values["summing"], values["output"],
                     values["plate"], values["sample_summing"], values["sample_output"], values["switch"])

@@ -774,6 +774,16 @@ def startup_operating(point, table, nodes):
 
 def plate_tail(sensors, reference, resistance, vdd, band):
     """Time after which the two plates' exponential tails leave less than `band` of each step."""
+    key = (tuple(sensors), reference, resistance, vdd, band)
+    if key not in TAILS:
+        TAILS[key] = _plate_tail(sensors, reference, resistance, vdd, band)
+    return TAILS[key]
+
+
+TAILS = {}
+
+
+def _plate_tail(sensors, reference, resistance, vdd, band):
     worst = 0.0
     for sensor in sensors:
         net = abs(sensor - reference) * vdd
@@ -1365,11 +1375,12 @@ def size(spec, folder="build", tables_folder=None, log=print):
     nominal = [corner for corner in corners if corner.cap == "nom"]
     if not nominal:
         raise SizingError(f"{spec.limits.path}: no corner of nominal capacitance to size the MIM unit at")
-    side = unit_side(spec.model_library, nominal[0], spec.capacitors.mim_unit, folder / "sizer" / "mim")
+    cache = tables.folder / "passives"
+    side = unit_side(spec.model_library, nominal[0], spec.capacitors.mim_unit, folder / "sizer" / "mim", cache)
     log(f"sizer: MIM unit of {side:g} um a side at {nominal[0].name}")
     plate = plate_resistor(max(spec.capacitors.sensor_base + spec.sensor.delta_max, spec.capacitors.reference))
     loads = {corner.name: passives(spec.model_library, corner, side, spec.topology.switch_finger,
-                                   spec.bias.common_mode, plate, folder / "sizer" / corner.name)
+                                   spec.bias.common_mode, plate, folder / "sizer" / corner.name, cache)
              for corner in (*corners, *spec.crossings)}
     log(f"sizer: switches and plate resistor at {len(loads)} corners and crossings")
     ugf_target = _limit(spec, "ugf")[0]

@@ -436,6 +436,52 @@ def test_table_of_an_older_format(tmp_path):
         Table.load(tmp_path / "nfet_ss_125c_2um.npz")
 
 
+def test_compressed_table_is_refused(tmp_path):
+    numpy.savez_compressed(tmp_path / "nfet_ss_125c_2um.npz", **stored_small())
+    with pytest.raises(TableError, match="is compressed, as tables before format 5 were; run hastesizer tables"):
+        Table.load(tmp_path / "nfet_ss_125c_2um.npz")
+
+
+def test_truncated_table_is_refused(tmp_path):
+    path = tmp_path / "nfet_ss_125c_2um.npz"
+    path.write_bytes(SMALL.read_bytes()[:-5000])
+    with pytest.raises(TableError, match="not a readable table"):
+        Table.load(path)
+
+
+def test_large_arrays_are_mapped():
+    table = small()
+    assert all(isinstance(table.arrays[name], numpy.memmap) for name in gmid.QUANTITIES)
+
+
+def test_reuse_check_reads_the_key_alone(tmp_path):
+    arrays = stored_small()
+    path = tmp_path / "nfet_ss_125c_2um.npz"
+    numpy.savez(path, key=arrays["key"], format=arrays["format"])
+    assert gmid.stored_key(path) == str(arrays["key"])
+    with pytest.raises(TableError, match="not a readable table"):
+        Table.load(path)
+
+
+def test_reuse_check_of_an_older_format(tmp_path):
+    path = tmp_path / "nfet_ss_125c_2um.npz"
+    numpy.savez(path, key="0123456789abcdef", format=4)
+    with pytest.raises(TableError, match=f"table format 4, expected {gmid.FORMAT}"):
+        gmid.stored_key(path)
+
+
+# The lookups of one point follow numpy.interp on the whole blended column; the two
+# must agree to the last bit on and between grid points, at both ends and past them
+# by less than the edge tolerance.
+@pytest.mark.parametrize("name", ["id", "gm", "gds", "cgg", "cdg", "vth"])
+@pytest.mark.parametrize("vgs", [0.0, 0.0125, 0.8125, 0.8, 1.234567, 3.6, 3.6 + 5e-10, -5e-10])
+def test_point_lookup_equals_the_column_lookup(name, vgs):
+    table = small()
+    for l, vds, vsb in ((3.0, 0.3, 0.0), (1.7, 0.31, 0.1), (2.0, 1.2, 0.25)):
+        column = float(table._blend(name, l, vds, vsb, numpy.array([vgs]))[0])
+        assert table.lookup(name, l, vgs, vds, vsb) == column, (name, l, vgs, vds, vsb)
+
+
 def test_deck_without_noise():
     noisy = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library())
     quiet = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library(), noise=False)

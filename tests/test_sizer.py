@@ -454,6 +454,54 @@ def test_switch_capacitance_against_a_transient(tmp_path):
         assert values[name] == pytest.approx(getattr(measured, name), rel=0.02, abs=0)
 
 
+def test_passive_run_is_kept_under_its_key(tmp_path, monkeypatch):
+    from hastesizer import passives as module
+
+    specification = spec()
+    tt, hot = specification.limits.corner("tt"), specification.limits.corner("ss_hot")
+    cache = tmp_path / "cache"
+    arguments = (11.03, 0.42, 0.5, (0.35, 17.5))
+    first = module.passives(specification.model_library, tt, *arguments, tmp_path / "first", cache)
+    assert len(list(cache.glob("*.json"))) == 1
+
+    def refused(*_):
+        raise AssertionError("ngspice ran although the run is kept")
+
+    monkeypatch.setattr(module.ngspice, "run", refused)
+    assert module.passives(specification.model_library, tt, *arguments, tmp_path / "second", cache) == first
+    with pytest.raises(AssertionError, match="ngspice ran"):
+        module.passives(specification.model_library, hot, *arguments, tmp_path / "third", cache)
+
+
+def test_garbled_passive_entry_runs_again(tmp_path):
+    from hastesizer.passives import passives
+
+    specification = spec()
+    tt = specification.limits.corner("tt")
+    cache = tmp_path / "cache"
+    first = passives(specification.model_library, tt, 11.03, 0.42, 0.5, (0.35, 17.5), tmp_path / "first", cache)
+    (entry,) = cache.glob("*.json")
+    entry.write_text('{"plate": "garbled"')
+    again = passives(specification.model_library, tt, 11.03, 0.42, 0.5, (0.35, 17.5), tmp_path / "second", cache)
+    assert again == first
+    assert json.loads(entry.read_text())["plate"] == first.plate
+
+
+def test_deck_key_follows_the_model_files(tmp_path):
+    from hastesizer.passives import deck_key
+
+    model = tmp_path / "model.spice"
+    model.write_text(".param a = 1\n")
+    deck = f"* deck\n.include {model}\n.end\n"
+    before = deck_key(deck)
+    model.write_text(".param a = 2\n")
+    assert deck_key(deck) != before
+    assert deck_key(deck.replace("* deck", "* other deck")) != deck_key(deck)
+    model.unlink()
+    with pytest.raises(SizingError, match="included by the model library but missing"):
+        deck_key(deck)
+
+
 # ------------------------------------------------------------------------------
 # Block loop and settling
 # ------------------------------------------------------------------------------

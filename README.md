@@ -81,7 +81,10 @@ names the device, process, temperature and quantity.
 
 The tables lie in one cache, `build/tables/` under the folder the tool runs in, unless
 `--tables DIR` or `$HASTESIZER_TABLES` names another. A table is rebuilt only when the kit's model files,
-the sweep or the finger width change. Each takes one ngspice process on one thread,
+the sweep or the finger width change. The cache also keeps in `passives/` the sizer's
+ngspice runs of the MIM unit, the switches and the plate resistor at each corner, each
+under a key of its deck and the model files that the deck includes, so a second sizing
+with the same passives starts no ngspice. Each takes one ngspice process on one thread,
 and `make` runs as many at once as the machine has cores. The report "gm/ID tables of
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
 
