@@ -73,6 +73,7 @@ VBP1_UNITS             = (1, 2)
 SUPPLY_VBP2_SPLITS     = ((1, 1), *VBP2_SPLITS)
 CASCODE_CURRENT_SHARES = (1.0, 1.5, 2.0)
 
+NODES_KEPT  = 100000    # solved bias points that the tables keep
 BISECTIONS  = 40
 PHASE_STEPS = 100
 SWEEPS      = 200
@@ -325,6 +326,7 @@ class Tables:
         self.noisy = {(corner.process, corner.temp) for corner in table_corners(spec.limits.corners)}
         self.loaded = {}
         self.chains = {}
+        self.nodes = {}
 
     def chain(self, corner, points):
         key = (corner.process, corner.temp, corner.vdd, points[CHAIN[0]].density, points[CHAIN[0]].length)
@@ -403,6 +405,17 @@ def _chain(table, points, top_limit):
 
 
 def _nodes(points, tables, corner, common_mode, out):
+    """The node voltages of the design point, kept by the tables for the next call with
+    the same points, corner, common mode and output."""
+    key = (tuple(points.values()), corner.process, corner.temp, corner.vdd, common_mode, out)
+    if key not in tables.nodes:
+        if len(tables.nodes) >= NODES_KEPT:
+            tables.nodes.clear()
+        tables.nodes[key] = _solved_nodes(points, tables, corner, common_mode, out)
+    return dict(tables.nodes[key])
+
+
+def _solved_nodes(points, tables, corner, common_mode, out):
     nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
     vdd = corner.vdd
     vcm = common_mode * vdd

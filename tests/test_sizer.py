@@ -249,7 +249,8 @@ def test_spec_that_cannot_be_met_writes_nothing(tables, tmp_path, capsys):
     error = capsys.readouterr().err
     assert "the specification can't be met" in error
     assert "supply_current at tt: predicted" in error and "above the limit of 3 uA" in error
-    assert sorted(path.name for path in out.iterdir()) == ["sizer", "tables"]
+    # The passive runs are kept in the table cache, so a run folder need not be left either.
+    assert {path.name for path in out.iterdir()} <= {"sizer", "tables"}
 
 
 # ------------------------------------------------------------------------------
