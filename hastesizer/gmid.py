@@ -723,6 +723,49 @@ class Table:
                 value = low
         return value
 
+    def lookups(self, names, l, vgs, vds, vsb):
+        """Several quantities at one point, each as lookup() gives it, blended together."""
+        key = (names, l, vgs, vds, vsb)
+        if key not in self.values:
+            if len(self.values) >= VALUES_KEPT:
+                self.values.clear()
+            self.values[key] = self._lookups(names, l, vgs, vds, vsb)
+        return self.values[key]
+
+    def _lookups(self, names, l, vgs, vds, vsb):
+        self._bracket(names[0], "vgs", vgs)
+        brackets = self._brackets(names[0], l, vds, vsb)
+        index = (names, brackets[0][0], brackets[1][0], brackets[2][0])
+        if index not in self.cells:
+            cells = [self._block(name, *index[1:]) for name in names]
+            self.cells[index] = (numpy.stack([block for block, _, _ in cells]),
+                                 numpy.array([logarithm for _, logarithm, _ in cells]))
+        blocks, logarithms = self.cells[index]
+
+        gates = self.points["vgs"]
+        upper = bisect.bisect_right(gates, vgs)
+        lower = min(max(upper - 1, 0), len(gates) - 1)
+        block = blocks[..., lower:lower + 2]
+        for _, weight in brackets:
+            block = block[:, 0] * (1 - weight) + block[:, 1] * weight
+        if upper == 0 or upper >= len(gates) or gates[upper - 1] == vgs:
+            values = block[:, 0]
+        else:
+            low, high = block[:, 0], block[:, 1]
+            slope = (high - low) / (gates[upper] - gates[lower])
+            values = slope * (vgs - gates[lower]) + low
+            missing = numpy.isnan(values)
+            if missing.any():
+                values[missing] = slope[missing] * (vgs - gates[upper]) + high[missing]
+                flat = numpy.isnan(values) & (low == high)
+                values[flat] = low[flat]
+        values = numpy.where(logarithms, numpy.exp(numpy.where(logarithms, values, 0.0)), values)
+        for name, value in zip(names, values):
+            if not math.isfinite(value):
+                self._fail(name, f"the kit's model gives no value at L = {l:g} um, VGS = {vgs:g} V, "
+                                 f"VDS = {vds:g} V, VSB = {vsb:g} V")
+        return dict(zip(names, values.tolist()))
+
     def gm_id(self, l, vgs, vds, vsb):
         return self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb)
 

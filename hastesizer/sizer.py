@@ -349,7 +349,7 @@ class Tables:
 
 def _finger(table, point, vds, vsb):
     vgs = table.vgs_at_current(point.density, point.length, vds, vsb)
-    values = {name: table.lookup(name, point.length, vgs, vds, vsb) for name in FINGER}
+    values = table.lookups(FINGER, point.length, vgs, vds, vsb)
     return vgs, values
 
 
