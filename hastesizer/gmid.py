@@ -652,7 +652,7 @@ class Table:
             self._fail(name, "the table holds no noise; it was built for operating points only")
         if name not in self.arrays:
             self._fail(name, f"not a quantity of the table; it holds {', '.join(self.arrays)}")
-        block = numpy.array(self.arrays[name][length:length + 2, body:body + 2, drain:drain + 2])
+        block = numpy.ascontiguousarray(self.arrays[name][length:length + 2, body:body + 2, drain:drain + 2])
 
         # Positive quantities are blended in their logarithm. gds falls tenfold across the
         # first 0.3 V of VDS, and id and gm grow exponentially with VGS in weak inversion, so a
@@ -663,10 +663,14 @@ class Table:
         return block, logarithm, block.tolist()
 
     def _blended(self, name, l, vds, vsb):
-        block, logarithm, _, weights = self._cell(name, l, vds, vsb)
-        for weight in weights:
-            block = block[0] * (1 - weight) + block[1] * weight
-        return block, logarithm
+        block, logarithm, _, (length, body, drain) = self._cell(name, l, vds, vsb)
+
+        # The blend along L, VSB and VDS in turn, on the block's rows as a, b, c of the
+        # corners in a * 4 + b * 2 + c: the same operations as block[0] * (1 - w) + block[1] * w.
+        rows = block.reshape(8, -1)
+        rows = rows[:4] * (1 - length) + rows[4:] * length
+        rows = rows[:2] * (1 - body) + rows[2:] * body
+        return rows[0] * (1 - drain) + rows[1] * drain, logarithm
 
     @staticmethod
     def _corner_blend(rows, index, weights):
