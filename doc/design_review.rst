@@ -339,10 +339,12 @@ built yet.
      - serious
      - Uncompressed memory-mapped tables, a reuse check from the stored key, passive
        runs cached under a key and a stated tolerance on predictions (Section 4.3).
-     - Not covered. The lookups find their grid points without numpy and keep their
-       blended columns, and ``make bench-sizer`` times the sizing, which the README
-       gives with its run. It is still far above 3 s. The tables are still stored
-       compressed and loaded whole, and the passives runs are not cached.
+     - Covered in part. Tables are stored uncompressed and mapped from the file, the
+       reuse check reads the stored key alone, the passive runs are kept under a key
+       of their deck and model files, and the lookups keep their values, roots, grid
+       cells and solved bias points. ``test_predictions_held_to_the_committed_copy``
+       holds the predictions within 1e-9 of the copy that the code before the change
+       wrote. ``make bench-sizer`` gives about 7 s on one core, still above 3 s.
    * - T4
      - The CI budget did not add up and left parts out.
      - serious

@@ -96,15 +96,25 @@ before.
 
 `make bench-sizer`, outside CI, sizes the default specification on one core with warm
 tables and times one ngspice `.op` of the sized OTA in the same run, on core 0 or on
-the core that `CORE=N` names. At commit 7aa765c it printed 20.45 s for the sizing and 0.90 s for the `.op`, a ratio of 22.8.
+the core that `CORE=N` names. Three runs on core 6, taken in turn with the code of
+commit 9c789b5 and of commit 0eec6b8, gave the sizing times below. The middle run of
+each is given, with the ratio to its `.op`.
+
+| Code | Sizing (s) | `.op` (s) | Ratio |
+|---|---|---|---|
+| Commit 9c789b5 | 30.04 | 0.68 | 44.3 |
+| Commit 0eec6b8 | 7.33 | 0.71 | 10.3 |
+
 The hastesizer architecture, Section 4.3, asks for 3 s or less, which is not reached
-yet. Lookups now find their grid points without numpy and keep the columns that they
-blend. On one core, `build --no-layout` of the default specification took 67 s with
-the lookups of commit 5ec97b4 and 30 s with these, and the predictions stayed equal
-to those of commit 5ec97b4. The gain is now predicted at the end points with the
-substrate current's conductance, so `tests/cases/held_predictions.py` wrote a new copy,
-`tests/cases/predictions_held.json`, to which a test holds the predictions within
-1e-9.
+yet. Tables are stored uncompressed and mapped from the file, so a sizing run reads
+only the pages that its lookups touch, and the reuse check reads a table's key alone.
+The passive runs are kept in the table cache. Lookups keep their values, roots, grid
+cells and solved bias points, and a device's sixteen quantities are blended together.
+Most of what is left lies in some 120,000 distinct roots of the current, one for each
+step of the bias point's relaxation, which the lookups keep no cheaper without
+changing the predictions. `tests/cases/held_predictions.py` wrote
+`tests/cases/predictions_held.json` with the code of commit 9c789b5, and a test holds
+the predictions within 1e-9 of it.
 
 When a table's ngspice run fails, or the build is interrupted by Ctrl-C or SIGTERM,
 the build starts no more tables, ends the ngspice runs that it started and lets the
