@@ -8,9 +8,12 @@ import itertools
 import math
 from pathlib import Path
 
+import numpy
+
 from .block import plate_resistor
 from .design import OTA_CELL, OTA_PORTS, Design, Device
-from .gmid import GRID, SizingError, TableCorner, TableError, load_table, table_corners
+from .gmid import (FLOOR_FACTOR, GRID, LEAKAGE_FLOOR, VALUES_KEPT, SizingError, TableCorner, TableError,
+                   load_table, table_corners)
 from .layout.ota import end_stripes
 from .passives import passives, unit_side
 
@@ -74,6 +77,7 @@ SUPPLY_VBP2_SPLITS     = ((1, 1), *VBP2_SPLITS)
 CASCODE_CURRENT_SHARES = (1.0, 1.5, 2.0)
 
 NODES_KEPT  = 100000    # solved bias points that the tables keep
+MIRROR_PASSES = 3
 BISECTIONS  = 40
 PHASE_STEPS = 100
 SWEEPS      = 200
@@ -485,30 +489,177 @@ def mirrored(points, tables, corner, common_mode):
     The tail sits at a larger VDS than vbp1_diode, whose gate it shares, and carries a
     few percent more than its share; the pair, the cascodes and the top sources follow.
     Three passes settle the tail's node to well below a millivolt."""
+    current = dict(points)
+    for _ in range(MIRROR_PASSES):
+        v = _nodes(current, tables, corner, common_mode, common_mode * corner.vdd)
+        current = _mirror_pass(points, current, v, tables, corner)
+    return current
+
+
+def _mirror_pass(points, current, v, tables, corner):
     nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
     vdd = corner.vdd
-    current = dict(points)
-    for _ in range(3):
-        v = _nodes(current, tables, corner, common_mode, common_mode * vdd)
-        tail = points["tail"]
-        tail_current = tail.fingers * pfet.lookup("id", tail.length, vdd - v["vbp1"], vdd - v["tail"], 0.0)
-        sinks = {side: points[f"sink_{side}"].fingers
-                 * nfet.lookup("id", points[f"sink_{side}"].length, v["ibias"], v[f"f{side}"], 0.0)
-                 for side in ("a", "b")}
-        current["tail"] = _scaled(tail, tail_current)
-        for side in ("a", "b"):
-            branch = sinks[side] - tail_current / 2
-            current[f"in_{side}"] = _scaled(points[f"in_{side}"], tail_current / 2)
-            current[f"sink_{side}"] = _scaled(points[f"sink_{side}"], sinks[side])
-            current[f"ncas_{side}"] = _scaled(points[f"ncas_{side}"], branch)
+    current = dict(current)
+    tail = points["tail"]
+    tail_current = tail.fingers * pfet.lookup("id", tail.length, vdd - v["vbp1"], vdd - v["tail"], 0.0)
+    sinks = {side: points[f"sink_{side}"].fingers
+             * nfet.lookup("id", points[f"sink_{side}"].length, v["ibias"], v[f"f{side}"], 0.0)
+             for side in ("a", "b")}
+    current["tail"] = _scaled(tail, tail_current)
+    for side in ("a", "b"):
+        branch = sinks[side] - tail_current / 2
+        current[f"in_{side}"] = _scaled(points[f"in_{side}"], tail_current / 2)
+        current[f"sink_{side}"] = _scaled(points[f"sink_{side}"], sinks[side])
+        current[f"ncas_{side}"] = _scaled(points[f"ncas_{side}"], branch)
 
-        # The mirror takes the a side's current, and the output settles where the b side
-        # carries the same.
-        top = current["ncas_a"].current
-        for name in ("top_a", "top_b", "pcas_a", "pcas_b"):
-            current[name] = _scaled(points[name], top)
-        current["ncas_b"] = _scaled(points["ncas_b"], top)
+    # The mirror takes the a side's current, and the output settles where the b side
+    # carries the same.
+    top = current["ncas_a"].current
+    for name in ("top_a", "top_b", "pcas_a", "pcas_b"):
+        current[name] = _scaled(points[name], top)
+    current["ncas_b"] = _scaled(points["ncas_b"], top)
     return current
+
+
+# ------------------------------------------------------------------------------
+# Bias points of many designs at once
+# ------------------------------------------------------------------------------
+# The search predicts some eighty designs at each corner, and most of its time goes
+# into the relaxation of their bias points. The designs of one corner are relaxed
+# together here, each step on arrays, with the same operations in the same order as
+# _solved_nodes, and the results are kept where _nodes finds them. A design whose
+# bias point fails here is left to _nodes, which raises its error.
+
+def _roots(table, points, vds, vsb):
+    """VGS of each point's finger at its VDS and VSB, as vgs_at_current gives it, with
+    a mask of the points for which it gives one."""
+    count = len(points)
+    roots, found = numpy.zeros(count), numpy.ones(count, bool)
+    vds = numpy.maximum(vds, VDS_MIN).tolist()
+    vsb = vsb.tolist()
+    pending = []
+    for index, point in enumerate(points):
+        key = (point.density, point.length, vds[index], vsb[index])
+        if key in table.roots:
+            roots[index] = table.roots[key]
+            continue
+        try:
+            block, logarithm, _, weights = table._cell("id", point.length, vds[index], vsb[index])
+            if not logarithm:
+                roots[index] = table.vgs_at_current(*key)
+                continue
+        except SizingError:
+            found[index] = False
+            continue
+        pending.append((index, key, block, weights))
+    if not pending:
+        return roots, found
+
+    rows = numpy.stack([block.reshape(8, -1) for _, _, block, _ in pending])
+    weights = numpy.array([weights for *_, weights in pending])
+    for axis in range(3):
+        weight = weights[:, axis, None, None]
+        half = rows.shape[1] // 2
+        rows = rows[:, :half] * (1 - weight) + rows[:, half:] * weight
+    column = rows[:, 0]
+    wanted = numpy.array([key[0] for _, key, _, _ in pending])
+    currents = numpy.exp(column)
+    lowest = FLOOR_FACTOR * numpy.maximum(currents.min(axis=1), LEAKAGE_FLOOR)
+    top = currents.argmax(axis=1)
+    every = numpy.arange(len(pending))
+    refused = (wanted < lowest) | (wanted > currents[every, top])
+    below = (currents < wanted[:, None]) & (numpy.arange(column.shape[1])[None, :] <= top[:, None])
+    lower = numpy.minimum(column.shape[1] - 1 - below[:, ::-1].argmax(axis=1), column.shape[1] - 2)
+    target = numpy.array([math.log(current) for current in wanted.tolist()])
+    weight = (target - column[every, lower]) / (column[every, lower + 1] - column[every, lower])
+    gates = table.vgs
+    solved = gates[lower] + weight * (gates[lower + 1] - gates[lower])
+    solved = numpy.where(below.any(axis=1), solved, gates[0])
+    for row, (index, key, _, _) in enumerate(pending):
+        if refused[row]:
+            found[index] = False
+            continue
+        roots[index] = solved[row]
+        if len(table.roots) >= VALUES_KEPT:
+            table.roots.clear()
+        table.roots[key] = float(solved[row])
+    return roots, found
+
+
+def prefetch_nodes(requests, tables, corner, common_mode):
+    """Relax the bias points of many (points, out) requests at one corner together and
+    keep them for _nodes."""
+    nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
+    vdd = corner.vdd
+    vcm = common_mode * vdd
+    designs, keys, seen = [], [], set()
+    for points, out in requests:
+        key = (tuple(points.values()), corner.process, corner.temp, corner.vdd, common_mode, out)
+        if key in tables.nodes or key in seen:
+            continue
+        try:
+            vbn2, first, second = tables.chain(corner, points)
+            diode = points["vbp2_diode"]
+            gate = 1.0
+            for _ in range(SWEEPS):
+                settled = _vgs(pfet, diode, gate, 0.0)
+                if abs(settled - gate) < TOLERANCE:
+                    break
+                gate = settled
+        except (SizingError, TableError):
+            continue
+        seen.add(key)
+        keys.append(key)
+        designs.append((points, out, vbn2, first, second, vdd - gate))
+    if not designs:
+        return
+
+    fixed = {name: numpy.array([design[index] for design in designs])
+             for index, name in ((1, "out"), (2, "vbn2"), (3, "vbn2_m2"), (4, "vbn2_m1"), (5, "vbp2"))}
+    count = len(designs)
+    start = {"ibias": 0.9, "nref": 0.3, "nb1": 0.3, "vbp1": vdd - 1.0, "pb1": vdd - 0.3, "tail": vcm + 0.9,
+             "fa": 0.3, "fb": 0.3, "pa": vdd - 0.3, "pb": vdd - 0.3, "mirror": vdd - 1.0}
+    v = {name: numpy.full(count, value) for name, value in start.items()}
+    active = numpy.arange(count)
+    zero = numpy.zeros(count)
+    for _ in range(SWEEPS):
+        if not active.size:
+            break
+        old = {name: values.copy() for name, values in v.items()}
+        out, vbn2, vbp2 = fixed["out"], fixed["vbn2"], fixed["vbp2"]
+
+        def root(table, device, vds, vsb):
+            nonlocal active
+            values, found = _roots(table, [designs[index][0][device] for index in active], vds[active],
+                                   vsb[active])
+            result = numpy.zeros(count)
+            result[active] = values
+            active = active[found]
+            return result
+
+        v["nref"][active] = (vbn2 - root(nfet, "ref_cascode", v["ibias"] - v["nref"], v["nref"]))[active]
+        v["ibias"][active] = root(nfet, "ref", v["nref"], zero)[active]
+        v["nb1"][active] = (vbn2 - root(nfet, "vbp1_sink_cascode", v["vbp1"] - v["nb1"], v["nb1"]))[active]
+        v["pb1"][active] = (vbp2 + root(pfet, "vbp1_diode_cascode", v["pb1"] - v["vbp1"], vdd - v["pb1"]))[active]
+        v["vbp1"][active] = (vdd - root(pfet, "vbp1_diode", vdd - v["pb1"], zero))[active]
+        v["fb"][active] = (vbn2 - root(nfet, "ncas_b", out - v["fb"], v["fb"]))[active]
+        v["fa"][active] = (vbn2 - root(nfet, "ncas_a", v["mirror"] - v["fa"], v["fa"]))[active]
+        v["pb"][active] = (vbp2 + root(pfet, "pcas_b", v["pb"] - out, vdd - v["pb"]))[active]
+        v["pa"][active] = (vbp2 + root(pfet, "pcas_a", v["pa"] - v["mirror"], vdd - v["pa"]))[active]
+        v["mirror"][active] = (vdd - root(pfet, "top_a", vdd - v["pa"], zero))[active]
+        v["tail"][active] = (vcm + root(pfet, "in_b", v["tail"] - v["fb"], zero))[active]
+
+        change = numpy.max([numpy.abs(v[name] - old[name]) for name in v], axis=0)
+        settled = active[change[active] < TOLERANCE]
+        for index in settled.tolist():
+            points, out_value, vbn2_value, first, second, vbp2_value = designs[index]
+            nodes = {"vdd": vdd, "vss": 0.0, "inp": vcm, "inn": out_value, "out": out_value, "vbn2": vbn2_value,
+                     "vbp2": vbp2_value, "vbn2_m2": first, "vbn2_m1": second}
+            nodes.update({name: float(v[name][index]) for name in start})
+            if len(tables.nodes) >= NODES_KEPT:
+                tables.nodes.clear()
+            tables.nodes[keys[index]] = nodes
+        active = active[change[active] >= TOLERANCE]
 
 
 # ------------------------------------------------------------------------------
@@ -1127,6 +1278,28 @@ def _crossing_gains(spec, points, tables, loads):
     return found
 
 
+def _prefetch(spec, tables, loads, designs):
+    """The bias points that predict() asks for, relaxed for all designs at each corner at once."""
+    common_mode = spec.bias.common_mode
+    for corner in spec.limits.corners:
+        vcm = common_mode * corner.vdd
+        low, high, _ = output_range(spec, corner, loads[corner.name].unit)
+        prefetch_nodes([(points, out) for points in designs for out in (vcm, low, high)], tables, corner,
+                       common_mode)
+        currents = {index: dict(points) for index, points in enumerate(designs)}
+        for _ in range(MIRROR_PASSES):
+            prefetch_nodes([(points, vcm) for points in currents.values()], tables, corner, common_mode)
+            for index in list(currents):
+                try:
+                    v = _nodes(currents[index], tables, corner, common_mode, vcm)
+                    currents[index] = _mirror_pass(designs[index], currents[index], v, tables, corner)
+                except (SizingError, TableError):
+                    del currents[index]
+        ends = end_points(low, high)
+        prefetch_nodes([(points, out) for points in currents.values() for out in (ends[0], vcm, ends[1])], tables,
+                       corner, common_mode)
+
+
 def _choose(spec, tables, loads, fingers, density):
     """Source and cascode lengths and cascode shares, one side at a time, ranked by rank().
 
@@ -1138,6 +1311,8 @@ def _choose(spec, tables, loads, fingers, density):
     for side in ("n", "p"):
         edge = EDGES[side]
         choices, misses = [], []
+        _prefetch(spec, tables, loads, [design_points(spec, dataclasses.replace(knobs, **option), fingers, density)
+                                        for option in _side_knobs(side)])
         for option in _side_knobs(side):
             trial = dataclasses.replace(knobs, **option)
             points = design_points(spec, trial, fingers, density)
