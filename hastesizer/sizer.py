@@ -542,27 +542,54 @@ def _roots(table, points, vds, vsb):
         key = (point.density, point.length, vds[index], vsb[index])
         if key in table.roots:
             roots[index] = table.roots[key]
-            continue
-        try:
-            block, logarithm, _, weights = table._cell("id", point.length, vds[index], vsb[index])
-            if not logarithm:
-                roots[index] = table.vgs_at_current(*key)
-                continue
-        except SizingError:
-            found[index] = False
-            continue
-        pending.append((index, key, block, weights))
+        else:
+            pending.append((index, key))
     if not pending:
         return roots, found
 
-    rows = numpy.stack([block.reshape(8, -1) for _, _, block, _ in pending])
-    weights = numpy.array([weights for *_, weights in pending])
+    # grid cells and weights of the points not kept, as Table._bracket finds them
+    inside = numpy.ones(len(pending), bool)
+    cells, weights = [], []
+    for axis, place in (("l", 1), ("vsb", 3), ("vds", 2)):
+        grid = table.axes[axis]
+        value = numpy.array([key[place] for _, key in pending])
+        inside &= (value >= grid[0] - 1e-9) & (value <= grid[-1] + 1e-9)
+        upper = numpy.clip(numpy.searchsorted(grid, value, side="left"), 1, len(grid) - 1)
+        low = grid[upper - 1]
+        cells.append((upper - 1).tolist())
+        weights.append(numpy.clip((value - low) / (grid[upper] - low), 0.0, 1.0))
+
+    # Each cell's block, in its logarithm where every current is positive, as the table
+    # keeps it for its own lookups; a cell blended straight is left to vgs_at_current.
+    kept, blocks = [], []
+    for row, (index, key) in enumerate(pending):
+        if not inside[row]:
+            found[index] = False
+            continue
+        cell = ("id", cells[0][row], cells[1][row], cells[2][row])
+        if cell not in table.cells:
+            table.cells[cell] = table._block(*cell)
+        block, logarithm, _ = table.cells[cell]
+        if logarithm:
+            kept.append(row)
+            blocks.append(block)
+            continue
+        try:
+            roots[index] = table.vgs_at_current(*key)
+        except SizingError:
+            found[index] = False
+    if not kept:
+        return roots, found
+    weights = numpy.stack(weights, axis=1)[kept]
+    pending = [pending[row] for row in kept]
+
+    rows = numpy.stack([block.reshape(8, -1) for block in blocks])
     for axis in range(3):
         weight = weights[:, axis, None, None]
         half = rows.shape[1] // 2
         rows = rows[:, :half] * (1 - weight) + rows[:, half:] * weight
     column = rows[:, 0]
-    wanted = numpy.array([key[0] for _, key, _, _ in pending])
+    wanted = numpy.array([key[0] for _, key in pending])
     currents = numpy.exp(column)
     lowest = FLOOR_FACTOR * numpy.maximum(currents.min(axis=1), LEAKAGE_FLOOR)
     top = currents.argmax(axis=1)
@@ -575,7 +602,7 @@ def _roots(table, points, vds, vsb):
     gates = table.vgs
     solved = gates[lower] + weight * (gates[lower + 1] - gates[lower])
     solved = numpy.where(below.any(axis=1), solved, gates[0])
-    for row, (index, key, _, _) in enumerate(pending):
+    for row, (index, key) in enumerate(pending):
         if refused[row]:
             found[index] = False
             continue
@@ -1372,6 +1399,8 @@ def _chain_choice(spec, tables, loads, knobs, fingers, density):
     is highest, among the chains that meet every design target at the corners."""
     limit, target = _gain_target(spec)
     best = None
+    _prefetch(spec, tables, loads, [design_points(spec, dataclasses.replace(knobs, vbn2_split=split), fingers, density)
+                                    for split in VBN2_SPLITS])
     for split in VBN2_SPLITS:
         trial = dataclasses.replace(knobs, vbn2_split=split)
         points = design_points(spec, trial, fingers, density)
