@@ -434,6 +434,43 @@ def test_pair_current_from_gm_over_gm_id(sizing):
 
 
 # ------------------------------------------------------------------------------
+# Bias points of many designs at once
+# ------------------------------------------------------------------------------
+
+def _side_designs(sizing, count):
+    fingers, density = sizing.design.device("tail").fingers, sizing.points["in_a"].density
+    return [sizer.design_points(spec(), dataclasses.replace(sizing.knobs, **option), fingers, density)
+            for option in sizer._side_knobs("n")[:count]]
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_batched_bias_points_equal_the_scalar_ones(sizing, build_folder, corner):
+    specification = spec()
+    corner = specification.limits.corner(corner)
+    batched = sizer.Tables(specification, build_folder / "tables")
+    scalar = sizer.Tables(specification, build_folder / "tables")
+    common_mode = specification.bias.common_mode
+    requests = [(points, out) for points in _side_designs(sizing, 6) for out in (0.9, 1.6, 2.2)]
+    sizer.prefetch_nodes(requests, batched, corner, common_mode)
+    assert len(batched.nodes) == len(requests)
+    for points, out in requests:
+        key = (tuple(points.values()), corner.process, corner.temp, corner.vdd, common_mode, out)
+        assert batched.nodes[key] == sizer._solved_nodes(points, scalar, corner, common_mode, out)
+
+
+def test_batched_bias_point_that_fails_is_left_to_the_scalar_one(sizing, build_folder):
+    specification = spec()
+    corner = specification.limits.corner("ss_hot")
+    tables = sizer.Tables(specification, build_folder / "tables")
+    (points,) = _side_designs(sizing, 1)
+    failing = dict(points, ncas_b=dataclasses.replace(points["ncas_b"], density=1.0))
+    sizer.prefetch_nodes([(points, 0.9), (failing, 0.9)], tables, corner, specification.bias.common_mode)
+    assert len(tables.nodes) == 1
+    with pytest.raises(SizingError, match="nfet at ss, 125 C: id: 1 A lies above the table's largest current"):
+        sizer._nodes(failing, tables, corner, specification.bias.common_mode, 0.9)
+
+
+# ------------------------------------------------------------------------------
 # Switch capacitances
 # ------------------------------------------------------------------------------
 
