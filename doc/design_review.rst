@@ -341,10 +341,12 @@ built yet.
        runs cached under a key and a stated tolerance on predictions (Section 4.3).
      - Covered in part. Tables are stored uncompressed and mapped from the file, the
        reuse check reads the stored key alone, the passive runs are kept under a key
-       of their deck and model files, and the lookups keep their values, roots, grid
-       cells and solved bias points. ``test_predictions_held_to_the_committed_copy``
-       holds the predictions within 1e-9 of the copy that the code before the change
-       wrote. ``make bench-sizer`` gives about 7 s on one core, still above 3 s.
+       of their deck and model files, the lookups keep their values, roots, grid
+       cells and solved bias points, and the search relaxes the bias points of a
+       side's designs together on arrays.
+       ``test_predictions_held_to_the_committed_copy`` holds the predictions within
+       1e-9 of the copy that the code before the change wrote. ``make bench-sizer``
+       gave 6.26 s on one core at commit 8b96f3c, still above 3 s.
    * - T4
      - The CI budget did not add up and left parts out.
      - serious

@@ -89,32 +89,36 @@ and `make` runs as many at once as the machine has cores. The report "gm/ID tabl
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
 
 The first `make` on a machine builds the twenty tables of the default specification.
-In the CI rehearsal of commit daac192 on 2 cores they took 938 s and 1.1 GB of
-`build/tables`. A build that must make a table first prints the cache's whole path
+In the CI rehearsal of commit daac192 on 2 cores they took 938 s. Stored
+uncompressed, as from commit 8812594, they take 1.2 GB of `build/tables`, as `du`
+measured at commit 8b96f3c. A build that must make a table first prints the cache's whole path
 and names `--tables DIR` and `$HASTESIZER_TABLES`, which point the tool at tables built
 before.
 
 `make bench-sizer`, outside CI, sizes the default specification on one core with warm
 tables and times one ngspice `.op` of the sized OTA in the same run, on core 0 or on
-the core that `CORE=N` names. Three runs on core 6, taken in turn with the code of
-commit 9c789b5 and of commit 0eec6b8, gave the sizing times below. The middle run of
-each is given, with the ratio to its `.op`.
+the core that `CORE=N` names. Its sizing times on this machine are listed below, each
+the middle of three runs. The runs of the first two rows were taken in turn on core 6,
+and those of the third row later on core 7. The machine is shared, and runs of the
+same code there differ by up to 40 %.
 
 | Code | Sizing (s) | `.op` (s) | Ratio |
 |---|---|---|---|
 | Commit 9c789b5 | 30.04 | 0.68 | 44.3 |
 | Commit 0eec6b8 | 7.33 | 0.71 | 10.3 |
+| Commit 8b96f3c | 6.26 | 0.80 | 7.9 |
 
 The hastesizer architecture, Section 4.3, asks for 3 s or less, which is not reached
 yet. Tables are stored uncompressed and mapped from the file, so a sizing run reads
 only the pages that its lookups touch, and the reuse check reads a table's key alone.
 The passive runs are kept in the table cache. Lookups keep their values, roots, grid
 cells and solved bias points, and a device's sixteen quantities are blended together.
-Most of what is left lies in some 120,000 distinct roots of the current, one for each
-step of the bias point's relaxation, which the lookups keep no cheaper without
-changing the predictions. `tests/cases/held_predictions.py` wrote
-`tests/cases/predictions_held.json` with the code of commit 9c789b5, and a test holds
-the predictions within 1e-9 of it.
+The search relaxes the bias points of all the designs of one side at a corner
+together, on arrays, with the same operations in the same order as one design alone.
+What is left lies mostly in the bias points of the stages that predict one design at
+a time, in the vbn2 chains' nested bisections, and in the predictions' loop figures.
+`tests/cases/held_predictions.py` wrote `tests/cases/predictions_held.json` with the
+code of commit 9c789b5, and a test holds the predictions within 1e-9 of it.
 
 When a table's ngspice run fails, or the build is interrupted by Ctrl-C or SIGTERM,
 the build starts no more tables, ends the ngspice runs that it started and lets the
