@@ -113,13 +113,13 @@ def model_files(library, section):
         if line.strip().lower().startswith(".endl"):
             break
         if match := INCLUDE.match(line):
-            files.extend(_included(library.parent / match.group(1)))
+            files.extend(included_files(library.parent / match.group(1)))
     if len(files) == 1:
         raise TableError(f"{library}: no section {section} with model files")
     return files
 
 
-def _included(path):
+def included_files(path):
     if not path.is_file():
         raise TableError(f"{path}: included by the model library but missing")
     status = path.stat()
@@ -128,7 +128,7 @@ def _included(path):
         files = [path]
         for line in path.read_text(errors="replace").splitlines():
             if match := INCLUDE.match(line):
-                files.extend(_included(path.parent / match.group(1)))
+                files.extend(included_files(path.parent / match.group(1)))
         INCLUDED[key] = files
     return list(INCLUDED[key])
 
@@ -139,11 +139,11 @@ INCLUDED = {}
 def table_key(deck, files):
     digest = hashlib.sha256(deck.encode())
     for path in files:
-        digest.update(_file_digest(path))
+        digest.update(file_digest(path))
     return digest.hexdigest()[:16]
 
 
-def _file_digest(path):
+def file_digest(path):
     # A sizing run keys some twenty tables on the same hundred model files, so each
     # file's digest is kept while its size and time stay as they were.
     status = path.stat()
@@ -843,6 +843,87 @@ class Table:
         target = math.log(current) if logarithm else current
         weight = (target - column[lower]) / (column[lower + 1] - column[lower])
         return float(self.vgs[lower] + weight * (self.vgs[lower + 1] - self.vgs[lower]))
+
+
+    def vgs_at_currents(self, currents, lengths, vds, vsb):
+        """VGS at which one finger carries each current, as vgs_at_current gives it, for
+        many points at once, with a mask of the points for which it gives one; the roots
+        are kept as vgs_at_current keeps them."""
+        count = len(currents)
+        roots, found = numpy.zeros(count), numpy.ones(count, bool)
+        pending = []
+        for index, key in enumerate(zip(currents, lengths, vds, vsb)):
+            if key in self.roots:
+                roots[index] = self.roots[key]
+            else:
+                pending.append((index, key))
+        if not pending:
+            return roots, found
+
+        # grid cells and weights of the points not kept, as _bracket finds them
+        inside = numpy.ones(len(pending), bool)
+        cells, weights = [], []
+        for axis, place in (("l", 1), ("vsb", 3), ("vds", 2)):
+            grid = self.axes[axis]
+            value = numpy.array([key[place] for _, key in pending])
+            inside &= (value >= grid[0] - 1e-9) & (value <= grid[-1] + 1e-9)
+            upper = numpy.clip(numpy.searchsorted(grid, value, side="left"), 1, len(grid) - 1)
+            low = grid[upper - 1]
+            cells.append((upper - 1).tolist())
+            weights.append(numpy.clip((value - low) / (grid[upper] - low), 0.0, 1.0))
+
+        # Each cell's block, in its logarithm where every current is positive, as the
+        # lookups keep it; a cell blended straight is left to vgs_at_current.
+        kept, blocks = [], []
+        for row, (index, key) in enumerate(pending):
+            if not inside[row]:
+                found[index] = False
+                continue
+            cell = ("id", cells[0][row], cells[1][row], cells[2][row])
+            if cell not in self.cells:
+                self.cells[cell] = self._block(*cell)
+            block, logarithm, _ = self.cells[cell]
+            if logarithm:
+                kept.append(row)
+                blocks.append(block)
+                continue
+            try:
+                roots[index] = self.vgs_at_current(*key)
+            except SizingError:
+                found[index] = False
+        if not kept:
+            return roots, found
+        weights = numpy.stack(weights, axis=1)[kept]
+        pending = [pending[row] for row in kept]
+
+        rows = numpy.stack([block.reshape(8, -1) for block in blocks])
+        for axis in range(3):
+            weight = weights[:, axis, None, None]
+            half = rows.shape[1] // 2
+            rows = rows[:, :half] * (1 - weight) + rows[:, half:] * weight
+        column = rows[:, 0]
+        wanted = numpy.array([key[0] for _, key in pending])
+        flowing = numpy.exp(column)
+        lowest = FLOOR_FACTOR * numpy.maximum(flowing.min(axis=1), LEAKAGE_FLOOR)
+        top = flowing.argmax(axis=1)
+        every = numpy.arange(len(pending))
+        refused = (wanted < lowest) | (wanted > flowing[every, top])
+        below = (flowing < wanted[:, None]) & (numpy.arange(column.shape[1])[None, :] <= top[:, None])
+        lower = numpy.minimum(column.shape[1] - 1 - below[:, ::-1].argmax(axis=1), column.shape[1] - 2)
+        target = numpy.array([math.log(current) for current in wanted.tolist()])
+        weight = (target - column[every, lower]) / (column[every, lower + 1] - column[every, lower])
+        gates = self.vgs
+        solved = gates[lower] + weight * (gates[lower + 1] - gates[lower])
+        solved = numpy.where(below.any(axis=1), solved, gates[0])
+        for row, (index, key) in enumerate(pending):
+            if refused[row]:
+                found[index] = False
+                continue
+            roots[index] = solved[row]
+            if len(self.roots) >= VALUES_KEPT:
+                self.roots.clear()
+            self.roots[key] = float(solved[row])
+        return roots, found
 
 
 # ------------------------------------------------------------------------------

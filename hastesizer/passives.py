@@ -14,7 +14,7 @@ from . import ngspice
 from .corners import INCLUDE, corner_lines
 from .design import MODELS
 from .block import MIM, RESET, SWITCH, Resistor
-from .gmid import SizingError, TableError, _file_digest, _included
+from .gmid import SizingError, TableError, file_digest, included_files
 from .layout.mos import finger_diffusion
 from .layout.tech import GRID
 from .ngspice import NgspiceError
@@ -106,8 +106,8 @@ def deck_key(deck):
     try:
         for line in deck.splitlines():
             if match := INCLUDE.match(line):
-                for path in _included(Path(match.group(2))):
-                    digest.update(_file_digest(path))
+                for path in included_files(Path(match.group(2))):
+                    digest.update(file_digest(path))
     except TableError as error:
         raise SizingError(str(error)) from None
     return digest.hexdigest()[:16]

@@ -12,8 +12,7 @@ import numpy
 
 from .block import plate_resistor
 from .design import OTA_CELL, OTA_PORTS, Design, Device
-from .gmid import (FLOOR_FACTOR, GRID, LEAKAGE_FLOOR, VALUES_KEPT, SizingError, TableCorner, TableError,
-                   load_table, table_corners)
+from .gmid import GRID, SizingError, TableCorner, TableError, load_table, table_corners
 from .layout.ota import end_stripes
 from .passives import passives, unit_side
 
@@ -531,86 +530,10 @@ def _mirror_pass(points, current, v, tables, corner):
 # bias point fails here is left to _nodes, which raises its error.
 
 def _roots(table, points, vds, vsb):
-    """VGS of each point's finger at its VDS and VSB, as vgs_at_current gives it, with
-    a mask of the points for which it gives one."""
-    count = len(points)
-    roots, found = numpy.zeros(count), numpy.ones(count, bool)
-    vds = numpy.maximum(vds, VDS_MIN).tolist()
-    vsb = vsb.tolist()
-    pending = []
-    for index, point in enumerate(points):
-        key = (point.density, point.length, vds[index], vsb[index])
-        if key in table.roots:
-            roots[index] = table.roots[key]
-        else:
-            pending.append((index, key))
-    if not pending:
-        return roots, found
-
-    # grid cells and weights of the points not kept, as Table._bracket finds them
-    inside = numpy.ones(len(pending), bool)
-    cells, weights = [], []
-    for axis, place in (("l", 1), ("vsb", 3), ("vds", 2)):
-        grid = table.axes[axis]
-        value = numpy.array([key[place] for _, key in pending])
-        inside &= (value >= grid[0] - 1e-9) & (value <= grid[-1] + 1e-9)
-        upper = numpy.clip(numpy.searchsorted(grid, value, side="left"), 1, len(grid) - 1)
-        low = grid[upper - 1]
-        cells.append((upper - 1).tolist())
-        weights.append(numpy.clip((value - low) / (grid[upper] - low), 0.0, 1.0))
-
-    # Each cell's block, in its logarithm where every current is positive, as the table
-    # keeps it for its own lookups; a cell blended straight is left to vgs_at_current.
-    kept, blocks = [], []
-    for row, (index, key) in enumerate(pending):
-        if not inside[row]:
-            found[index] = False
-            continue
-        cell = ("id", cells[0][row], cells[1][row], cells[2][row])
-        if cell not in table.cells:
-            table.cells[cell] = table._block(*cell)
-        block, logarithm, _ = table.cells[cell]
-        if logarithm:
-            kept.append(row)
-            blocks.append(block)
-            continue
-        try:
-            roots[index] = table.vgs_at_current(*key)
-        except SizingError:
-            found[index] = False
-    if not kept:
-        return roots, found
-    weights = numpy.stack(weights, axis=1)[kept]
-    pending = [pending[row] for row in kept]
-
-    rows = numpy.stack([block.reshape(8, -1) for block in blocks])
-    for axis in range(3):
-        weight = weights[:, axis, None, None]
-        half = rows.shape[1] // 2
-        rows = rows[:, :half] * (1 - weight) + rows[:, half:] * weight
-    column = rows[:, 0]
-    wanted = numpy.array([key[0] for _, key in pending])
-    currents = numpy.exp(column)
-    lowest = FLOOR_FACTOR * numpy.maximum(currents.min(axis=1), LEAKAGE_FLOOR)
-    top = currents.argmax(axis=1)
-    every = numpy.arange(len(pending))
-    refused = (wanted < lowest) | (wanted > currents[every, top])
-    below = (currents < wanted[:, None]) & (numpy.arange(column.shape[1])[None, :] <= top[:, None])
-    lower = numpy.minimum(column.shape[1] - 1 - below[:, ::-1].argmax(axis=1), column.shape[1] - 2)
-    target = numpy.array([math.log(current) for current in wanted.tolist()])
-    weight = (target - column[every, lower]) / (column[every, lower + 1] - column[every, lower])
-    gates = table.vgs
-    solved = gates[lower] + weight * (gates[lower + 1] - gates[lower])
-    solved = numpy.where(below.any(axis=1), solved, gates[0])
-    for row, (index, key) in enumerate(pending):
-        if refused[row]:
-            found[index] = False
-            continue
-        roots[index] = solved[row]
-        if len(table.roots) >= VALUES_KEPT:
-            table.roots.clear()
-        table.roots[key] = float(solved[row])
-    return roots, found
+    """VGS of each point's finger at its VDS and VSB, as _vgs gives it, with a mask of
+    the points for which the table gives one."""
+    return table.vgs_at_currents([point.density for point in points], [point.length for point in points],
+                                 numpy.maximum(vds, VDS_MIN).tolist(), vsb.tolist())
 
 
 def prefetch_nodes(requests, tables, corner, common_mode):

@@ -492,6 +492,20 @@ def test_lookups_fail_as_the_single_lookup_does():
         table.lookups(("gm", "id"), 3.0, 3.7, 0.3, 0.0)
 
 
+def test_roots_of_many_points_equal_one_at_a_time():
+    table, single = small(), small()
+    points = [(1e-7, 3.0, 0.3, 0.0), (2e-6, 1.7, 0.31, 0.1), (5e-8, 2.0, 1.2, 0.25), (1e-7, 3.0, 1.6, 0.0),
+              (1.0, 2.0, 0.3, 0.0), (1e-6, 2.5, 0.3125, 0.125)]
+    roots, found = table.vgs_at_currents(*(list(values) for values in zip(*points)))
+    assert found.tolist() == [True, True, True, False, False, True]
+    for index, point in enumerate(points):
+        if found[index]:
+            assert roots[index] == single.vgs_at_current(*point), point
+        else:
+            with pytest.raises(SizingError):
+                single.vgs_at_current(*point)
+
+
 def test_deck_without_noise():
     noisy = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library())
     quiet = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library(), noise=False)
