@@ -418,13 +418,8 @@ def _nodes(points, tables, corner, common_mode, out):
     return dict(tables.nodes[key])
 
 
-def _solved_nodes(points, tables, corner, common_mode, out):
-    nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
-    vdd = corner.vdd
-    vcm = common_mode * vdd
-    vbn2, first, second = tables.chain(corner, points)
-
-    # vbp2 diode
+def _vbp2(pfet, points, vdd):
+    """The gate of the vbp2 diode, which carries its own VGS."""
     diode = points["vbp2_diode"]
     gate = 1.0
     for _ in range(SWEEPS):
@@ -432,7 +427,15 @@ def _solved_nodes(points, tables, corner, common_mode, out):
         if abs(settled - gate) < TOLERANCE:
             break
         gate = settled
-    vbp2 = vdd - gate
+    return vdd - gate
+
+
+def _solved_nodes(points, tables, corner, common_mode, out):
+    nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
+    vdd = corner.vdd
+    vcm = common_mode * vdd
+    vbn2, first, second = tables.chain(corner, points)
+    vbp2 = _vbp2(pfet, points, vdd)
 
     v = {"vdd": vdd, "vss": 0.0, "inp": vcm, "inn": out, "out": out, "vbn2": vbn2, "vbp2": vbp2,
          "vbn2_m2": first, "vbn2_m1": second,
@@ -549,23 +552,16 @@ def prefetch_nodes(requests, tables, corner, common_mode):
             continue
         try:
             vbn2, first, second = tables.chain(corner, points)
-            diode = points["vbp2_diode"]
-            gate = 1.0
-            for _ in range(SWEEPS):
-                settled = _vgs(pfet, diode, gate, 0.0)
-                if abs(settled - gate) < TOLERANCE:
-                    break
-                gate = settled
+            vbp2 = _vbp2(pfet, points, vdd)
         except (SizingError, TableError):
             continue
         seen.add(key)
         keys.append(key)
-        designs.append((points, out, vbn2, first, second, vdd - gate))
+        designs.append((points, out, vbn2, first, second, vbp2))
     if not designs:
         return
 
-    fixed = {name: numpy.array([design[index] for design in designs])
-             for index, name in ((1, "out"), (2, "vbn2"), (3, "vbn2_m2"), (4, "vbn2_m1"), (5, "vbp2"))}
+    out, vbn2, vbp2 = (numpy.array([design[index] for design in designs]) for index in (1, 2, 5))
     count = len(designs)
     start = {"ibias": 0.9, "nref": 0.3, "nb1": 0.3, "vbp1": vdd - 1.0, "pb1": vdd - 0.3, "tail": vcm + 0.9,
              "fa": 0.3, "fb": 0.3, "pa": vdd - 0.3, "pb": vdd - 0.3, "mirror": vdd - 1.0}
@@ -576,7 +572,6 @@ def prefetch_nodes(requests, tables, corner, common_mode):
         if not active.size:
             break
         old = {name: values.copy() for name, values in v.items()}
-        out, vbn2, vbp2 = fixed["out"], fixed["vbn2"], fixed["vbp2"]
 
         def root(table, device, vds, vsb):
             nonlocal active
