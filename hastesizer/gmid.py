@@ -770,6 +770,74 @@ class Table:
                                  f"VDS = {vds:g} V, VSB = {vsb:g} V")
         return dict(zip(names, values.tolist()))
 
+    def lookups_rows(self, names, rows):
+        """lookups() of many points, each point's values or the SizingError that
+        lookups() raises for it, blended together with the same operations."""
+        results, pending = [None] * len(rows), []
+        for index, (l, vgs, vds, vsb) in enumerate(rows):
+            key = (names, l, vgs, vds, vsb)
+            if key in self.values:
+                results[index] = self.values[key]
+                continue
+            try:
+                self._bracket(names[0], "vgs", vgs)
+                brackets = self._brackets(names[0], l, vds, vsb)
+                cell = (names, brackets[0][0], brackets[1][0], brackets[2][0])
+                if cell not in self.cells:
+                    blocks = [self._block(name, *cell[1:]) for name in names]
+                    self.cells[cell] = (numpy.stack([block for block, _, _ in blocks]),
+                                        numpy.array([logarithm for _, logarithm, _ in blocks]))
+            except SizingError as error:
+                results[index] = error
+                continue
+            pending.append((index, key, cell, [weight for _, weight in brackets]))
+        if not pending:
+            return results
+
+        # the two grid columns around each VGS, blended along L, VSB and VDS
+        gates = self.points["vgs"]
+        last = len(gates) - 1
+        gate = numpy.array([key[2] for _, key, _, _ in pending])
+        uppers = [bisect.bisect_right(gates, key[2]) for _, key, _, _ in pending]
+        lowers = [min(max(upper - 1, 0), last) for upper in uppers]
+        block = numpy.stack([self.cells[cell][0][..., [lower, min(lower + 1, last)]]
+                             for (_, _, cell, _), lower in zip(pending, lowers)])
+        logarithms = numpy.stack([self.cells[cell][1] for _, _, cell, _ in pending])
+        weights = numpy.array([weights for *_, weights in pending])
+        for axis in range(3):
+            weight = weights[:, axis].reshape(-1, *([1] * (block.ndim - 2)))
+            block = block[:, :, 0] * (1 - weight) + block[:, :, 1] * weight
+
+        # numpy.interp at each point, as _lookups takes it
+        low, high = block[..., 0], block[..., 1]
+        single = numpy.array([upper == 0 or upper > last or gates[upper - 1] == key[2]
+                              for upper, (_, key, _, _) in zip(uppers, pending)])
+        below = numpy.array([gates[lower] for lower in lowers])
+        above = numpy.array([gates[min(upper, last)] for upper in uppers])
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            slope = (high - low) / (above - below)[:, None]
+            values = slope * (gate - below)[:, None] + low
+            missing = numpy.isnan(values)
+            values = numpy.where(missing, slope * (gate - above)[:, None] + high, values)
+            values = numpy.where(numpy.isnan(values) & missing & (low == high), low, values)
+            values = numpy.where(single[:, None], low, values)
+            values = numpy.where(logarithms, numpy.exp(numpy.where(logarithms, values, 0.0)), values)
+        for row, (index, key, _, _) in enumerate(pending):
+            _, l, vgs, vds, vsb = key
+            failed = [name for name, value in zip(names, values[row]) if not math.isfinite(value)]
+            if failed:
+                try:
+                    self._fail(failed[0], f"the kit's model gives no value at L = {l:g} um, VGS = {vgs:g} V, "
+                                          f"VDS = {vds:g} V, VSB = {vsb:g} V")
+                except SizingError as error:
+                    results[index] = error
+                continue
+            results[index] = dict(zip(names, values[row].tolist()))
+            if len(self.values) >= VALUES_KEPT:
+                self.values.clear()
+            self.values[key] = results[index]
+        return results
+
     def gm_id(self, l, vgs, vds, vsb):
         return self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb)
 

@@ -360,6 +360,10 @@ def _operating(table, point, vds, vsb):
     if not point.current:
         return OFF
     vgs, values = _finger(table, point, vds, vsb)
+    return _scaled_finger(point, vgs, vds, vsb, values)
+
+
+def _scaled_finger(point, vgs, vds, vsb, values):
     scale = point.fingers
 
     # The table's finger has a middle finger's diffusion; each end stripe of the row
@@ -468,16 +472,42 @@ def _terminals(name, voltages):
 
 
 def operating_points(points, tables, corner, common_mode, out, names=None):
+    """The node voltages and every device's operating point. The devices' values are
+    looked up together, and the first device in order that has no operating point
+    raises its error, as one lookup after another would."""
     voltages = _nodes(points, tables, corner, common_mode, out)
-    devices = {}
+    found, rows = {}, {"nfet": [], "pfet": []}
     for name, point in points.items():
         if names is not None and name not in names:
             continue
         vds, vsb = _terminals(name, voltages)
-        if point.current and vds < VDS_MIN:
-            raise SizingError(f"{name} at {corner.name}: VDS of {vds:.3f} V lies below the table's {VDS_MIN:g} V")
-        devices[name] = _operating(tables.get(point.type, corner), point, vds, vsb)
-    return voltages, devices
+        if not point.current:
+            found[name] = OFF
+            continue
+        if vds < VDS_MIN:
+            found[name] = SizingError(f"{name} at {corner.name}: VDS of {vds:.3f} V lies below the table's "
+                                      f"{VDS_MIN:g} V")
+            continue
+        try:
+            vgs = tables.get(point.type, corner).vgs_at_current(point.density, point.length, vds, vsb)
+        except SizingError as error:
+            found[name] = error
+            continue
+        found[name] = (vgs, vds, vsb)
+        rows[point.type].append(name)
+
+    for kind, chosen in rows.items():
+        if not chosen:
+            continue
+        values = tables.get(kind, corner).lookups_rows(
+            FINGER, [(points[name].length, found[name][0], found[name][1], found[name][2]) for name in chosen])
+        for name, value in zip(chosen, values):
+            found[name] = value if isinstance(value, SizingError) else _scaled_finger(points[name], *found[name],
+                                                                                      value)
+    for value in found.values():
+        if isinstance(value, SizingError):
+            raise value
+    return voltages, found
 
 
 def _scaled(point, current):

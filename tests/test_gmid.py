@@ -506,6 +506,22 @@ def test_roots_of_many_points_equal_one_at_a_time():
                 single.vgs_at_current(*point)
 
 
+def test_lookups_of_many_points_equal_one_at_a_time():
+    table, single = small(), small()
+    names = tuple(sorted(gmid.QUANTITIES))
+    rows = [(3.0, 0.8, 0.3, 0.0), (1.7, 0.0, 0.31, 0.1), (2.0, 3.6, 1.2, 0.25), (2.5, 1.2345, 0.29, 0.2),
+            (2.0, 0.0125, 1.5, 0.0), (3.0, 3.7, 0.3, 0.0), (4.0, 1.0, 0.3, 0.0)]
+    found = table.lookups_rows(names, rows)
+    for row, values in zip(rows, found):
+        try:
+            expected = single.lookups(names, *row)
+        except SizingError as error:
+            assert isinstance(values, SizingError) and str(values) == str(error), row
+            continue
+        assert values == expected, row
+    assert [isinstance(values, SizingError) for values in found] == [False] * 5 + [True] * 2
+
+
 def test_deck_without_noise():
     noisy = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library())
     quiet = gmid.deck_text("nfet", "ss", -40, 2.0, small_table.SMALL, library(), noise=False)
