@@ -99,7 +99,7 @@ before.
 tables and times one ngspice `.op` of the sized OTA in the same run, on core 0 or on
 the core that `CORE=N` names. Its sizing times on this machine are listed below, each
 the middle of three runs. The runs of the first two rows were taken in turn on core 6,
-and those of the third row later on core 7. The machine is shared, and runs of the
+and those of the last two rows later on core 7. The machine is shared, and runs of the
 same code there differ by up to 40 %.
 
 | Code | Sizing (s) | `.op` (s) | Ratio |
@@ -107,6 +107,7 @@ same code there differ by up to 40 %.
 | Commit 9c789b5 | 30.04 | 0.68 | 44.3 |
 | Commit 0eec6b8 | 7.33 | 0.71 | 10.3 |
 | Commit 8b96f3c | 6.26 | 0.80 | 7.9 |
+| Commit 9fe3421 | 6.22 | 0.78 | 8.0 |
 
 The hastesizer architecture, Section 4.3, asks for 3 s or less, which is not reached
 yet. Tables are stored uncompressed and mapped from the file, so a sizing run reads
@@ -114,7 +115,8 @@ only the pages that its lookups touch, and the reuse check reads a table's key a
 The passive runs are kept in the table cache. Lookups keep their values, roots, grid
 cells and solved bias points, and a device's sixteen quantities are blended together.
 The search relaxes the bias points of all the designs of one side at a corner
-together, on arrays, with the same operations in the same order as one design alone.
+together, on arrays, with the same operations in the same order as one design alone,
+and the devices of one operating point are looked up together.
 What is left lies mostly in the bias points of the stages that predict one design at
 a time, in the vbn2 chains' nested bisections, and in the predictions' loop figures.
 `tests/cases/held_predictions.py` wrote `tests/cases/predictions_held.json` with the
