@@ -577,6 +577,7 @@ class Table:
         self.values = {}
         self.roots = {}
         self.cells = {}
+        self.stacks = {}
         self.bracketed = {}
 
     @classmethod
@@ -727,52 +728,10 @@ class Table:
                 value = low
         return value
 
-    def lookups(self, names, l, vgs, vds, vsb):
-        """Several quantities at one point, each as lookup() gives it, blended together."""
-        key = (names, l, vgs, vds, vsb)
-        if key not in self.values:
-            if len(self.values) >= VALUES_KEPT:
-                self.values.clear()
-            self.values[key] = self._lookups(names, l, vgs, vds, vsb)
-        return self.values[key]
-
-    def _lookups(self, names, l, vgs, vds, vsb):
-        self._bracket(names[0], "vgs", vgs)
-        brackets = self._brackets(names[0], l, vds, vsb)
-        index = (names, brackets[0][0], brackets[1][0], brackets[2][0])
-        if index not in self.cells:
-            cells = [self._block(name, *index[1:]) for name in names]
-            self.cells[index] = (numpy.stack([block for block, _, _ in cells]),
-                                 numpy.array([logarithm for _, logarithm, _ in cells]))
-        blocks, logarithms = self.cells[index]
-
-        gates = self.points["vgs"]
-        upper = bisect.bisect_right(gates, vgs)
-        lower = min(max(upper - 1, 0), len(gates) - 1)
-        block = blocks[..., lower:lower + 2]
-        for _, weight in brackets:
-            block = block[:, 0] * (1 - weight) + block[:, 1] * weight
-        if upper == 0 or upper >= len(gates) or gates[upper - 1] == vgs:
-            values = block[:, 0]
-        else:
-            low, high = block[:, 0], block[:, 1]
-            slope = (high - low) / (gates[upper] - gates[lower])
-            values = slope * (vgs - gates[lower]) + low
-            missing = numpy.isnan(values)
-            if missing.any():
-                values[missing] = slope[missing] * (vgs - gates[upper]) + high[missing]
-                flat = numpy.isnan(values) & (low == high)
-                values[flat] = low[flat]
-        values = numpy.where(logarithms, numpy.exp(numpy.where(logarithms, values, 0.0)), values)
-        for name, value in zip(names, values):
-            if not math.isfinite(value):
-                self._fail(name, f"the kit's model gives no value at L = {l:g} um, VGS = {vgs:g} V, "
-                                 f"VDS = {vds:g} V, VSB = {vsb:g} V")
-        return dict(zip(names, values.tolist()))
-
     def lookups_rows(self, names, rows):
-        """lookups() of many points, each point's values or the SizingError that
-        lookups() raises for it, blended together with the same operations."""
+        """Several quantities at each of many points, blended together: for each point a
+        dict of the values that lookup() gives, or the SizingError that it raises first
+        in the order of the names."""
         results, pending = [None] * len(rows), []
         for index, (l, vgs, vds, vsb) in enumerate(rows):
             key = (names, l, vgs, vds, vsb)
@@ -783,10 +742,10 @@ class Table:
                 self._bracket(names[0], "vgs", vgs)
                 brackets = self._brackets(names[0], l, vds, vsb)
                 cell = (names, brackets[0][0], brackets[1][0], brackets[2][0])
-                if cell not in self.cells:
+                if cell not in self.stacks:
                     blocks = [self._block(name, *cell[1:]) for name in names]
-                    self.cells[cell] = (numpy.stack([block for block, _, _ in blocks]),
-                                        numpy.array([logarithm for _, logarithm, _ in blocks]))
+                    self.stacks[cell] = (numpy.stack([block for block, _, _ in blocks]),
+                                         numpy.array([logarithm for _, logarithm, _ in blocks]))
             except SizingError as error:
                 results[index] = error
                 continue
@@ -800,15 +759,15 @@ class Table:
         gate = numpy.array([key[2] for _, key, _, _ in pending])
         uppers = [bisect.bisect_right(gates, key[2]) for _, key, _, _ in pending]
         lowers = [min(max(upper - 1, 0), last) for upper in uppers]
-        block = numpy.stack([self.cells[cell][0][..., [lower, min(lower + 1, last)]]
+        block = numpy.stack([self.stacks[cell][0][..., [lower, min(lower + 1, last)]]
                              for (_, _, cell, _), lower in zip(pending, lowers)])
-        logarithms = numpy.stack([self.cells[cell][1] for _, _, cell, _ in pending])
+        logarithms = numpy.stack([self.stacks[cell][1] for _, _, cell, _ in pending])
         weights = numpy.array([weights for *_, weights in pending])
         for axis in range(3):
             weight = weights[:, axis].reshape(-1, *([1] * (block.ndim - 2)))
             block = block[:, :, 0] * (1 - weight) + block[:, :, 1] * weight
 
-        # numpy.interp at each point, as _lookups takes it
+        # numpy.interp at each point, as _interpolated takes it
         low, high = block[..., 0], block[..., 1]
         single = numpy.array([upper == 0 or upper > last or gates[upper - 1] == key[2]
                               for upper, (_, key, _, _) in zip(uppers, pending)])

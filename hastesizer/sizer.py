@@ -350,19 +350,6 @@ class Tables:
 # Operating points
 # ------------------------------------------------------------------------------
 
-def _finger(table, point, vds, vsb):
-    vgs = table.vgs_at_current(point.density, point.length, vds, vsb)
-    values = table.lookups(FINGER, point.length, vgs, vds, vsb)
-    return vgs, values
-
-
-def _operating(table, point, vds, vsb):
-    if not point.current:
-        return OFF
-    vgs, values = _finger(table, point, vds, vsb)
-    return _scaled_finger(point, vgs, vds, vsb, values)
-
-
 def _scaled_finger(point, vgs, vds, vsb, values):
     scale = point.fingers
 
@@ -411,10 +398,14 @@ def _chain(table, points, top_limit):
     return gate, first, second
 
 
+def _nodes_key(points, corner, common_mode, out):
+    return tuple(points.values()), corner.process, corner.temp, corner.vdd, common_mode, out
+
+
 def _nodes(points, tables, corner, common_mode, out):
     """The node voltages of the design point, kept by the tables for the next call with
     the same points, corner, common mode and output."""
-    key = (tuple(points.values()), corner.process, corner.temp, corner.vdd, common_mode, out)
+    key = _nodes_key(points, corner, common_mode, out)
     if key not in tables.nodes:
         if len(tables.nodes) >= NODES_KEPT:
             tables.nodes.clear()
@@ -577,7 +568,7 @@ def prefetch_nodes(requests, tables, corner, common_mode):
     vcm = common_mode * vdd
     designs, keys, seen = [], [], set()
     for points, out in requests:
-        key = (tuple(points.values()), corner.process, corner.temp, corner.vdd, common_mode, out)
+        key = _nodes_key(points, corner, common_mode, out)
         if key in tables.nodes or key in seen:
             continue
         try:

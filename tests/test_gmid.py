@@ -480,16 +480,17 @@ def test_point_lookup_equals_the_column_lookup(name, vgs):
     for l, vds, vsb in ((3.0, 0.3, 0.0), (1.7, 0.31, 0.1), (2.0, 1.2, 0.25)):
         column = float(table._blend(name, l, vds, vsb, numpy.array([vgs]))[0])
         assert table.lookup(name, l, vgs, vds, vsb) == column, (name, l, vgs, vds, vsb)
-        together = table.lookups(("cgs", name, "gm"), l, vgs, vds, vsb)
+        (together,) = table.lookups_rows(("cgs", name, "gm"), [(l, vgs, vds, vsb)])
         assert together[name] == column, (name, l, vgs, vds, vsb)
 
 
 def test_lookups_fail_as_the_single_lookup_does():
     table = small()
-    with pytest.raises(SizingError, match="not a quantity of the table"):
-        table.lookups(("gm", "no_such_quantity"), 3.0, 0.8, 0.3, 0.0)
-    with pytest.raises(SizingError, match=r"nfet at ss, 125 C: gm: vgs = 3\.7 lies outside the table"):
-        table.lookups(("gm", "id"), 3.0, 3.7, 0.3, 0.0)
+    unknown, outside = table.lookups_rows(("gm", "no_such_quantity"), [(3.0, 0.8, 0.3, 0.0)])[0], \
+        table.lookups_rows(("gm", "id"), [(3.0, 3.7, 0.3, 0.0)])[0]
+    assert isinstance(unknown, SizingError) and "not a quantity of the table" in str(unknown)
+    assert isinstance(outside, SizingError)
+    assert "nfet at ss, 125 C: gm: vgs = 3.7 lies outside the table" in str(outside)
 
 
 def test_roots_of_many_points_equal_one_at_a_time():
@@ -514,7 +515,7 @@ def test_lookups_of_many_points_equal_one_at_a_time():
     found = table.lookups_rows(names, rows)
     for row, values in zip(rows, found):
         try:
-            expected = single.lookups(names, *row)
+            expected = {name: single.lookup(name, *row) for name in names}
         except SizingError as error:
             assert isinstance(values, SizingError) and str(values) == str(error), row
             continue

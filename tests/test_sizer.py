@@ -454,7 +454,7 @@ def test_batched_bias_points_equal_the_scalar_ones(sizing, build_folder, corner)
     sizer.prefetch_nodes(requests, batched, corner, common_mode)
     assert len(batched.nodes) == len(requests)
     for points, out in requests:
-        key = (tuple(points.values()), corner.process, corner.temp, corner.vdd, common_mode, out)
+        key = sizer._nodes_key(points, corner, common_mode, out)
         assert batched.nodes[key] == sizer._solved_nodes(points, scalar, corner, common_mode, out)
 
 
@@ -851,7 +851,9 @@ def test_predicted_gm_follows_the_drawn_count(build_folder, tmp_path):
     predicted, simulated = {}, {}
     for fingers in (4, 8):
         point = sizer.Point("in_b", "pfet", 1.5, 2e-6, 2e-6 / fingers)
-        operating = sizer._operating(table, point, 1.0, 0.0)
+        vgs = table.vgs_at_current(point.density, point.length, 1.0, 0.0)
+        (values,) = table.lookups_rows(sizer.FINGER, [(point.length, vgs, 1.0, 0.0)])
+        operating = sizer._scaled_finger(point, vgs, 1.0, 0.0, values)
         predicted[fingers] = operating.gm
         deck = ["* pair side of drawn fingers", *corner_lines(spec().model_library, corner),
                 "Vs s 0 {vdd}", f"Vg g 0 {{vdd - {operating.vgs:.6f}}}", "Vd d 0 {vdd - 1.0}"]
