@@ -65,6 +65,7 @@ OPPOSITE   = ("cgs", "cgd", "cdg")
 LOGARITHM  = ("id", "gm", "gds", "gsub", "sth", "sfl")
 
 FLOOR_FACTOR     = 100
+RISING           = 1e-6      # least rise of log(id) a VGS step for a cell searched by bisection
 LEAKAGE_FLOOR    = 1e-12
 COLUMNS_KEPT     = 50000     # blended columns a table keeps, about 60 MB
 VALUES_KEPT      = 1000000   # looked-up values and roots a table keeps, about 200 MB
@@ -577,7 +578,9 @@ class Table:
         self.values = {}
         self.roots = {}
         self.cells = {}
-        self.stacks = {}
+        self.blocks = {}
+        self.stack = None
+        self.rising = {}
         self.bracketed = {}
 
     @classmethod
@@ -648,11 +651,14 @@ class Table:
             self.cells[index] = self._block(*index)
         return (*self.cells[index], [weight for _, weight in brackets])
 
-    def _block(self, name, length, body, drain):
+    def _held(self, name):
         if name in NOISE and not self.noise:
             self._fail(name, "the table holds no noise; it was built for operating points only")
         if name not in self.arrays:
             self._fail(name, f"not a quantity of the table; it holds {', '.join(self.arrays)}")
+
+    def _block(self, name, length, body, drain):
+        self._held(name)
         block = numpy.ascontiguousarray(self.arrays[name][length:length + 2, body:body + 2, drain:drain + 2])
 
         # Positive quantities are blended in their logarithm. gds falls tenfold across the
@@ -730,8 +736,8 @@ class Table:
 
     def lookups_rows(self, names, rows):
         """Several quantities at each of many points, blended together: for each point a
-        dict of the values that lookup() gives, or the SizingError that it raises first
-        in the order of the names."""
+        dict of the values that lookup() gives to rounding, or the SizingError that it
+        raises first in the order of the names."""
         results, pending = [None] * len(rows), []
         for index, (l, vgs, vds, vsb) in enumerate(rows):
             key = (names, l, vgs, vds, vsb)
@@ -742,14 +748,12 @@ class Table:
                 self._bracket(names[0], "vgs", vgs)
                 brackets = self._brackets(names[0], l, vds, vsb)
                 cell = (names, brackets[0][0], brackets[1][0], brackets[2][0])
-                if cell not in self.stacks:
-                    blocks = [self._block(name, *cell[1:]) for name in names]
-                    self.stacks[cell] = (numpy.stack([block for block, _, _ in blocks]),
-                                         numpy.array([logarithm for _, logarithm, _ in blocks]))
+                if cell not in self.blocks:
+                    self.blocks[cell] = self._stack(*cell)
             except SizingError as error:
                 results[index] = error
                 continue
-            pending.append((index, key, cell, [weight for _, weight in brackets]))
+            pending.append((index, key, cell, brackets))
         if not pending:
             return results
 
@@ -759,16 +763,17 @@ class Table:
         gate = numpy.array([key[2] for _, key, _, _ in pending])
         uppers = [bisect.bisect_right(gates, key[2]) for _, key, _, _ in pending]
         lowers = [min(max(upper - 1, 0), last) for upper in uppers]
-        block = numpy.stack([self.stacks[cell][0][..., [lower, min(lower + 1, last)]]
+        block = numpy.stack([self.blocks[cell][0][..., [lower, min(lower + 1, last)]]
                              for (_, _, cell, _), lower in zip(pending, lowers)])
-        logarithms = numpy.stack([self.stacks[cell][1] for _, _, cell, _ in pending])
-        weights = numpy.array([weights for *_, weights in pending])
-        for axis in range(3):
-            weight = weights[:, axis].reshape(-1, *([1] * (block.ndim - 2)))
-            block = block[:, :, 0] * (1 - weight) + block[:, :, 1] * weight
+        logarithms = numpy.stack([self.blocks[cell][1] for _, _, cell, _ in pending])
+        weights = numpy.array([[weight for _, weight in brackets] for *_, brackets in pending])
+        share = (numpy.stack((1 - weights[:, 0], weights[:, 0]), axis=1)[:, :, None, None]
+                 * numpy.stack((1 - weights[:, 1], weights[:, 1]), axis=1)[:, None, :, None]
+                 * numpy.stack((1 - weights[:, 2], weights[:, 2]), axis=1)[:, None, None, :])
+        blended = numpy.matmul(share.reshape(-1, 1, 1, 8), block)[:, :, 0]
 
         # numpy.interp at each point, as _interpolated takes it
-        low, high = block[..., 0], block[..., 1]
+        low, high = blended[..., 0], blended[..., 1]
         single = numpy.array([upper == 0 or upper > last or gates[upper - 1] == key[2]
                               for upper, (_, key, _, _) in zip(uppers, pending)])
         below = numpy.array([gates[lower] for lower in lowers])
@@ -796,6 +801,47 @@ class Table:
                 self.values.clear()
             self.values[key] = results[index]
         return results
+
+    def _stack(self, names, length, body, drain):
+        """The quantities' blocks of one grid cell as rows of its eight corners, each in its
+        logarithm where _block takes it so, and which of them are."""
+        for name in names:
+            self._held(name)
+        block = numpy.stack([self.arrays[name][length:length + 2, body:body + 2, drain:drain + 2]
+                             for name in names]).reshape(len(names), 8, -1)
+        logarithms = numpy.array([name in LOGARITHM for name in names]) & (block > 0).all(axis=(1, 2))
+        block[logarithms] = numpy.log(block[logarithms])
+        return block, logarithms
+
+    def vds_at_current(self, current, l, vgs, vsb, low, high):
+        """VDS between low and high at which one finger carries the current, or the nearer
+        end when the current lies outside; the current must rise with VDS.
+
+        Inside one grid cell a lookup is linear in VDS, in the current's logarithm where
+        the cell blends so, and the root there is solved; the cell is found among the
+        grid's VDS points by bisection."""
+        def at(vds):
+            return self.lookup("id", l, vgs, vds, vsb)
+
+        if at(low) >= current:
+            return low
+        if at(high) <= current:
+            return high
+        inner = [vds for vds in self.points["vds"] if low < vds < high]
+        first, last = 0, len(inner)
+        while first < last:
+            middle = (first + last) // 2
+            if at(inner[middle]) >= current:
+                last = middle
+            else:
+                first = middle + 1
+        below = inner[first - 1] if first else low
+        above = inner[first] if first < len(inner) else high
+        lower, upper, target = at(below), at(above), current
+        if self._cell("id", l, (below + above) / 2, vsb)[1]:
+            lower, upper, target = math.log(lower), math.log(upper), math.log(current)
+        weight = min(max((target - lower) / (upper - lower), 0.0), 1.0)
+        return below + weight * (above - below)
 
     def gm_id(self, l, vgs, vds, vsb):
         return self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb)
@@ -850,6 +896,15 @@ class Table:
         return self.roots[key]
 
     def _vgs_at_current(self, current, l, vds, vsb):
+        (length, length_weight), (body, body_weight), (drain, drain_weight) = self._brackets("id", l, vds, vsb)
+        index = ("id", length, body, drain)
+        if index not in self.cells:
+            self.cells[index] = self._block(*index)
+        block, logarithm, rows = self.cells[index]
+        if index not in self.rising:
+            self.rising[index] = logarithm and bool(numpy.all(numpy.diff(block, axis=-1) > RISING))
+        if self.rising[index]:
+            return self._rising_root(current, l, vds, vsb, rows, (length_weight, body_weight, drain_weight))
         column, logarithm = self._column("id", l, vds, vsb)
         currents = numpy.exp(column) if logarithm else column
         lowest = FLOOR_FACTOR * self._floor(currents)
@@ -871,85 +926,167 @@ class Table:
         weight = (target - column[lower]) / (column[lower + 1] - column[lower])
         return float(self.vgs[lower] + weight * (self.vgs[lower + 1] - self.vgs[lower]))
 
+    def _rising_root(self, current, l, vds, vsb, rows, weights):
+        """_vgs_at_current in a cell whose eight currents all rise along VGS by more than
+        RISING in their logarithm, so that the blended current rises too: its floor lies at
+        the lowest VGS, its peak at the highest, and the crossing is found by bisection."""
+        low_length, high_length = rows
+        (a, b), (c, d) = low_length
+        (e, f), (g, h) = high_length
+        length, body, drain = weights
+        short, near, source = 1 - length, 1 - body, 1 - drain
+
+        def at(index):
+            # _corner_blend's operations in its order
+            return (((a[index] * short + e[index] * length) * near + (c[index] * short + g[index] * length) * body)
+                    * source
+                    + ((b[index] * short + f[index] * length) * near + (d[index] * short + h[index] * length) * body)
+                    * drain)
+
+        gates = self.points["vgs"]
+        lower, upper = 0, len(gates) - 1
+        bottom, top = at(lower), at(upper)
+        lowest = FLOOR_FACTOR * max(math.exp(bottom), LEAKAGE_FLOOR)
+        if current < lowest:
+            self._fail("id", f"{current:g} A lies below {FLOOR_FACTOR} times the leakage floor, "
+                             f"{lowest:.4g} A, at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        target = math.log(current)
+        if target > top:
+            self._fail("id", f"{current:g} A lies above the table's largest current of "
+                             f"{math.exp(top):.4g} A at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        if bottom >= target:
+            return gates[0]
+        while upper - lower > 1:
+            middle = (lower + upper) // 2
+            value = at(middle)
+            if value < target:
+                lower, bottom = middle, value
+            else:
+                upper, top = middle, value
+        weight = (target - bottom) / (top - bottom)
+        return gates[lower] + weight * (gates[upper] - gates[lower])
 
     def vgs_at_currents(self, currents, lengths, vds, vsb):
-        """VGS at which one finger carries each current, as vgs_at_current gives it, for
-        many points at once, with a mask of the points for which it gives one; the roots
-        are kept as vgs_at_current keeps them."""
-        count = len(currents)
-        roots, found = numpy.zeros(count), numpy.ones(count, bool)
-        pending = []
-        for index, key in enumerate(zip(currents, lengths, vds, vsb)):
-            if key in self.roots:
-                roots[index] = self.roots[key]
-            else:
-                pending.append((index, key))
-        if not pending:
-            return roots, found
+        """VGS at which one finger carries each current, as vgs_at_current gives it to
+        rounding, for many points at once, with a mask of the points for which it gives one."""
+        if self.stack is None:
+            self.stack = Stack([self])
+        return self.stack.vgs_at_currents(numpy.zeros(len(currents), int), currents, lengths, vds, vsb)
 
-        # grid cells and weights of the points not kept, as _bracket finds them
-        inside = numpy.ones(len(pending), bool)
-        cells, weights = [], []
-        for axis, place in (("l", 1), ("vsb", 3), ("vds", 2)):
-            grid = self.axes[axis]
-            value = numpy.array([key[place] for _, key in pending])
-            inside &= (value >= grid[0] - 1e-9) & (value <= grid[-1] + 1e-9)
-            upper = numpy.clip(numpy.searchsorted(grid, value, side="left"), 1, len(grid) - 1)
-            low = grid[upper - 1]
-            cells.append((upper - 1).tolist())
-            weights.append(numpy.clip((value - low) / (grid[upper] - low), 0.0, 1.0))
 
-        # Each cell's block, in its logarithm where every current is positive, as the
-        # lookups keep it; a cell blended straight is left to vgs_at_current.
-        kept, blocks = [], []
-        for row, (index, key) in enumerate(pending):
-            if not inside[row]:
-                found[index] = False
-                continue
-            cell = ("id", cells[0][row], cells[1][row], cells[2][row])
-            if cell not in self.cells:
-                self.cells[cell] = self._block(*cell)
-            block, logarithm, _ = self.cells[cell]
-            if logarithm:
-                kept.append(row)
-                blocks.append(block)
-                continue
+class Stack:
+    """Tables of one device on one grid, whose drain currents are searched together."""
+
+    def __init__(self, tables):
+        first = tables[0]
+        if any(table.device != first.device or table.vgs.tolist() != first.vgs.tolist()
+               or any(table.axes[axis].tolist() != first.axes[axis].tolist() for axis in first.axes)
+               for table in tables):
+            raise TableError("tables searched together must hold one device on one grid")
+        self.tables = list(tables)
+        self.axes, self.vgs = first.axes, first.vgs
+
+        # The current's logarithm as rows along VGS, the tables' rows one after another,
+        # and for each grid cell of each table whether every current of its block is
+        # positive, so that the cell blends in the logarithm.
+        logarithms, cells = [], []
+        for table in tables:
+            current = numpy.asarray(table.arrays["id"])
+            with numpy.errstate(divide="ignore", invalid="ignore"):
+                logarithms.append(numpy.log(current).reshape(-1, len(self.vgs)))
+            rows = (current > 0).all(axis=-1)
+            rows = rows[:-1] & rows[1:]
+            rows = rows[:, :-1] & rows[:, 1:]
+            cells.append(rows[:, :, :-1] & rows[:, :, 1:])
+        self.rows = numpy.concatenate(logarithms)
+        self.positive = numpy.stack(cells)
+        lengths, bodies, drains = (len(self.axes[axis]) for axis in ("l", "vsb", "vds"))
+        self.size = lengths * bodies * drains
+        self.corners = numpy.array([(a * bodies + b) * drains + c for a in (0, 1) for b in (0, 1) for c in (0, 1)])
+        self.steps = numpy.arange(len(self.vgs))
+
+    def _cells(self, axis, values):
+        """Each value's grid cell along the axis, its weight in the cell, and whether it
+        lies on the table, as _bracket finds them."""
+        grid = self.axes[axis]
+        inside = (values >= grid[0] - 1e-9) & (values <= grid[-1] + 1e-9)
+        upper = numpy.minimum(numpy.maximum(numpy.searchsorted(grid, values), 1), len(grid) - 1)
+        low = grid[upper - 1]
+        weight = numpy.minimum(numpy.maximum((values - low) / (grid[upper] - low), 0.0), 1.0)
+        return upper - 1, weight, inside
+
+    def vgs_at_currents(self, which, currents, lengths, vds, vsb):
+        """VGS at which one finger of the table `which` names carries each current, with a
+        mask of the points for which the table gives one."""
+        which = numpy.asarray(which, int)
+        wanted = numpy.asarray(currents, float)
+        roots = numpy.zeros(len(wanted))
+        length, length_weight, inside = self._cells("l", numpy.asarray(lengths, float))
+        body, body_weight, body_inside = self._cells("vsb", numpy.asarray(vsb, float))
+        drain, drain_weight, drain_inside = self._cells("vds", numpy.asarray(vds, float))
+        inside &= body_inside & drain_inside
+
+        # A cell with a current that is not positive blends straight, and is left to vgs_at_current.
+        found = inside & self.positive[which, length, body, drain]
+        kept = numpy.flatnonzero(found)
+        for index in numpy.flatnonzero(inside & ~found).tolist():
             try:
-                roots[index] = self.vgs_at_current(*key)
+                roots[index] = self.tables[which[index]].vgs_at_current(currents[index], lengths[index],
+                                                                        vds[index], vsb[index])
+                found[index] = True
             except SizingError:
-                found[index] = False
-        if not kept:
+                pass
+        if not kept.size:
             return roots, found
-        weights = numpy.stack(weights, axis=1)[kept]
-        pending = [pending[row] for row in kept]
+        if kept.size < len(wanted):
+            which, wanted, length, body, drain = which[kept], wanted[kept], length[kept], body[kept], drain[kept]
+            length_weight, body_weight, drain_weight = length_weight[kept], body_weight[kept], drain_weight[kept]
 
-        rows = numpy.stack([block.reshape(8, -1) for block in blocks])
-        for axis in range(3):
-            weight = weights[:, axis, None, None]
-            half = rows.shape[1] // 2
-            rows = rows[:, :half] * (1 - weight) + rows[:, half:] * weight
-        column = rows[:, 0]
-        wanted = numpy.array([key[0] for _, key in pending])
-        flowing = numpy.exp(column)
-        lowest = FLOOR_FACTOR * numpy.maximum(flowing.min(axis=1), LEAKAGE_FLOOR)
-        top = flowing.argmax(axis=1)
-        every = numpy.arange(len(pending))
-        refused = (wanted < lowest) | (wanted > flowing[every, top])
-        below = (flowing < wanted[:, None]) & (numpy.arange(column.shape[1])[None, :] <= top[:, None])
-        lower = numpy.minimum(column.shape[1] - 1 - below[:, ::-1].argmax(axis=1), column.shape[1] - 2)
-        target = numpy.array([math.log(current) for current in wanted.tolist()])
+        # Each cell's column blended along L, VSB and VDS, and searched in the logarithm,
+        # where the current's floor, peak and crossing keep their order.
+        share = (numpy.stack((1 - length_weight, length_weight), axis=1)[:, :, None, None]
+                 * numpy.stack((1 - body_weight, body_weight), axis=1)[:, None, :, None]
+                 * numpy.stack((1 - drain_weight, drain_weight), axis=1)[:, None, None, :]).reshape(-1, 1, 8)
+        first = which * self.size + (length * len(self.axes["vsb"]) + body) * len(self.axes["vds"]) + drain
+        column = numpy.matmul(share, self.rows[first[:, None] + self.corners])[:, 0]
+        target = numpy.log(wanted)
+        every = numpy.arange(len(kept))
+        top = column.argmax(axis=1)
+        floor = FLOOR_FACTOR * numpy.maximum(numpy.exp(column.min(axis=1)), LEAKAGE_FLOOR)
+        found[kept[(wanted < floor) | (target > column[every, top])]] = False
+        below = (column < target[:, None]) & (self.steps <= top[:, None])
+        lower = numpy.minimum(len(self.vgs) - 1 - below[:, ::-1].argmax(axis=1), len(self.vgs) - 2)
         weight = (target - column[every, lower]) / (column[every, lower + 1] - column[every, lower])
         gates = self.vgs
-        solved = gates[lower] + weight * (gates[lower + 1] - gates[lower])
-        solved = numpy.where(below.any(axis=1), solved, gates[0])
-        for row, (index, key) in enumerate(pending):
-            if refused[row]:
-                found[index] = False
-                continue
-            roots[index] = solved[row]
-            if len(self.roots) >= VALUES_KEPT:
-                self.roots.clear()
-            self.roots[key] = float(solved[row])
+        roots[kept] = numpy.where(below.any(axis=1), gates[lower] + weight * (gates[lower + 1] - gates[lower]),
+                                  gates[0])
+        return roots, found
+
+        # Each cell's column blended along L, VSB and VDS, and searched in the logarithm,
+        # where the current's floor, peak and crossing keep their order.
+        length, body, drain = (weight[kept] for weight in weights)
+        share = numpy.empty((len(kept), 8))
+        share[:, :4] = (1 - length)[:, None]
+        share[:, 4:] = length[:, None]
+        share[:, [0, 1, 4, 5]] *= (1 - body)[:, None]
+        share[:, [2, 3, 6, 7]] *= body[:, None]
+        share[:, 0::2] *= (1 - drain)[:, None]
+        share[:, 1::2] *= drain[:, None]
+        bodies, drains = len(self.axes["vsb"]), len(self.axes["vds"])
+        first = which[kept] * self.size + (cells[0][kept] * bodies + cells[1][kept]) * drains + cells[2][kept]
+        column = numpy.matmul(share[:, None, :], self.rows[first[:, None] + self.corners])[:, 0]
+        target = numpy.log(wanted[kept])
+        every = numpy.arange(len(kept))
+        top = column.argmax(axis=1)
+        floor = FLOOR_FACTOR * numpy.maximum(numpy.exp(column.min(axis=1)), LEAKAGE_FLOOR)
+        found[kept[(wanted[kept] < floor) | (target > column[every, top])]] = False
+        below = (column < target[:, None]) & (numpy.arange(column.shape[1]) <= top[:, None])
+        last = column.shape[1] - 1 - below[:, ::-1].argmax(axis=1)
+        lower = numpy.minimum(last, column.shape[1] - 2)
+        weight = (target - column[every, lower]) / (column[every, lower + 1] - column[every, lower])
+        gates = self.vgs
+        roots[kept] = numpy.where(below.any(axis=1), gates[lower] + weight * (gates[lower + 1] - gates[lower]),
+                                  gates[0])
         return roots, found
 
 

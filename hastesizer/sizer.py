@@ -2,7 +2,6 @@
 # sizer.py    Folded-cascode OTA sized from gm/ID tables
 # ------------------------------------------------------------------------------
 
-import cmath
 import dataclasses
 import itertools
 import math
@@ -12,7 +11,7 @@ import numpy
 
 from .block import plate_resistor
 from .design import OTA_CELL, OTA_PORTS, Design, Device
-from .gmid import GRID, SizingError, TableCorner, TableError, load_table, table_corners
+from .gmid import GRID, SizingError, Stack, TableCorner, TableError, load_table, table_corners
 from .layout.ota import end_stripes
 from .passives import passives, unit_side
 
@@ -330,12 +329,20 @@ class Tables:
         self.loaded = {}
         self.chains = {}
         self.nodes = {}
+        self.stacks = {}
 
     def chain(self, corner, points):
         key = (corner.process, corner.temp, corner.vdd, points[CHAIN[0]].density, points[CHAIN[0]].length)
         if key not in self.chains:
             self.chains[key] = _chain(self.get("nfet", corner), points, corner.vdd)
         return self.chains[key]
+
+    def stack(self, device, corners):
+        """The device's tables at the corners, searched together."""
+        key = (device, *((corner.process, corner.temp) for corner in corners))
+        if key not in self.stacks:
+            self.stacks[key] = Stack([self.get(device, corner) for corner in corners])
+        return self.stacks[key]
 
     def get(self, device, corner):
         key = (device, corner.process, corner.temp)
@@ -376,10 +383,10 @@ def _chain(table, points, top_limit):
         return table.lookup("id", length, vgs, vds, vsb)
 
     def solve(gate):
-        first = _bisect(lambda vds: current_at(gate, vds, 0.0) - current, VDS_MIN, gate)
+        first = table.vds_at_current(current, length, gate, 0.0, VDS_MIN, gate)
         if gate - first <= VDS_MIN:
             return first, gate
-        second = first + _bisect(lambda vds: current_at(gate - first, vds, first) - current, VDS_MIN, gate - first)
+        second = first + table.vds_at_current(current, length, gate - first, first, VDS_MIN, gate - first)
         return first, second
 
     def excess(gate):
@@ -548,45 +555,48 @@ def _mirror_pass(points, current, v, tables, corner):
 # Bias points of many designs at once
 # ------------------------------------------------------------------------------
 # The search predicts some eighty designs at each corner, and most of its time goes
-# into the relaxation of their bias points. The designs of one corner are relaxed
-# together here, each step on arrays, with the same operations in the same order as
-# _solved_nodes, and the results are kept where _nodes finds them. A design whose
-# bias point fails here is left to _nodes, which raises its error.
+# into the relaxation of their bias points. The designs of all corners are relaxed
+# together here, each step on arrays, with the steps of _solved_nodes in its order and
+# its roots to rounding, and the results are kept where _nodes finds them. A design
+# whose bias point fails here is left to _nodes, which raises its error.
 
-def _roots(table, points, vds, vsb):
-    """VGS of each point's finger at its VDS and VSB, as _vgs gives it, with a mask of
-    the points for which the table gives one."""
-    return table.vgs_at_currents([point.density for point in points], [point.length for point in points],
-                                 numpy.maximum(vds, VDS_MIN).tolist(), vsb.tolist())
+# The devices whose VGS the relaxation solves, in its order.
+RELAXED = ("ref_cascode", "ref", "vbp1_sink_cascode", "vbp1_diode_cascode", "vbp1_diode", "ncas_b", "ncas_a",
+           "pcas_b", "pcas_a", "top_a", "in_b")
 
 
-def prefetch_nodes(requests, tables, corner, common_mode):
-    """Relax the bias points of many (points, out) requests at one corner together and
-    keep them for _nodes."""
-    nfet, pfet = tables.get("nfet", corner), tables.get("pfet", corner)
-    vdd = corner.vdd
-    vcm = common_mode * vdd
+def prefetch_nodes(requests, tables, common_mode):
+    """Relax the bias points of many (points, corner, out) requests together and keep them
+    for _nodes."""
     designs, keys, seen = [], [], set()
-    for points, out in requests:
+    for points, corner, out in requests:
         key = _nodes_key(points, corner, common_mode, out)
         if key in tables.nodes or key in seen:
             continue
         try:
             vbn2, first, second = tables.chain(corner, points)
-            vbp2 = _vbp2(pfet, points, vdd)
+            vbp2 = _vbp2(tables.get("pfet", corner), points, corner.vdd)
         except (SizingError, TableError):
             continue
         seen.add(key)
         keys.append(key)
-        designs.append((points, out, vbn2, first, second, vbp2))
+        designs.append((points, corner, out, vbn2, first, second, vbp2))
     if not designs:
         return
 
-    out, vbn2, vbp2 = (numpy.array([design[index] for design in designs]) for index in (1, 2, 5))
+    corners = list({design[1].name: design[1] for design in designs}.values())
+    stacks = {kind: tables.stack(kind, corners) for kind in ("nfet", "pfet")}
+    which = numpy.array([corners.index(design[1]) for design in designs])
+    vdd = numpy.array([design[1].vdd for design in designs])
+    vcm = common_mode * vdd
+    out, vbn2, vbp2 = (numpy.array([design[index] for design in designs]) for index in (2, 3, 6))
     count = len(designs)
     start = {"ibias": 0.9, "nref": 0.3, "nb1": 0.3, "vbp1": vdd - 1.0, "pb1": vdd - 0.3, "tail": vcm + 0.9,
              "fa": 0.3, "fb": 0.3, "pa": vdd - 0.3, "pb": vdd - 0.3, "mirror": vdd - 1.0}
-    v = {name: numpy.full(count, value) for name, value in start.items()}
+    v = {name: numpy.array(numpy.broadcast_to(value, count), float) for name, value in start.items()}
+    fingers = {name: (numpy.array([design[0][name].density for design in designs]),
+                      numpy.array([design[0][name].length for design in designs]))
+               for name in RELAXED}
     active = numpy.arange(count)
     zero = numpy.zeros(count)
     for _ in range(SWEEPS):
@@ -594,33 +604,34 @@ def prefetch_nodes(requests, tables, corner, common_mode):
             break
         old = {name: values.copy() for name, values in v.items()}
 
-        def root(table, device, vds, vsb):
+        def root(kind, device, vds, vsb):
             nonlocal active
-            values, found = _roots(table, [designs[index][0][device] for index in active], vds[active],
-                                   vsb[active])
+            density, length = fingers[device]
+            values, found = stacks[kind].vgs_at_currents(which[active], density[active], length[active],
+                                                         numpy.maximum(vds[active], VDS_MIN), vsb[active])
             result = numpy.zeros(count)
             result[active] = values
             active = active[found]
             return result
 
-        v["nref"][active] = (vbn2 - root(nfet, "ref_cascode", v["ibias"] - v["nref"], v["nref"]))[active]
-        v["ibias"][active] = root(nfet, "ref", v["nref"], zero)[active]
-        v["nb1"][active] = (vbn2 - root(nfet, "vbp1_sink_cascode", v["vbp1"] - v["nb1"], v["nb1"]))[active]
-        v["pb1"][active] = (vbp2 + root(pfet, "vbp1_diode_cascode", v["pb1"] - v["vbp1"], vdd - v["pb1"]))[active]
-        v["vbp1"][active] = (vdd - root(pfet, "vbp1_diode", vdd - v["pb1"], zero))[active]
-        v["fb"][active] = (vbn2 - root(nfet, "ncas_b", out - v["fb"], v["fb"]))[active]
-        v["fa"][active] = (vbn2 - root(nfet, "ncas_a", v["mirror"] - v["fa"], v["fa"]))[active]
-        v["pb"][active] = (vbp2 + root(pfet, "pcas_b", v["pb"] - out, vdd - v["pb"]))[active]
-        v["pa"][active] = (vbp2 + root(pfet, "pcas_a", v["pa"] - v["mirror"], vdd - v["pa"]))[active]
-        v["mirror"][active] = (vdd - root(pfet, "top_a", vdd - v["pa"], zero))[active]
-        v["tail"][active] = (vcm + root(pfet, "in_b", v["tail"] - v["fb"], zero))[active]
+        v["nref"][active] = (vbn2 - root("nfet", "ref_cascode", v["ibias"] - v["nref"], v["nref"]))[active]
+        v["ibias"][active] = root("nfet", "ref", v["nref"], zero)[active]
+        v["nb1"][active] = (vbn2 - root("nfet", "vbp1_sink_cascode", v["vbp1"] - v["nb1"], v["nb1"]))[active]
+        v["pb1"][active] = (vbp2 + root("pfet", "vbp1_diode_cascode", v["pb1"] - v["vbp1"], vdd - v["pb1"]))[active]
+        v["vbp1"][active] = (vdd - root("pfet", "vbp1_diode", vdd - v["pb1"], zero))[active]
+        v["fb"][active] = (vbn2 - root("nfet", "ncas_b", out - v["fb"], v["fb"]))[active]
+        v["fa"][active] = (vbn2 - root("nfet", "ncas_a", v["mirror"] - v["fa"], v["fa"]))[active]
+        v["pb"][active] = (vbp2 + root("pfet", "pcas_b", v["pb"] - out, vdd - v["pb"]))[active]
+        v["pa"][active] = (vbp2 + root("pfet", "pcas_a", v["pa"] - v["mirror"], vdd - v["pa"]))[active]
+        v["mirror"][active] = (vdd - root("pfet", "top_a", vdd - v["pa"], zero))[active]
+        v["tail"][active] = (vcm + root("pfet", "in_b", v["tail"] - v["fb"], zero))[active]
 
         change = numpy.max([numpy.abs(v[name] - old[name]) for name in v], axis=0)
         settled = active[change[active] < TOLERANCE]
         for index in settled.tolist():
-            points, out_value, vbn2_value, first, second, vbp2_value = designs[index]
-            nodes = {"vdd": vdd, "vss": 0.0, "inp": vcm, "inn": out_value, "out": out_value, "vbn2": vbn2_value,
-                     "vbp2": vbp2_value, "vbn2_m2": first, "vbn2_m1": second}
+            points, corner, out_value, vbn2_value, first, second, vbp2_value = designs[index]
+            nodes = {"vdd": corner.vdd, "vss": 0.0, "inp": float(vcm[index]), "inn": out_value, "out": out_value,
+                     "vbn2": vbn2_value, "vbp2": vbp2_value, "vbn2_m2": first, "vbn2_m1": second}
             nodes.update({name: float(v[name][index]) for name in start})
             if len(tables.nodes) >= NODES_KEPT:
                 tables.nodes.clear()
@@ -812,18 +823,17 @@ def ota_response(poles, delays):
     Half the output current comes straight through fb, half through the mirror path. The
     mirror's gate node is loaded by top_a through pa, so pa's pole and the delays of
     top_a and pcas_a sit inside the mirror; the two halves keep the mirror's pole-zero pair."""
-    def single(node, s):
-        return 1 / (1 + s / (2 * math.pi * poles[node]))
-
-    def zero(name, s):
-        return 1 - s * delays[name]
+    angular = {node: 2 * math.pi * pole for node, pole in poles.items()}
+    pa, fb, fa, pb, mirror_pole = (angular[node] for node in ("pa", "fb", "fa", "pb", "mirror"))
+    in_a, in_b, ncas_a, ncas_b, pcas_a, pcas_b, top_a, top_b = (
+        delays[name] for name in ("in_a", "in_b", "ncas_a", "ncas_b", "pcas_a", "pcas_b", "top_a", "top_b"))
 
     def response(s):
-        loop = single("pa", s) * zero("top_a", s) * zero("pcas_a", s)
-        mirror = 1 / (s / (2 * math.pi * poles["mirror"]) + loop)
-        direct = zero("in_b", s) * single("fb", s) * zero("ncas_b", s)
-        folded = (zero("in_a", s) * single("fa", s) * zero("ncas_a", s) * mirror * zero("top_b", s)
-                  * single("pb", s) * zero("pcas_b", s))
+        loop = 1 / (1 + s / pa) * (1 - s * top_a) * (1 - s * pcas_a)
+        mirror = 1 / (s / mirror_pole + loop)
+        direct = (1 - s * in_b) * (1 / (1 + s / fb)) * (1 - s * ncas_b)
+        folded = ((1 - s * in_a) * (1 / (1 + s / fa)) * (1 - s * ncas_a) * mirror * (1 - s * top_b)
+                  * (1 / (1 + s / pb)) * (1 - s * pcas_b))
         return (direct + folded) / 2
 
     return response
@@ -833,25 +843,28 @@ def crossing(gain, low=1e3, high=1e10):
     """Frequency in Hz at which |gain(f)| falls through 1, between `low` and `high`."""
     if abs(gain(low)) <= 1 or abs(gain(high)) >= 1:
         raise SizingError(f"the loop has no crossover between {low:g} Hz and {high:g} Hz")
+
+    # A step that leaves an end where it was leaves both ends there for every later step.
     for _ in range(BISECTIONS * 2):
         middle = math.sqrt(low * high)
         if abs(gain(middle)) > 1:
+            if middle == low:
+                break
             low = middle
         else:
+            if middle == high:
+                break
             high = middle
     return math.sqrt(low * high)
 
 
 def phase_margin(gain, crossover, low=1e3, steps=PHASE_STEPS):
     """180 deg plus the loop's phase at the crossover, followed up from `low`, where the
-    loop is an integrator, so that a phase beyond -180 deg is not read as wrapped."""
-    previous = cmath.phase(gain(low))
-    total = previous
-    for index in range(1, steps + 1):
-        present = cmath.phase(gain(low * (crossover / low) ** (index / steps)))
-        total += (present - previous + math.pi) % (2 * math.pi) - math.pi
-        previous = present
-    return 180 + math.degrees(total)
+    loop is an integrator, so that a phase beyond -180 deg is not read as wrapped. The
+    gain is taken at all the steps' frequencies at once, on an array."""
+    phases = numpy.angle(gain(low * (crossover / low) ** (numpy.arange(steps + 1) / steps)))
+    turns = (numpy.diff(phases) + math.pi) % (2 * math.pi) - math.pi
+    return 180 + math.degrees(phases[0] + turns.sum())
 
 
 def block_loop(gm, integrator, summing, output, plates, resistance, poles):
@@ -1244,26 +1257,29 @@ def _crossing_gains(spec, points, tables, loads):
     return found
 
 
-def _prefetch(spec, tables, loads, designs):
-    """The bias points that predict() asks for, relaxed for all designs at each corner at once."""
+def _prefetch(spec, tables, loads, designs, corners=None):
+    """The bias points that predict() asks for, relaxed for all designs at all corners at once,
+    the specification's corners unless others are given."""
     common_mode = spec.bias.common_mode
-    for corner in spec.limits.corners:
-        vcm = common_mode * corner.vdd
-        low, high, _ = output_range(spec, corner, loads[corner.name].unit)
-        prefetch_nodes([(points, out) for points in designs for out in (vcm, low, high)], tables, corner,
-                       common_mode)
-        currents = {index: dict(points) for index, points in enumerate(designs)}
-        for _ in range(MIRROR_PASSES):
-            prefetch_nodes([(points, vcm) for points in currents.values()], tables, corner, common_mode)
-            for index in list(currents):
-                try:
-                    v = _nodes(currents[index], tables, corner, common_mode, vcm)
-                    currents[index] = _mirror_pass(designs[index], currents[index], v, tables, corner)
-                except (SizingError, TableError):
-                    del currents[index]
-        ends = end_points(low, high)
-        prefetch_nodes([(points, out) for points in currents.values() for out in (ends[0], vcm, ends[1])], tables,
-                       corner, common_mode)
+    corners = spec.limits.corners if corners is None else corners
+    ranges = {corner.name: output_range(spec, corner, loads[corner.name].unit)[:2] for corner in corners}
+    prefetch_nodes([(points, corner, out) for corner in corners for points in designs
+                    for out in (common_mode * corner.vdd, *ranges[corner.name])], tables, common_mode)
+    currents = {(corner.name, index): dict(points) for corner in corners for index, points in enumerate(designs)}
+    named = {corner.name: corner for corner in corners}
+    for _ in range(MIRROR_PASSES):
+        prefetch_nodes([(points, named[name], common_mode * named[name].vdd)
+                        for (name, _), points in currents.items()], tables, common_mode)
+        for name, index in list(currents):
+            corner = named[name]
+            try:
+                v = _nodes(currents[name, index], tables, corner, common_mode, common_mode * corner.vdd)
+                currents[name, index] = _mirror_pass(designs[index], currents[name, index], v, tables, corner)
+            except (SizingError, TableError):
+                del currents[name, index]
+    prefetch_nodes([(points, named[name], out) for (name, _), points in currents.items()
+                    for out in (end_points(*ranges[name])[0], common_mode * named[name].vdd,
+                                end_points(*ranges[name])[1])], tables, common_mode)
 
 
 def _choose(spec, tables, loads, fingers, density):

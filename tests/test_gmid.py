@@ -470,9 +470,10 @@ def test_reuse_check_of_an_older_format(tmp_path):
         gmid.stored_key(path)
 
 
-# The lookups of one point follow numpy.interp on the whole blended column; the two
+# The lookup of one point follows numpy.interp on the whole blended column; the two
 # must agree to the last bit on and between grid points, at both ends and past them
-# by less than the edge tolerance.
+# by less than the edge tolerance. The lookups of many points blend with one matrix
+# product and agree to rounding.
 @pytest.mark.parametrize("name", ["id", "gm", "gds", "cgg", "cdg", "vth"])
 @pytest.mark.parametrize("vgs", [0.0, 0.0125, 0.8125, 0.8, 1.234567, 3.6, 3.6 + 5e-10, -5e-10])
 def test_point_lookup_equals_the_column_lookup(name, vgs):
@@ -481,7 +482,7 @@ def test_point_lookup_equals_the_column_lookup(name, vgs):
         column = float(table._blend(name, l, vds, vsb, numpy.array([vgs]))[0])
         assert table.lookup(name, l, vgs, vds, vsb) == column, (name, l, vgs, vds, vsb)
         (together,) = table.lookups_rows(("cgs", name, "gm"), [(l, vgs, vds, vsb)])
-        assert together[name] == column, (name, l, vgs, vds, vsb)
+        assert together[name] == pytest.approx(column, rel=1e-12, abs=0.0), (name, l, vgs, vds, vsb)
 
 
 def test_lookups_fail_as_the_single_lookup_does():
@@ -501,10 +502,78 @@ def test_roots_of_many_points_equal_one_at_a_time():
     assert found.tolist() == [True, True, True, False, False, True]
     for index, point in enumerate(points):
         if found[index]:
-            assert roots[index] == single.vgs_at_current(*point), point
+            assert roots[index] == pytest.approx(single.vgs_at_current(*point), rel=1e-12, abs=0.0), point
         else:
             with pytest.raises(SizingError):
                 single.vgs_at_current(*point)
+
+
+def _exponential(knee, vgs=numpy.linspace(0.0, 3.6, 145)):
+    """A table whose current is 1 pA times exp(10 VGS / V) above the knee and flat below it."""
+    current = 1e-12 * numpy.exp(10 * numpy.maximum(vgs, knee))
+    arrays = {"id": numpy.broadcast_to(current, (2, 2, 3, len(vgs))).copy()}
+    return gmid.Table("nfet", "tt", 2.0, [1.0, 2.0], vgs, [0.1, 1.0, 2.0], [0.0, 0.5], arrays, 27.0, noise=False)
+
+
+@pytest.mark.parametrize("knee", [0.0, 0.5])
+def test_root_against_the_exponential(knee):
+    # With no knee every cell rises and is searched by bisection; a knee at 0.5 V leaves
+    # the current flat below it, and the cell is searched along its whole column.
+    table = _exponential(knee)
+    assert table.vgs_at_current(1e-7, 1.5, 0.7, 0.2) == pytest.approx(math.log(1e5) / 10, abs=1e-12)
+    assert list(table.rising.values()) == [knee == 0.0]
+    roots, found = table.vgs_at_currents([1e-7, 1e-3], [1.5, 1.5], [0.7, 1.3], [0.2, 0.4])
+    assert found.tolist() == [True, True]
+    assert roots == pytest.approx([math.log(1e5) / 10, math.log(1e9) / 10], abs=1e-12)
+    with pytest.raises(SizingError, match="times the leakage floor"):
+        table.vgs_at_current(0.99e-10 * math.exp(10 * knee), 1.5, 0.7, 0.2)
+    with pytest.raises(SizingError, match="largest current"):
+        table.vgs_at_current(1.01e-12 * math.exp(36), 1.5, 0.7, 0.2)
+
+
+def test_stack_searches_each_point_in_its_table():
+    low, high = small(), small()
+    high.arrays = dict(high.arrays, id=numpy.asarray(high.arrays["id"]) * 2)
+    stack = gmid.Stack([low, high])
+    points = [(1e-7, 3.0, 0.3, 0.0), (2e-6, 1.7, 0.31, 0.1), (1e-7, 3.0, 0.3, 0.0), (2e-6, 1.7, 0.31, 0.1)]
+    roots, found = stack.vgs_at_currents([0, 0, 1, 1], *(list(values) for values in zip(*points)))
+    assert found.all()
+    expected = [table.vgs_at_current(*point) for table, point in zip((low, low, high, high), points)]
+    assert roots == pytest.approx(expected, rel=1e-12, abs=0.0)
+    assert roots[2] < roots[0] and roots[3] < roots[1]
+
+
+def test_stack_refuses_tables_on_two_grids():
+    with pytest.raises(TableError, match="one device on one grid"):
+        gmid.Stack([small(), _exponential(0.0)])
+
+
+def _bisected_vds(table, current, l, vgs, vsb, low, high):
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.lookup("id", l, vgs, middle, vsb) < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("vds", [0.28, 0.31, 0.7, 1.2, 1.45])
+def test_vds_at_current_against_a_bisection(vds):
+    table = small()
+    current = table.lookup("id", 2.0, 1.1, vds, 0.1)
+    solved = table.vds_at_current(current, 2.0, 1.1, 0.1, 0.275, 1.5)
+    assert solved == pytest.approx(vds, abs=1e-9)
+    assert solved == pytest.approx(_bisected_vds(table, current, 2.0, 1.1, 0.1, 0.275, 1.5), abs=1e-12)
+
+
+def test_vds_at_current_takes_the_nearer_end_outside():
+    table = small()
+    low, high = (table.lookup("id", 2.0, 1.1, vds, 0.0) for vds in (0.3, 1.0))
+    assert table.vds_at_current(low * 0.999, 2.0, 1.1, 0.0, 0.3, 1.0) == 0.3
+    assert table.vds_at_current(high * 1.001, 2.0, 1.1, 0.0, 0.3, 1.0) == 1.0
+    with pytest.raises(SizingError, match="vds = 1.6 lies outside the table"):
+        table.vds_at_current((low + high) / 2, 2.0, 1.1, 0.0, 0.3, 1.6)
 
 
 def test_lookups_of_many_points_equal_one_at_a_time():
@@ -519,7 +588,7 @@ def test_lookups_of_many_points_equal_one_at_a_time():
         except SizingError as error:
             assert isinstance(values, SizingError) and str(values) == str(error), row
             continue
-        assert values == expected, row
+        assert values == pytest.approx(expected, rel=1e-12, abs=0.0), row
     assert [isinstance(values, SizingError) for values in found] == [False] * 5 + [True] * 2
 
 

@@ -443,19 +443,20 @@ def _side_designs(sizing, count):
             for option in sizer._side_knobs("n")[:count]]
 
 
-@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
-def test_batched_bias_points_equal_the_scalar_ones(sizing, build_folder, corner):
+def test_batched_bias_points_equal_the_scalar_ones(sizing, build_folder):
     specification = spec()
-    corner = specification.limits.corner(corner)
+    corners = [specification.limits.corner(name) for name in ("ss_hot", "ff_cold")]
     batched = sizer.Tables(specification, build_folder / "tables")
     scalar = sizer.Tables(specification, build_folder / "tables")
     common_mode = specification.bias.common_mode
-    requests = [(points, out) for points in _side_designs(sizing, 6) for out in (0.9, 1.6, 2.2)]
-    sizer.prefetch_nodes(requests, batched, corner, common_mode)
+    requests = [(points, corner, out) for corner in corners for points in _side_designs(sizing, 6)
+                for out in (0.9, 1.6, 2.2)]
+    sizer.prefetch_nodes(requests, batched, common_mode)
     assert len(batched.nodes) == len(requests)
-    for points, out in requests:
+    for points, corner, out in requests:
         key = sizer._nodes_key(points, corner, common_mode, out)
-        assert batched.nodes[key] == sizer._solved_nodes(points, scalar, corner, common_mode, out)
+        solved = sizer._solved_nodes(points, scalar, corner, common_mode, out)
+        assert batched.nodes[key] == pytest.approx(solved, rel=0.0, abs=1e-12)
 
 
 def test_batched_bias_point_that_fails_is_left_to_the_scalar_one(sizing, build_folder):
@@ -464,7 +465,7 @@ def test_batched_bias_point_that_fails_is_left_to_the_scalar_one(sizing, build_f
     tables = sizer.Tables(specification, build_folder / "tables")
     (points,) = _side_designs(sizing, 1)
     failing = dict(points, ncas_b=dataclasses.replace(points["ncas_b"], density=1.0))
-    sizer.prefetch_nodes([(points, 0.9), (failing, 0.9)], tables, corner, specification.bias.common_mode)
+    sizer.prefetch_nodes([(points, corner, 0.9), (failing, corner, 0.9)], tables, specification.bias.common_mode)
     assert len(tables.nodes) == 1
     with pytest.raises(SizingError, match="nfet at ss, 125 C: id: 1 A lies above the table's largest current"):
         sizer._nodes(failing, tables, corner, specification.bias.common_mode, 0.9)
