@@ -66,6 +66,7 @@ LOGARITHM  = ("id", "gm", "gds", "gsub", "sth", "sfl")
 
 FLOOR_FACTOR     = 100
 RISING           = 1e-6      # least rise of log(id) a VGS step for a cell searched by bisection
+COARSE           = 16        # VGS steps between the points of a rising cell's first search
 LEAKAGE_FLOOR    = 1e-12
 COLUMNS_KEPT     = 50000     # blended columns a table keeps, about 60 MB
 VALUES_KEPT      = 1000000   # looked-up values and roots a table keeps, about 200 MB
@@ -988,7 +989,8 @@ class Stack:
 
         # The current's logarithm as rows along VGS, the tables' rows one after another,
         # and for each grid cell of each table whether every current of its block is
-        # positive, so that the cell blends in the logarithm.
+        # positive, so that the cell blends in the logarithm, and whether every row of
+        # the cell rises along VGS by more than RISING.
         logarithms, cells = [], []
         for table in tables:
             current = numpy.asarray(table.arrays["id"])
@@ -1001,6 +1003,20 @@ class Stack:
         self.rows = numpy.concatenate(logarithms)
         self.positive = numpy.stack(cells)
         lengths, bodies, drains = (len(self.axes[axis]) for axis in ("l", "vsb", "vds"))
+        with numpy.errstate(invalid="ignore"):
+            rising = (numpy.diff(self.rows, axis=-1) > RISING).all(axis=-1).reshape(len(tables), lengths, bodies,
+                                                                                   drains)
+        rising = rising[:, :-1] & rising[:, 1:]
+        rising = rising[:, :, :-1] & rising[:, :, 1:]
+        self.rising = self.positive & rising[:, :, :, :-1] & rising[:, :, :, 1:]
+
+        # The coarse search of a rising cell must end on the last VGS point; on a grid
+        # where it cannot, every cell is searched along its whole column.
+        if (len(self.vgs) - 1) % COARSE == 0:
+            self.coarse = numpy.ascontiguousarray(self.rows[:, ::COARSE])
+            self.flat = self.rows.reshape(-1)
+        else:
+            self.rising[:] = False
         self.size = lengths * bodies * drains
         self.corners = numpy.array([(a * bodies + b) * drains + c for a in (0, 1) for b in (0, 1) for c in (0, 1)])
         self.steps = numpy.arange(len(self.vgs))
@@ -1028,7 +1044,6 @@ class Stack:
 
         # A cell with a current that is not positive blends straight, and is left to vgs_at_current.
         found = inside & self.positive[which, length, body, drain]
-        kept = numpy.flatnonzero(found)
         for index in numpy.flatnonzero(inside & ~found).tolist():
             try:
                 roots[index] = self.tables[which[index]].vgs_at_current(currents[index], lengths[index],
@@ -1036,58 +1051,55 @@ class Stack:
                 found[index] = True
             except SizingError:
                 pass
-        if not kept.size:
-            return roots, found
-        if kept.size < len(wanted):
-            which, wanted, length, body, drain = which[kept], wanted[kept], length[kept], body[kept], drain[kept]
-            length_weight, body_weight, drain_weight = length_weight[kept], body_weight[kept], drain_weight[kept]
-
-        # Each cell's column blended along L, VSB and VDS, and searched in the logarithm,
-        # where the current's floor, peak and crossing keep their order.
         share = (numpy.stack((1 - length_weight, length_weight), axis=1)[:, :, None, None]
                  * numpy.stack((1 - body_weight, body_weight), axis=1)[:, None, :, None]
                  * numpy.stack((1 - drain_weight, drain_weight), axis=1)[:, None, None, :]).reshape(-1, 1, 8)
         first = which * self.size + (length * len(self.axes["vsb"]) + body) * len(self.axes["vds"]) + drain
-        column = numpy.matmul(share, self.rows[first[:, None] + self.corners])[:, 0]
+        rows = first[:, None] + self.corners
+        rising = found & self.rising[which, length, body, drain]
+        for kept, search in ((numpy.flatnonzero(rising), self._rising_roots),
+                             (numpy.flatnonzero(found & ~rising), self._column_roots)):
+            if kept.size:
+                roots[kept], found[kept] = search(share[kept], rows[kept], wanted[kept])
+        return roots, found
+
+    def _column_roots(self, share, rows, wanted):
+        """Roots and their mask on each point's whole blended column, searched in the
+        logarithm, where the current's floor, peak and crossing keep their order."""
+        column = numpy.matmul(share, self.rows[rows])[:, 0]
         target = numpy.log(wanted)
-        every = numpy.arange(len(kept))
+        every = numpy.arange(len(wanted))
         top = column.argmax(axis=1)
         floor = FLOOR_FACTOR * numpy.maximum(numpy.exp(column.min(axis=1)), LEAKAGE_FLOOR)
-        found[kept[(wanted < floor) | (target > column[every, top])]] = False
+        found = (wanted >= floor) & (target <= column[every, top])
         below = (column < target[:, None]) & (self.steps <= top[:, None])
         lower = numpy.minimum(len(self.vgs) - 1 - below[:, ::-1].argmax(axis=1), len(self.vgs) - 2)
         weight = (target - column[every, lower]) / (column[every, lower + 1] - column[every, lower])
         gates = self.vgs
-        roots[kept] = numpy.where(below.any(axis=1), gates[lower] + weight * (gates[lower + 1] - gates[lower]),
-                                  gates[0])
+        roots = numpy.where(below.any(axis=1), gates[lower] + weight * (gates[lower + 1] - gates[lower]), gates[0])
         return roots, found
 
-        # Each cell's column blended along L, VSB and VDS, and searched in the logarithm,
-        # where the current's floor, peak and crossing keep their order.
-        length, body, drain = (weight[kept] for weight in weights)
-        share = numpy.empty((len(kept), 8))
-        share[:, :4] = (1 - length)[:, None]
-        share[:, 4:] = length[:, None]
-        share[:, [0, 1, 4, 5]] *= (1 - body)[:, None]
-        share[:, [2, 3, 6, 7]] *= body[:, None]
-        share[:, 0::2] *= (1 - drain)[:, None]
-        share[:, 1::2] *= drain[:, None]
-        bodies, drains = len(self.axes["vsb"]), len(self.axes["vds"])
-        first = which[kept] * self.size + (cells[0][kept] * bodies + cells[1][kept]) * drains + cells[2][kept]
-        column = numpy.matmul(share[:, None, :], self.rows[first[:, None] + self.corners])[:, 0]
-        target = numpy.log(wanted[kept])
-        every = numpy.arange(len(kept))
-        top = column.argmax(axis=1)
-        floor = FLOOR_FACTOR * numpy.maximum(numpy.exp(column.min(axis=1)), LEAKAGE_FLOOR)
-        found[kept[(wanted[kept] < floor) | (target > column[every, top])]] = False
-        below = (column < target[:, None]) & (numpy.arange(column.shape[1]) <= top[:, None])
-        last = column.shape[1] - 1 - below[:, ::-1].argmax(axis=1)
-        lower = numpy.minimum(last, column.shape[1] - 2)
-        weight = (target - column[every, lower]) / (column[every, lower + 1] - column[every, lower])
+    def _rising_roots(self, share, rows, wanted):
+        """_column_roots in cells whose eight currents all rise along VGS by more than RISING
+        in their logarithm: the floor lies at the lowest VGS and the peak at the highest.
+        The crossing is found among every COARSE-th VGS point, and then among the points
+        of that stretch."""
+        target = numpy.log(wanted)
+        coarse = numpy.matmul(share, self.coarse[rows])[:, 0]
+        found = (wanted >= FLOOR_FACTOR * numpy.maximum(numpy.exp(coarse[:, 0]), LEAKAGE_FLOOR)) \
+            & (target <= coarse[:, -1])
+        stretch = numpy.minimum(numpy.maximum((coarse < target[:, None]).sum(axis=1), 1), coarse.shape[1] - 1) - 1
+        columns = (rows * len(self.vgs) + stretch[:, None] * COARSE)[:, :, None] + numpy.arange(COARSE + 1)
+        fine = numpy.matmul(share, self.flat.take(columns))[:, 0]
+        below = numpy.minimum(numpy.maximum((fine < target[:, None]).sum(axis=1), 1), COARSE)
+        every = numpy.arange(len(wanted))
+        bottom, top = fine[every, below - 1], fine[every, below]
+        lower = stretch * COARSE + below - 1
         gates = self.vgs
-        roots[kept] = numpy.where(below.any(axis=1), gates[lower] + weight * (gates[lower + 1] - gates[lower]),
-                                  gates[0])
-        return roots, found
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            weight = (target - bottom) / (top - bottom)
+        roots = gates[lower] + weight * (gates[lower + 1] - gates[lower])
+        return numpy.where(coarse[:, 0] >= target, gates[0], roots), found
 
 
 # ------------------------------------------------------------------------------

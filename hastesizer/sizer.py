@@ -473,39 +473,53 @@ def operating_points(points, tables, corner, common_mode, out, names=None):
     """The node voltages and every device's operating point. The devices' values are
     looked up together, and the first device in order that has no operating point
     raises its error, as one lookup after another would."""
-    voltages = _nodes(points, tables, corner, common_mode, out)
-    found, rows = {}, {"nfet": [], "pfet": []}
-    for name, point in points.items():
-        if names is not None and name not in names:
-            continue
-        vds, vsb = _terminals(name, voltages)
-        if not point.current:
-            found[name] = OFF
-            continue
-        if vds < VDS_MIN:
-            found[name] = SizingError(f"{name} at {corner.name}: VDS of {vds:.3f} V lies below the table's "
-                                      f"{VDS_MIN:g} V")
-            continue
+    (result,) = operating_points_at(points, tables, corner, common_mode, [(out, names)])
+    if isinstance(result, Exception):
+        raise result
+    return result
+
+
+def operating_points_at(points, tables, corner, common_mode, requests):
+    """operating_points() at each (out, names) request, or the error that it would raise,
+    with the devices of all requests looked up together."""
+    results, rows = [], {"nfet": [], "pfet": []}
+    for out, names in requests:
         try:
-            vgs = tables.get(point.type, corner).vgs_at_current(point.density, point.length, vds, vsb)
-        except SizingError as error:
-            found[name] = error
+            voltages = _nodes(points, tables, corner, common_mode, out)
+        except (SizingError, TableError) as error:
+            results.append(error)
             continue
-        found[name] = (vgs, vds, vsb)
-        rows[point.type].append(name)
+        found = {}
+        for name, point in points.items():
+            if names is not None and name not in names:
+                continue
+            vds, vsb = _terminals(name, voltages)
+            if not point.current:
+                found[name] = OFF
+                continue
+            if vds < VDS_MIN:
+                found[name] = SizingError(f"{name} at {corner.name}: VDS of {vds:.3f} V lies below the table's "
+                                          f"{VDS_MIN:g} V")
+                continue
+            try:
+                vgs = tables.get(point.type, corner).vgs_at_current(point.density, point.length, vds, vsb)
+            except SizingError as error:
+                found[name] = error
+                continue
+            found[name] = (vgs, vds, vsb)
+            rows[point.type].append((found, name))
+        results.append((voltages, found))
 
     for kind, chosen in rows.items():
         if not chosen:
             continue
         values = tables.get(kind, corner).lookups_rows(
-            FINGER, [(points[name].length, found[name][0], found[name][1], found[name][2]) for name in chosen])
-        for name, value in zip(chosen, values):
+            FINGER, [(points[name].length, *found[name]) for found, name in chosen])
+        for (found, name), value in zip(chosen, values):
             found[name] = value if isinstance(value, SizingError) else _scaled_finger(points[name], *found[name],
                                                                                       value)
-    for value in found.values():
-        if isinstance(value, SizingError):
-            raise value
-    return voltages, found
+    return [next((value for value in result[1].values() if isinstance(value, SizingError)), result)
+            if isinstance(result, tuple) else result for result in results]
 
 
 def _scaled(point, current):
@@ -729,27 +743,24 @@ def gains(points, tables, corner, common_mode, ends):
 
     An end point where the output stack finds no operating point in the tables has
     no gain to speak of, and counts as 0 dB."""
-    found = {}
-    for label, out in (("low", ends[0]), ("vcm", common_mode * corner.vdd), ("high", ends[1])):
-        try:
-            _, devices = operating_points(points, tables, corner, common_mode, out, GAIN_DEVICES)
-        except (SizingError, TableError):
-            found[label] = 0.0
-            continue
-        found[label] = output_gain(devices)
-    return found
+    outs = (("low", ends[0]), ("vcm", common_mode * corner.vdd), ("high", ends[1]))
+    found = operating_points_at(points, tables, corner, common_mode, [(out, GAIN_DEVICES) for _, out in outs])
+    return {label: 0.0 if isinstance(result, Exception) else output_gain(result[1])
+            for (label, _), result in zip(outs, found)}
 
 
 def saturation(spec, points, tables, corner, unit):
     """ID/gds of the sources at VCM and of each output stack at its range edge, or why it has none."""
     common_mode = spec.bias.common_mode
     low, high, _ = output_range(spec, corner, unit)
-    _, devices = operating_points(points, tables, corner, common_mode, common_mode * corner.vdd, SOURCES)
-    ratios = {name: devices[name].early for name in SOURCES}
-    for label, out, names in (("low", low, ("sink_b", "ncas_b")), ("high", high, ("top_b", "pcas_b"))):
-        try:
-            _, edge = operating_points(points, tables, corner, common_mode, out, names)
-        except (SizingError, TableError):
+    edges = (("low", low, ("sink_b", "ncas_b")), ("high", high, ("top_b", "pcas_b")))
+    requests = [(common_mode * corner.vdd, SOURCES), *((out, names) for _, out, names in edges)]
+    middle, *found = operating_points_at(points, tables, corner, common_mode, requests)
+    if isinstance(middle, Exception):
+        raise middle
+    ratios = {name: middle[1][name].early for name in SOURCES}
+    for (label, _, names), result in zip(edges, found):
+        if isinstance(result, Exception):
             ratios[f"out at {label} edge"] = (
                 f"the {STACKS[label]} output stack finds no operating point in the tables there; the output "
                 f"range at {corner.name}, {low:.3f} V to {high:.3f} V, is wider than the "
@@ -757,7 +768,7 @@ def saturation(spec, points, tables, corner, unit):
                 f"(sensor.delta_min, sensor.delta_max) or a higher VDD at {corner.name} narrows it")
             continue
         for name in names:
-            ratios[f"{name} at {label} edge"] = edge[name].early
+            ratios[f"{name} at {label} edge"] = result[1][name].early
     return ratios
 
 

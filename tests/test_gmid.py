@@ -515,15 +515,17 @@ def _exponential(knee, vgs=numpy.linspace(0.0, 3.6, 145)):
     return gmid.Table("nfet", "tt", 2.0, [1.0, 2.0], vgs, [0.1, 1.0, 2.0], [0.0, 0.5], arrays, 27.0, noise=False)
 
 
-@pytest.mark.parametrize("knee", [0.0, 0.5])
-def test_root_against_the_exponential(knee):
-    # With no knee every cell rises and is searched by bisection; a knee at 0.5 V leaves
-    # the current flat below it, and the cell is searched along its whole column.
-    table = _exponential(knee)
+@pytest.mark.parametrize("knee, steps", [(0.0, 145), (0.5, 145), (0.0, 100)])
+def test_root_against_the_exponential(knee, steps):
+    # With no knee every cell rises and is searched by bisection, or coarse and fine
+    # on many points at once where the grid's VGS points allow it; a knee at 0.5 V
+    # leaves the current flat below it, and the cell is searched along its whole column.
+    table = _exponential(knee, numpy.linspace(0.0, 3.6, steps))
     assert table.vgs_at_current(1e-7, 1.5, 0.7, 0.2) == pytest.approx(math.log(1e5) / 10, abs=1e-12)
     assert list(table.rising.values()) == [knee == 0.0]
     roots, found = table.vgs_at_currents([1e-7, 1e-3], [1.5, 1.5], [0.7, 1.3], [0.2, 0.4])
     assert found.tolist() == [True, True]
+    assert table.stack.rising.all() == (knee == 0.0 and steps == 145)
     assert roots == pytest.approx([math.log(1e5) / 10, math.log(1e9) / 10], abs=1e-12)
     with pytest.raises(SizingError, match="times the leakage floor"):
         table.vgs_at_current(0.99e-10 * math.exp(10 * knee), 1.5, 0.7, 0.2)
