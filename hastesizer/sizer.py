@@ -80,6 +80,7 @@ BISECTIONS  = 40
 PHASE_STEPS = 100
 SWEEPS      = 200
 TOLERANCE   = 1e-7
+NEAR_TIE    = 1e-6      # relative band inside which two ranked figures count as tied
 VDS_MIN    = GRID.vds[0][0]
 
 UNITS = {"uA": 1e-6, "MHz": 1e6, "us": 1e-6, "dB": 1.0, "deg": 1.0}
@@ -1243,6 +1244,26 @@ def rank(choices):
     return max(kept, key=lambda choice: (min(choice.margin, 0.0), choice.pole))
 
 
+def _near(first, second):
+    """Whether two ranked figures lie within NEAR_TIE of each other, relative to the larger."""
+    return abs(first - second) <= NEAR_TIE * max(abs(first), abs(second))
+
+
+def rival(chosen, choices):
+    """The first other choice whose ranked figures, its margin up to zero and its pole,
+    lie within NEAR_TIE of the chosen one's, or None. Predictions that move by a little
+    could swap the two."""
+    def figures(choice):
+        return min(choice.margin, 0.0), choice.pole
+
+    return next((choice for choice in choices if choice.knobs != chosen.knobs
+                 and all(_near(*pair) for pair in zip(figures(choice), figures(chosen)))), None)
+
+
+def _chain_words(split):
+    return f"vbn2 chain of {_fingers_words(split[1])} an element on {split[0]} unit currents"
+
+
 def _gain_target(spec):
     """The dc_gain limit and its design target, in dB."""
     limit = _limit(spec, "dc_gain")[0]
@@ -1300,7 +1321,7 @@ def _choose(spec, tables, loads, fingers, density):
     has the least headroom, against the design target at the corners and against the
     dc_gain limit at the crossings."""
     limit, target = _gain_target(spec)
-    knobs = START
+    knobs, ties = START, []
     for side in ("n", "p"):
         edge = EDGES[side]
         choices, misses = [], []
@@ -1335,8 +1356,15 @@ def _choose(spec, tables, loads, fingers, density):
             raise SizingError(f"dc_gain: no source length, cascode length or cascode share of the {side}fet side "
                               f"holds the gain at VCM and at the {edge} end point at every corner; the nearest "
                               f"choice, {_knob_words(nearest, side)}, misses worst at {miss}")
-        knobs = _ranked(spec, tables, loads, fingers, density, choices, edge).knobs
-    return _chain_choice(spec, tables, loads, knobs, fingers, density)
+        chosen = _ranked(spec, tables, loads, fingers, density, choices, edge)
+        knobs = chosen.knobs
+        other = rival(chosen, choices)
+        if other is not None:
+            ties.append(f"near tie: the {side}fet side took {_knob_words(knobs, side)} over "
+                        f"{_knob_words(other.knobs, side)}, whose least target margin and lowest pole lie "
+                        f"within {NEAR_TIE:g} of its own")
+    knobs, tie = _chain_choice(spec, tables, loads, knobs, fingers, density)
+    return knobs, ties + ([tie] if tie else [])
 
 
 def _ranked(spec, tables, loads, fingers, density, choices, edge):
@@ -1362,9 +1390,10 @@ def _ranked(spec, tables, loads, fingers, density, choices, edge):
 
 def _chain_choice(spec, tables, loads, knobs, fingers, density):
     """The knobs with the vbn2 chain whose least gain margin over the corners and crossings
-    is highest, among the chains that meet every design target at the corners."""
+    is highest, among the chains that meet every design target at the corners, and the
+    words of a near tie with another chain, or None."""
     limit, target = _gain_target(spec)
-    best = None
+    found = []
     _prefetch(spec, tables, loads, [design_points(spec, dataclasses.replace(knobs, vbn2_split=split), fingers, density)
                                     for split in VBN2_SPLITS])
     for split in VBN2_SPLITS:
@@ -1378,13 +1407,17 @@ def _chain_choice(spec, tables, loads, knobs, fingers, density):
         if target_margin(spec, predictions) < 0 and split != knobs.vbn2_split:
             continue
         margins = [prediction.gain_db - target for prediction in predictions.values()]
-        margins += [min(found.values()) - limit if isinstance(found, dict) else -math.inf
-                    for found in _crossing_gains(spec, points, tables, loads).values()]
-        if best is None or min(margins) > best[0]:
-            best = (min(margins), trial)
-    if best is None:
+        margins += [min(gains.values()) - limit if isinstance(gains, dict) else -math.inf
+                    for gains in _crossing_gains(spec, points, tables, loads).values()]
+        found.append((min(margins), trial))
+    if not found:
         raise SizingError("vbn2: no chain finds a bias point at every corner")
-    return best[1]
+    best = max(found, key=lambda entry: entry[0])
+    other = next((trial for margin, trial in found if trial != best[1] and _near(margin, best[0])), None)
+    if other is None:
+        return best[1], None
+    return best[1], (f"near tie: the {_chain_words(best[1].vbn2_split)} was taken over the "
+                     f"{_chain_words(other.vbn2_split)}, whose least gain margin lies within {NEAR_TIE:g} of its own")
 
 
 # ------------------------------------------------------------------------------
@@ -1571,9 +1604,9 @@ def size(spec, folder="build", tables_folder=None, log=print):
     # current at the starting choice, then the choice, then the current again
     fingers, density, _, _ = _size_current(spec, START, tables, loads, ugf_target)
     log(f"sizer: tail of {fingers} fingers at the starting lengths")
-    knobs = _choose(spec, tables, loads, fingers, density)
+    knobs, ties = _choose(spec, tables, loads, fingers, density)
     log(f"sizer: lengths and cascode shares chosen, {_knob_words(knobs, 'n')}; {_knob_words(knobs, 'p')}; "
-        f"vbn2 chain of {_fingers_words(knobs.vbn2_split[1])} an element on {knobs.vbn2_split[0]} unit currents")
+        f"{_chain_words(knobs.vbn2_split)}")
     fingers, density, gm_id, worst = _size_current(spec, knobs, tables, loads, ugf_target)
     log(f"sizer: tail of {fingers} fingers at the chosen lengths, sized at {worst}")
     least, reasons = _least_supply(spec, tables, loads, knobs, fingers, density)
@@ -1610,7 +1643,7 @@ def size(spec, folder="build", tables_folder=None, log=print):
     crossed += [f"crossing {name}: dc_gain: predicted {prediction.gain_db:.3g} dB, "
                 f"{limit - prediction.gain_db:.3g} dB below the limit of {limit:g} dB"
                 for name, prediction in crossings.items() if prediction.gain_db < limit]
-    notes = crossed + saturated + drawn + notes
+    notes = crossed + saturated + drawn + ties + notes
     return Sizing(spec, knobs, points, design, predictions, crossings, worst, side, plate, gm_id, tuple(notes),
                   reasons)
 

@@ -826,6 +826,21 @@ def test_rank_when_no_choice_holds_every_held_crossing(order):
     assert sizer.rank([first, second, third][::order]).knobs == "second"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_rival_inside_the_near_tie(order):
+    chosen = choice("chosen", 0.1, 66e6)
+    inside = choice("inside", 0.2, 66e6 * (1 - 0.9 * sizer.NEAR_TIE))
+    outside = choice("outside", 0.2, 66e6 * (1 - 1.1 * sizer.NEAR_TIE))
+    assert sizer.rival(chosen, [chosen, inside, outside][::order]).knobs == "inside"
+    assert sizer.rival(chosen, [chosen, outside]) is None
+
+
+def test_rival_needs_the_same_margin_below_zero():
+    chosen = choice("chosen", -0.1, 66e6)
+    assert sizer.rival(chosen, [choice("near", -0.1 * (1 + 0.5 * sizer.NEAR_TIE), 66e6)]).knobs == "near"
+    assert sizer.rival(chosen, [choice("far", -0.1 * (1 + 2 * sizer.NEAR_TIE), 66e6)]) is None
+
+
 def test_rank_of_nothing_fails():
     with pytest.raises(ValueError):
         sizer.rank([])

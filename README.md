@@ -144,7 +144,9 @@ corner, it names the row, the corner and the shortfall, exits with status 2 and 
 nothing. A prediction inside a limit but short of the design margin of the
 specification is printed as a note, and so are a current source or cascode below
 ID/gds of 5 V and a crossing of the specification whose gain falls below the dc_gain
-limit.
+limit. A near tie in the search is a note too. It names the choice taken and another
+whose ranked figures lie within one part in a million of its own, so that a small move
+of the predictions could swap them. The default specification has none.
 
 The settling row's limit is the lesser of the limits file's and the transfer phase
 less the plate delay and two phase edges of 3 ns, so that the output settles before
