@@ -582,6 +582,7 @@ class Table:
         self.blocks = {}
         self.stack = None
         self.rising = {}
+        self.hints = {}
         self.bracketed = {}
 
     @classmethod
@@ -945,13 +946,24 @@ class Table:
                     * drain)
 
         gates = self.points["vgs"]
-        lower, upper = 0, len(gates) - 1
-        bottom, top = at(lower), at(upper)
+        bottom = at(0)
         lowest = FLOOR_FACTOR * max(math.exp(bottom), LEAKAGE_FLOOR)
         if current < lowest:
             self._fail("id", f"{current:g} A lies below {FLOOR_FACTOR} times the leakage floor, "
                              f"{lowest:.4g} A, at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
         target = math.log(current)
+
+        # A device's root moves little from one call to the next, so the stretch where
+        # its current last crossed is tried first; a crossing there is the only one.
+        lower = self.hints.get((current, l))
+        if lower is not None:
+            low, high = at(lower), at(lower + 1)
+            if low < target <= high:
+                weight = (target - low) / (high - low)
+                return gates[lower] + weight * (gates[lower + 1] - gates[lower])
+
+        lower, upper = 0, len(gates) - 1
+        top = at(upper)
         if target > top:
             self._fail("id", f"{current:g} A lies above the table's largest current of "
                              f"{math.exp(top):.4g} A at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
@@ -964,6 +976,9 @@ class Table:
                 lower, bottom = middle, value
             else:
                 upper, top = middle, value
+        if len(self.hints) >= VALUES_KEPT:
+            self.hints.clear()
+        self.hints[current, l] = lower
         weight = (target - bottom) / (top - bottom)
         return gates[lower] + weight * (gates[upper] - gates[lower])
 

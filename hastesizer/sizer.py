@@ -571,11 +571,12 @@ def _mirror_pass(points, current, v, tables, corner):
 # ------------------------------------------------------------------------------
 # The search predicts some eighty designs at each corner, and most of its time goes
 # into the relaxation of their bias points. The designs of all corners are relaxed
-# together here, each step on arrays, with the steps of _solved_nodes in its order and
-# its roots to rounding, and the results are kept where _nodes finds them. A design
-# whose bias point fails here is left to _nodes, which raises its error.
+# together here on arrays, with the steps of _solved_nodes and its roots to rounding,
+# and the results are kept where _nodes finds them. The steps of a sweep that take no
+# value set earlier in it are searched together, four searches a sweep. A design whose
+# bias point fails here is left to _nodes, which raises its error.
 
-# The devices whose VGS the relaxation solves, in its order.
+# The devices whose VGS the relaxation solves.
 RELAXED = ("ref_cascode", "ref", "vbp1_sink_cascode", "vbp1_diode_cascode", "vbp1_diode", "ncas_b", "ncas_a",
            "pcas_b", "pcas_a", "top_a", "in_b")
 
@@ -619,27 +620,43 @@ def prefetch_nodes(requests, tables, common_mode):
             break
         old = {name: values.copy() for name, values in v.items()}
 
-        def root(kind, device, vds, vsb):
+        def roots(kind, requests):
+            """VGS of each (device, VDS, VSB) request at the active designs, from one search of
+            the stack; a design for which any request finds none drops out."""
             nonlocal active
-            density, length = fingers[device]
-            values, found = stacks[kind].vgs_at_currents(which[active], density[active], length[active],
-                                                         numpy.maximum(vds[active], VDS_MIN), vsb[active])
-            result = numpy.zeros(count)
-            result[active] = values
-            active = active[found]
-            return result
+            values, found = stacks[kind].vgs_at_currents(
+                numpy.tile(which[active], len(requests)),
+                numpy.concatenate([fingers[device][0][active] for device, _, _ in requests]),
+                numpy.concatenate([fingers[device][1][active] for device, _, _ in requests]),
+                numpy.concatenate([numpy.maximum(vds[active], VDS_MIN) for _, vds, _ in requests]),
+                numpy.concatenate([vsb[active] for _, _, vsb in requests]))
+            results = []
+            for part in numpy.split(values, len(requests)):
+                result = numpy.zeros(count)
+                result[active] = part
+                results.append(result)
+            active = active[found.reshape(len(requests), -1).all(axis=0)]
+            return results
 
-        v["nref"][active] = (vbn2 - root("nfet", "ref_cascode", v["ibias"] - v["nref"], v["nref"]))[active]
-        v["ibias"][active] = root("nfet", "ref", v["nref"], zero)[active]
-        v["nb1"][active] = (vbn2 - root("nfet", "vbp1_sink_cascode", v["vbp1"] - v["nb1"], v["nb1"]))[active]
-        v["pb1"][active] = (vbp2 + root("pfet", "vbp1_diode_cascode", v["pb1"] - v["vbp1"], vdd - v["pb1"]))[active]
-        v["vbp1"][active] = (vdd - root("pfet", "vbp1_diode", vdd - v["pb1"], zero))[active]
-        v["fb"][active] = (vbn2 - root("nfet", "ncas_b", out - v["fb"], v["fb"]))[active]
-        v["fa"][active] = (vbn2 - root("nfet", "ncas_a", v["mirror"] - v["fa"], v["fa"]))[active]
-        v["pb"][active] = (vbp2 + root("pfet", "pcas_b", v["pb"] - out, vdd - v["pb"]))[active]
-        v["pa"][active] = (vbp2 + root("pfet", "pcas_a", v["pa"] - v["mirror"], vdd - v["pa"]))[active]
-        v["mirror"][active] = (vdd - root("pfet", "top_a", vdd - v["pa"], zero))[active]
-        v["tail"][active] = (vcm + root("pfet", "in_b", v["tail"] - v["fb"], zero))[active]
+        # _solved_nodes' steps, each group taking only values that the steps before it
+        # in the sweep leave as they were or have set
+        nref, nb1, fb, fa = roots("nfet", [("ref_cascode", v["ibias"] - v["nref"], v["nref"]),
+                                           ("vbp1_sink_cascode", v["vbp1"] - v["nb1"], v["nb1"]),
+                                           ("ncas_b", out - v["fb"], v["fb"]),
+                                           ("ncas_a", v["mirror"] - v["fa"], v["fa"])])
+        pb1, pb, pa = roots("pfet", [("vbp1_diode_cascode", v["pb1"] - v["vbp1"], vdd - v["pb1"]),
+                                     ("pcas_b", v["pb"] - out, vdd - v["pb"]),
+                                     ("pcas_a", v["pa"] - v["mirror"], vdd - v["pa"])])
+        for name, value in (("nref", vbn2 - nref), ("nb1", vbn2 - nb1), ("fb", vbn2 - fb), ("fa", vbn2 - fa),
+                            ("pb1", vbp2 + pb1), ("pb", vbp2 + pb), ("pa", vbp2 + pa)):
+            v[name][active] = value[active]
+        (ibias,) = roots("nfet", [("ref", v["nref"], zero)])
+        v["ibias"][active] = ibias[active]
+        vbp1, mirror, tail = roots("pfet", [("vbp1_diode", vdd - v["pb1"], zero), ("top_a", vdd - v["pa"], zero),
+                                            ("in_b", v["tail"] - v["fb"], zero)])
+        v["vbp1"][active] = (vdd - vbp1)[active]
+        v["mirror"][active] = (vdd - mirror)[active]
+        v["tail"][active] = (vcm + tail)[active]
 
         change = numpy.max([numpy.abs(v[name] - old[name]) for name in v], axis=0)
         settled = active[change[active] < TOLERANCE]
