@@ -294,7 +294,7 @@ and S5 are covered on the block's schematic.
 =====================================================
 
 A review after the sizer landed raised the findings T1 to T5, listed below in the same
-form as R1 to R12. T2 and T5 are covered. T1, T3 and T4 belong to parts that are not
+form as R1 to R12. T2, T3 and T5 are covered. T1 and T4 belong to parts that are not
 built yet.
 
 .. list-table::
@@ -339,14 +339,15 @@ built yet.
      - serious
      - Uncompressed memory-mapped tables, a reuse check from the stored key, passive
        runs cached under a key and a stated tolerance on predictions (Section 4.3).
-     - Covered in part. Tables are stored uncompressed and mapped from the file, the
-       reuse check reads the stored key alone, the passive runs are kept under a key
-       of their deck and model files, the lookups keep their values, roots, grid
-       cells and solved bias points, and the search relaxes the bias points of a
-       side's designs together on arrays.
+     - Covered. Tables are stored uncompressed and mapped from the file, the reuse
+       check reads the stored key alone, and the passive runs are kept under a key of
+       their deck and model files. The search relaxes the bias points of all designs
+       and corners together on arrays, four searches a sweep, and looks up the
+       operating points of one prediction together.
        ``test_predictions_held_to_the_committed_copy`` holds the predictions within
-       1e-9 of the copy that the code before the change wrote. ``make bench-sizer``
-       gave 6.26 s on one core at commit 8b96f3c, still above 3 s.
+       1e-9 of the copy that the code before the change wrote, and a near tie in the
+       search is printed as a note. ``make bench-sizer`` gave 2.19 s on one core at
+       commit cdfc5a5, against 4.97 s for commit c9a03c8 in turn on the same core.
    * - T4
      - The CI budget did not add up and left parts out.
      - serious

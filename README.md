@@ -99,8 +99,9 @@ before.
 tables and times one ngspice `.op` of the sized OTA in the same run, on core 0 or on
 the core that `CORE=N` names. Its sizing times on this machine are listed below, each
 the middle of three runs. The runs of the first two rows were taken in turn on core 6,
-and those of the last two rows later on core 7. The machine is shared, and runs of the
-same code there differ by up to 40 %.
+and those of the next two rows later on core 7. The runs of the last two rows were
+taken in turn on core 6 at commit cdfc5a5. The machine is shared, and runs of the same
+code there differ by up to 40 %.
 
 | Code | Sizing (s) | `.op` (s) | Ratio |
 |---|---|---|---|
@@ -108,17 +109,20 @@ same code there differ by up to 40 %.
 | Commit 0eec6b8 | 7.33 | 0.71 | 10.3 |
 | Commit 8b96f3c | 6.26 | 0.80 | 7.9 |
 | Commit 9fe3421 | 6.22 | 0.78 | 8.0 |
+| Commit c9a03c8 | 4.97 | 0.64 | 7.7 |
+| Commit cdfc5a5 | 2.19 | 0.66 | 3.3 |
 
-The hastesizer architecture, Section 4.3, asks for 3 s or less, which is not reached
-yet. Tables are stored uncompressed and mapped from the file, so a sizing run reads
-only the pages that its lookups touch, and the reuse check reads a table's key alone.
-The passive runs are kept in the table cache. Lookups keep their values, roots, grid
-cells and solved bias points, and a device's sixteen quantities are blended together.
-The search relaxes the bias points of all the designs of one side at a corner
-together, on arrays, with the same operations in the same order as one design alone,
-and the devices of one operating point are looked up together.
-What is left lies mostly in the bias points of the stages that predict one design at
-a time, in the vbn2 chains' nested bisections, and in the predictions' loop figures.
+This meets the 3 s or less of the hastesizer architecture, Section 4.3. Tables are
+stored uncompressed and mapped from the file, so a sizing run reads only the pages that
+its lookups touch, and the reuse check reads a table's key alone. The passive runs are
+kept in the table cache. The search relaxes the bias points of all its designs at all
+corners together, on arrays. The steps of a sweep that take no value set earlier in the
+same sweep are searched together, so a sweep takes four searches of the tables. The
+operating points of one prediction are looked up together, and a device's sixteen
+quantities are blended by one matrix product. The drain current is searched in its
+logarithm. Where every current of a grid cell rises along VGS, the crossing is found
+among a few VGS points instead of the whole column. The vbn2 chain's drain voltages
+are solved inside their grid cell, where a lookup is linear in VDS.
 `tests/cases/held_predictions.py` wrote `tests/cases/predictions_held.json` with the
 code of commit 9c789b5, and a test holds the predictions within 1e-9 of it.
 
