@@ -12,7 +12,7 @@ PYTEST_FLAGS ?=
 export OMP_NUM_THREADS = 1
 
 .DEFAULT_GOAL := all
-.PHONY: all install tables lookups test pytest check-sizer signoff bench-sizer clean
+.PHONY: all install tables lookups test pytest check-sizer signoff bench-sizer crossings clean
 
 # A recipe run by timed prints one line with the seconds that it took.
 define timed
@@ -73,6 +73,10 @@ signoff: all
 # Outside CI: sizing time on one core, CORE, with warm tables.
 bench-sizer: tables
 	taskset -c $(CORE) $(PYTHON) -m hastesizer.timing $(SPEC)
+
+# Outside CI: every bench of signoff/chargeamp.toml at the specification's crossings.
+crossings: all
+	$(PYTHON) -m hastesizer.crossings $(SPEC)
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ COMMANDS = (
     ("loop",     ("chargeamp", "chargeamp_ota"),  "loop_probe.py"),
     ("settle",   ("chargeamp", "chargeamp_ota"),  "settle.py"),
     ("transfer", ("chargeamp", "chargeamp_ota"),  "transfer.py"),
+    ("offset",   ("chargeamp", "chargeamp_ota"),  "offset.py"),
 )
 DECKS = ("op", "psrr", "loop_network", "sample_loop", "startup")
 

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import ngspice
 from .corners import INCLUDE, corner_lines
 from .design import MODELS
-from .block import MIM, RESET, SWITCH, Resistor
+from .block import LENGTH, MIM, RESET, SWITCH, Resistor
 from .gmid import SizingError, TableError, file_digest, included_files
 from .layout.mos import finger_diffusion
 from .layout.tech import GRID
@@ -201,3 +201,37 @@ def passives(library, corner, side, switch_width, common_mode, plate, folder, ca
                                               "sample_summing", "sample_output", "switch"], cache)
     return Passives(corner.name, values["@c.xunit.c1[capacitance]"], values["summing"], values["output"],
                     values["plate"], values["sample_summing"], values["sample_output"], values["switch"])
+
+
+# ------------------------------------------------------------------------------
+# Mismatch of the kit
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Mismatch:
+    mim: float            # relative sigma of a MIM unit times the root of its area, um
+    mim_grow: float       # what the kit adds to a MIM unit's drawn side, um
+    vth: dict             # sigma of VTH times the root of the gate area, V um, by device type
+    switch_gate: dict     # gate capacitance of one switch finger in the on state, F, by device type
+
+
+def mismatch(library, corner, switch_width, common_mode, folder, cache=None):
+    """The kit's mismatch coefficients of the MIM unit and of the thick-oxide VTH, as
+    ngspice reads them from the models, and one switch finger's gate capacitance at VCM."""
+    lines = _header(f"* Mismatch coefficients at {corner.name}", library, corner)
+    parameters = {"mim": "sw_mm_cmim", "mim_grow": "sw_cap_mim_dw * 1e6",
+                  **{f"vth_{kind}": f"sw_mm_vth0_{model}" for kind, model in MODELS.items()}}
+    lines += [f".param {name} = {{{expression}}}" for name, expression in parameters.items()]
+    lines += [f".csparam {name} = {{{name}}}" for name in parameters]
+    lines += ["", "Vdd  vdd  0  {vdd}", f"Vmid mid  0  {{{common_mode:g} * vdd}}",
+              f"Xn  mid vdd mid 0    {MODELS['nfet']}  w={switch_width:g} l={LENGTH:g}",
+              f"Xp  mid 0   mid vdd  {MODELS['pfet']}  w={switch_width:g} l={LENGTH:g}", "",
+              ".control", "set num_threads=1", "op",
+              *(f"echo {name} = $&{name}" for name in parameters),
+              f"let gate_n = @m.xn.m{MODELS['nfet']}[cgg]", "print gate_n",
+              f"let gate_p = @m.xp.m{MODELS['pfet']}[cgg]", "print gate_p",
+              ".endc", ".end", ""]
+    values = _run("\n".join(lines), folder, [*parameters, "gate_n", "gate_p"], cache)
+    return Mismatch(values["mim"], values["mim_grow"], {kind: values[f"vth_{kind}"] for kind in MODELS},
+                    {kind: values[f"gate_{kind[0]}"] for kind in MODELS})
+

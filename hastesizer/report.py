@@ -5,6 +5,9 @@
 from .sizer import (CEILING_SHARE, STARTUP_CURRENT, _gain_target, _knob_words, _limit, _row_checks,
                     _units_words, folding_words)
 
+# The figure of the offset bench, which the sizer predicts as a budget.
+OFFSET_FIGURE = "offset.c_offset_ff"
+
 
 def worst(values, minimum):
     """The corner whose figure lies nearest its limit: the least for a lower limit, else the greatest."""
@@ -106,11 +109,26 @@ def unpredicted_lines(spec):
     for row in spec.limits.rows:
         if row.stretch or row.name in predicted:
             continue
-        if row.samples and row.figure in figures:
+        if row.figure == OFFSET_FIGURE:
+            lines.append(f"- {row.name} ({row.figure}, {row.samples} samples): predicted as the budget of "
+                         f"Section 5, not checked")
+        elif row.samples and row.figure in figures:
             lines.append(f"- {row.name} ({row.figure}, {row.samples} samples): predicted without mismatch only")
         else:
             lines.append(f"- {row.name} ({row.figure}): not checked by the sizer")
     return lines
+
+
+def offset_lines(budget):
+    rows = (("OTA input offset, sigma", f"{budget.input_offset * 1e3:.3g} mV"),
+            ("Left after auto-zero, sigma", f"{budget.residual * 1e9:.3g} nV"),
+            ("Finite gain, sigma", f"{budget.finite_gain * 1e15:.3g} fF"),
+            ("Switch injection, sigma", f"{budget.injection * 1e15:.3g} fF"),
+            ("Cref against C0, sigma", f"{budget.reference * 1e15:.3g} fF"),
+            ("Mean", f"{budget.mean * 1e15:.3g} fF"),
+            ("Sigma", f"{budget.sigma * 1e15:.3g} fF"),
+            ("Mean and 3 sigma", f"{budget.total * 1e15:.3g} fF"))
+    return ["| Term | Value |", "|---|---|", *(f"| {term} | {value} |" for term, value in rows)]
 
 
 def device_lines(design, prediction):
@@ -148,9 +166,16 @@ def report_text(sizing):
              "The crossings of the specification are listed below with their predicted range and gains. The "
              "sizer judges them against the limits, not the design targets, and a miss is a note.", "",
              *crossing_lines(sizing), "",
-             "## 5 Devices", ""]
+             "## 5 Offset budget", "",
+             f"The residual offset after auto-zero at {sizing.offset.corner}, referred to capacitance, is "
+             f"predicted from the kit's mismatch coefficients as listed below. The finite gain's term counts "
+             f"what auto-zero leaves of the input offset as if it did not cancel between the phases, and "
+             f"the switches' injection has no mean, since each dummy takes back the half that its pass "
+             f"fingers give the held side.", "",
+             *offset_lines(sizing.offset), "",
+             "## 6 Devices", ""]
     for number, (name, prediction) in enumerate(sizing.predictions.items(), 1):
-        lines += [f"### 5.{number} {name}", "",
+        lines += [f"### 6.{number} {name}", "",
                   f"The operating point of every device at {name}, with the currents that the mirrors give, "
                   f"is listed below.", "",
                   *device_lines(sizing.design, prediction), ""]

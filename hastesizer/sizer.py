@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy
 
-from .block import plate_resistor
+from .block import SWITCH, plate_resistor
 from .design import OTA_CELL, OTA_PORTS, Design, Device
 from .gmid import GRID, SizingError, Stack, TableCorner, TableError, load_table, table_corners
 from .layout.ota import end_stripes
-from .passives import passives, unit_side
+from .passives import mismatch, passives, unit_side
 
 # ------------------------------------------------------------------------------
 # Method
@@ -293,6 +293,7 @@ class Sizing:
     pair_gm_id: float
     notes: tuple
     supply_reasons: dict   # searched branch: the row its next lower setting misses
+    offset: object         # OffsetBudget at the corner of nominal capacitance
 
 
 # ------------------------------------------------------------------------------
@@ -1661,8 +1662,74 @@ def size(spec, folder="build", tables_folder=None, log=print):
                 f"{limit - prediction.gain_db:.3g} dB below the limit of {limit:g} dB"
                 for name, prediction in crossings.items() if prediction.gain_db < limit]
     notes = crossed + saturated + drawn + ties + notes
+    coefficients = mismatch(spec.model_library, nominal[0], spec.topology.switch_finger, spec.bias.common_mode,
+                            folder / "sizer" / "mismatch", cache)
+    offset = offset_budget(spec, design, predictions[nominal[0].name], coefficients, side)
     return Sizing(spec, knobs, points, design, predictions, crossings, worst, side, plate, gm_id, tuple(notes),
-                  reasons)
+                  reasons, offset)
+
+
+# ------------------------------------------------------------------------------
+# Offset budget
+# ------------------------------------------------------------------------------
+# The residual offset after auto-zero, referred to capacitance, as the offset bench
+# takes it: the mean output step at dC = 0 over the step of one femtofarad. The OTA's
+# input offset is stored on the capacitors in the sample phase; what finite gain
+# leaves of it, Vos / (1 + A), is counted as if it did not cancel between the phases.
+# Each switch's pass fingers give half their channel charge to the held side and its
+# dummy takes it back, so the injection has no mean, and its spread is each finger's
+# gate capacitance times its VTH mismatch, an upper estimate since the gate capacitance
+# holds the overlaps. Cref's units spread as the kit's MIM model gives, against a
+# sensor at exactly C0.
+
+@dataclasses.dataclass(frozen=True)
+class OffsetBudget:
+    corner: str
+    input_offset: float    # sigma of the OTA's input offset, V
+    residual: float        # sigma of what auto-zero leaves of it, V
+    finite_gain: float     # sigma of the residual's charge over VDD, F
+    injection: float       # sigma of the two switches' charge over VDD, F
+    reference: float       # sigma of Cref, F
+    mean: float            # F
+    sigma: float           # F
+    total: float           # |mean| + 3 sigma, F
+
+
+# The devices whose VTH mismatch the input pair sees, each with the device whose gm
+# refers it to the input.
+OFFSET_DEVICES = ("in_a", "in_b", "sink_a", "sink_b", "top_a", "top_b")
+
+
+def _vth_sigma(coefficients, kind, width, length, fingers=1):
+    return coefficients.vth[kind] / math.sqrt(width * length * fingers)
+
+
+def offset_budget(spec, design, prediction, coefficients, side):
+    """The predicted residual offset at a corner, from the kit's mismatch coefficients."""
+    devices, vdd = prediction.devices, prediction.corner.vdd
+    pair = devices["in_b"].gm
+    spread = 0.0
+    for name in OFFSET_DEVICES:
+        device = design.device(name)
+        sigma = _vth_sigma(coefficients, device.type, design.finger_width, device.length, device.fingers)
+        spread += (devices[name].gm / pair * sigma) ** 2
+    input_offset = math.sqrt(spread)
+    residual = input_offset / (1 + 10 ** (prediction.gains["vcm"] / 20))
+    summing = spec.capacitors.sensor_base + prediction.reference + prediction.integrator + prediction.summing
+    finite_gain = summing * residual / vdd
+
+    charge = 0.0
+    for device in SWITCH.devices:
+        share = 0.5 if device.name.startswith("pass") else 1.0
+        sigma = _vth_sigma(coefficients, device.type, SWITCH.finger_width, device.length)
+        charge += device.fingers * (share * coefficients.switch_gate[device.type] * sigma) ** 2
+    injection = math.sqrt(2 * charge) / vdd
+
+    unit = prediction.passive.unit
+    reference = unit * coefficients.mim / (side + coefficients.mim_grow) * math.sqrt(spec.capacitors.reference_units)
+    sigma = math.sqrt(finite_gain ** 2 + injection ** 2 + reference ** 2)
+    return OffsetBudget(prediction.corner.name, input_offset, residual, finite_gain, injection, reference, 0.0,
+                        sigma, 3 * sigma)
 
 
 # ------------------------------------------------------------------------------
@@ -1797,7 +1864,14 @@ def predictions_record(sizing, netlist):
         "devices": devices,
         "corners": corners,
         "crossings": {name: _corner_record(prediction) for name, prediction in sizing.crossings.items()},
+        "offset": _offset_record(sizing.offset),
     }
+
+
+def _offset_record(budget):
+    return {"corner": budget.corner, "input_offset_v": budget.input_offset, "residual_v": budget.residual,
+            **{f"{name}_ff": getattr(budget, name) * 1e15
+               for name in ("finite_gain", "injection", "reference", "mean", "sigma", "total")}}
 
 
 def summary_lines(sizing):

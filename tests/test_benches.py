@@ -26,6 +26,7 @@ sys.path.insert(0, str(BENCHES))
 
 import ac  # noqa: E402
 import loop_probe  # noqa: E402
+import offset  # noqa: E402
 import runner  # noqa: E402
 import settle  # noqa: E402
 import transfer  # noqa: E402
@@ -413,6 +414,109 @@ def test_default_block_inside_and_plate_metal_leaves_it_unchanged(tmp_path, tabl
     unit = 2.0 * side * side
     ideal = (record["c0_f"] * 1e15 + record["delta_max_f"] * 1e15 - record["reference_units"] * unit) * 3.3
     assert own["ideal_fc_plus"][0] == pytest.approx(ideal, abs=0.2)
+
+
+# ------------------------------------------------------------------------------
+# Offset
+# ------------------------------------------------------------------------------
+
+def test_offset_by_hand():
+    # 0.3 mV a cycle at dC = 0 and -109.7 mV at +50 fF give g = -2.2 mV/fF, and the
+    # offset is the dC that moves out by the first step: 0.3 / -2.2 fF
+    figures = offset.figures({"zero_step_v": 0.3e-3, "step_step_v": -109.7e-3}, 50e-15)
+    assert figures["g_mv_per_ff"] == pytest.approx(-2.2)
+    assert figures["c_offset_ff"] == pytest.approx(-0.3 / 2.2)
+    assert offset.figures({"zero_step_v": -0.3e-3, "step_step_v": -110.3e-3}, 50e-15)["c_offset_ff"] == \
+        pytest.approx(0.3 / 2.2)
+
+
+def test_offset_without_gain_or_a_step_fails():
+    with pytest.raises(runner.BenchError, match="no offset can be referred"):
+        offset.figures({"zero_step_v": 1e-4, "step_step_v": 1e-4 - 4e-8}, 50e-15)
+    with pytest.raises(SystemExit):
+        offset.figures({"zero_step_v": 1e-4}, 50e-15)
+
+
+@pytest.mark.parametrize("integrator, step", [(1.5e-12, 50e-15), (1.0e-12, 0.45 * 1.0e-12 / (4 * 3.3))])
+def test_offset_step_held_inside_the_swing(integrator, step):
+    assert offset.step_capacitance(integrator, 3.3) == pytest.approx(step)
+    assert 4 * offset.step_capacitance(integrator, 3.3) * 3.3 / integrator <= offset.SWING + 1e-12
+
+
+def _offset(tmp_path, change=None, seed=None, deck=None):
+    """Each printed figure of the offset bench, or the finished run when it fails, with its
+    command changed by `change` and its deck by `deck`; a seed makes the header a mismatch
+    sample's, as signoff writes it."""
+    copy, environment = _bench_copy(tmp_path)
+    for name, edit in (("offset.py", change), ("offset.sp", deck)):
+        if edit:
+            path = copy / "benches" / name
+            path.write_text(edit(path.read_text()))
+    if seed is not None:
+        header = Path(environment["SIGNOFF_HEADER"])
+        header.write_text(header.read_text().replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+                          + f".option seed={seed}\n")
+    done = subprocess.run([sys.executable, str(copy / "benches" / "offset.py")], capture_output=True, text=True,
+                          env=environment, timeout=600)
+    if done.returncode:
+        return done
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE)}
+
+
+def test_offset_bench_stops_when_out_leaves_the_range(tmp_path, tables):
+    # a dC of 400 fF moves out by 0.88 V a cycle
+    done = _offset(tmp_path, lambda text: text.replace("STEP     = 50e-15", "STEP     = 400e-15")
+                   .replace("SWING    = 0.45", "SWING    = 5.0"))
+    assert isinstance(done, subprocess.CompletedProcess)
+    assert re.search(r"^Error: .*out fell to .* below the sized range", done.stdout, re.MULTILINE), done.stdout
+    assert "c_offset_ff" not in done.stdout
+
+
+def test_offset_gain_against_the_kit_capacitors(tmp_path, tables):
+    # VDD / Cint at tt from the kit's MIM model, sw_cap_mim_ca of 2 fF/um2 on the drawn
+    # side plus sw_cap_mim_dw of 0.15 um, six units
+    figures = _offset(tmp_path)
+    assert isinstance(figures, dict), figures.stdout + figures.stderr
+    record = json.loads((BUILD / "predictions.json").read_text())["bench"]
+    integrator = record["integrator_units"] * 2.0 * (record["mim_side_um"] + 0.15) ** 2
+    print("offset bench at tt:", figures, f"hand g {-3.3 / integrator * 1e3:.5f} mV/fF")
+    assert figures["g_mv_per_ff"] == pytest.approx(-3.3 / integrator * 1e3, rel=0.005)
+    assert abs(figures["c_offset_ff"]) < 0.05
+
+
+def _zero_crossing(tmp_path, seed):
+    """The dC at which the sample's mean step crosses zero, by bisection of runs of the
+    zero-step run alone, each at its own dC."""
+    def mean_step(delta):
+        folder = tmp_path / f"{delta:+.5f}"
+        folder.mkdir()
+        found = _offset(folder, lambda text: text.replace('RUNS     = ("zero", "step")', 'RUNS     = ("zero",)')
+                        .replace("(\"reference\", reference)", f"(\"reference\", reference + {delta * 1e-15!r})")
+                        .replace("runner.show({\"out_min_v\": min(lows), \"out_max_v\": max(highs)} | "
+                                 "figures(found, step))", "print(f\"zero_step_v = {found['zero_step_v']}\")"),
+                        seed, lambda text: text.replace("foreach run zero step", "foreach run zero"))
+        assert isinstance(found, dict), found.stdout + found.stderr
+        return found["zero_step_v"]
+
+    low, high = -2.0, 2.0
+    assert mean_step(low) > 0 > mean_step(high)
+    while high - low > 0.01:
+        middle = (low + high) / 2
+        if mean_step(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_offset_of_a_sample_against_its_zero_crossing(tmp_path, tables):
+    # The sensor that cancels the sample's offset lies at -c_offset_ff; the bisection
+    # reads only the sign of the mean step, where the bench divides it by its gain.
+    figures = _offset(tmp_path / "bench", seed=7)
+    assert isinstance(figures, dict), figures.stdout + figures.stderr
+    crossing = _zero_crossing(tmp_path, 7)
+    print(f"sample 7: c_offset_ff {figures['c_offset_ff']:.4f}, zero crossing at dC = {crossing:.4f} fF")
+    assert abs(crossing + figures["c_offset_ff"]) <= max(0.1 * abs(figures["c_offset_ff"]), 0.05)
 
 
 # ------------------------------------------------------------------------------

@@ -53,7 +53,9 @@ def test_report_says_why(sizing):
         assert text.count(f"\n| {name} | ") == 1
     for key, reason in sizing.supply_reasons.items():
         assert f"the least supply, since one step lower misses {reason} |" in text, key
-    assert "\n- offset (offset.c_offset_ff): not checked by the sizer\n" in text
+    assert "\n- offset (offset.c_offset_ff, 30 samples): predicted as the budget of Section 5, not checked\n" in text
+    total = sizing.offset.total * 1e15
+    assert f"\n| Mean and 3 sigma | {total:.3g} fF |\n" in text
     assert "\n- start_up (startup.t_start_us): not checked by the sizer\n" in text
 
 

@@ -908,10 +908,15 @@ def _differences(held, found, path=""):
     return [] if path in (".spec",) or held == found else [f"{path}: {held!r} held, {found!r} now"]
 
 
+# Parts of the record added after the held copy was written, which it can't hold.
+ADDED = ("offset",)
+
+
 def test_predictions_held_to_the_committed_copy(sizing):
     held = json.loads((ROOT / "tests" / "cases" / "predictions_held.json").read_text())["predictions"]
     found = json.loads(json.dumps(sizer.predictions_record(sizing, "spice/chargeamp_ota.spice")))
-    assert _differences(held, found) == []
+    assert set(found) - set(held) == set(ADDED)
+    assert _differences(held, {key: value for key, value in found.items() if key not in ADDED}) == []
 
 
 def test_differences_see_a_moved_number():
