@@ -18,6 +18,8 @@ of the block stays open in the pending list until the layout exists.
 Unless a section says otherwise, the figures were measured by
 ``signoff run -v signoff/chargeamp.toml`` at commit 3aafba8 on an 8-core machine, in
 3 min 7 s, after ``make``. Later commits of the same change touched only documents.
+The figures of the offset row were measured by the same command at commit c3c81f1 on 6
+cores, in 4 min 9 s.
 
 2 Cells
 =======
@@ -94,6 +96,9 @@ transfer          One sample phase, one transfer and the next sample phase, with
                   between each plate net and every capacitor that joins it to
                   ``sum``; dC of -100 fF and +100 fF
 psrr              The OTA as a follower loaded by the integrator load, AC on vdd
+offset            A reset and four cycles at dC = 0, then a second reset and four
+                  cycles at dC = +50 fF, in one sample through ``alterparam`` and
+                  ``reset``; the sensor at the sizer's Cref at tt
 ================  =================================================================
 
 The transfer bench takes the charge that the sensor and Cref deliver into ``sum``
@@ -143,6 +148,30 @@ carries about 0.06 % of step error.
 
 On 30 mismatch samples at tt, the phase margin lies between 99.9 deg and 116.4 deg,
 and the row's charge error between -0.163 % and 0.017 %.
+
+4.1 Offset
+----------
+
+The offset bench reads the mean output step per cycle from the second to the fourth
+transfer after each reset. Its gain g is the step at dC = +50 fF less the step at
+dC = 0, over 50 fF, and ``c_offset_ff`` is the step at dC = 0 over g. The sensor sits at
+the sizer's Cref at tt, 499.97 fF, so the figure holds the amplifier's residual offset
+and Cref's mismatch against a perfect sensor. The bench lets ngspice choose its step,
+up to 20 ns, between the phase edges. It took 166 s of one core for the 30 samples of
+the run, 5.5 s a sample. Its figures on the 30 samples at tt are listed below.
+
+======================================  ====================
+Figure                                  30 samples at tt
+======================================  ====================
+c_offset_ff (fF)                        -0.239 to 0.331
+c_offset_ff, sigma (fF)                 0.112
+Mean and 3 sigma, the row (fF)          -0.355 to 0.317
+g (mV/fF)                               -2.2005 to -2.1989
+out (V)                                 1.189 to 1.705
+======================================  ====================
+
+The row takes the larger end, 0.355 fF, against its limit of 5 fF. ``out`` stays within
+0.46 V of VCM, inside the sized range.
 
 5 Faults
 ========
@@ -197,6 +226,23 @@ unit, as the plates' metals lie on an extracted block, and finds the row's figur
 unchanged within 0.02 %. ``test_slowed_plates_fail_the_row`` lengthens both plate
 resistors to 140 um at ss_hot and finds the row's figure past -0.5 %.
 
+6.4 Offset
+----------
+
+The offset bench's gain at tt without mismatch was -2.19971 mV/fF in
+``test_offset_gain_against_the_kit_capacitors``, run at commit c3c81f1. By hand it is
+-VDD / Cint = -3.3 V / (6 x 249.985 fF) = -2.20013 mV/fF, with the kit's MIM unit at
+tt of 2 fF/um2 on the drawn side of 11.03 um plus 0.15 um. They agree within 0.02 %,
+and the test holds them within 0.5 % in every CI run.
+
+The second simulation of the offset takes the mismatch sample of seed 7 and finds by
+bisection the dC at which the mean step of the bench's first half crosses zero. It
+reads only the sign of the step, in runs of the first half of the bench, each with its
+own sensor, down to 0.01 fF. The bench gave -0.3320 fF for the sample, and the crossing
+lay at +0.3320 fF, where the sensor cancels the offset. They agree within the 10 % or
+0.05 fF of ``test_offset_of_a_sample_against_its_zero_crossing``, which ran them at
+commit c3c81f1 and runs them in every CI run.
+
 7 Predictions against the benches
 =================================
 
@@ -250,6 +296,41 @@ speed the output. With the plates held still and the charge of dC = +100 fF at t
 about 0.41 us of settling, which the settling row's 2.5 us and the phase's 2.45 us
 still hold. A kick of 1 ns lifted ``out`` to 3.32 V through Cint, past the sized
 range, with the resistors in place.
+
+7.3 Offset budget
+-----------------
+
+The sizer predicts the residual offset at tt from the kit's mismatch coefficients,
+which ngspice reads from the models: the MIM unit's relative sigma of 4.7e-3 over the
+root of its area, and the thick-oxide VTH sigma of 8.2 mV um (nfet) and 12 mV um (pfet)
+over the root of the gate area. Its terms, as commit c3c81f1 writes them to
+``build/predictions.json``, are listed below.
+
+======================================  ====================
+Term                                    Predicted
+======================================  ====================
+OTA input offset, sigma                 4.06 mV
+Left after auto-zero, sigma             135 nV
+Finite gain, sigma                      0.0001 fF
+Switch injection, sigma                 0.0073 fF
+Cref against C0, sigma                  0.149 fF
+Mean                                    0 fF
+Mean and 3 sigma                        0.446 fF
+======================================  ====================
+
+The finite gain's term counts what auto-zero leaves of the input offset, Vos / (1 + A),
+times the summing node's capacitance, as if it did not cancel between the phases. The
+injection has no mean, since each dummy takes back the half that its pass fingers give
+the held side. Its sigma is each finger's gate capacitance times its VTH mismatch, an
+upper estimate, since the gate capacitance holds the overlaps. Cref's two units carry
+nearly all of the budget.
+
+The predicted 0.446 fF lies 1.26 times above the 0.355 fF of the 30 samples. The budget
+and the bench may differ by a factor of 2 either way, since 30 samples give sigma to
+about 13 % and the budget counts its small terms as upper estimates.
+``test_offset_budget_against_the_report`` holds the two figures of this section to that
+factor. The hastesizer architecture, Section 4.3, estimated 3 sigma of 2.8 fF for
+Cref's two units, where the kit's model gives 0.446 fF at the drawn side of 11.03 um.
 
 8 Open items
 ============

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_report.py    Sizing report of a build
+# test_report.py    Sizing report of a build and the block report's offset
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import re
+from pathlib import Path
 
 import pytest
 
@@ -76,3 +78,44 @@ def test_settling_names_the_limit_that_binds(sizing, frequency, phase, binding):
     spec = sizing.spec
     spec = dataclasses.replace(spec, clock=dataclasses.replace(spec.clock, frequency=frequency, phase=phase))
     assert settling_words(spec) == f"Of the two limits on settling, {binding}."
+
+
+# ------------------------------------------------------------------------------
+# Offset budget against the block report
+# ------------------------------------------------------------------------------
+# The block report, Section 7.3, allows the predicted offset and the 30 samples of
+# signoff to differ by a factor of 2 either way.
+
+BLOCK_REPORT = Path(__file__).resolve().parents[1] / "doc" / "block_report.rst"
+FACTOR       = 2.0
+
+
+def report_offsets(text):
+    """The row's figure of the 30 samples and the predicted mean and 3 sigma, in fF, as
+    the block report's tables give them."""
+    measured = re.search(r"^Mean and 3 sigma, the row \(fF\)\s+(\S+) to (\S+)$", text, re.MULTILINE)
+    predicted = re.search(r"^Mean and 3 sigma\s+(\S+) fF$", text, re.MULTILINE)
+    if not measured or not predicted:
+        raise ValueError("the block report holds no offset figures of the 30 samples and the budget")
+    return max(abs(float(value)) for value in measured.groups()), float(predicted.group(1))
+
+
+def offsets_agree(measured, predicted):
+    return measured / FACTOR <= predicted <= measured * FACTOR
+
+
+def test_offset_budget_against_the_report():
+    measured, predicted = report_offsets(BLOCK_REPORT.read_text())
+    assert (measured, predicted) == (0.355, 0.446)
+    assert offsets_agree(measured, predicted)
+
+
+@pytest.mark.parametrize("measured, predicted, agree", [(0.355, 0.709, True), (0.355, 0.711, False),
+                                                        (0.709, 0.355, True), (0.711, 0.355, False)])
+def test_offset_factor_just_inside_and_past(measured, predicted, agree):
+    assert offsets_agree(measured, predicted) == agree
+
+
+def test_report_without_offset_figures_fails():
+    with pytest.raises(ValueError, match="no offset figures"):
+        report_offsets("Mean and 3 sigma, the row (fF)          -0.355 to 0.317\n")

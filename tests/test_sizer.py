@@ -14,6 +14,7 @@ import pytest
 from hastesizer import check, ngspice, sizer
 from hastesizer.cli import main
 from hastesizer.gmid import SizingError, TableError
+from hastesizer.passives import mismatch
 from hastesizer.spec import load_spec
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -884,6 +885,43 @@ def test_predicted_gm_follows_the_drawn_count(build_folder, tmp_path):
         assert predicted[fingers] == pytest.approx(simulated[fingers], rel=0.03)
     assert predicted[8] > 1.1 * predicted[4]
     assert predicted[8] / predicted[4] == pytest.approx(simulated[8] / simulated[4], rel=0.03)
+
+
+# ------------------------------------------------------------------------------
+# Offset budget
+# ------------------------------------------------------------------------------
+
+def test_offset_budget_by_hand(sizing, tmp_path):
+    budget, spec = sizing.offset, sizing.spec
+    assert budget.corner == "tt"
+    prediction = sizing.predictions["tt"]
+
+    # Cref: two units of the kit's MIM, whose relative sigma is sw_mm_cmim of 4.7e-3 over
+    # the drawn side plus sw_cap_mim_dw of 0.15 um
+    unit = prediction.passive.unit
+    assert budget.reference == pytest.approx(unit * 4.7e-3 / (sizing.unit_side + 0.15) * math.sqrt(2), rel=1e-9)
+
+    # injection: per switch two pass fingers of each type at half their charge and one
+    # dummy of each type at all of it, VTH sigma of 8.2 mV um (nfet) and 12 mV um (pfet)
+    # over the root of 0.42 um x 0.5 um, and two switches a cycle
+    gates = mismatch(spec.model_library, spec.limits.corner("tt"), spec.topology.switch_finger,
+                     spec.bias.common_mode, tmp_path / "mismatch").switch_gate
+    spread = {kind: (gates[kind] * sigma / math.sqrt(0.21)) ** 2 for kind, sigma in (("nfet", 8.2e-3), ("pfet", 12e-3))}
+    per_switch = sum(2 * spread[kind] / 4 + spread[kind] for kind in spread)
+    assert budget.injection == pytest.approx(math.sqrt(2 * per_switch) / 3.3, rel=1e-6)
+
+    # input offset: the pair's VTH sigma of 12 mV um over the root of its gate area, and
+    # the sinks' and top sources' referred by their gm to the pair's
+    pair = sizing.design.device("in_b")
+    area = sizing.design.finger_width * pair.length * pair.fingers
+    assert budget.input_offset > math.sqrt(2) * 12e-3 / math.sqrt(area)
+    assert budget.input_offset < 3 * math.sqrt(2) * 12e-3 / math.sqrt(area)
+    assert budget.residual == pytest.approx(budget.input_offset / (1 + 10 ** (prediction.gains["vcm"] / 20)))
+
+    assert budget.mean == 0.0
+    assert budget.sigma == pytest.approx(math.hypot(budget.finite_gain, budget.injection, budget.reference))
+    assert budget.total == pytest.approx(3 * budget.sigma)
+    assert 0.3e-15 < budget.total < 0.6e-15
 
 
 # ------------------------------------------------------------------------------

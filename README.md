@@ -84,7 +84,8 @@ The tables lie in one cache, `build/tables/` under the folder the tool runs in, 
 the sweep or the finger width change. The cache also keeps in `passives/` the sizer's
 ngspice runs of the MIM unit, the switches and the plate resistor at each corner, each
 under a key of its deck and the model files that the deck includes, so a second sizing
-with the same passives starts no ngspice. Each takes one ngspice process on one thread,
+with the same passives starts no ngspice. The kit's mismatch coefficients of the offset
+budget are kept there in the same way. Each takes one ngspice process on one thread,
 and `make` runs as many at once as the machine has cores. The report "gm/ID tables of
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
 
@@ -261,6 +262,7 @@ plain decks that the block's rows use are listed below.
 | `transfer` | chargeamp | `charge_error_pct` against (Csen - Cref) x VDD, with Cref the run's own, the charge that it delivers into `sum` over the voltage moved across it; `charge_error_delivered_pct` against the charge delivered into `sum`, and `charge_error_nominal_pct` against the kit's nominal Cref |
 | `psrr` | chargeamp_ota | `psrr_1k_db` of the follower loaded by the integrator load |
 | `sample_loop` | chargeamp_ota | `pm_deg`, `ugf_mhz` of the auto-zero loop by Tian's probe at the OTA's inverting input, with the block's switch cells as kit devices around it |
+| `offset` | chargeamp | `c_offset_ff`, the mean step at dC = 0 over the gain, and `g_mv_per_ff`, the gain, from a reset and four cycles at dC = 0 and a second reset and four cycles at dC = +50 fF in one sample, with the sensor at the sizer's Cref at tt |
 | `startup` | chargeamp_ota | `t_start_us`, the latest of `t_supply_us` after a 10 us supply ramp, `t_reference_us` after the reference steps on 20 us later, and `t_forced_us` after a start from the bias's zero-current state forced by initial conditions |
 
 Every bench that moves `out` prints `out_min_v` and `out_max_v` and ends with an
@@ -278,6 +280,26 @@ The transfer bench meters every capacitor that joins `sum` to `cref_top` or to
 which lies beside the MIM device, counts in Cref and in the charge moved onto Cint. A
 plate that does not finish its swing lowers the charge that it delivers but not the
 reference, so it shows in `charge_error_pct`.
+
+The offset bench runs once a mismatch sample, and signoff keeps the sample's mismatch
+across `alterparam` and `reset`. It takes the gain and the step at dC = 0 from the
+second to the fourth transfer after each reset, and lets ngspice choose its step up to
+20 ns between the phase edges, 5.5 s of one core a sample in the run of commit c3c81f1.
+Where four steps of 50 fF would move `out` by more than 0.45 V, it takes a smaller step
+of dC. The sizer predicts the same figure as a budget at the corner of nominal
+capacitance, from the kit's mismatch coefficients of the MIM unit and of the
+thick-oxide threshold: the OTA's input offset left by finite gain, the switches'
+injected charge and Cref against the sensor's C0. `predictions.json` holds it under
+`offset`, and the sizing report lists its terms. The report "The integrator block
+chargeamp on its schematic" compares it with the 30 samples.
+
+`make crossings`, outside CI, runs every bench of `signoff/chargeamp.toml` through
+`signoff sim` at each crossing of the default specification. It writes
+`build/crossings/chargeamp_crossings.toml`, which includes the project's configuration
+and adds the crossings as corners, and keeps each run's output and the figures and row
+lines that signoff printed in `build/crossings/`. The benches run on the extracted OTA
+and the block's schematic. The report "The integrator block at the crossings" gives
+the figures with the run that made them.
 
 
 ## 7 Specification of a new sensor
