@@ -35,6 +35,7 @@ class Grid:
     vgs: tuple
     vds: tuple
     vsb: tuple
+    noise_vds: tuple = ()    # VDS of the noise densities' sub-grid; every VDS of the grid when empty
 
     @property
     def vgs_values(self):
@@ -45,6 +46,10 @@ class Grid:
         return numpy.concatenate([_steps(*segment) for segment in self.vds])
 
     @property
+    def noise_vds_values(self):
+        return numpy.array(self.noise_vds, float) if self.noise_vds else self.vds_values
+
+    @property
     def points(self):
         return len(self.lengths) * len(self.vsb) * len(self.vds_values) * len(self.vgs_values)
 
@@ -52,7 +57,8 @@ class Grid:
 GRID = Grid(lengths = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 20.0),
             vgs     = (0.0, 3.6, 0.025),
             vds     = ((0.025, 0.6, 0.025), (0.7, 3.6, 0.1)),
-            vsb     = (0.0, 0.25, 0.5, 0.75, 1.0))
+            vsb     = (0.0, 0.25, 0.5, 0.75, 1.0),
+            noise_vds = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2))
 
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cdg", "cds",
               "cjd", "cjs", "cjd_end", "cjs_end", "gsub")
@@ -74,7 +80,7 @@ TINY             = numpy.finfo(float).tiny
 NOISE_FREQUENCY  = 1e6
 LIBRARY_SECTION  = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 INCLUDE          = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
-FORMAT           = 5
+FORMAT           = 6
 
 
 class TableError(RuntimeError):
@@ -208,6 +214,7 @@ def deck_text(device, process, temp, width, grid, library, noise=True):
     # noise densities
     # Noise has no sweep of its own, so each point is one run, appended to one raw file. Its
     # two frequencies give the flicker density at 1 Hz and the white density at NOISE_FREQUENCY.
+    # The runs take the sub-grid of the noise VDS, since noise changes slowly with VDS.
     if not noise:
         control += ["echo sweep done", ".endc", "", ".end", ""]
         return "\n".join(lines + control)
@@ -215,7 +222,7 @@ def deck_text(device, process, temp, width, grid, library, noise=True):
     control.append("save all")
     control.append("foreach vsb " + " ".join(f"{-sign * value:g}" for value in grid.vsb))
     control.append("alter Vb dc = $vsb")
-    control.append("foreach vds " + " ".join(f"{sign * value:g}" for value in grid.vds_values))
+    control.append("foreach vds " + " ".join(f"{sign * value:g}" for value in grid.noise_vds_values))
     control.append("alter Vd dc = $vds")
     control.append("foreach vgs " + " ".join(f"{sign * value:g}" for value in grid.vgs_values))
     control += ["alter Vg dc = $vgs", f"noise v(sense) Vac lin 2 1 {NOISE_FREQUENCY:g} 1",
@@ -375,7 +382,9 @@ def _arrays(device, grid, folder, noise=True):
     sign = 1 if device == "nfet" else -1
     vgs, vds = grid.vgs_values, grid.vds_values
     shape = (len(grid.lengths), len(grid.vsb), len(vds), len(vgs))
-    arrays = {name: numpy.empty(shape) for name in QUANTITIES + (NOISE if noise else ())}
+    noisy = (len(grid.lengths), len(grid.vsb), len(grid.noise_vds_values), len(vgs))
+    arrays = {name: numpy.empty(shape) for name in QUANTITIES}
+    arrays.update({name: numpy.empty(noisy) for name in (NOISE if noise else ())})
     substrate = numpy.empty(shape)
 
     # operating points
@@ -431,8 +440,8 @@ def _arrays(device, grid, folder, noise=True):
     # The kit's thermal noise turns negative in deep triode (VDS up to 0.1 V, VGS above 3.3 V
     # at L = 0.5 um), where ngspice gives NaN. Those points stay NaN, and a lookup there raises.
     plots = read_raw(folder / "noise.raw")
-    if len(plots) != shape[1] * shape[2] * shape[3]:
-        raise TableError(f"{folder}: {len(plots)} noise plots, expected {shape[1] * shape[2] * shape[3]}")
+    if len(plots) != noisy[1] * noisy[2] * noisy[3]:
+        raise TableError(f"{folder}: {len(plots)} noise plots, expected {noisy[1] * noisy[2] * noisy[3]}")
     for index in range(len(grid.lengths)):
         key = f"onoise.m.x{index + 1}.m{MODELS[device]}"
         if any(key not in vectors or len(vectors[key]) != 2 for _, vectors in plots):
@@ -441,8 +450,8 @@ def _arrays(device, grid, folder, noise=True):
         flicker, white = densities[:, 0], densities[:, 1]
         # Round-off leaves a few densities in deep weak inversion just below zero. Hold them at
         # the smallest positive double, so that their logarithm stays defined.
-        arrays["sth"][index] = numpy.maximum(white - flicker / NOISE_FREQUENCY, TINY).reshape(shape[1:])
-        arrays["sfl"][index] = numpy.maximum(flicker - white, TINY).reshape(shape[1:])
+        arrays["sth"][index] = numpy.maximum(white - flicker / NOISE_FREQUENCY, TINY).reshape(noisy[1:])
+        arrays["sfl"][index] = numpy.maximum(flicker - white, TINY).reshape(noisy[1:])
     return arrays
 
 
@@ -464,13 +473,17 @@ def table_corners(corners, noise=True):
 
 
 def table_work(corners, crossings, device_width, switch_width):
-    """Tables of the corners at both widths with noise, then of the other crossings at the device width."""
+    """Tables of the corners at the device width with noise and at the switch width without,
+    then of the other crossings at the device width without noise. A closed switch sits
+    below the grid, and its noise is taken as kT/C by hand."""
     noisy = table_corners(corners)
     known = {(corner.process, corner.temp) for corner in noisy}
     quiet = [corner for corner in table_corners(crossings, noise=False)
              if (corner.process, corner.temp) not in known]
-    work = [(device, corner, width) for width in dict.fromkeys((device_width, switch_width))
-            for corner in noisy for device in MODELS]
+    work = [(device, corner, device_width) for corner in noisy for device in MODELS]
+    if switch_width != device_width:
+        work += [(device, dataclasses.replace(corner, noise=False), switch_width)
+                 for corner in noisy for device in MODELS]
     return work + [(device, corner, device_width) for corner in quiet for device in MODELS]
 
 
@@ -515,7 +528,7 @@ def build_table(device, corner, width, grid, library, folder, log=None, runs=Non
     numpy.savez(partial, key=key, format=FORMAT, device=device, process=corner.process,
                            temp=corner.temp, noise=corner.noise, width=width,
                            lengths=numpy.array(grid.lengths), vgs=grid.vgs_values, vds=grid.vds_values,
-                           vsb=numpy.array(grid.vsb), **arrays)
+                           vsb=numpy.array(grid.vsb), noise_vds=grid.noise_vds_values, **arrays)
     os.replace(partial, path)
     return path, time.monotonic() - start
 
@@ -560,14 +573,16 @@ def build_tables(library, work, folder="build/tables", grid=GRID, jobs=None, log
 # ------------------------------------------------------------------------------
 
 class Table:
-    def __init__(self, device, process, width, lengths, vgs, vds, vsb, arrays, temp=None, noise=True):
+    def __init__(self, device, process, width, lengths, vgs, vds, vsb, arrays, temp=None, noise=True,
+                 noise_vds=None):
         self.device = device
         self.process = process
         self.width = width
         self.temp = temp
         self.noise = noise
         self.axes = {"l": numpy.asarray(lengths, float), "vsb": numpy.asarray(vsb, float),
-                     "vds": numpy.asarray(vds, float)}
+                     "vds": numpy.asarray(vds, float),
+                     "noise_vds": numpy.asarray(vds if noise_vds is None else noise_vds, float)}
         self.vgs = numpy.asarray(vgs, float)
         self.arrays = arrays
 
@@ -595,12 +610,14 @@ class Table:
             arrays = {name: stored[name] for name in QUANTITIES + (NOISE if noise else ())}
             table = cls(str(stored["device"]), str(stored["process"]), float(stored["width"]),
                         stored["lengths"], stored["vgs"], stored["vds"], stored["vsb"], arrays,
-                        float(stored["temp"]), noise)
+                        float(stored["temp"]), noise, stored["noise_vds"])
         except (ValueError, KeyError) as error:
             raise TableError(f"{path}: not a readable table: {error!r}") from None
-        shape = (len(table.axes["l"]), len(table.axes["vsb"]), len(table.axes["vds"]), len(table.vgs))
-        if any(values.shape != shape for values in arrays.values()):
-            raise TableError(f"{path}: arrays do not match the grid {shape}")
+        for name, values in arrays.items():
+            drain = "noise_vds" if name in NOISE else "vds"
+            shape = (len(table.axes["l"]), len(table.axes["vsb"]), len(table.axes[drain]), len(table.vgs))
+            if values.shape != shape:
+                raise TableError(f"{path}: {name} does not match the grid {shape}")
         return table
 
     def _fail(self, quantity, reason):
@@ -610,7 +627,9 @@ class Table:
     def _bracket(self, quantity, axis, value):
         values = self.points[axis]
         if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
-            self._fail(quantity, f"{axis} = {value:g} lies outside the table, {values[0]:g} to {values[-1]:g}")
+            where = "the noise sub-grid" if axis == "noise_vds" else "the table"
+            self._fail(quantity, f"{axis.removeprefix('noise_')} = {value:g} lies outside {where}, "
+                                 f"{values[0]:g} to {values[-1]:g}")
         upper = bisect.bisect_left(values, value)
         if upper < 1:
             upper = 1
@@ -625,13 +644,15 @@ class Table:
         return upper - 1, weight
 
     def _brackets(self, quantity, l, vds, vsb):
-        """The brackets along L, VSB and VDS, kept by their point; one outside the table is not kept."""
-        key = (l, vds, vsb)
+        """The brackets along L, VSB and VDS, kept by their point; one outside the table is not
+        kept. The noise densities lie on the sub-grid of the noise VDS."""
+        drain = "noise_vds" if quantity in NOISE else "vds"
+        key = (l, vds, vsb, drain)
         if key not in self.bracketed:
             if len(self.bracketed) >= VALUES_KEPT:
                 self.bracketed.clear()
             self.bracketed[key] = tuple(self._bracket(quantity, axis, value)
-                                        for axis, value in (("l", l), ("vsb", vsb), ("vds", vds)))
+                                        for axis, value in (("l", l), ("vsb", vsb), (drain, vds)))
         return self.bracketed[key]
 
     def _column(self, name, l, vds, vsb):
@@ -740,6 +761,8 @@ class Table:
         """Several quantities at each of many points, blended together: for each point a
         dict of the values that lookup() gives to rounding, or the SizingError that it
         raises first in the order of the names."""
+        if len({name in NOISE for name in names}) > 1:
+            raise ValueError("the noise densities lie on a sub-grid of their own and are looked up apart")
         results, pending = [None] * len(rows), []
         for index, (l, vgs, vds, vsb) in enumerate(rows):
             key = (names, l, vgs, vds, vsb)
@@ -1140,7 +1163,7 @@ def _members(path, names=None):
                 if names is not None and name not in names:
                     continue
                 if info.compress_type != zipfile.ZIP_STORED:
-                    raise TableError(f"{path}: {name} is compressed, as tables before format {FORMAT} were; "
+                    raise TableError(f"{path}: {name} is compressed, as tables before format 5 were; "
                                      f"run hastesizer tables")
                 stream.seek(info.header_offset)
                 header = LOCAL_HEADER.unpack(stream.read(LOCAL_HEADER.size))

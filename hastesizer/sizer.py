@@ -1898,5 +1898,9 @@ def summary_lines(sizing):
         lines.append(f"sizer: {name:8s} sample loop PM {prediction.sample_phase_margin:5.1f} deg at "
                      f"{prediction.sample_crossover / 1e6:5.2f} MHz  sample switch {prediction.passive.switch / 1e3:5.1f} kOhm  "
                      f"start-up device below {prediction.startup.bound * 1e12:.3g} pA at VGS {prediction.startup.vgs:+.3f} V")
+    budget = sizing.offset
+    lines.append(f"sizer: {budget.corner:8s} offset budget {budget.total * 1e15:.3g} fF as mean and 3 sigma: Cref "
+                 f"{budget.reference * 1e15:.3g} fF, switches {budget.injection * 1e15:.3g} fF, finite gain "
+                 f"{budget.finite_gain * 1e15:.2g} fF, each one sigma")
     lines += [f"sizer: note: {note}" for note in sizing.notes]
     return lines

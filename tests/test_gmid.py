@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from hastesizer import cli, gmid
+from hastesizer import cli, gmid, sizer
 from hastesizer.cli import main
 from hastesizer.gmid import Grid, SizingError, Table, TableCorner, TableError
 from hastesizer.layout.mos import finger_diffusion
@@ -175,6 +175,57 @@ def test_lookup_matches_operating_point(tmp_path, l, vgs, vds, vsb):
     direct = operating_point(tmp_path, l, vgs, vds, vsb)
     for name in POINT + gmid.NOISE:
         assert small().lookup(name, l, vgs, vds, vsb) == pytest.approx(direct[name], rel=0.02), name
+
+
+# ------------------------------------------------------------------------------
+# Noise on its sub-grid
+# ------------------------------------------------------------------------------
+# The noise densities of the default tables lie at VDS of 0.025 V to 3.2 V in octaves;
+# VDS = 1.2 V lies between 0.8 V and 1.6 V, and VSB = 0.375 V between two grid points.
+
+def test_noise_off_the_sub_grid_against_operating_point(tmp_path, tables):
+    table = Table.load(gmid.table_path(tables, "nfet", "ss", 125, 2.0))
+    assert table.axes["noise_vds"].tolist() == list(gmid.GRID.noise_vds)
+    vgs = table.vgs_at(14.0, 3.0, 1.2, 0.375)
+    direct = operating_point(tmp_path, 3.0, vgs, 1.2, 0.375)
+    for name in gmid.NOISE:
+        looked = table.lookup(name, 3.0, vgs, 1.2, 0.375)
+        print(f"{name} at VGS = {vgs:.4f} V: {looked:.4g} from the table, {direct[name]:.4g} direct")
+        assert looked == pytest.approx(direct[name], rel=0.05), name
+
+
+def test_noise_of_every_device_of_the_sized_ota(sizing, build_folder):
+    # the bias chain's triode devices included, at VDS down to 0.05 V
+    tables = sizer.Tables(sizing.spec, build_folder / "tables")
+    looked = 0
+    for name, prediction in sizing.predictions.items():
+        corner = sizing.spec.limits.corner(name)
+        for device, point in prediction.devices.items():
+            if not point.current:
+                continue
+            table = tables.get(sizing.points[device].type, corner)
+            for quantity in gmid.NOISE:
+                value = table.lookup(quantity, sizing.points[device].length, point.vgs, point.vds, point.vsb)
+                assert math.isfinite(value) and value > 0, (name, device, quantity)
+                looked += 1
+    assert looked == 2 * sum(1 for prediction in sizing.predictions.values()
+                             for point in prediction.devices.values() if point.current)
+
+
+def test_noise_of_the_wrong_shape_is_refused(tmp_path):
+    with numpy.load(SMALL) as stored:
+        arrays = dict(stored)
+    arrays["noise_vds"] = arrays["noise_vds"][:-1]
+    numpy.savez(tmp_path / "short.npz", **arrays)
+    with pytest.raises(TableError, match="sth does not match the grid"):
+        Table.load(tmp_path / "short.npz")
+
+
+def test_noise_looked_up_apart():
+    with pytest.raises(ValueError, match="looked up apart"):
+        small().lookups_rows(("gm", "sth"), [(3.0, 0.8, 0.3, 0.0)])
+    (values,) = small().lookups_rows(("sth", "sfl"), [(3.0, 0.8125, 0.3, 0.0)])
+    assert values["sth"] == pytest.approx(small().lookup("sth", 3.0, 0.8125, 0.3, 0.0), rel=1e-12)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a straight blend across the 0.25 V VSB steps "
@@ -403,7 +454,7 @@ def test_table_of_the_wrong_shape(tmp_path):
         arrays = dict(stored)
     arrays["gm"] = arrays["gm"][:, :, :, :-1]
     numpy.savez(tmp_path / "short.npz", **arrays)
-    with pytest.raises(TableError, match="do not match the grid"):
+    with pytest.raises(TableError, match="gm does not match the grid"):
         Table.load(tmp_path / "short.npz")
 
 
@@ -715,13 +766,14 @@ def test_one_process_at_two_temperatures():
 
 
 def test_table_work():
+    # The switches' tables carry no noise, nor do the crossings'.
     work = gmid.table_work(CORNERS, CROSSINGS, 2.0, 0.42)
-    noisy = [(device, process, temp, width) for width in (2.0, 0.42)
-             for process, temp in (("tt", 27), ("ss", 125), ("ff", -40)) for device in ("nfet", "pfet")]
+    corners = [(device, process, temp, width) for width in (2.0, 0.42)
+               for process, temp in (("tt", 27), ("ss", 125), ("ff", -40)) for device in ("nfet", "pfet")]
     quiet = [(device, process, temp, 2.0) for process, temp in (("ss", -40), ("ff", 125), ("sf", 27))
              for device in ("nfet", "pfet")]
-    assert [(device, corner.process, corner.temp, width) for device, corner, width in work] == noisy + quiet
-    assert [corner.noise for _, corner, _ in work] == [True] * len(noisy) + [False] * len(quiet)
+    assert [(device, corner.process, corner.temp, width) for device, corner, width in work] == corners + quiet
+    assert [corner.noise for _, corner, _ in work] == [True] * 6 + [False] * (6 + len(quiet))
 
 
 def test_table_work_without_crossings_or_a_second_width():
