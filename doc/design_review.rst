@@ -294,8 +294,8 @@ and S5 are covered on the block's schematic.
 =====================================================
 
 A review after the sizer landed raised the findings T1 to T5, listed below in the same
-form as R1 to R12. T2, T3 and T5 are covered. T1 and T4 belong to parts that are not
-built yet.
+form as R1 to R12. T1, T2, T3 and T5 are covered. T4 belongs to a part that is not
+done yet.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,13 @@ built yet.
      - Every VSB point is kept, VDS starts at 0.025 V, the 0.42 um tables carry no
        noise, and a direct ``.noise`` run off the sub-grid is compared within 5 %
        (Section 4.2).
-     - Not built yet. The tables still hold noise on the whole grid. The noise study
-       will cover it.
+     - Covered. From commit 449ca67 the tables hold sth and sfl at every L, VGS and
+       VSB and at VDS of 0.025 V to 3.2 V in octaves, and the 0.42 um tables hold no
+       noise. ``test_noise_off_the_sub_grid_against_operating_point`` finds both
+       densities within 1.8 % of a direct ``noise`` run at L = 3 um, VDS = 1.2 V and
+       VSB = 0.375 V at ss, and ``test_noise_of_every_device_of_the_sized_ota`` looks
+       up every device of the sized OTA at the three corners. The twenty tables took
+       145 s on two cores at that commit.
    * - T2
      - One bench include served two runners that resolve paths differently, so the
        prediction check simulated the default design's load whatever specification
@@ -633,8 +638,7 @@ listed below in the same form.
      - minor
      - The README states the time and disk, and a build that starts tables names the
        cache.
-     - Covered. The README gives 938 s and 1.1 GB from the rehearsal of commit
-       daac192; ``test_build_tables_reuses_a_current_table`` finds the cache's line on
+     - Covered. The README gives 145 s on two cores and 1.1 GB at commit 449ca67; ``test_build_tables_reuses_a_current_table`` finds the cache's line on
        the first build and not on the second.
    * - Y6
      - Smaller faults: SIGTERM, run files, a folder as the specification, the keys of

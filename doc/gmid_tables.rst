@@ -21,24 +21,26 @@ accuracy. Every figure below was made on the tables that ``hastesizer tables`` b
 Each table holds one device at one process, one temperature and one finger width. The
 corners of the limits file are tt (27 C), ss (125 C) and ff (-40 C), and their tables
 are built at both finger widths of the specification, 2 um for the OTA's devices and
-0.42 um for the switches. The crossings of the specification add tables of each process
-and temperature that no corner has, at 2 um only and without noise (Section 3). A crossing that
-shares its process and temperature with a corner reads that corner's tables.
+0.42 um for the switches. The switches' tables carry no noise, because a closed switch
+sits below the grid and its noise is taken as kT/C by hand. The crossings of the
+specification add tables of each process and temperature that no corner has, at 2 um
+only and without noise (Section 3). A crossing that shares its process and temperature
+with a corner reads that corner's tables.
 
 The tables of the default specification are listed below. Each row holds both devices,
-so the twenty tables are twelve with noise and eight without.
+so the twenty tables are six with noise and fourteen without.
 
-=======  ===========  ==============  =====  ===============================
-Process  Temperature  Finger widths   Noise  Corners and crossings
-=======  ===========  ==============  =====  ===============================
-tt       27 C         2 um, 0.42 um   yes    tt
-ss       125 C        2 um, 0.42 um   yes    ss_hot, ss_cap_low
-ff       -40 C        2 um, 0.42 um   yes    ff_cold, ff_cap_high
-ss       -40 C        2 um            no     ss_cold
-ff       125 C        2 um            no     ff_hot
-sf       27 C         2 um            no     sf
-fs       27 C         2 um            no     fs
-=======  ===========  ==============  =====  ===============================
+=======  ===========  ==============  ==============  ===============================
+Process  Temperature  Finger widths   Noise           Corners and crossings
+=======  ===========  ==============  ==============  ===============================
+tt       27 C         2 um, 0.42 um   at 2 um only    tt
+ss       125 C        2 um, 0.42 um   at 2 um only    ss_hot, ss_cap_low
+ff       -40 C        2 um, 0.42 um   at 2 um only    ff_cold, ff_cap_high
+ss       -40 C        2 um            no              ss_cold
+ff       125 C        2 um            no              ff_hot
+sf       27 C         2 um            no              sf
+fs       27 C         2 um            no              fs
+=======  ===========  ==============  ==============  ===============================
 
 The grid is listed below. Every voltage is a magnitude referred to the source, for
 both devices.
@@ -50,9 +52,10 @@ L           0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6 and 20 um
 VGS         0 V to 3.6 V in 25 mV steps
 VDS         0.025 V to 0.6 V in 25 mV steps, then 0.7 V to 3.6 V in 0.1 V steps
 VSB         0 V to 1 V in 0.25 V steps
+Noise VDS   0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6 and 3.2 V
 ==========  ==================================================================
 
-This makes 391,500 points a table. The length of 20 um serves the nfet and pfet
+This makes 391,500 points a table, and 58,000 points of the noise densities. The length of 20 um serves the nfet and pfet
 diodes of the bias network. A lookup between 6 um and 20 um interpolates linearly in L
 across that one wide step, which is coarse, so the sizer looks up only lengths of the
 grid. A comparison with direct ngspice operating points on 23 December 2026, at ss
@@ -68,7 +71,11 @@ eleventh carries an end stripe whole on each side and gives the junctions of a r
 ends, which do not depend on the length. The diffusion comes from the same function
 and rule table that draw the device, and the sweep deck holds it, so the table's key
 of Section 3 changes with the drawn geometry. The noise densities need one ``noise``
-run a point, because ngspice has no noise sweep over bias.
+run a point, because ngspice has no noise sweep over bias. They are therefore run on a
+sub-grid of every L, VGS and VSB of the grid and eight VDS points in octaves, 5,800 runs
+a table in place of 39,150. At a fixed VGS the noise changes with VSB as the current
+does, so VSB keeps its five points, while across VDS it changes slowly, and the two
+lowest points cover the bias chain's triode devices.
 
 The saved quantities are listed below. They are those of one finger. The capacitances
 are terminal capacitances, each with the other terminals held, as an ac run at the
@@ -129,7 +136,7 @@ temperature in degrees Celsius followed by ``c``, with a minus sign written ``m`
 WIDTH is the finger width in micrometres followed by ``um``, with the decimal point
 written ``p``. Examples are ``nfet_ss_125c_2um.npz`` and ``pfet_ff_m40c_0p42um.npz``.
 
-A table is an uncompressed ``.npz`` of table format 5. Its arrays are mapped from the
+A table is an uncompressed ``.npz`` of table format 6, which adds the noise VDS. Its arrays are mapped from the
 file when it is opened, so a sizing run reads only the pages that its lookups touch,
 and a table of an older format, or one whose arrays are compressed, is refused and
 rebuilt. A table's key is a hash of the sweep deck, which holds the grid, the process,
@@ -154,7 +161,9 @@ blended in their logarithm, and the others straight. gds falls tenfold across th
 first 0.3 V of VDS, and id and gm grow exponentially with VGS in weak inversion, so a
 straight blend would overstate them between grid points. A request outside the grid
 raises ``SizingError`` naming the device, the process, the temperature and the
-quantity. Nothing is extrapolated.
+quantity. Nothing is extrapolated. The noise densities are blended between the points
+of their sub-grid in the same way, so a noise lookup above 3.2 V of VDS raises, and
+noise is looked up apart from the other quantities.
 
 gm/ID is inverted only on the branch from its peak towards strong inversion, over the
 points whose current is at least 100 times the leakage floor. The floor is the least
@@ -212,7 +221,18 @@ ff_cold  1.155     371.6        23.48        1.064     6.00
 The unit tests compare a lookup with a direct ngspice operating point and noise run
 of the same finger at ss, L = 3 um, at VDS = 0.3 V and between grid points at
 VDS = 0.3125 V, with VGS between grid points. There, id, gm, gds, vth, cgg and both
-noise densities agree within 2 %.
+noise densities agree within 2 %. Those tests read the small table of
+``tests/cases/``, which holds noise at every VDS of its grid.
+
+``test_noise_off_the_sub_grid_against_operating_point`` looks up the noise densities of
+the default nfet table at ss, 125 C, L = 3 um, VDS = 1.2 V and VSB = 0.375 V, between
+the points of the sub-grid in both VDS and VSB, at the VGS of gm/ID = 14, 0.535 V, in
+moderate inversion. Run at commit 449ca67, it found sth
+2.868e-28 A2/Hz against 2.816e-28 A2/Hz from a direct ``noise`` run, 1.8 % high, and sfl
+5.048e-26 A2/Hz against 4.987e-26 A2/Hz, 1.2 % high, inside its 5 %.
+``test_noise_of_every_device_of_the_sized_ota`` looks up both densities of every
+device of the sized OTA at the three corners, the bias chain's triode devices
+included, and finds each one.
 
 A wider comparison, ``doc/gmid_tables/accuracy.py``, draws 300 points at random (seed
 1) over L of 0.5 um to 6 um, VGS of 0.3 V to 2 V, VDS of 0.1 V to 3.3 V and VSB of
@@ -246,6 +266,13 @@ listed miss. Lookups at lengths and VSB on the grid are free of both errors.
 
 7 Build time
 ============
+
+The command ``hastesizer tables specs/humidity_frontend.toml --jobs 2``, run on two
+cores with an empty output folder at commit 449ca67, built the twenty tables of format
+6 in 145 s. A 2 um table with noise took one ngspice process 25 s to 33 s, and a
+table without noise 8 s to 9 s. In the CI rehearsal of commit b37259d, the last with
+noise on the whole grid and on the switches' tables, ``make tables`` took 862 s on two
+cores. The sections below describe earlier builds.
 
 The command ``hastesizer tables specs/humidity_frontend.toml --jobs 6``, run on six
 of the eight cores of the project's build machine on 23 December 2026, built the

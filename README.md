@@ -90,9 +90,10 @@ and `make` runs as many at once as the machine has cores. The report "gm/ID tabl
 the thick-oxide devices" gives the grid, the quantities and the accuracy of a lookup.
 
 The first `make` on a machine builds the twenty tables of the default specification.
-In the CI rehearsal of commit daac192 on 2 cores they took 938 s. Stored
-uncompressed, as from commit 8812594, they take 1.2 GB of `build/tables`, as `du`
-measured at commit 8b96f3c. A build that must make a table first prints the cache's whole path
+With the noise densities on their sub-grid, as from commit 449ca67, they took 145 s on
+2 cores at that commit, against 862 s with noise on the whole grid in the CI rehearsal
+of commit b37259d. They take 1.1 GB of `build/tables`, as `du` measured at commit
+449ca67. A build that must make a table first prints the cache's whole path
 and names `--tables DIR` and `$HASTESIZER_TABLES`, which point the tool at tables built
 before.
 
