@@ -885,9 +885,13 @@ def started(tmp_path):
                                                  (signal.SIGTERM, 143, "hastesizer: terminated")])
 def test_stop_ends_the_runs_and_leaves_no_run_files(tmp_path, monkeypatch, stop, status, words):
     planted_ngspice(tmp_path, monkeypatch, hold_all=True)
+
+    # A shell that starts a job in the background makes it ignore SIGINT, and the tool
+    # would inherit that, so the run is given the default handling that a terminal gives.
     run = subprocess.Popen([sys.executable, "-m", "hastesizer", "tables", str(SPEC),
                             "--tables", str(tmp_path / "build" / "tables"), "--jobs", "2"], cwd=ROOT, text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     count = 0
     for line in run.stdout:
         count += " started, " in line
