@@ -12,7 +12,7 @@ PYTEST_FLAGS ?=
 export OMP_NUM_THREADS = 1
 
 .DEFAULT_GOAL := all
-.PHONY: all install tables lookups test pytest check-sizer signoff bench-sizer crossings clean
+.PHONY: all install tables lookups test pytest check-sizer signoff bench-sizer crossings noise-transient clean
 
 # A recipe run by timed prints one line with the seconds that it took.
 define timed
@@ -77,6 +77,10 @@ bench-sizer: tables
 # Outside CI: every bench of signoff/chargeamp.toml at the specification's crossings.
 crossings: all
 	$(PYTHON) -m hastesizer.crossings $(SPEC)
+
+# Outside CI: the noise of 200 transfers in a transient run at tt, against the noise run.
+noise-transient: all
+	signoff sim signoff/chargeamp.toml noise_transient --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -278,6 +278,29 @@ def simulate(name, netlist, text, parameters=()):
     return log
 
 
+def ascii_raw(path):
+    """{vector: [values]} of the first plot of an ngspice raw file written with filetype=ascii;
+    a complex value keeps its real part."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        first = lines.index("Values:") + 1
+        numbers = [line.split()[-1] for line in lines[first:] if line.strip()][:count * points]
+        found = {name: [float(number.split(",")[0]) for number in numbers[index::count]]
+                 for index, name in enumerate(names)}
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ascii raw file: {error!r}") from None
+    if any(len(vector) != points for vector in found.values()):
+        raise BenchError(f"{path}: holds fewer than its {points} points")
+    return found
+
+
 def values(log):
     """{name: last value} of the 'name = number' lines of a log."""
     found = {}

@@ -4,6 +4,7 @@
 
 import argparse
 import dataclasses
+import importlib.util
 import json
 import math
 import re
@@ -26,6 +27,9 @@ GM_FACTOR   = 1.25      # predicted / simulated, both ends inside
 UGF_FACTOR  = 1.25      # predicted / simulated, both ends inside
 GAIN_DB     = 3.0       # |predicted - simulated| in dB
 PM_DEGREES  = 3.0       # |predicted - simulated| phase margin, transfer and sample loops
+NOISE_FACTOR = 1.5      # predicted / simulated input noise at 1 kHz and 1 MHz, and the OTA's
+                        # noise of one transfer; the prediction leaves out the cascodes, the
+                        # tail and the plate resistors
 OFF_GM      = 1e-9      # simulated |gm| in S of a device predicted to carry no current
 STARTUP_VGS = 0.03      # |predicted - simulated| VGS in V of the start-up device, the
                         # allowance that the sizer's bound on its current carries
@@ -39,6 +43,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 AC_BENCH   = ROOT / "benches" / "ac.sp"
 LOOP_BENCH = ROOT / "benches" / "loop_network.sp"
 SAMPLE_BENCH = ROOT / "benches" / "sample_loop.sp"
+NOISE_BENCH  = ROOT / "benches" / "noise.py"
 STARTUP    = "startup"
 INCLUDE  = Path("spice") / "chargeamp_bench.spice"
 GAINS    = ("vcm", "low", "high")
@@ -73,6 +78,7 @@ class Predictions:
     netlist: Path
     devices: tuple
     corners: dict
+    noise: dict = dataclasses.field(default_factory=dict)
 
 
 def _number(path, key, value):
@@ -153,7 +159,12 @@ def load_predictions(path, corners):
     stated = _field(path, table, "corners")
     predicted = {corner.name: _corner(path, corner, _field(path, stated, corner.name, "corners"), devices)
                  for corner in corners}
-    return Predictions(path.parent / netlist, devices, predicted)
+    noise = table.get("noise", {})
+    if not isinstance(noise, dict):
+        raise CheckError(f"{path}: noise: expected an object of corners")
+    noise = {name: {key: _number(path, f"noise.{name}.{key}", value) for key, value in entry.items()}
+             for name, entry in noise.items() if name in predicted and isinstance(entry, dict)}
+    return Predictions(path.parent / netlist, devices, predicted, noise)
 
 
 # ------------------------------------------------------------------------------
@@ -395,6 +406,52 @@ def simulate_sample(spec, corner, predictions, folder, bench, wiring=True):
     return values["pm_deg"], values["ugf_mhz"] * 1e6
 
 
+def _noise_bench():
+    """The noise bench's own module, whose integration the check shares."""
+    found = importlib.util.spec_from_file_location("noise_bench", NOISE_BENCH)
+    if found is None or not NOISE_BENCH.is_file():
+        raise CheckError(f"{NOISE_BENCH}: no noise bench")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def _nearest(spectra, name, frequency):
+    index = min(range(len(spectra["frequency"])), key=lambda at: abs(spectra["frequency"][at] - frequency))
+    return spectra[name][index]
+
+
+def simulate_noise(spec, corner, predictions, folder, out, integrator, wiring=True):
+    """Input noise density at 1 MHz and 1 kHz, V/rtHz, and the OTA's noise of one transfer
+    times `integrator` over VDD, F, of the noise bench's network, with the bench include of
+    the build in `out`."""
+    bench = _noise_bench()
+    text = bench_text(bench.DECK.read_text(), out)
+    ngspice.run(loop_deck(text, spec, corner, predictions.netlist, wiring), folder, "noise")
+    try:
+        spectra = bench.runner.ascii_raw(Path(folder) / "noise.raw")
+        thermal, flicker = bench.parts(spectra, spec.clock.phase + spec.clock.non_overlap)
+    except bench.runner.BenchError as error:
+        raise CheckError(str(error)) from None
+    return (_nearest(spectra, "inoise_spectrum", 1e6), _nearest(spectra, "inoise_spectrum", 1e3),
+            math.sqrt(thermal + flicker) * integrator / corner.vdd)
+
+
+def _volts(value):
+    return f"{value * 1e9:.4g} nV"
+
+
+def _attofarads(value):
+    return f"{value * 1e18:.4g} aF"
+
+
+def compare_noise(corner, predicted, white, low, transfer):
+    return [compare_ratio(corner, "-", "in_1mhz", predicted["input_1mhz_nv_rthz"] * 1e-9, white, NOISE_FACTOR, _volts),
+            compare_ratio(corner, "-", "in_1khz", predicted["input_1khz_nv_rthz"] * 1e-9, low, NOISE_FACTOR, _volts),
+            compare_ratio(corner, "-", "c_noise", predicted["c_noise_ota_af"] * 1e-18, transfer, NOISE_FACTOR,
+                          _attofarads)]
+
+
 def run_check(spec_path, predictions_path, work, corners=None, show=print, extracted=None):
     """Compare the predictions with ngspice; with `extracted`, the benches run on that netlist
     of the OTA instead, and gm is not compared, as an extraction names no finger."""
@@ -450,6 +507,17 @@ def check_spec(spec, predictions_path, work, corners=None, show=print, extracted
             found += compare_sample(corner.name, predicted, pm_deg, ugf_hz)
         except (CheckError, NgspiceError) as error:
             failures.append(f"check-sizer: not compared: {corner.name} sample-loop phase margin: {error}")
+        try:
+            if corner.name not in predictions.noise:
+                raise CheckError(f"{predictions_path}: no noise prediction at {corner.name}")
+            predicted_noise = predictions.noise[corner.name]
+            if "integrator_f" not in predicted_noise:
+                raise CheckError(f"{predictions_path}: noise.{corner.name}.integrator_f: missing")
+            white, low, transfer = simulate_noise(spec, corner, predictions, folder, Path(predictions_path).parent,
+                                                  predicted_noise["integrator_f"], extracted is None)
+            found += compare_noise(corner.name, predicted_noise, white, low, transfer)
+        except (CheckError, NgspiceError) as error:
+            failures.append(f"check-sizer: not compared: {corner.name} noise: {error}")
         for comparison in found:
             show(comparison.line)
         comparisons += found

@@ -19,6 +19,7 @@ COMMANDS = (
     ("settle",   ("chargeamp", "chargeamp_ota"),  "settle.py"),
     ("transfer", ("chargeamp", "chargeamp_ota"),  "transfer.py"),
     ("offset",   ("chargeamp", "chargeamp_ota"),  "offset.py"),
+    ("noise",    "chargeamp_ota",                 "noise.py"),
 )
 DECKS = ("op", "psrr", "loop_network", "sample_loop", "startup")
 

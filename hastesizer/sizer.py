@@ -294,6 +294,7 @@ class Sizing:
     notes: tuple
     supply_reasons: dict   # searched branch: the row its next lower setting misses
     offset: object         # OffsetBudget at the corner of nominal capacitance
+    noise: dict            # corner: NoisePrediction
 
 
 # ------------------------------------------------------------------------------
@@ -1665,8 +1666,9 @@ def size(spec, folder="build", tables_folder=None, log=print):
     coefficients = mismatch(spec.model_library, nominal[0], spec.topology.switch_finger, spec.bias.common_mode,
                             folder / "sizer" / "mismatch", cache)
     offset = offset_budget(spec, design, predictions[nominal[0].name], coefficients, side)
+    noises = {name: noise_prediction(spec, points, prediction, tables) for name, prediction in predictions.items()}
     return Sizing(spec, knobs, points, design, predictions, crossings, worst, side, plate, gm_id, tuple(notes),
-                  reasons, offset)
+                  reasons, offset, noises)
 
 
 # ------------------------------------------------------------------------------
@@ -1730,6 +1732,68 @@ def offset_budget(spec, design, prediction, coefficients, side):
     sigma = math.sqrt(finite_gain ** 2 + injection ** 2 + reference ** 2)
     return OffsetBudget(prediction.corner.name, input_offset, residual, finite_gain, injection, reference, 0.0,
                         sigma, 3 * sigma)
+
+
+# ------------------------------------------------------------------------------
+# Noise prediction
+# ------------------------------------------------------------------------------
+# The OTA's input noise is the drain noise of the pair, the sinks and the top sources,
+# each finger's thermal and flicker density from the tables, over the pair's gm. In
+# the transfer loop it reaches out through 1 / beta and the loop's single pole at its
+# crossover. From the end of the sample phase to the end of the transfer it is sampled
+# twice, and the charge moved holds the difference, which weights its power by
+# 4 sin2(pi f dt). The two switches add kT C each as they open.
+
+BOLTZMANN      = 1.380649e-23
+NOISE_DECADES  = (0, 9)        # 1 Hz to 1 GHz
+NOISE_POINTS   = 40            # a decade
+
+
+@dataclasses.dataclass(frozen=True)
+class NoisePrediction:
+    corner: str
+    white: float           # input density at 1 MHz, V2/Hz
+    low: float             # input density at 1 kHz, V2/Hz
+    ota: float             # the OTA's noise of one transfer over VDD, F
+    sampled: float         # the switches' kT C over VDD, F
+    total: float           # F
+
+
+def input_density(points, prediction, tables, frequency):
+    """The OTA's input noise density at a frequency, V2/Hz."""
+    corner = prediction.corner
+    spread = 0.0
+    for name in OFFSET_DEVICES:
+        device = prediction.devices[name]
+        table = tables.get(points[name].type, corner)
+        thermal, flicker = (table.lookup(quantity, points[name].length, device.vgs, device.vds, device.vsb)
+                            for quantity in ("sth", "sfl"))
+        spread += points[name].fingers * (thermal + flicker / frequency)
+    return spread / prediction.devices["in_b"].gm ** 2
+
+
+def transfer_variance(white, flicker, gain, crossover, interval):
+    """Variance at out, V2, of an input noise of white + flicker / f V2/Hz through `gain` and
+    a single pole at `crossover`, sampled twice `interval` apart."""
+    low, high = NOISE_DECADES
+    frequencies = [10 ** (low + index / NOISE_POINTS) for index in range((high - low) * NOISE_POINTS + 1)]
+    weighted = [(white + flicker / frequency) * gain ** 2 / (1 + (frequency / crossover) ** 2)
+                * 4 * math.sin(math.pi * frequency * interval) ** 2 for frequency in frequencies]
+    return sum((after - before) * (first + second) / 2 for before, after, first, second
+               in zip(frequencies, frequencies[1:], weighted, weighted[1:]))
+
+
+def noise_prediction(spec, points, prediction, tables):
+    vdd = prediction.corner.vdd
+    interval = spec.clock.phase + spec.clock.non_overlap
+    summing = spec.capacitors.sensor_base + prediction.reference + prediction.summing
+    gain = (summing + prediction.integrator) / prediction.integrator
+    white = input_density(points, prediction, tables, 1e6)
+    flicker = (input_density(points, prediction, tables, 1e3) - white) * 1e3
+    variance = transfer_variance(white, flicker, gain, prediction.block_crossover, interval)
+    ota = math.sqrt(variance) * prediction.integrator / vdd
+    sampled = math.sqrt(BOLTZMANN * (prediction.corner.temp + 273.15) * (summing + prediction.integrator)) / vdd
+    return NoisePrediction(prediction.corner.name, white, white + flicker / 1e3, ota, sampled, math.hypot(ota, sampled))
 
 
 # ------------------------------------------------------------------------------
@@ -1865,7 +1929,15 @@ def predictions_record(sizing, netlist):
         "corners": corners,
         "crossings": {name: _corner_record(prediction) for name, prediction in sizing.crossings.items()},
         "offset": _offset_record(sizing.offset),
+        "noise": {name: _noise_record(noise, sizing.predictions[name].integrator)
+                  for name, noise in sizing.noise.items()},
     }
+
+
+def _noise_record(noise, integrator):
+    return {"integrator_f": integrator, "input_1mhz_nv_rthz": math.sqrt(noise.white) * 1e9, "input_1khz_nv_rthz": math.sqrt(noise.low) * 1e9,
+            "c_noise_ota_af": noise.ota * 1e18, "c_noise_ktc_af": noise.sampled * 1e18,
+            "c_noise_rms_af": noise.total * 1e18}
 
 
 def _offset_record(budget):

@@ -26,6 +26,8 @@ sys.path.insert(0, str(BENCHES))
 
 import ac  # noqa: E402
 import loop_probe  # noqa: E402
+import noise  # noqa: E402
+import noise_transient  # noqa: E402
 import offset  # noqa: E402
 import runner  # noqa: E402
 import settle  # noqa: E402
@@ -517,6 +519,126 @@ def test_offset_of_a_sample_against_its_zero_crossing(tmp_path, tables):
     crossing = _zero_crossing(tmp_path, 7)
     print(f"sample 7: c_offset_ff {figures['c_offset_ff']:.4f}, zero crossing at dC = {crossing:.4f} fF")
     assert abs(crossing + figures["c_offset_ff"]) <= max(0.1 * abs(figures["c_offset_ff"]), 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_white_noise_of_two_samples_is_twice_its_power():
+    # 1e-14 V2/Hz up to 1 GHz, sampled 2.5 us apart: 2 x 1e-14 x 1e9 V2, to the
+    # weight's ripple of one cycle in 2500
+    frequency = [index * 1e4 for index in range(100001)]
+    found = noise.integrated(frequency, [1e-14] * len(frequency), 2.5e-6)
+    assert found == pytest.approx(2e-5, rel=1e-3)
+
+
+def test_noise_at_the_interval_of_half_a_cycle_counts_four_times():
+    # sin2 is 1 at 200 kHz for 2.5 us: a band of 1 kHz around it gives 4 x S x 1 kHz
+    frequency = [199.5e3 + index for index in range(1001)]
+    found = noise.integrated(frequency, [1e-14] * len(frequency), 2.5e-6)
+    assert found == pytest.approx(4e-14 * 1e3, rel=1e-4)
+
+
+def test_flicker_and_thermal_apart():
+    # 5 V/rtHz in all, 3 of it flicker, so 16 V2/Hz thermal and 9 flicker, over 1 Hz to 2 Hz
+    spectra = {"frequency": [1.0, 2.0], "onoise_spectrum": [5.0, 5.0], "inoise_spectrum": [9.0, 9.0],
+               "onoise.m.x1.m1.1overf": [3.0, 3.0], "onoise_r.x2.rend1_1overf": [0.0, 0.0],
+               "onoise.m.x1.m1.id": [4.0, 4.0]}
+    weight = (4 * math.sin(math.pi * 1e-5) ** 2 + 4 * math.sin(math.pi * 2e-5) ** 2) / 2
+    thermal, flicker = noise.parts(spectra, 1e-5)
+    assert thermal == pytest.approx(16 * weight)
+    assert flicker == pytest.approx(9 * weight)
+    with pytest.raises(runner.BenchError, match="no flicker generator"):
+        noise.parts({"frequency": [1.0, 2.0], "onoise_spectrum": [5.0, 5.0]}, 1e-5)
+
+
+def test_noise_figures_by_hand():
+    # kT C at 27 C for 1 pF on sum and 1.5 pF of Cint, and 0.5 mV of out over 1.5 pF and 3.3 V
+    charge = noise.sampled(27.0, 1e-12, 1.5e-12)
+    assert charge == pytest.approx(1.380649e-23 * 300.15 * 2.5e-12)
+    figures = noise.figures(0.5e-3 ** 2, 0.0, charge, 1.5e-12, 3.3)
+    assert figures["c_noise_thermal_af"] == pytest.approx(0.5e-3 * 1.5e-12 / 3.3 * 1e18)
+    assert figures["c_noise_ktc_af"] == pytest.approx(math.sqrt(charge) / 3.3 * 1e18)
+    assert figures["c_noise_rms_af"] == pytest.approx(math.hypot(figures["c_noise_thermal_af"],
+                                                                 figures["c_noise_ktc_af"]))
+    assert figures["out_noise_uv"] == pytest.approx(500.0)
+
+
+def test_clock_of_the_include():
+    assert noise.clock(".param phase = 2.45e-06\n.param non_overlap = 5e-08\n") == (2.45e-6, 5e-8)
+    with pytest.raises(runner.BenchError, match="no non_overlap"):
+        noise.clock(".param phase = 2.45e-06\n")
+
+
+def test_trnoise_amplitudes_by_hand():
+    # 1e-14 V2/Hz white at 10 ns: 2 x 10 ns x NA2; 1e-12 V2 of 1/f: NAMP2 / pi
+    white, flicker = noise_transient.trnoise(1e-14, 1e-12)
+    assert white == pytest.approx(math.sqrt(1e-14 / 2e-8))
+    assert flicker == pytest.approx(math.sqrt(math.pi * 1e-12))
+
+
+def test_input_noise_parts():
+    spectra = {"frequency": [1e3, 1e6], "inoise_spectrum": [2.0, 1.0], "onoise_spectrum": [4.0, 2.0],
+               "onoise.m.x1.m1.1overf": [2.0, 0.2]}
+    white, flicker = noise_transient.input_noise(spectra)
+    assert white == pytest.approx(1.0 * (1 - 0.04 / 4))
+    assert flicker == pytest.approx(4.0 * 0.25 * 1e3)
+
+
+@pytest.mark.parametrize("held, spread", [([1.0, 1.1, 1.2, 1.3], 0.0), ([0.0, 1.0, 1.0, 2.0], math.sqrt(1 / 3))])
+def test_spread_of_the_steps_about_their_mean(held, spread):
+    assert noise_transient.steps_rms(held) == pytest.approx(spread, abs=1e-12)
+
+
+def test_too_few_transfers_fail():
+    with pytest.raises(runner.BenchError, match="too few"):
+        noise_transient.steps_rms([1.0, 1.1])
+
+
+def test_source_below_its_band_as_the_noise_run():
+    # unit gain, white only, well below 1 / (2 step): the source's variance is the white integral
+    frequency = [index * 1e3 for index in range(1, 2001)]
+    spectra = {"frequency": frequency, "onoise_spectrum": [1.0] * 2000, "inoise_spectrum": [1.0] * 2000}
+    found = noise_transient.source_variance(spectra, 1e-14, 0.0, 2.5e-6)
+    assert found == pytest.approx(noise.integrated(frequency, [1e-14] * 2000, 2.5e-6), rel=1e-3)
+    beyond = {"frequency": [6e7, 7e7], "onoise_spectrum": [1.0, 1.0], "inoise_spectrum": [1.0, 1.0]}
+    assert noise_transient.source_variance(beyond, 1e-14, 0.0, 2.5e-6) == 0.0
+
+
+ASCII_RAW = """Title: * noise
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+00
+\t2.0e-07
+
+ 1\t1.0e+01
+\t1.5e-07
+
+"""
+
+
+def test_ascii_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(ASCII_RAW)
+    assert runner.ascii_raw(path) == {"frequency": [1.0, 10.0], "onoise_spectrum": [2e-7, 1.5e-7]}
+
+
+@pytest.mark.parametrize("text", [ASCII_RAW.replace("Values:", "Valeurs:"), ASCII_RAW.rsplit("\t1.5e-07", 1)[0],
+                                  ASCII_RAW.replace("2.0e-07", "nothing")])
+def test_garbled_ascii_raw_fails(tmp_path, text):
+    path = tmp_path / "noise.raw"
+    path.write_text(text)
+    with pytest.raises(runner.BenchError):
+        runner.ascii_raw(path)
+    with pytest.raises(runner.BenchError):
+        runner.ascii_raw(tmp_path / "missing.raw")
 
 
 # ------------------------------------------------------------------------------

@@ -349,12 +349,14 @@ def test_decks(tmp_path):
 # of the default design at tt), and the phase margins and crossovers from one
 # run of loop_deck at tt on it with the loop bench and one with the sample bench,
 # all rounded to four digits. The start-up device's VGS is that run's, and its
-# bound is ten times the current that the run gives it.
+# bound is ten times the current that the run gives it. The noise at tt is one run
+# of the noise bench through simulate_noise on the same netlist at commit 5e4d3c2,
+# with Cint of six kit units at tt.
 
 def test_start_design_inside_at_tt(tmp_path):
     lines = []
     assert check.run_check(SPEC, PREDICTIONS, tmp_path, corners=("tt",), show=lines.append) == 0
-    assert lines[-1] == "check-sizer: all 35 comparisons inside the stated factors"
+    assert lines[-1] == "check-sizer: all 38 comparisons inside the stated factors"
 
 
 def test_halved_gm_misses_at_tt(tmp_path):
@@ -461,5 +463,21 @@ def test_failed_loop_run_keeps_the_other_comparisons(tmp_path, monkeypatch):
     status = check.run_check(SPEC, tmp_path / "predictions.json", tmp_path / "work", corners=("tt",),
                              show=lines.append)
     assert status == 2
-    assert lines[-2] == "check-sizer: all 33 comparisons inside the stated factors"
+    assert lines[-2] == "check-sizer: all 36 comparisons inside the stated factors"
     assert lines[-1].startswith("check-sizer: not compared: tt phase margin: ")
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+NOISE = {"input_1mhz_nv_rthz": 70.0, "input_1khz_nv_rthz": 200.0, "c_noise_ota_af": 250.0}
+
+
+@pytest.mark.parametrize("scale, inside", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_noise_just_inside_and_past_its_factor(scale, inside):
+    found = check.compare_noise("tt", NOISE, 70e-9 * scale, 200e-9, 250e-18)
+    assert [comparison.inside for comparison in found] == [inside, True, True]
+    found = check.compare_noise("tt", NOISE, 70e-9, 200e-9, 250e-18 * scale)
+    assert [comparison.inside for comparison in found] == [True, True, inside]
+

@@ -925,6 +925,37 @@ def test_offset_budget_by_hand(sizing, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Noise prediction
+# ------------------------------------------------------------------------------
+
+def test_white_noise_of_a_transfer_by_hand():
+    # A white density through a single pole has a noise bandwidth of pi / 2 times the pole,
+    # and two samples 2.5 us apart double its power: 2 x 1e-16 x 4 x pi / 2 x 5 MHz.
+    variance = sizer.transfer_variance(1e-16, 0.0, 2.0, 5e6, 2.5e-6)
+    assert variance == pytest.approx(2 * 1e-16 * 4 * math.pi / 2 * 5e6, rel=0.03)
+
+
+@pytest.mark.parametrize("interval", [1e-6, 1e-5])
+def test_flicker_noise_of_a_transfer_by_hand(interval):
+    # Two samples of K / f noise through a pole at fc: 2 K (ln(2 pi fc dt) + Euler's gamma)
+    variance = sizer.transfer_variance(0.0, 1e-12, 1.0, 5e6, interval)
+    assert variance == pytest.approx(2e-12 * (math.log(2 * math.pi * 5e6 * interval) + 0.5772), rel=0.05)
+
+
+def test_noise_prediction_of_the_default(sizing):
+    for name, noise in sizing.noise.items():
+        assert noise.corner == name
+        assert 30e-9 < math.sqrt(noise.white) < 150e-9 < math.sqrt(noise.low) < 400e-9
+        assert noise.total == pytest.approx(math.hypot(noise.ota, noise.sampled))
+        assert 100e-18 < noise.ota < 500e-18
+        prediction = sizing.predictions[name]
+        summing = sizing.spec.capacitors.sensor_base + prediction.reference + prediction.summing
+        kelvin = prediction.corner.temp + 273.15
+        assert noise.sampled == pytest.approx(math.sqrt(1.380649e-23 * kelvin * (summing + prediction.integrator))
+                                              / prediction.corner.vdd)
+
+
+# ------------------------------------------------------------------------------
 # Predictions held still
 # ------------------------------------------------------------------------------
 # tests/cases/predictions_held.json holds the predictions that
@@ -947,7 +978,7 @@ def _differences(held, found, path=""):
 
 
 # Parts of the record added after the held copy was written, which it can't hold.
-ADDED = ("offset",)
+ADDED = ("offset", "noise")
 
 
 def test_predictions_held_to_the_committed_copy(sizing):
