@@ -339,7 +339,6 @@ The items below are not done.
 
 - The block is not laid out, so no row of the block is signed off.
 - The phase buffers' edges and skew are measured by no bench yet.
-- The crossings are not run on the block.
 - With 1 pF from the sensor's driven plate to ground, the case of finding X6 in the
   design review record, the settle and transfer benches stop at ss_hot at
   dC = -100 fF: ``out`` rises to 2.354 V, past the sized range's end of 2.315 V, as

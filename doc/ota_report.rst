@@ -867,7 +867,8 @@ faults and read start-up at 2.31 us at ss_hot, its slowest corner.
 
 This report does not cover the figures of the chargeamp block; the report "The
 integrator block chargeamp on its schematic" gives those of its loop, settle,
-transfer and psrr benches. The offset and noise benches are not built. The block is
+transfer, psrr and offset benches, and the report "Noise of the integrator, referred to
+capacitance" those of the noise bench. The block is
 not laid out, so DRC, LVS, extraction and LEF judge ``chargeamp_ota`` alone. The hand
 check of Section 6 is of the design of commit ef7553b and was not repeated for the
 designs of Sections 8, 9 and 11. Sections 9 and 10 give the figures of the design of

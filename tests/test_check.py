@@ -350,7 +350,7 @@ def test_decks(tmp_path):
 # run of loop_deck at tt on it with the loop bench and one with the sample bench,
 # all rounded to four digits. The start-up device's VGS is that run's, and its
 # bound is ten times the current that the run gives it. The noise at tt is one run
-# of the noise bench through simulate_noise on the same netlist at commit 5e4d3c2,
+# of the noise bench through simulate_noise on the same netlist at commit ecaeeaf,
 # with Cint of six kit units at tt.
 
 def test_start_design_inside_at_tt(tmp_path):

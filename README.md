@@ -190,7 +190,7 @@ The views of the default design lie under `build/`, as listed below.
 | `spice/chargeamp_bench.spice` | Bench include: sensor, load, bias, clock and MIM unit of the specification, and the block's switch cells under names of their own |
 | `gds/chargeamp_ota.gds`, `lef/chargeamp_ota.lef` | Layout and its abstract |
 | `design/chargeamp_ota.toml` | Device list that `draw` reads |
-| `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, the bench end points, the gains at VCM and at both end points, UGF, the phase margins of the transfer and sample loops, slew, settling time, supply current, the sized output range and the bound on the start-up device's current, unrounded; at each crossing the range, the end points, the three gains, the saturation figures and the start-up bound |
+| `predictions.json` | Fingers, lengths, currents and gate voltages of every device, and at each corner the node voltages, every device's operating point, the bench end points, the gains at VCM and at both end points, UGF, the phase margins of the transfer and sample loops, slew, settling time, supply current, the sized output range and the bound on the start-up device's current, unrounded; at the corner of nominal capacitance the offset budget, and at each corner the predicted noise; at each crossing the range, the end points, the three gains, the saturation figures and the start-up bound |
 
 `make check-sizer` simulates the emitted netlist with ngspice at every corner of the
 limits file, as a follower at VCM for the gm of each device, in the ac bench for
@@ -218,6 +218,7 @@ if any, and exits non-zero on a miss or on a simulation that fails.
 | gm of a device that carries no current | below 1 nS |
 | VGS of the start-up device | within 30 mV |
 | Current of the start-up device | at most the predicted bound |
+| Input noise at 1 kHz and at 1 MHz, and the OTA's noise of one transfer, in `benches/noise.sp` | within 1.5 times |
 
 With `--extracted NETLIST` the check runs the ac and transfer-network benches on an
 extracted netlist of the OTA, such as `build/signoff/chargeamp/netlists/chargeamp_ota.spice`,
@@ -264,6 +265,8 @@ plain decks that the block's rows use are listed below.
 | `psrr` | chargeamp_ota | `psrr_1k_db` of the follower loaded by the integrator load |
 | `sample_loop` | chargeamp_ota | `pm_deg`, `ugf_mhz` of the auto-zero loop by Tian's probe at the OTA's inverting input, with the block's switch cells as kit devices around it |
 | `offset` | chargeamp | `c_offset_ff`, the mean step at dC = 0 over the gain, and `g_mv_per_ff`, the gain, from a reset and four cycles at dC = 0 and a second reset and four cycles at dC = +50 fF in one sample, with the sensor at the sizer's Cref at tt |
+| `noise` | chargeamp_ota | `c_noise_rms_af`, the noise of one transfer referred to capacitance, from `.noise` on the OTA in the transfer network weighted for the two samples of a transfer, with the switches' kT/C by hand; its thermal, flicker and kT/C parts apart |
+| `noise_transient` | chargeamp | `c_noise_tran_af`, the rms charge of 200 transfers of the block at tt with the OTA's input noise as a trnoise source, beside the `.noise` figure and their ratio; no row reads it, and `make noise-transient` runs it outside CI |
 | `startup` | chargeamp_ota | `t_start_us`, the latest of `t_supply_us` after a 10 us supply ramp, `t_reference_us` after the reference steps on 20 us later, and `t_forced_us` after a start from the bias's zero-current state forced by initial conditions |
 
 Every bench that moves `out` prints `out_min_v` and `out_max_v` and ends with an
@@ -293,6 +296,13 @@ thick-oxide threshold: the OTA's input offset left by finite gain, the switches'
 injected charge and Cref against the sensor's C0. `predictions.json` holds it under
 `offset`, and the sizing report lists its terms. The report "The integrator block
 chargeamp on its schematic" compares it with the 30 samples.
+
+The sizer also predicts the OTA's input noise at 1 kHz and 1 MHz and the noise of one
+transfer at each corner, from the tables' noise densities of the pair, the sinks and
+the top sources, and writes them to `predictions.json` under `noise`. `make
+check-sizer` compares them with the noise bench within a factor of 1.5. The report
+"Noise of the integrator, referred to capacitance" gives the figures, the comparison
+with the transient run, and the noise as a share of one count.
 
 `make crossings`, outside CI, runs every bench of `signoff/chargeamp.toml` through
 `signoff sim` at each crossing of the default specification. It writes
