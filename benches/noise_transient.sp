@@ -2,9 +2,9 @@
 * ------------------------------------------------------------------------------
 * noise_transient.sp    Charge noise of many transfers in a transient run
 * ------------------------------------------------------------------------------
-* benches/noise_transient.py runs this body with the OTA's input noise as trnoise
-* parameters (white, white_step, flicker), the sizer's Cref at tt as reference,
-* the count of cycles and the corner's sized range.
+* benches/noise_transient.py runs this body with the OTA's input noise as a PWL
+* source in noise_source.spice, sampled every source_step, the sizer's Cref at tt
+* as reference, the count of cycles and the corner's sized range.
 
 .include $ROOT/build/spice/chargeamp_bench.spice
 
@@ -17,7 +17,7 @@
 Vdd     vdd        0  {vdd}
 Vss     vss        0  0
 Vcm     vcm_clean  0  {common_mode * vdd}
-Vnoise  vcm  vcm_clean  dc 0 trnoise({white} {white_step} 1 {flicker})
+.include noise_source.spice
 Ibias   vdd  ibias  {ibias}
 
 Csen   sensor_top  sum  {reference}
@@ -46,8 +46,7 @@ Vrst   rst    0  pwl(0 {vdd}  {reset_at} {vdd}  {reset_at + edge} 0)
 
 .control
 set num_threads=1
-set rndseed=11
-tran $&white_step $&stop
+tran $&source_step $&stop
 
 * range guard
 meas tran out_min_v min v(out)

@@ -571,19 +571,50 @@ def test_clock_of_the_include():
         noise.clock(".param phase = 2.45e-06\n")
 
 
-def test_trnoise_amplitudes_by_hand():
-    # 1e-14 V2/Hz white at 10 ns: 2 x 10 ns x NA2; 1e-12 V2 of 1/f: NAMP2 / pi
-    white, flicker = noise_transient.trnoise(1e-14, 1e-12)
-    assert white == pytest.approx(math.sqrt(1e-14 / 2e-8))
-    assert flicker == pytest.approx(math.sqrt(math.pi * 1e-12))
+def _density(samples, frequency, step=1e-8, length=65536):
+    """Periodogram of the samples averaged over segments and over a fifth of the frequency."""
+    import numpy
+    values = numpy.array(samples)
+    window = numpy.hanning(length)
+    powers = [abs(numpy.fft.rfft((part - part.mean()) * window)) ** 2
+              for part in (values[start:start + length] for start in range(0, len(values) - length + 1, length))]
+    density = numpy.mean(powers, axis=0) * 2 * step / (window ** 2).sum()
+    index = int(round(frequency * length * step))
+    return float(density[int(index * 0.8):int(index * 1.2) + 1].mean())
+
+
+def test_source_white_part_by_hand():
+    # 1e-14 V2/Hz at samples 10 ns apart: an rms of sqrt(1e-14 / 2e-8) a sample
+    samples = noise_transient.source_samples(1e-14, 0.0, 100000)
+    rms = math.sqrt(sum(value * value for value in samples) / len(samples))
+    assert rms == pytest.approx(math.sqrt(1e-14 / 2e-8), rel=0.01)
+    assert _density(samples, 1e6) == pytest.approx(1e-14, rel=0.1)
+
+
+@pytest.mark.parametrize("frequency", [3e4, 1e5, 1e6])
+def test_source_flicker_part_by_hand(frequency):
+    samples = noise_transient.source_samples(0.0, 1e-12, 262144)
+    assert _density(samples, frequency) * frequency == pytest.approx(1e-12, rel=0.15)
+
+
+def test_source_of_a_fixed_seed():
+    assert noise_transient.source_samples(1e-14, 1e-12, 5) == noise_transient.source_samples(1e-14, 1e-12, 5)
+    assert noise_transient.source_samples(1e-14, 1e-12, 5, seed=12) != noise_transient.source_samples(1e-14, 1e-12, 5)
+    lines = noise_transient.source_lines([0.1, -0.2, 0.3])
+    assert lines[0] == "Vnoise  vcm  vcm_clean  pwl(" and lines[1] == "+ 0 0.1 1e-08 -0.2 2e-08 0.3"
 
 
 def test_input_noise_parts():
-    spectra = {"frequency": [1e3, 1e6], "inoise_spectrum": [2.0, 1.0], "onoise_spectrum": [4.0, 2.0],
-               "onoise.m.x1.m1.1overf": [2.0, 0.2]}
-    white, flicker = noise_transient.input_noise(spectra)
-    assert white == pytest.approx(1.0 * (1 - 0.04 / 4))
-    assert flicker == pytest.approx(4.0 * 0.25 * 1e3)
+    # A network of unit gain with 1 V2/Hz thermal at out below the source's band and 4 V2/Hz
+    # of flicker, a quarter of the input, at 1 kHz: the flat input is the thermal density,
+    # and the flicker density times frequency is 4 x 0.25 x 1 kHz.
+    frequency = [1e3 * index for index in range(1, 2001)]
+    spectra = {"frequency": frequency, "inoise_spectrum": [2.0] + [1.0] * 1999,
+               "onoise_spectrum": [4.0] + [math.sqrt(2.0)] * 1999, "onoise.m.x1.m1.1overf": [2.0] + [1.0] * 1999}
+    spectra["inoise_spectrum"] = [out for out in spectra["onoise_spectrum"]]
+    white, flicker = noise_transient.input_noise(spectra, 2.5e-6)
+    assert white == pytest.approx(1.0, rel=0.02)
+    assert flicker == pytest.approx(16.0 * 0.25 * 1e3)
 
 
 @pytest.mark.parametrize("held, spread", [([1.0, 1.1, 1.2, 1.3], 0.0), ([0.0, 1.0, 1.0, 2.0], math.sqrt(1 / 3))])
