@@ -294,8 +294,7 @@ and S5 are covered on the block's schematic.
 =====================================================
 
 A review after the sizer landed raised the findings T1 to T5, listed below in the same
-form as R1 to R12. T1, T2, T3 and T5 are covered. T4 belongs to a part that is not
-done yet.
+form as R1 to R12. All five are covered.
 
 .. list-table::
    :header-rows: 1
@@ -357,9 +356,10 @@ done yet.
      - The CI budget did not add up and left parts out.
      - serious
      - One line a part, each number once, the total the sum (Section 6).
-     - Not built yet. The CI-time table of the offset issue will cover it. The
-       clean-clone run at commit d9fd3b5 took 1238 s on two cores, 616 s of it for
-       the tables.
+     - Covered. The README gives one line a part of the CI rehearsal of commit
+       967ad0e on two cores, 1104 s for ``make`` and ``make test``, and each bench's
+       time at the corners and on 30 samples apart, as ``hastesizer.runtimes`` reads
+       them from the run's folder.
    * - T5
      - Section 4.4 named the corners tt, ss and ff, where the limits file names them
        tt, ss_hot and ff_cold.

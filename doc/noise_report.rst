@@ -105,36 +105,43 @@ wiring on ``out``, and the bench of Section 3 the extracted OTA, whose OTA noise
 ===================================
 
 The transient bench, ``make noise-transient``, runs the whole block at tt for 201
-periods of the clock with a fixed seed and the OTA's input noise as a trnoise source in
-series with its non-inverting input: the white density of the noise run at 1 MHz,
-70.4 nV/rtHz, at a sample every 10 ns, and its flicker density at 1 kHz,
-282.6 nV/rtHz. A run of the source alone over 262,144 steps of 10 ns measured its white
-density as 2 x 10 ns x NA2 and its 1/f density as NAMP2 / (pi f). The rms of the 200
-steps of the held output, times Cint over VDD, is the charge noise of a transfer. The
-run took 8 min 39 s on one core at the working tree of commit ecaeeaf.
+periods of the clock with the OTA's input noise as a PWL source in series with its
+non-inverting input, sampled every 10 ns from a generator of fixed seed. The rms of the
+200 steps of the held output, times Cint over VDD, is the charge noise of a transfer.
+The source's white part is a Gaussian sample a step, white up to 50 MHz, and its
+flicker part is a sum of nineteen Gaussian processes an octave apart from 100 Hz, whose
+densities add up to the flicker density of the noise run at 1 kHz, 282.6 nV/rtHz.
+``test_source_white_part_by_hand`` and ``test_source_flicker_part_by_hand`` hold the
+source's densities to the intended ones within 10 % and 15 %. ngspice's trnoise is not
+used, because ngspice-45 seeded it anew in each run here, whatever ``rndseed``,
+``setseed`` or ``option seed`` said.
+
+The input-referred thermal density is 71.6 nV/rtHz at 1 MHz but rises above the loop's
+crossover, where the output stage's own noise reaches ``out``, to 97 nV/rtHz at 10 MHz.
+72 % of the noise run's variance lies above 5 MHz. The source's white density is
+therefore the flat input that gives ``out`` the noise run's thermal variance of a
+transfer within the source's band, 100.3 nV/rtHz. The figures of the run, made by
+``make noise-transient`` at commit f889b12 in 9 min 20 s on one core, are listed below.
 
 =========================================  ========
 Figure at tt                               aF
 =========================================  ========
-Transient, 200 transfers                   145.4
+Transient, 200 transfers                   208.6
 Noise run, OTA and plate resistors         214.0
-Noise run, for the transient's own source  144.1
+Noise run, for the transient's own source  204.5
 =========================================  ========
 
-The transient reads 0.68 of the noise run, outside the 20 % that the noise issue asks
-for, and 1.01 of what the noise run's network gives for the source that the transient
-was given. The difference is in the source. 72 % of the noise run's variance lies
-above 5 MHz, beyond the loop's crossover, where the output stage's own noise reaches
-``out`` and the input-referred density rises to 97 nV/rtHz at 10 MHz, while the
-transient's source is flat at 70.4 nV/rtHz and ends at 50 MHz, shaped by its straight
-lines between samples. A source that reaches that band needs a step of about 1 ns,
-which would make the run about ten times as long; it was not run. The correlated double sampling itself, which the noise run
-models by its weight, agrees with the switched block within 1 %.
+The transient reads 0.975 of the noise run, inside the 20 % that the noise issue asks
+for. It reads 1.02 of what the noise run's network gives for the same source, so the
+switched block's correlated double sampling agrees with the weight of Section 2. The
+noise above 50 MHz, which the source leaves out, is the rest of the difference. Two
+earlier runs on the working tree before commit f889b12, with ngspice's trnoise sized by
+the input density at 1 MHz alone, 70.4 nV/rtHz, read 145.4 aF and 139.2 aF, about
+0.67 of the noise run, since that source left out the rise above the crossover. The
+two runs differ because trnoise took a new seed each time.
 
 7 Open items
 ============
 
-- The transient's charge noise lies 32 % below the noise run's figure at tt, against
-  the 20 % asked for (Section 6).
 - The block is not laid out, so the row is measured with the block's network built
   around the extracted OTA, not on an extracted block.

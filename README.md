@@ -41,6 +41,40 @@ predictions of `chargeamp_ota`, the schematic of `chargeamp` or the bench includ
 missing. It ends with one time line a part: install, tables, views, pytest, check
 and signoff.
 
+The parts of CI took the times below in the rehearsal of commit 967ad0e on a clean
+clone, on 2 cores with an empty HOME, where `make` and `make test` took 1104 s. Signoff
+took 620 s, and its checks are listed as its report timed them; they overlap, so they
+add up to more.
+
+| Part | Seconds on 2 cores |
+|---|---|
+| Install | 16 |
+| Tables, twenty | 168 |
+| Views | 8 |
+| pytest | 272 |
+| Prediction check | 15 |
+| Signoff, DRC, LVS and extraction of the OTA | 9 |
+| Signoff, benches at the corners and on 30 samples | 497 |
+| Signoff, four faults | 121 |
+
+Signoff ran the benches two at a time. The time of each bench in that run, from the
+first to the last file of each of its runs, is listed below in seconds of one core,
+489 s of the 497 s when halved. `python -m hastesizer.runtimes FOLDER` reads them from
+a finished run's folder.
+
+| Bench | Corners | 30 samples at tt |
+|---|---|---|
+| op | 4 | 16 |
+| ac | 5 | 40 |
+| loop | 3 | 37 |
+| psrr | 1 | none |
+| sample_loop | 2 | none |
+| startup | 12 | none |
+| settle | 89 | none |
+| transfer | 57 | 553 |
+| offset | none | 154 |
+| noise | 5 | none |
+
 ## 3 Layout of the repository
 
 The repository is laid out as below.
@@ -266,7 +300,7 @@ plain decks that the block's rows use are listed below.
 | `sample_loop` | chargeamp_ota | `pm_deg`, `ugf_mhz` of the auto-zero loop by Tian's probe at the OTA's inverting input, with the block's switch cells as kit devices around it |
 | `offset` | chargeamp | `c_offset_ff`, the mean step at dC = 0 over the gain, and `g_mv_per_ff`, the gain, from a reset and four cycles at dC = 0 and a second reset and four cycles at dC = +50 fF in one sample, with the sensor at the sizer's Cref at tt |
 | `noise` | chargeamp_ota | `c_noise_rms_af`, the noise of one transfer referred to capacitance, from `.noise` on the OTA in the transfer network weighted for the two samples of a transfer, with the switches' kT/C by hand; its thermal, flicker and kT/C parts apart |
-| `noise_transient` | chargeamp | `c_noise_tran_af`, the rms charge of 200 transfers of the block at tt with the OTA's input noise as a trnoise source, beside the `.noise` figure and their ratio; no row reads it, and `make noise-transient` runs it outside CI |
+| `noise_transient` | chargeamp | `c_noise_tran_af`, the rms charge of 200 transfers of the block at tt with the OTA's input noise as a PWL source of fixed seed, beside the `.noise` figure and their ratio; no row reads it, and `make noise-transient` runs it outside CI |
 | `startup` | chargeamp_ota | `t_start_us`, the latest of `t_supply_us` after a 10 us supply ramp, `t_reference_us` after the reference steps on 20 us later, and `t_forced_us` after a start from the bias's zero-current state forced by initial conditions |
 
 Every bench that moves `out` prints `out_min_v` and `out_max_v` and ends with an
