@@ -36,17 +36,21 @@ def integrated(frequency, density, interval):
                for index in range(len(frequency) - 1))
 
 
-def parts(spectra, interval):
-    """Thermal and flicker variance at out over a transfer, V2. The flicker part is the sum of
-    every generator whose vector ends in FLICKER; the rest of the total is thermal."""
-    frequency = spectra["frequency"]
+def spectra_parts(spectra):
+    """Thermal and flicker output power spectra, V2/Hz. The flicker part is the sum of every
+    generator whose vector ends in FLICKER; the rest of the total is thermal."""
     total = [value ** 2 for value in spectra["onoise_spectrum"]]
     flicker = [sum(values) for values in zip(*(
         [value ** 2 for value in vector] for name, vector in spectra.items() if name.endswith(FLICKER)))]
     if not flicker:
         raise runner.BenchError("the noise run holds no flicker generator")
-    thermal = [whole - part for whole, part in zip(total, flicker)]
-    return integrated(frequency, thermal, interval), integrated(frequency, flicker, interval)
+    return [whole - part for whole, part in zip(total, flicker)], flicker
+
+
+def parts(spectra, interval):
+    """Thermal and flicker variance at out over a transfer, V2."""
+    thermal, flicker = spectra_parts(spectra)
+    return integrated(spectra["frequency"], thermal, interval), integrated(spectra["frequency"], flicker, interval)
 
 
 def sampled(temperature, summing, integrator):

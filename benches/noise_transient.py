@@ -29,17 +29,10 @@ def input_noise(spectra, interval, step=STEP):
     is the flat input that gives out the thermal variance of a transfer in the source's
     band, since the input-referred thermal density rises above the loop's crossover,
     where the output stage's own noise passes the loop."""
-    def parts(frequency):
-        index = min(range(len(spectra["frequency"])), key=lambda at: abs(spectra["frequency"][at] - frequency))
-        total = spectra["onoise_spectrum"][index] ** 2
-        flicker = sum(vector[index] ** 2 for name, vector in spectra.items() if name.endswith(noise.FLICKER))
-        return spectra["inoise_spectrum"][index] ** 2, flicker / total, spectra["frequency"][index]
-
-    low, low_share, low_frequency = parts(FLICKER_AT)
     frequency = spectra["frequency"]
-    flicker = [sum(values) for values in zip(*(
-        [value ** 2 for value in vector] for name, vector in spectra.items() if name.endswith(noise.FLICKER)))]
-    thermal = [out ** 2 - part for out, part in zip(spectra["onoise_spectrum"], flicker)]
+    thermal, flicker = noise.spectra_parts(spectra)
+    low = nearest(spectra, FLICKER_AT)
+    share = flicker[low] / spectra["onoise_spectrum"][low] ** 2
     gain = [(out / into) ** 2 * shaped(point, step) for point, out, into
             in zip(frequency, spectra["onoise_spectrum"], spectra["inoise_spectrum"])]
     inside = [point < 1 / (2 * step) for point in frequency]
@@ -47,13 +40,17 @@ def input_noise(spectra, interval, step=STEP):
     if not through:
         raise runner.BenchError("the network passes nothing from the input to out in the source's band")
     white = noise.integrated(frequency, [value * kept for value, kept in zip(thermal, inside)], interval) / through
-    return white, low * low_share * low_frequency
+    return white, input_at(spectra, FLICKER_AT) * share * frequency[low]
+
+
+def nearest(spectra, frequency):
+    """Index of the spectra's point nearest the frequency."""
+    return min(range(len(spectra["frequency"])), key=lambda at: abs(spectra["frequency"][at] - frequency))
 
 
 def input_at(spectra, frequency):
     """The input spectrum's density at the nearest point, V2/Hz."""
-    index = min(range(len(spectra["frequency"])), key=lambda at: abs(spectra["frequency"][at] - frequency))
-    return spectra["inoise_spectrum"][index] ** 2
+    return spectra["inoise_spectrum"][nearest(spectra, frequency)] ** 2
 
 
 def shaped(frequency, step=STEP):
